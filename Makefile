@@ -1,0 +1,91 @@
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+INSTALL_DIR ?= /usr/local/share/tcltk
+export TCLLIBPATH := $(CURDIR)/tcl
+
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+KLAYOUT := klayout -b -zz
+SIGNOFF := signoff
+
+CELLS := omdcvs_inv_1 omdcvs_tap omdcvs_fill
+SOURCES := $(wildcard tcl/*.tcl)
+
+CELL_VIEWS := $(foreach cell,$(CELLS),build/cells/$(cell).mag build/cells/$(cell).cdl)
+ABSTRACTS := $(foreach cell,$(CELLS),build/cells/$(cell).lef build/gds/$(cell).gds)
+LIBRARY := build/lib/lef/omdcvs.lef build/lib/lef/omdcvs_site.lef build/lib/omdcvs.tracks build/lib/cdl/omdcvs.cdl
+CHECKS := $(foreach cell,$(CELLS),build/checks/$(cell).ok)
+
+# Magic reads its commands from standard input and leaves with the exit
+# code of the first error, because it ignores errors in a script file.
+define magic_run
+	printf '%s\n' 'if {[catch {package require omdcvs; $(1)} message]} {puts stderr "ERROR: $$message"; exit 1}' 'quit -noprompt' \
+		| $(MAGIC) >$(2).log 2>&1 || { tail -n 5 $(2).log; exit 1; }
+endef
+
+.PHONY: all cells views test unit check signoff pending install release clean
+.DELETE_ON_ERROR:
+
+all: views
+
+cells: $(CELL_VIEWS)
+
+views: cells $(ABSTRACTS) $(LIBRARY)
+
+build/cells/%.mag build/cells/%.cdl: $(SOURCES)
+	@mkdir -p build/cells build/logs
+	$(call magic_run,omdcvs::build_cell $* build/cells,build/logs/$*.cell)
+
+build/cells/%.lef build/gds/%.gds: build/cells/%.mag
+	@mkdir -p build/gds build/logs
+	$(call magic_run,omdcvs::build_abstract $* build/cells build/gds,build/logs/$*.abstract)
+
+build/lib/lef/omdcvs.lef: $(foreach cell,$(CELLS),build/cells/$(cell).lef)
+	@mkdir -p $(dir $@)
+	tclsh tcl/library.tcl lef $@ $^
+
+build/lib/lef/omdcvs_site.lef: tcl/template.tcl tcl/lef.tcl
+	@mkdir -p $(dir $@)
+	tclsh tcl/library.tcl site $@
+
+build/lib/omdcvs.tracks: tcl/template.tcl tcl/lef.tcl
+	@mkdir -p $(dir $@)
+	tclsh tcl/library.tcl tracks $@
+
+build/lib/cdl/omdcvs.cdl: $(foreach cell,$(CELLS),build/cells/$(cell).cdl)
+	@mkdir -p $(dir $@)
+	tclsh tcl/library.tcl cdl $@ $^
+
+build/checks/%.layers: build/gds/%.gds tcl/layers.py
+	@mkdir -p build/checks
+	$(KLAYOUT) -r tcl/layers.py -rd gds=$< -rd out=$@
+
+build/checks/%.ok: build/checks/%.layers build/cells/%.mag $(SOURCES)
+	tclsh tcl/check.tcl $* build/checks/$*.layers build/cells
+	@touch $@
+
+release: views
+	mkdir -p lib/lef lib/cdl
+	cp build/lib/lef/omdcvs.lef build/lib/lef/omdcvs_site.lef lib/lef/
+	cp build/lib/omdcvs.tracks lib/
+	cp build/lib/cdl/omdcvs.cdl lib/cdl/
+
+unit:
+	tclsh tests/all.tcl
+
+check: $(CHECKS)
+
+signoff: views
+	$(SIGNOFF) run signoff/omdcvs.toml
+
+pending:
+	@echo "signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+test: unit views check signoff pending
+
+install:
+	mkdir -p $(INSTALL_DIR)
+	ln -sfn $(CURDIR)/tcl $(INSTALL_DIR)/omdcvs
+
+clean:
+	rm -rf build

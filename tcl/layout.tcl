@@ -1,0 +1,314 @@
+namespace eval omdcvs::layout {
+    variable scale 200
+    variable placed {}
+    variable cell {}
+    variable cellname {}
+    variable mask_hints {}
+}
+
+proc omdcvs::layout::iu {um} {
+    variable scale
+    return [expr {int(round($um * $scale))}]
+}
+
+proc omdcvs::layout::rect {layer x1 y1 x2 y2} {
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    paint $layer
+}
+
+proc omdcvs::layout::begin {cellname} {
+    variable placed
+    set placed {}
+    snap internal
+    if {[cellname list exists $cellname] ne "0"} {
+        cellname delete $cellname
+    }
+    cellname create $cellname
+    load $cellname -silent
+    box values 0 0 0 0
+}
+
+# frame: rails, wells, implants and the cell's outline
+proc omdcvs::layout::frame {width {inverted 0}} {
+    namespace upvar ::omdcvs::template height height rail_width rail_width \
+        rail_li_width rail_li_width nwell_edge edge nwell_overhang overhang \
+        site_width site_width
+
+    set half [expr {$rail_width / 2.0}]
+    set li_half [expr {$rail_li_width / 2.0}]
+    foreach y [list 0.0 $height] {
+        rect metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        rect locali 0 [expr {$y - $li_half}] $width [expr {$y + $li_half}]
+        set sites [expr {int(round($width / $site_width))}]
+        for {set i 0} {$i < $sites} {incr i} {
+            set x [omdcvs::template::column_x $i]
+            rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+    }
+
+    rect nwell [expr {-$overhang}] $edge [expr {$width + $overhang}] [omdcvs::template::nwell_top]
+    rect pwell 0 0 $width $edge
+
+    set band $::omdcvs::template::implant_overhang
+    set gap $::omdcvs::template::tap_implant_gap
+    set bottom [expr {-$band}]
+    set top [expr {$height + $band}]
+    if {$inverted} {
+        hints NSDM [implant_boxes $width $bottom $band [expr {$edge + $gap}] [expr {$height - $band}]]
+        hints PSDM [implant_boxes $width $band [expr {$edge - $gap}] [expr {$height - $band}] $top]
+    } else {
+        hints NSDM [implant_boxes $width $bottom $edge]
+        hints PSDM [implant_boxes $width $edge $top]
+    }
+
+    dict for {layer box} $::omdcvs::layout::mask_hints {
+        property MASKHINTS_$layer $box
+    }
+    property FIXED_BBOX [list 0 0 [iu $width] [iu $height]]
+    property LEFsite $::omdcvs::template::site_name
+    property LEFsymmetry "X Y"
+}
+
+# Magic 8.3 writes an empty MASKHINTS property when the hints were set from
+# Tcl, so they are kept here and written into the saved file by finish, in
+# the file's own units.
+proc omdcvs::layout::implant_boxes {width args} {
+    set boxes {}
+    foreach {y1 y2} $args {
+        lappend boxes 0 [iu $y1] [iu $width] [iu $y2]
+    }
+    return $boxes
+}
+
+proc omdcvs::layout::hints {layer box} {
+    variable mask_hints
+    dict set mask_hints $layer $box
+}
+
+proc omdcvs::layout::port_label {name layer x1 y1 x2 y2 index class use} {
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    label $name c $layer
+    port make $index
+    port class $class
+    port use $use
+}
+
+proc omdcvs::layout::supply_labels {width} {
+    namespace upvar ::omdcvs::template height height nwell_edge edge
+    variable cell
+    set ports [dict get [omdcvs::topology::cell $cell] ports]
+    set index [lsearch -exact [dict keys $ports] VPWR]
+    set x [omdcvs::template::column_x 0]
+    port_label VPWR metal1 0 [expr {$height - 0.24}] $width [expr {$height + 0.24}] [expr {$index + 1}] bidirectional power
+    port_label VGND metal1 0 -0.24 $width 0.24 [expr {[lsearch -exact [dict keys $ports] VGND] + 1}] bidirectional ground
+    port_label VPB nwell [expr {$x - 0.085}] [expr {$height - 0.085}] [expr {$x + 0.085}] [expr {$height + 0.085}] \
+        [expr {[lsearch -exact [dict keys $ports] VPB] + 1}] bidirectional power
+    port_label VNB pwell [expr {$x - 0.085}] 0.0 [expr {$x + 0.085}] 0.085 \
+        [expr {[lsearch -exact [dict keys $ports] VNB] + 1}] bidirectional ground
+}
+
+proc omdcvs::layout::signal_pin {name column track} {
+    variable cell
+    set directions [dict get [omdcvs::topology::cell $cell] ports]
+    set ports [dict keys $directions]
+    set x [omdcvs::template::column_x $column]
+    set y [omdcvs::template::track_y $track]
+    set direction [dict get $directions $name]
+    port_label $name locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] \
+        [expr {[lsearch -exact $ports $name] + 1}] $direction signal
+}
+
+# Place one gencell device so that its channel is centred on x and its
+# diffusion starts at y, then read its parameters back: gencell raises a W
+# under the device's minimum with only a message, so any difference stops
+# here. The template draws the wells, so the device draws none.
+proc omdcvs::layout::device {name size x y args} {
+    variable placed
+    variable cellname
+    set model [omdcvs::sizing::model [dict get $size model]]
+    set requested [list w [dict get $size w] l [dict get $size l] nf [dict get $size nf]]
+
+    load $cellname
+    box values 0 0 0 0
+    magic::gencell sky130::$model $name {*}$requested guard 0 full_metal 0 \
+        viasrc 0 viadrn 0 viagate 0 dev_sub_type {} {*}$args
+    set def [instance list celldef $name]
+    if {$def eq ""} {
+        error "device $name of $cellname: gencell placed no instance of $model"
+    }
+
+    set parameters [cellname list property $def parameters]
+    foreach {key value} $requested {
+        if {![dict exists $parameters $key]} {
+            error "device $name of $cellname: gencell gave no $key where the sizing table has $value"
+        }
+        if {abs([dict get $parameters $key] - $value) > 1e-6} {
+            error "device $name of $cellname: gencell gave $key [dict get $parameters $key] where the sizing table has $value"
+        }
+    }
+
+    lassign [extent $def nmos,pmos,pmoshvt] x1 y1 x2 y2
+    lassign [extent $def *] left bottom
+    load $cellname
+    select cell $name
+    shift [expr {[iu $x] - ($x1 + $x2) / 2 + $left}] [expr {[iu $y] - $y1 + $bottom}]
+    select clear
+    lappend placed $name $def
+    return $def
+}
+
+proc omdcvs::layout::shift {dx dy} {
+    foreach {distance positive negative} [list $dx e w $dy n s] {
+        if {$distance > 0} {
+            move $positive $distance
+        } elseif {$distance < 0} {
+            move $negative [expr {-$distance}]
+        }
+    }
+}
+
+proc omdcvs::layout::extent {def layers} {
+    load $def
+    if {$layers eq "*"} {
+        select top cell
+        set extent [box values]
+    } else {
+        box values -100000 -100000 100000 100000
+        select clear
+        select area $layers
+        set extent [select bbox]
+    }
+    select clear
+    return $extent
+}
+
+proc omdcvs::layout::finish {outdir} {
+    variable placed
+    variable mask_hints
+    variable cellname
+    load $cellname
+    select top cell
+    select clear
+
+    set defs [lsort -unique [dict values $placed]]
+    set staging [file join $outdir .$cellname.[pid]]
+    file delete -force $staging
+    file mkdir $staging
+    try {
+        foreach def [concat $defs [list $cellname]] {
+            cellname filepath $def $staging
+            writeall force $def
+        }
+        set path [file join $staging $cellname.mag]
+        set text [read_file $path]
+        if {![regexp -line {^magscale 1 2$} $text]} {
+            error "$cellname.mag was not saved at magscale 1 2, so its mask hints would be scaled"
+        }
+        set lines {}
+        foreach line [split $text \n] {
+            if {[regexp {^string MASKHINTS_} $line]} {
+                continue
+            }
+            if {$line eq "<< end >>"} {
+                dict for {layer box} $mask_hints {
+                    lappend lines "string MASKHINTS_$layer [join $box]"
+                }
+            }
+            lappend lines $line
+        }
+        write_file $path [join $lines \n]
+        foreach file [glob -directory $staging *.mag] {
+            file rename -force $file [file join $outdir [file tail $file]]
+        }
+        foreach def [concat $defs [list $cellname]] {
+            cellname filepath $def $outdir
+        }
+    } finally {
+        file delete -force $staging
+    }
+}
+
+proc omdcvs::layout::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc omdcvs::layout::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc omdcvs::layout::draw {name drive outdir} {
+    variable cell
+    variable cellname
+    variable mask_hints
+    set cell $name
+    set cellname [omdcvs::topology::cell_name $name $drive]
+    set mask_hints [dict create]
+    begin $cellname
+    draw_$name $drive
+    finish $outdir
+}
+
+proc omdcvs::layout::draw_inv {drive} {
+    set sizes [omdcvs::sizing::devices inv $drive]
+    set n [dict get $sizes MN]
+    set p [dict get $sizes MP]
+    set width 1.38
+    set gate 0.69
+    set source 0.47
+    set drain 0.91
+    set n_bottom 0.52
+    set p_bottom [expr {$::omdcvs::template::nwell_edge + 0.18}]
+    set n_top [expr {$n_bottom + [dict get $n w]}]
+    set p_top [expr {$p_bottom + [dict get $p w]}]
+
+    frame $width
+    device MN $n $gate $n_bottom topc 1 botc 0
+    device MP $p $gate $p_bottom topc 0 botc 1
+    load $::omdcvs::layout::cellname
+
+    # gate
+    rect locali [expr {$gate - 0.085}] [expr {$n_top + 0.19}] [expr {$gate + 0.085}] [expr {$p_bottom - 0.235}]
+
+    # sources to the rails
+    rect locali [expr {$source - 0.085}] 0 [expr {$source + 0.085}] [expr {$n_bottom + 0.1}]
+    rect locali [expr {$source - 0.085}] [expr {$p_top - 0.1}] [expr {$source + 0.085}] $::omdcvs::template::height
+
+    # output, jogged right of the gate contacts onto a pin column
+    set column [omdcvs::template::column_x 2]
+    rect locali [expr {$drain - 0.085}] [expr {$n_bottom - 0.02}] [expr {$column + 0.085}] [expr {$n_top + 0.02}]
+    rect locali [expr {$drain - 0.085}] [expr {$p_bottom - 0.02}] [expr {$column + 0.085}] [expr {$p_top + 0.02}]
+    rect locali [expr {$column - 0.085}] [expr {$n_bottom - 0.02}] [expr {$column + 0.085}] [expr {$p_top + 0.02}]
+
+    supply_labels $width
+    signal_pin A 1 5
+    signal_pin Y 2 5
+    property LEFclass CORE
+}
+
+proc omdcvs::layout::tie {diffusion contact x1 y1 x2 y2 contact_y li_y1 li_y2} {
+    rect $diffusion $x1 $y1 $x2 $y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    rect $contact [expr {$x - 0.085}] [expr {$contact_y - 0.085}] [expr {$x + 0.085}] [expr {$contact_y + 0.085}]
+    rect locali [expr {$x - 0.165}] $li_y1 [expr {$x + 0.165}] $li_y2
+}
+
+proc omdcvs::layout::draw_tap {drive} {
+    set width 0.92
+    frame $width 1
+    tie psubdiff psubdiffcont 0.285 0.32 0.635 0.79 0.555 0 0.72
+    tie nsubdiff nsubdiffcont 0.285 3.26 0.635 3.76 3.51 3.35 $::omdcvs::template::height
+    supply_labels $width
+    property LEFclass "CORE WELLTAP"
+}
+
+proc omdcvs::layout::draw_fill {drive} {
+    set width 0.46
+    frame $width
+    supply_labels $width
+    property LEFclass "CORE SPACER"
+}

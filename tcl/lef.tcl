@@ -1,0 +1,60 @@
+namespace eval omdcvs::lef {}
+
+proc omdcvs::lef::site {} {
+    namespace upvar ::omdcvs::template site_name name site_width width height height
+    return [join [list \
+        "VERSION 5.7 ;" \
+        "BUSBITCHARS \"\[\]\" ;" \
+        "DIVIDERCHAR \"/\" ;" \
+        "" \
+        "SITE $name" \
+        "  SYMMETRY Y ;" \
+        "  CLASS CORE ;" \
+        [format "  SIZE %.3f BY %.3f ;" $width $height] \
+        "END $name" \
+        "" \
+        "END LIBRARY"] \n]\n
+}
+
+proc omdcvs::lef::tracks {} {
+    namespace upvar ::omdcvs::template column_first column_first column_pitch column_pitch \
+        track_first track_first track_pitch track_pitch routing_tracks routing_tracks
+    set lines [list [format "make_tracks li1 -x_offset %.2f -x_pitch %.2f -y_offset %.2f -y_pitch %.2f" \
+        $column_first $column_pitch $track_first $track_pitch]]
+    dict for {layer grid} $routing_tracks {
+        lappend lines [format "make_tracks %s -x_offset %.2f -x_pitch %.2f -y_offset %.2f -y_pitch %.2f" \
+            $layer {*}$grid]
+    }
+    return [join $lines \n]\n
+}
+
+# Magic writes the abstract with every shape that is not a pin under OBS.
+proc omdcvs::lef::write_cell {cellname outdir} {
+    load [file join $outdir $cellname]
+    set staging [file join $outdir .$cellname.lef.[pid]]
+    file delete -force $staging
+    file mkdir $staging
+    try {
+        lef write [file join $staging $cellname.lef] -hide
+        file rename -force [file join $staging $cellname.lef] [file join $outdir $cellname.lef]
+    } finally {
+        file delete -force $staging
+    }
+}
+
+# merge cell abstracts into one library file, dropping each one's header
+proc omdcvs::lef::merge {paths} {
+    set body {}
+    foreach path $paths {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        set start [string first "MACRO " $text]
+        set end [string last "END LIBRARY" $text]
+        if {$start < 0 || $end < $start} {
+            error "$path holds no MACRO before END LIBRARY"
+        }
+        append body [string trimright [string range $text $start [expr {$end - 1}]]] \n\n
+    }
+    return "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n\n${body}END LIBRARY\n"
+}

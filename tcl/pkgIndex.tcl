@@ -1,0 +1,1 @@
+package ifneeded omdcvs 0.1 [list source [file join $dir omdcvs.tcl]]
