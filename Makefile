@@ -22,7 +22,7 @@ define magic_run
 		| $(MAGIC) >$(2).log 2>&1 || { tail -n 5 $(2).log; exit 1; }
 endef
 
-.PHONY: all cells views test unit check signoff pending install release clean
+.PHONY: all cells views test unit check signoff pending results install release clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -77,11 +77,26 @@ check: $(CHECKS)
 signoff: views
 	$(SIGNOFF) run signoff/omdcvs.toml
 
+results: views
+	@mkdir -p doc/results
+	{ echo "# written by make results from signoff run signoff/omdcvs.toml -v"; $(SIGNOFF) run signoff/omdcvs.toml -v; } >doc/results/signoff.txt.tmp
+	mv doc/results/signoff.txt.tmp doc/results/signoff.txt
+
 pending:
-	@echo "signoff/pending:"
+	@echo "signoff/results: views
+	@mkdir -p doc/results
+	{ echo "# written by make results from signoff run signoff/omdcvs.toml -v"; $(SIGNOFF) run signoff/omdcvs.toml -v; } >doc/results/signoff.txt.tmp
+	mv doc/results/signoff.txt.tmp doc/results/signoff.txt
+
+pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: unit views check signoff pending
+test:
+	$(MAKE) views
+	$(MAKE) check
+	$(MAKE) unit
+	$(MAKE) signoff
+	$(MAKE) pending
 
 install:
 	mkdir -p $(INSTALL_DIR)

@@ -1,0 +1,273 @@
+omdcvs reference manual
+=======================
+
+omdcvs generates a SKY130 standard-cell library of dual-rail DCVSL domino cells and the handshake cell that times each stage of a self-timed pipeline, following the pipeline of the thesis "An ALU Design using a Novel Asynchronous Pipeline Architecture" (sections 2.1.2, 2.1.3 and 3.2). The package runs inside Magic. Every transistor is a ``magic::gencell`` instance of a sky130_fd_pr device, placed and wired on li1 and met1 by Tcl procedures, and the CDL of each cell is written from the same sizing table and topology that the layout generator reads.
+
+The first cells are omdcvs_inv_1, omdcvs_tap and omdcvs_fill. They fix the template that every later cell is drawn on.
+
+Template
+--------
+
+Every row cell is drawn on one template, whose numbers are kept in tcl/template.tcl. The layout generator and the project's template check both read them from there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - site
+     - omdcvs_site, 0.46 um by 4.08 um, CLASS CORE, SYMMETRY Y
+   * - horizontal tracks
+     - 12 at a pitch of 0.34 um, the first at y = 0.17 um
+   * - vertical li1 columns
+     - pitch 0.46 um, the first at x = 0.23 um
+   * - rails
+     - VGND and VPWR on met1, 0.48 um wide, centred on y = 0 and y = 4.08 um, with a 0.34 um li1 rail and one mcon a site under each
+   * - signal pins
+     - li1, 0.17 um square, centred on a crossing of the track grid
+   * - nwell
+     - from y = 2.72 um to 0.19 um above the top edge, and 0.19 um past each side
+   * - implants
+     - nsdm from 0.19 um below the bottom edge up to y = 2.72 um, psdm from there to 0.19 um above the top edge
+   * - cell width
+     - a whole number of sites, at most 29 um
+   * - keep-outs
+     - diffusion at least 0.135 um inside every edge of the cell, li1 other than the rails at least 0.085 um inside its sides
+
+Flipped rows share their rails, and the well and implants that run 0.19 um past the edges overlap the same layers of the neighbouring row. The tracks file gives li1 the column and track pitches of the template and the layers above li1 the pitches of the PDK's technology LEF (sky130_fd_sc_hd__nom.tlef), which the rows use for routing. The rows do not abut sky130_fd_sc_hd, because the heights differ.
+
+The tap cell inverts the implants, with psdm over its p tie and nsdm over its n tie. It keeps bands of the ordinary implants 0.19 um deep at its top and bottom edges and stands its inverted implants 0.38 um back from the nwell edge. Where a tap's implants met a neighbour's at a single point, the PDK's nsdm and psdm width and spacing rules failed at that corner, so this spacing is part of the template (tap_implant_gap).
+
+The width limit comes from the latch-up rule. Cells have no well ties of their own, and a tap outside the cell reaches about 14.8 um, so no diffusion may lie farther than that from the cell's sides.
+
+Choice of the nwell edge
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The nwell edge is at y = 2.72 um, eight tracks above the bottom edge. It was chosen once, from floorplan sketches of fa_1 and cmp42_1, before any DCVSL cell was drawn, and it does not move for one cell.
+
+The sketches count the devices of the DCVSL cells that the architecture describes. Each output pair is one DCVSL gate with two precharge pfets, two hvt keepers, two output inverters, two hold nfets and one footer. The sum pair uses a shared XOR3 tree of ten nfets and the carry pair a shared majority tree of eight.
+
+.. list-table:: Device counts of the sketches
+   :header-rows: 1
+
+   * - cell
+     - DCVSL gates
+     - tree nfets
+     - other nfets
+     - pfets
+     - estimated width
+   * - fa_1
+     - 2
+     - 18
+     - 10
+     - 12
+     - about 8.3 um (18 sites)
+   * - cmp42_1
+     - 4
+     - 36
+     - 20
+     - 24
+     - about 14.5 um (32 sites)
+
+Devices of a stack share diffusion at the contacted pitch of 0.44 um, where neighbouring gate contacts must alternate between the top and the bottom of the gates. Pfets connect only between VPWR and a node, so they form short groups around shared VPWR diffusion with their gate contacts on one side at a pitch of about 0.54 um. In one row, the 56 nfets of cmp42_1 would need about 27 um, which leaves no room under the 29 um limit, so the p region must hold two rows of nfets. The vertical budget below comes from the geometry of the gencell devices (a gate contact's li1 lies 0.19 um to 0.36 um beyond the nfet diffusion and 0.235 um to 0.405 um beyond the pfet diffusion) and the PDK's spacing rules.
+
+.. list-table:: Vertical budget with the nwell edge at 2.72 um
+   :header-rows: 1
+
+   * - y (um)
+     - what lies there
+   * - 0 to 0.17
+     - VGND li1 rail
+   * - 0.34 to 0.67
+     - row 1 gate contacts, bottom band
+   * - 0.70 to 1.12
+     - row 1 nfet diffusion, W = 0.42 um
+   * - 1.23 to 1.56
+     - row 1 gate contacts, middle band (poly pads)
+   * - 1.90 to 2.38
+     - row 2 nfet diffusion, W up to 0.48 um, its poly end 0.21 um clear of the middle band
+   * - 2.38 to 2.72
+     - ndiff to nwell spacing of 0.34 um, shared band of row 2 and pfet gate contacts
+   * - 2.90 to 3.72
+     - pfet diffusion, W up to 0.82 um, 0.18 um inside the nwell
+   * - 3.91 to 4.08
+     - VPWR li1 rail, 0.17 um clear of the pfet drain li1
+
+A lower edge leaves no room for the second nfet row, because the two rows with the middle band and the ndiff to nwell spacing need 2.66 um above the bottom edge. A higher edge narrows the pfets. At 3.06 um the widest pfet with its contacts would be 0.48 um, and the output and precharge stages would need more fingers and width. The edge at 2.72 um is the lowest point on the half-track grid that holds both nfet rows, and it leaves the pfets 0.82 um.
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - role
+     - device
+   * - evaluate tree, footer, hold nfet, output pull-down
+     - sky130_fd_pr__nfet_01v8
+   * - precharge, output pull-up
+     - sky130_fd_pr__pfet_01v8
+   * - keeper
+     - sky130_fd_pr__pfet_01v8_hvt
+
+Every L is at least 0.15 um and every W at least 0.42 um. No cell draws the standard-cell marker (81/4), because a narrower gate under it extracts as special_nfet_01v8, which Netgen does not match to nfet_01v8. The sizing table, tcl/sizing.tcl, gives the model, W, L and nf of every device of every cell at every drive, and W is per finger.
+
+gencell raises a W below the device's minimum with only a message. The generator therefore reads the parameters of each placed instance back and stops with an error that names the device when W, L or nf differ from the table. The gencell devices draw no well of their own, because the template draws the nwell.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - devices
+     - width (um)
+     - area (um²)
+   * - omdcvs_inv_1
+     - Y = !A
+     - 2
+     - 1.38
+     - 5.63
+   * - omdcvs_tap
+     - ties VPB to VPWR and VNB to VGND
+     - 0
+     - 0.92
+     - 3.75
+   * - omdcvs_fill
+     - filler
+     - 0
+     - 0.46
+     - 1.88
+
+The areas are those of ``signoff run signoff/omdcvs.toml``, recorded in doc/results/signoff.txt. omdcvs_inv_1 is as wide as sky130_fd_sc_hd__inv_1 (1.38 um by 2.72 um, 3.75 um²) and 1.5 times its area, which is the ratio of the heights.
+
+.. list-table:: Ports of omdcvs_inv_1
+   :header-rows: 1
+
+   * - port
+     - direction
+     - layer
+     - position (um)
+   * - A
+     - input
+     - li1
+     - 0.69, 1.87
+   * - Y
+     - output
+     - li1
+     - 1.15, 1.87
+   * - VPWR
+     - supply
+     - met1
+     - rail at y = 4.08
+   * - VGND
+     - ground
+     - met1
+     - rail at y = 0
+   * - VPB
+     - nwell
+     - nwell
+     -
+   * - VNB
+     - substrate
+     - pwell
+     -
+
+omdcvs_inv_1 has an nfet of W = 0.52 um and a pfet of W = 0.82 um, both with L = 0.15 um. The pfet is the widest that the p region takes with its gate contact below the diffusion. The output is jogged on li1 to the column right of the drains, so that the gate contacts keep their spacing.
+
+omdcvs_tap and omdcvs_fill have the ports VPWR, VGND, VPB and VNB. The tap has a p tie of 0.35 um by 0.47 um over the substrate and an n tie of 0.35 um by 0.50 um in the nwell, each with one contact and li1 to its rail. It is two sites wide, because a tie with its contact enclosure does not fit in one site with diffusion 0.135 um inside the sides. The filler draws the rails, the nwell and the implants.
+
+Package
+-------
+
+``package require omdcvs`` loads tcl/pkgIndex.tcl, which Magic finds through TCLLIBPATH (the Makefile sets it) or after ``make install``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - writes
+   * - ``omdcvs::cell inv -drive 1 ?-out DIR?``
+     - omdcvs_inv_1.mag with its gencell subcells, and omdcvs_inv_1.cdl
+   * - ``omdcvs::cell tap ?-out DIR?``
+     - omdcvs_tap.mag and omdcvs_tap.cdl
+   * - ``omdcvs::cell fill ?-out DIR?``
+     - omdcvs_fill.mag and omdcvs_fill.cdl
+
+The folder is the current one unless ``-out`` names another, which is created if needed. An unknown cell, a drive that the cell does not have, an option that the command does not take, or an ``-out`` that is a file or cannot be created stops the command with an error that names it. The layout is written into a staging folder and renamed into place, and the CDL is written to a temporary name and renamed, so a failing call leaves the files already in place untouched.
+
+Magic 8.3 writes an empty MASKHINTS property when the mask hints were set from Tcl. The generator therefore writes the implant hints into the saved .mag file itself, in the file's units, and stops if the file was not saved at magscale 1 2.
+
+Build
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - what it makes
+   * - ``make`` or ``make views``
+     - the layouts and CDL in build/cells, the LEF of each cell, the GDS in build/gds, and build/lib with the merged LEF, site LEF, tracks file and CDL
+   * - ``make cells``
+     - the layouts and CDL only
+   * - ``make check``
+     - the project's template, pin-grid and sizing checks on every built cell
+   * - ``make test``
+     - views, checks, tcltest cases, ``signoff run`` and the pending list
+   * - ``make release``
+     - copies build/lib into the committed lib/
+   * - ``make install``
+     - links tcl/ into a folder on Magic's auto_path
+
+Verification
+------------
+
+``signoff run signoff/omdcvs.toml`` judges the library. For these cells it runs DRC (the PDK's KLayout deck and Magic's full rules, with each cell between taps), abutment of every pair in every flip, LVS against the emitted CDL, extraction, the LEF against the layout, originality against the PDK's cells, the committed views against rebuilt ones, the tap and filler benches as spec rows, and the faults. The project writes no runner or test for any of these.
+
+The project's own checks read the GDS that Magic writes from each built cell, the cell's .mag file and the sizing table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - what it holds
+   * - template
+     - the nwell, nsdm and psdm edges lie where the template puts them, the width is a whole number of sites and at most 29 um, the rails are met1 of the template's width across the cell, and every diffusion keeps its distance from the edges
+   * - pin grid
+     - every signal port has one pin on li1, centred on a crossing of the track grid
+   * - sizing
+     - every entry of the sizing table keeps the device rules and the model of its role, and every gencell instance of a built cell matches its entry
+
+Tap and filler benches
+~~~~~~~~~~~~~~~~~~~~~~
+
+A tap and a filler have no logic, so a bench stands in for the logic check of each. Both benches ramp VPWR from 0 V to VDD in 1 ns with VGND at 0 V, leave VPB and VNB on 1 TΩ to ground, and report the charge drawn from VPWR divided by VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - spec row
+     - limit
+     - tt_027C
+     - ss_125C
+   * - tap_rail_capacitance
+     - at least 0.30 fF
+     - 0.460 fF
+     - 0.460 fF
+   * - fill_rail_capacitance
+     - 0.04 fF to 0.15 fF
+     - 0.077 fF
+     - 0.077 fF
+
+In the tap, the ties merge the nwell into VPWR and the substrate into VGND, so the junction between the nwell and the substrate lies between the rails. Without a tie it hangs on a floating node in series. In ``signoff sim`` runs on copies of the project with one tie removed, the figure fell to 0.219 fF without the n tie and to 0.162 fF without the p tie, and the limit of 0.30 fF lies between those and the intact 0.460 fF. Both copies are kept as the faults tap_without_n_tie and tap_without_p_tie, which must fail the row. Netgen does not judge a tap's ties in its own cell, so this row is the check that does.
+
+The filler's figure is the load that it adds between the supplies, through the rails' coupling and the floating nwell and substrate. Its limits are half and twice the extracted value. A short between the rails would draw a current through the whole ramp and read far above the upper limit. No fault of the filler is planted yet.
+
+The figures do not move between the corners, because the extracted netlist holds only capacitors for these cells. Each was compared with a hand calculation from the extracted netlist. The tap's netlist holds one capacitor of 0.46024 fF between VGND and VPWR, and the bench reports 0.46026 fF. The filler's netlist holds six capacitors among VPWR, VGND and its two floating well nodes, and solving that network by hand for the capacitance between the rails gives 0.07704 fF, as the bench reports.
+
+Results
+-------
+
+doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run drc, abutment, lvs, pex, lef, original, rebuilt, spec and faults passed for the three cells. The routed check and the logic, liberty and arcs checks of omdcvs_inv_1 are open and listed in signoff/pending, because no block and no characterisation exist yet.

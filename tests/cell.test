@@ -1,0 +1,110 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set magicrc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] omdcvs-cell-test-[pid]]
+
+# Magic ignores errors in a script, so each run reports the first error on
+# standard error and leaves with exit code 1.
+proc magic_run {script {workdir ""}} {
+    global root magicrc
+    if {$workdir eq ""} {
+        set workdir $root
+    }
+    set commands "if {\[catch {package require omdcvs; $script} message\]} {puts stderr \"ERROR: \$message\"; exit 1}\nquit -noprompt\n"
+    set here [pwd]
+    cd $workdir
+    try {
+        set code [catch {exec env TCLLIBPATH=[file join $root tcl] magic -dnull -noconsole -rcfile $magicrc << $commands 2>@1} output]
+    } finally {
+        cd $here
+    }
+    set errors [lsearch -all -inline [split $output \n] "ERROR: *"]
+    return [list $code [join $errors \n]]
+}
+
+proc file_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc fresh {name} {
+    global scratch
+    set path [file join $scratch $name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+
+test cell-1.1 {an unknown cell stops with its name} -body {
+    magic_run {omdcvs::cell nand -drive 1 -out build/unused}
+} -match glob -result {1 {ERROR: unknown cell "nand"*}}
+
+test cell-1.2 {an unknown drive stops with its value} -body {
+    magic_run {omdcvs::cell inv -drive 3 -out build/unused}
+} -match glob -result {1 {ERROR: omdcvs::cell: unknown drive "3" for cell "inv"*}}
+
+test cell-1.3 {a one-size cell takes no drive} -body {
+    magic_run {omdcvs::cell tap -drive 1 -out build/unused}
+} -match glob -result {1 {ERROR: omdcvs::cell: cell "tap" has one size*}}
+
+test cell-1.4 {an -out that is a file stops with its path} -body {
+    set folder [fresh out-file]
+    close [open [file join $folder taken] w]
+    magic_run "omdcvs::cell inv -drive 1 -out [file join $folder taken]"
+} -match glob -result {1 {ERROR: omdcvs::cell: -out "*/taken" is a file, not a folder}}
+
+test cell-1.5 {an -out that cannot be created stops with its path} -body {
+    set folder [fresh out-under-file]
+    close [open [file join $folder taken] w]
+    magic_run "omdcvs::cell inv -drive 1 -out [file join $folder taken inside]"
+} -match glob -result {1 {ERROR: omdcvs::cell: cannot create the -out folder "*/taken/inside"*}}
+
+test cell-1.6 {an unknown option stops with its name} -body {
+    magic_run {omdcvs::cell inv -drive 1 -folder build/unused}
+} -match glob -result {1 {ERROR: omdcvs::cell: unknown option "-folder"*}}
+
+test cell-2.1 {the user's call writes layout and CDL into the current folder} -body {
+    set folder [fresh user]
+    set result [magic_run {omdcvs::cell inv -drive 1; omdcvs::cell tap; omdcvs::cell fill} $folder]
+    list $result [lsort [lmap path [glob -directory $folder omdcvs_*] {file tail $path}]] \
+        [llength [glob -nocomplain -directory $folder sky130_fd_pr__*.mag]]
+} -result {{0 {}} {omdcvs_fill.cdl omdcvs_fill.mag omdcvs_inv_1.cdl omdcvs_inv_1.mag omdcvs_tap.cdl omdcvs_tap.mag} 2}
+
+test cell-2.2 {a W that gencell raises stops with the device and keeps the good files} -body {
+    set folder [fresh readback]
+    magic_run "omdcvs::cell inv -drive 1 -out $folder"
+    set layout [file_text [file join $folder omdcvs_inv_1.mag]]
+    set netlist [file_text [file join $folder omdcvs_inv_1.cdl]]
+    set result [magic_run "dict set omdcvs::sizing::table inv 1 MN w 0.30; omdcvs::cell inv -drive 1 -out $folder"]
+    list $result [expr {[file_text [file join $folder omdcvs_inv_1.mag]] eq $layout}] \
+        [expr {[file_text [file join $folder omdcvs_inv_1.cdl]] eq $netlist}] \
+        [lmap path [glob -nocomplain -directory $folder -types hidden *] {
+            if {[file tail $path] in {. ..}} continue
+            set path
+        }]
+} -result {{1 {ERROR: device MN of omdcvs_inv_1: gencell gave w 0.42 where the sizing table has 0.30}} 1 1 {}}
+
+test cell-2.3 {the CDL comes from the sizing table, not the layout} -body {
+    package require omdcvs
+    omdcvs::cdl::subcircuit inv 1
+} -result {.SUBCKT omdcvs_inv_1 A Y VPWR VGND VPB VNB
+*.PININFO A:I Y:O VPWR:B VGND:B VPB:B VNB:B
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 nf=1 m=1
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15 nf=1 m=1
+.ENDS omdcvs_inv_1
+}
+
+test cell-2.4 {cell names parse back to cell and drive} -body {
+    package require omdcvs
+    list [omdcvs::topology::parse_name omdcvs_inv_1] [omdcvs::topology::parse_name omdcvs_tap] \
+        [catch {omdcvs::topology::parse_name omdcvs_nand_2} message] $message
+} -match glob -result {{inv 1} {tap {}} 1 {unknown cell "nand"*}}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,30 @@
+# omdcvs
+
+omdcvs is a Tcl package for Magic that generates a SKY130 standard-cell library of dual-rail DCVSL domino logic and the handshake cell that times each stage of a self-timed pipeline. It draws every transistor as a `magic::gencell` instance of a sky130_fd_pr device, wires the cells on li1 and met1, and writes each cell's layout, CDL, LEF, and the site and tracks files that OpenROAD needs for its rows. The CDL comes from the sizing table and the topology, never from the layout.
+
+This release holds omdcvs_inv_1, omdcvs_tap and omdcvs_fill on the library's 4.08 um template. The DCVSL cells, the handshake cell, characterisation and the routed block are still to come, and signoff/pending lists each of them. The reference manual is doc/omdcvs.rst.
+
+## Set-up
+
+| command | what it does |
+|---|---|
+| `make` | builds every cell and its views into build/ |
+| `make test` | builds everything, runs the project's checks and tcltest cases, and runs `signoff` on the library |
+
+`make release` copies the built LEF, site, tracks file and CDL into lib/, which is committed. `make install` links tcl/ into /usr/local/share/tcltk (set `INSTALL_DIR` for another folder on Magic's auto_path), so that `package require omdcvs` works without TCLLIBPATH.
+
+The tools are Magic with the sky130A PDK under `PDK_ROOT` (default /opt/pdk), KLayout, Netgen, ngspice, OpenROAD, tclsh with tcllib, and `signoff`. `.ci/run` installs the distribution packages and stops with a message naming any tool that is missing.
+
+## Use in Magic
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+    package require omdcvs
+    omdcvs::cell inv -drive 1
+    omdcvs::cell tap
+    omdcvs::cell fill
+
+Each call writes CELL.mag, the gencell subcells it uses, and CELL.cdl into the current folder, or into the folder given with `-out DIR`. An unknown cell, an unknown drive or an `-out` folder that cannot be written stops the call with an error that names it, and a file already in place is never replaced by a partial one.
+
+## Sign-off
+
+The library is signed off by `signoff`, a command installed on the project's machines and not part of this repository. `make test` runs `signoff run signoff/omdcvs.toml` on what it has just built. The last line of that run is the verdict, and only a last line `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, which is the state of this release.
