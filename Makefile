@@ -83,12 +83,7 @@ results: views
 	mv doc/results/signoff.txt.tmp doc/results/signoff.txt
 
 pending:
-	@echo "signoff/results: views
-	@mkdir -p doc/results
-	{ echo "# written by make results from signoff run signoff/omdcvs.toml -v"; $(SIGNOFF) run signoff/omdcvs.toml -v; } >doc/results/signoff.txt.tmp
-	mv doc/results/signoff.txt.tmp doc/results/signoff.txt
-
-pending:"
+	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
 test:

@@ -106,5 +106,13 @@ test cell-2.4 {cell names parse back to cell and drive} -body {
         [catch {omdcvs::topology::parse_name omdcvs_nand_2} message] $message
 } -match glob -result {{inv 1} {tap {}} 1 {unknown cell "nand"*}}
 
+test cell-3.1 {make install puts the package on a folder that Magic searches} -body {
+    set folder [fresh install]
+    exec make -s -C $root install INSTALL_DIR=$folder 2>@1
+    set commands "lappend auto_path $folder\nif {\[catch {package require omdcvs} version\]} {puts stderr \"ERROR: \$version\"; exit 1}\nputs \"VERSION \$version \[info commands omdcvs::cell\]\"\nquit -noprompt\n"
+    set output [exec env -u TCLLIBPATH magic -dnull -noconsole -rcfile $magicrc << $commands 2>@1]
+    list [file type [file join $folder omdcvs]] [lsearch -inline [split $output \n] "VERSION *"]
+} -result {link {VERSION 0.1 ::omdcvs::cell}}
+
 file delete -force $scratch
 cleanupTests
