@@ -1,0 +1,303 @@
+Design review
+=============
+
+The omdcvs cells are dual-rail DCVSL domino gates and a handshake cell, built
+from gencell instances on one 4.08 um template and sized from one table.
+Before any cell was drawn, the plan of this design (the architecture) was
+reviewed against the requirements. Concrete cases were worked through it at
+the worst corners with real loads, its time budget was recomputed, and only
+faults that could be shown with a failing case were reported. The plan was
+then fixed. The figures in the table are estimates from proxy netlists, made
+with short ngspice runs on the PDK's models and a gencell probe in Magic before
+any layout existed. They give signs and sizes, not final values. No fix eases
+a requirement.
+
+Row 10 was not found by the review. It comes from the project's first sign-off
+run. A row whose covering test belongs to a later part of the work says so, and
+gives the key under which signoff/pending lists it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 12 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_125C the off precharge pfet_01v8 was estimated to leak 0.3 to
+       0.6 nA into a precharged node, and an off tree path to sink only about
+       2 to 8 pA. A node with its keeper tied off would then stay within 8 mV
+       of VDD for a whole millisecond, so the planted keeper fault could not
+       fail a plain hold test.
+     - Breaks a requirement, and the faults check would fail.
+     - The retention bench first disturbs the node by charge sharing, with the
+       inputs arriving in the worst order and stopping one device short of a
+       path. It then holds the last device's gate at 0.4 V for the hold
+       window, and the node must stay above 90 % of VDD. Without its keeper
+       the node was estimated to fall in about 1.3 us. Dynamic nodes are
+       labelled in the top cell so that a bench can probe them in a faulted
+       layout.
+     - Not built yet. The retention bench comes with the benches of fa_1 and
+       hs_1 (``library:bench:retention``), and the keeper fault with it
+       (``library:fault:keeper_gate_disconnected``).
+   * - 2
+     - cmp42_1 has two DCVSL levels. At tt_027C its path from X1 to SUM was
+       estimated at 220 to 290 ps and hs_1 at 140 to 175 ps, a margin of about
+       -80 to -110 ps. No input pair that hs_1 could watch covers the inner
+       level.
+     - Blocks the design.
+     - In a stage of cmp42 cells, hs_1 watches its pair through one dbuf_1
+       enabled by the stage's EN, so the guarding path has two domino levels
+       as the logic does. The margin bench pairs every logic cell with the
+       path that guards it in the block.
+     - Not built yet. The margin bench (``library:bench:margin``) covers it
+       once cmp42_1 and dbuf_1 are drawn (``library:cell:omdcvs_cmp42_1``,
+       ``library:cell:omdcvs_dbuf_1``).
+   * - 3
+     - The margin of an intact fa over hs_1 was estimated at about one NOR
+       delay, about 14 ps at ff_n40C (fa 91 ps, hs_1 105 ps). fa_4 at 20 fF
+       would be slower than hs_1 if only its output stage grew.
+     - Breaks a requirement at a further corner and a higher drive.
+     - The margin is stated relative to the logic delay (at least 15 %) and
+       must hold at all five corners. Each drive is benched at its rated load.
+       The sizing table scales the trees, footer and precharge devices with
+       the output stage, and the inverter and NOR of hs_1 are sized for
+       ff_n40C.
+     - Not built yet. The margin bench at every drive
+       (``library:bench:margin``) and the further corners of ``make corners``
+       (``library:corner:ff_125C``, ``library:corner:ff_n40C``,
+       ``library:corner:ss_n40C``).
+   * - 4
+     - A 0.36 um nfet can be neither drawn, matched nor simulated. gencell
+       raises W to its minimum of 0.42 um with only a message, so CDL and
+       layout would differ by 17 %. Under 81/4 a narrower gate extracts as
+       special_nfet_01v8, which netgen does not equate with nfet_01v8, and the
+       nfet_01v8 model bins start at 0.42 um.
+     - Blocks every cell sized at 0.36 um.
+     - Every nfet is at least 0.42 um wide, which meets the requirement's
+       floor, and no cell draws 81/4. The generator reads back every gencell
+       instance and stops with an error naming the device when W, L or nf
+       differs from the sizing table.
+     - The sizing rules of tcl/sizing.tcl (``w_min`` 0.42 um, ``l_min``
+       0.15 um), the read-back in ``proc device`` of tcl/layout.tcl, and
+       tcltest case cell-2.2 in tests/cell.test, where a W of 0.30 um is
+       raised by gencell to 0.42 um and the run stops naming device MN. The
+       sizing check tests in tests/check.test also cover it.
+   * - 5
+     - A transient was estimated at about 0.22 s for an fa-sized extracted
+       netlist and 0.5 s for a cmp42-sized one, at a 10 ps step on one thread
+       after 9 s of model loading. At the plan's count the single cmp42 deck
+       would take 83 min. The arcs, recounted, need about 730 transients for
+       fa, 530 for ha and 1,900 to 2,400 for cmp42 per corner, which comes to
+       about 66 min of CI on two cores.
+     - Blocks every landing, because CI must end within 60 min.
+     - Decks are split by cell, corner and input pin, each transient measures
+       every output that its edge switches, and the grid is 4 slews by 4
+       loads. The time step is set by measurement, so that halving it moves
+       no delay by more than 0.5 ps. The budget gives the measured time per
+       transient and the count, and ``make test`` is timed once on two cores
+       before the budget is committed.
+     - Not built yet. Characterisation comes with ``omdcvs::views``
+       (``library:command:views``), and the timed two-core run is
+       ``library:timing:two_core_budget``.
+   * - 6
+     - With A and A_N swapped, the arc from A to SUM never switches, so the
+       strict reader of the characteriser stops, make fails and ``signoff``
+       counts a crash rather than a catch. Rebuilding every view for five
+       faults was estimated at about 70 min.
+     - Breaks the fault requirement and the time limit.
+     - Every ``[[fault]]`` entry builds with ``make cells``, which regenerates
+       only the layouts and CDL. The checks that must catch the faults
+       (logic, lvs and spec) work from those.
+     - The faults check of ``signoff run``. The two tie faults of the tap
+       already build with ``make cells``. The five faults of the requirements
+       are not planted yet (``library:fault:fa_rails_swapped``,
+       ``library:fault:cmp42_inputs_swapped``,
+       ``library:fault:keeper_gate_disconnected``,
+       ``library:fault:drive4_finger_short``,
+       ``library:fault:hs_completion_tree_shortened``).
+   * - 7
+     - Run from the user's folder, ``signoff extract signoff/omdcvs.toml``
+       finds no configuration. Run from the package's tree, it would extract
+       the configured layout instead of the one just written, so
+       ``omdcvs::views`` could not follow the user's calls.
+     - Breaks the user's stated calls.
+     - ``omdcvs::views`` extracts the cell from the folder that
+       ``omdcvs::cell`` wrote, through a signoff configuration that it writes
+       into its run folder with the project's extraction settings. make calls
+       both commands with ``-out build/cells``, the layout folder of
+       signoff/omdcvs.toml.
+     - The user's calls of ``omdcvs::cell`` run in a scratch folder outside
+       the repository in tcltest case cell-2.1 of tests/cell.test.
+       ``omdcvs::views`` is not written yet (``library:command:views``), and
+       its part of the call sequence comes with it.
+   * - 8
+     - RESET does not initialise the last stage, whose EN comes from the
+       consumer and is high at rest. An hs node that powers up low then stays
+       low through its hold nfet, AO stays low, and the block deadlocks.
+     - Breaks start-up.
+     - The block's port table requires the consumer's acknowledge to be low
+       and the data inputs to be the spacer while RESET is high. A
+       transistor-level start-up bench starts every dynamic node at 0 V and
+       requires the outputs at the spacer and AO high after reset.
+     - Not built yet. The start-up bench needs a stage of fa_1 with its hs_1
+       (``library:bench:start-up``), and the port rule comes with the block
+       (``library:block:adder``).
+   * - 9
+     - With one gencell per transistor and no shared diffusion, fa_1 was
+       estimated at about 28 um wide and cmp42_1 at about 56 um. A tap outside
+       the cell reaches about 14.8 um, so a cell wider than about 29 um cannot
+       be tapped from the row, and fa_1 would take about 5.7 times the kit's
+       area.
+     - Blocks cmp42_1 and degrades area.
+     - Devices in a stack or a folded group share diffusion, with their
+       gencell instances overlapped at the contacted pitch of 0.44 um and the
+       gate contacts alternating between top and bottom. The p region may hold
+       two rows of nfets, and no cell is wider than 29 um.
+     - The template check limits every cell's width to 29 um (``width_max``
+       in tcl/template.tcl), and its tests in tests/check.test try widths
+       just past and just within the limit. Diffusion sharing is drawn from
+       fa_1 on (``library:cell:omdcvs_fa_1``). The floorplan sketches in the
+       reference manual, section Choice of the nwell edge, estimate about
+       8.3 um for fa_1 and 14.5 um for cmp42_1 with two nfet rows.
+   * - 10
+     - The plan put the tap's inverted implants at the y of the nwell edge and
+       stopped every cell's implants at the cell edge. In the first
+       ``signoff run``, the abutment check and the per-cell DRC failed nsdm.1,
+       nsdm.2, psdm.1 and psdm.2 (0.38 um width and spacing) where a tap's
+       implants met a neighbour's at a corner, at (0, 2.72) and on the shared
+       rail at y = 4.08.
+     - Blocks every row with a tap.
+     - Every cell's nsdm runs 0.19 um below its bottom edge and its psdm
+       0.19 um above its top edge, so flipped rows share them. The tap inverts
+       its implants only between bands of that depth at its edges, and keeps
+       them 0.38 um back from the nwell edge (``implant_overhang`` and
+       ``tap_implant_gap`` in tcl/template.tcl).
+     - The drc and abutment checks of
+       ``signoff run signoff/omdcvs.toml``, and the template check in
+       tests/check.test.
+
+Second review
+-------------
+
+A second review of the plan raised the six cases below. They were found by
+reading the plan and its specification, the requirements. Nothing was
+simulated for them, because none of the parts that they concern is built yet.
+Each case held for the plan as written. The rule that answers a case is now
+the reason of its part's row on the pending list, and the part must follow
+that rule when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 12 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Take 0.5 ns per logic level, 0.6 ns for hs_1, 0.2 ns from precharge to
+       AO, and operands valid at 0. AO1 falls at about 1.2 ns and AO3 at about
+       2.1 ns, so AO2, which is EN of stage 1, rises again at about 2.3 ns
+       whether or not the operands have returned to the spacer. A producer
+       that treats AO as a four-phase acknowledge may withdraw them later, and
+       stage 1 then adds the old operands a second time. The ports also have
+       no characterised delay from which the block generator could pick the
+       last pair, so a pair that comes 2 ns after the watched one has already
+       been acknowledged by AO1. A prompt producer with no skew, as in the
+       Icarus simulation, shows neither fault.
+     - Breaks the block's results with a slow or skewed producer.
+     - The block's port table names the operand pair that must arrive last
+       and the longest time from AO falling to all operands at the spacer.
+       Both are derived over the corners, and the block is simulated at those
+       limits.
+     - Not built yet. The rule is carried by
+       ``library:block:operand_timing``.
+   * - 12
+     - When the consumer stalls and the pipeline fills, stage k waits
+       precharged with valid inputs, and EN rising starts both its logic and
+       hs k. In fa the precharge has charged every internal node of the
+       conducting tree down to the footer, and all of them must discharge. In
+       hs_1 the nodes between the series devices gated by EN stayed low from
+       the last evaluation. The logic is therefore slower than after an input
+       edge, while hs_1 is hardly slower. The margin bench applies only an
+       input edge with EN already high, so it can pass at 1.15 while a full
+       pipeline lacks the margin and precharges stage k-1 too early.
+     - Breaks the timing rule of the pipeline whenever it stalls.
+     - The margin also holds, against the same limit, when valid inputs are
+       applied during precharge and EN rising is the common edge, for every
+       code and drive.
+     - Not built yet. The rule is carried by
+       ``library:bench:margin_from_enable``.
+   * - 13
+     - In an empty folder the user calls ``omdcvs::cell fa -drive 2``,
+       ``omdcvs::cell cmp42 -drive 1``, ``omdcvs::views omdcvs_fa_2`` and
+       ``omdcvs::library -out lib/``, as the requirements do. At the last
+       call only fa_2 has views, cmp42_1 has only its layout and CDL, and no
+       other cell exists. The plan assembles the release from every cell's
+       views and stops on a missing input view, so the last call fails
+       instead of writing the library. CI does not show this, because make
+       builds every cell and view before it calls ``omdcvs::library``.
+     - Breaks the user's stated calls.
+     - ``omdcvs::library`` writes the release from the user's own calls in an
+       empty folder, and generates every missing cell and view first. A test
+       runs exactly those calls.
+     - Not built yet. The rule is carried by ``library:command:library``.
+   * - 14
+     - The plan requires the guarding path to be as deep as the logic. Each
+       of the two adder levels of cmp42_1 has four series devices, but its
+       guard is dbuf_1, two devices deep (A and the footer), followed by hs_1
+       with four. With one adder level as 1.0, hs_1 designed for 1.15 and
+       dbuf_1 at about 0.6, the guard takes about 1.75 against logic of 2.0,
+       where 2.3 is needed. The margin row of cmp42_1 cannot run before
+       dbuf_1 is drawn in step 8, long after hs_1 is fixed and routed.
+       Slowing hs_1 to about 1.7 instead would slow every stage, and could
+       let the shortened hs fault pass the margin of fa_1.
+     - Breaks the timing rule in every stage of cmp42 cells.
+     - The guarding path of cmp42_1 is as deep as its logic. Its first guard
+       level gets always-on series nfets that make it four devices deep, and
+       that path is simulated at schematic level before hs_1 is fixed. This
+       changes the fix of row 2.
+     - Not built yet. The rule is carried by ``library:guard:cmp42``.
+   * - 15
+     - The noise bench pulses each tree input during Enable, when every input
+       is at the spacer. Every SUM path of fa has three data devices in series
+       and every COUT path has two, so with one input pulsed another device
+       of each path is off, and even a full-swing pulse cannot discharge the
+       node. The same holds for ha_1 and cmp42_1. The row therefore passes at
+       any pulse height and with any keeper. It also reads only the output,
+       while the requirement concerns the dynamic node.
+     - Breaks the noise requirement, because its row cannot fail.
+     - For each path, the other inputs are high and the last input is low,
+       and the pulse goes on that last input. The limit holds on the dynamic
+       node as well as on the output.
+     - Not built yet. The rule is carried by ``library:bench:noise``.
+   * - 16
+     - The two-core column of the architecture, section Build time, already
+       sums to 60 min (2, 20, 5, 25 and 8) with no slack, and its
+       characterisation is low. Per corner, three fa cells at 730 transients
+       of 0.22 s take 482 s, ha_1 at 530 takes 117 s, and cmp42_1 at 2,200
+       of 0.5 s takes 1,100 s, about 1,700 s together. Two corners on two
+       cores then take about 28.3 min. One deck per input pin gives these
+       cells 37 decks per corner (7 for each fa, 5 for ha_1 and 11 for
+       cmp42_1), and their 9 s of model loading add about 5.6 min. The step
+       takes about 34 min instead of 20, and the column about 74 min. If the
+       730 transients cover all three fa cells together, the step still takes
+       about 28.5 min and the column about 68.5 min. The 160 transients and 3
+       decks of dbuf_1 add about 1 min more at the fa rate, and the tcltest
+       files and the Icarus simulation are not counted. Row 5 put the total
+       at about 66 min. The overrun shows only once cmp42_1 is built.
+     - Blocks every landing once cmp42_1 is built, because CI must end within
+       60 min.
+     - The two-core budget must fit within 60 min with slack. Grids of 3 by 3
+       and one deck per cell and corner are costed, and ``make test`` is
+       timed on two cores, before cmp42_1 is drawn. The 4 by 4 grid and the
+       decks per input pin of row 5's fix are recosted with them.
+     - Not built yet. The rule is carried by
+       ``library:timing:two_core_budget``.
