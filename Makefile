@@ -24,6 +24,7 @@ endef
 
 .PHONY: all cells views test unit check signoff pending results install release clean
 .DELETE_ON_ERROR:
+.SECONDARY: $(CELLS:%=build/checks/%.layers)
 
 all: views
 
