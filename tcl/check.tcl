@@ -27,9 +27,7 @@ proc omdcvs::check::read_layers {path} {
     if {![file isfile $path]} {
         error "$path: no such file"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [omdcvs::read_file $path]
     if {$text eq ""} {
         error "$path: empty file"
     }
@@ -541,13 +539,6 @@ proc omdcvs::check::sizing_table {args} {
     return $failures
 }
 
-proc omdcvs::check::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc omdcvs::check::mag_property {text key} {
     foreach line [split $text \n] {
         if {[string match "string $key *" $line]} {
@@ -568,7 +559,7 @@ proc omdcvs::check::sizing_layout {cellname celldir args} {
     if {![file isfile $path]} {
         error "no layout $path"
     }
-    set text [read_text $path]
+    set text [omdcvs::read_file $path]
     if {![string match "magic\n*" $text]} {
         error "$path is not a Magic layout"
     }
@@ -594,7 +585,7 @@ proc omdcvs::check::sizing_layout {cellname celldir args} {
             lappend failures "device $device: its cell $def.mag is missing from $celldir"
             continue
         }
-        set subtext [read_text $subcell]
+        set subtext [omdcvs::read_file $subcell]
 
         set gencell [mag_property $subtext gencell]
         if {[catch {omdcvs::sizing::model [dict get $entry model]} model]} {

@@ -200,7 +200,7 @@ proc omdcvs::layout::finish {outdir} {
             writeall force $def
         }
         set path [file join $staging $cellname.mag]
-        set text [read_file $path]
+        set text [omdcvs::read_file $path]
         if {![regexp -line {^magscale 1 2$} $text]} {
             error "$cellname.mag was not saved at magscale 1 2, so its mask hints would be scaled"
         }
@@ -216,7 +216,7 @@ proc omdcvs::layout::finish {outdir} {
             }
             lappend lines $line
         }
-        write_file $path [join $lines \n]
+        omdcvs::write_atomic $path [join $lines \n]
         foreach file [glob -directory $staging *.mag] {
             file rename -force $file [file join $outdir [file tail $file]]
         }
@@ -226,19 +226,6 @@ proc omdcvs::layout::finish {outdir} {
     } finally {
         file delete -force $staging
     }
-}
-
-proc omdcvs::layout::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc omdcvs::layout::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 proc omdcvs::layout::draw {name drive outdir} {

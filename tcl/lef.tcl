@@ -46,9 +46,7 @@ proc omdcvs::lef::write_cell {cellname outdir} {
 proc omdcvs::lef::merge {paths} {
     set body {}
     foreach path $paths {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
+        set text [omdcvs::read_file $path]
         set start [string first "MACRO " $text]
         set end [string last "END LIBRARY" $text]
         if {$start < 0 || $end < $start} {

@@ -3,6 +3,21 @@ namespace eval omdcvs {
     namespace export cell
 }
 
+proc omdcvs::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc omdcvs::write_atomic {path text} {
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
 foreach part {template sizing topology cdl lef check} {
     source [file join $omdcvs::home $part.tcl]
 }
@@ -41,14 +56,6 @@ proc omdcvs::output_folder {command path} {
     }
     file delete $probe
     return $path
-}
-
-proc omdcvs::write_atomic {path text} {
-    set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
 }
 
 proc omdcvs::cell {name args} {
