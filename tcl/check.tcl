@@ -236,7 +236,7 @@ proc omdcvs::check::cell_topology {cellname} {
 
 proc omdcvs::check::template {cellname layers} {
     namespace upvar ::omdcvs::template site_width site_width width_max width_max \
-        height template_height nwell_edge edge rail_width rail_width \
+        height template_height nwell_edge edge rail_width rail_width rail_li_width rail_li_width \
         implant_overhang band tap_implant_gap gap diff_inset inset
     set failures {}
     set tolerance [tolerance]
@@ -327,12 +327,13 @@ proc omdcvs::check::template {cellname layers} {
     }
 
     # rails
-    set half [expr {$rail_width / 2.0}]
     foreach {rail y} [list VGND 0.0 VPWR $template_height] {
-        set low [expr {$y - $half}]
-        set high [expr {$y + $half}]
-        if {![spans_width [shapes $layers met1] $width $low $high]} {
-            lappend failures "met1 does not cover the $rail rail from y [um $low] to [um $high] um across the cell"
+        foreach {layer rail_layer_width} [list met1 $rail_width li1 $rail_li_width] {
+            set low [expr {$y - $rail_layer_width / 2.0}]
+            set high [expr {$y + $rail_layer_width / 2.0}]
+            if {![spans_width [shapes $layers $layer] $width $low $high]} {
+                lappend failures "$layer does not cover the $rail rail from y [um $low] to [um $high] um across the cell"
+            }
         }
     }
 

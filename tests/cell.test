@@ -106,6 +106,20 @@ test cell-2.4 {cell names parse back to cell and drive} -body {
         [catch {omdcvs::topology::parse_name omdcvs_nand_2} message] $message
 } -match glob -result {{inv 1} {tap {}} 1 {unknown cell "nand"*}}
 
+proc without_timestamps {path} {
+    return [lsearch -all -inline -not [split [file_text $path] \n] timestamp*]
+}
+
+test cell-2.5 {a second call, in the same session or a new one, draws the same layout} -body {
+    set folder [fresh rerun]
+    set first [file join $folder first]
+    set result [magic_run "omdcvs::cell inv -drive 1; file mkdir $first; file copy omdcvs_inv_1.mag $first; omdcvs::cell inv -drive 1 -out again" $folder]
+    lappend result [magic_run "omdcvs::cell inv -drive 1" $folder]
+    set reference [without_timestamps [file join $first omdcvs_inv_1.mag]]
+    list $result [expr {[without_timestamps [file join $folder omdcvs_inv_1.mag]] eq $reference}] \
+        [expr {[without_timestamps [file join $folder again omdcvs_inv_1.mag]] eq $reference}]
+} -result {{0 {} {0 {}}} 1 1}
+
 test cell-3.1 {make install puts the package on a folder that Magic searches} -body {
     set folder [fresh install]
     exec make -s -C $root install INSTALL_DIR=$folder 2>@1

@@ -257,6 +257,11 @@ test template-rail-narrow {a VGND rail 0.005 um narrow fails} -body {
         {met1 0.000 -0.235 0.000 0.240 1.380 0.240 1.380 -0.235}
 } -result {{met1 does not cover the VGND rail from y -0.240 to 0.240 um across the cell}}
 
+test template-li1-rail-narrow {a VPWR li1 rail 0.005 um narrow fails} -body {
+    template_of omdcvs_inv_1.layers {0.000 3.910 0.000 4.250 1.380 4.250 1.380 3.910} \
+        {0.000 3.910 0.000 4.245 1.380 4.245 1.380 3.910}
+} -result {{li1 does not cover the VPWR rail from y 3.910 to 4.250 um across the cell}}
+
 test template-diff-inset {diff 0.13 um from the left side fails} -body {
     template_of omdcvs_inv_1.layers {diff 0.325 0.520 0.325 1.040} {diff 0.130 0.520 0.130 1.040}
 } -result {{diff (0.130, 0.520) to (1.055, 1.040) comes within 0.135 um of the cell's edge}}
