@@ -277,18 +277,26 @@ proc omdcvs::layout::draw_inv {drive} {
     property LEFclass CORE
 }
 
-proc omdcvs::layout::tie {diffusion contact x1 y1 x2 y2 contact_y li_y1 li_y2} {
+proc omdcvs::layout::tie {diffusion contact x1 y1 x2 y2 li_y1 li_y2} {
     rect $diffusion $x1 $y1 $x2 $y2
     set x [expr {($x1 + $x2) / 2.0}]
-    rect $contact [expr {$x - 0.085}] [expr {$contact_y - 0.085}] [expr {$x + 0.085}] [expr {$contact_y + 0.085}]
-    rect locali [expr {$x - 0.165}] $li_y1 [expr {$x + 0.165}] $li_y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect $contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.165}] [expr {min($li_y1, $y - 0.165)}] [expr {$x + 0.165}] [expr {max($li_y2, $y + 0.165)}]
 }
 
+# Each tie sits inside its inverted implant with the implant's 0.125 um
+# enclosure, and is 0.41 um wide for the tap's 0.12 um enclosure of its contact.
 proc omdcvs::layout::draw_tap {drive} {
+    namespace upvar ::omdcvs::template height height nwell_edge edge \
+        implant_overhang band tap_implant_gap gap
     set width 0.92
+    set enclosure 0.125
     frame $width 1
-    tie psubdiff psubdiffcont 0.285 0.32 0.635 0.79 0.555 0 0.72
-    tie nsubdiff nsubdiffcont 0.285 3.26 0.635 3.76 3.51 3.35 $::omdcvs::template::height
+    set p_bottom [expr {$band + $enclosure}]
+    tie psubdiff psubdiffcont 0.255 $p_bottom 0.665 [expr {$p_bottom + 0.47}] 0 0
+    tie nsubdiff nsubdiffcont 0.255 [expr {$edge + $gap + $enclosure}] 0.665 [expr {$height - $band - $enclosure}] \
+        $height $height
     supply_labels $width
     property LEFclass "CORE WELLTAP"
 }

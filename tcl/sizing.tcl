@@ -19,12 +19,12 @@ namespace eval omdcvs::sizing {
     variable l_min 0.15
 
     # The pfet width of inv_1 is the widest that keeps its drain li1 0.17 um
-    # clear of the VPWR rail's li1 above the nwell edge's enclosure.
+    # clear of the VPWR rail's li1 above the nwell's 0.18 um enclosure.
     variable table {
         inv {
             1 {
-                MN {model nfet w 0.52 l 0.15 nf 1}
-                MP {model pfet w 0.82 l 0.15 nf 1}
+                MN {model nfet w 0.42 l 0.15 nf 1}
+                MP {model pfet w 0.63 l 0.15 nf 1}
             }
         }
     }

@@ -15,7 +15,7 @@ namespace eval omdcvs::template {
     variable rail_li_width 0.34
 
     # wells and implants
-    variable nwell_edge 2.72
+    variable nwell_edge 2.91
     variable nwell_overhang 0.19
 
     # Implants run 0.19 um past the cell's top and bottom, so flipped rows
