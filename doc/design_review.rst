@@ -12,8 +12,9 @@ with short ngspice runs on the PDK's models and a gencell probe in Magic before
 any layout existed. They give signs and sizes, not final values. No fix eases
 a requirement.
 
-Row 10 was not found by the review. It comes from the project's first sign-off
-run. A row whose covering test belongs to a later part of the work says so, and
+Rows 10 and 17 were not found by the review. They come from the project's
+own runs, row 10 from its first sign-off run and row 17 from a probe layout
+drawn to place the nwell edge. A row whose covering test belongs to a later part of the work says so, and
 gives the key under which signoff/pending lists it.
 
 Findings
@@ -164,14 +165,14 @@ Findings
        just past and just within the limit. Diffusion sharing is drawn from
        fa_1 on (``library:cell:omdcvs_fa_1``). The floorplan sketches in the
        reference manual, section Choice of the nwell edge, estimate about
-       8.3 um for fa_1 and 14.5 um for cmp42_1 with two nfet rows.
+       9 um for fa_1 and 17 um for cmp42_1 with two nfet rows.
    * - 10
      - The plan put the tap's inverted implants at the y of the nwell edge and
        stopped every cell's implants at the cell edge. In the first
        ``signoff run``, the abutment check and the per-cell DRC failed nsdm.1,
        nsdm.2, psdm.1 and psdm.2 (0.38 um width and spacing) where a tap's
-       implants met a neighbour's at a corner, at (0, 2.72) and on the shared
-       rail at y = 4.08.
+       implants met a neighbour's at a corner, at (0, 2.72), where the
+       nwell edge then lay, and on the shared rail at y = 4.08.
      - Blocks every row with a tap.
      - Every cell's nsdm runs 0.19 um below its bottom edge and its psdm
        0.19 um above its top edge, so flipped rows share them. The tap inverts
@@ -301,3 +302,32 @@ that rule when it is built.
        decks per input pin of row 5's fix are recosted with them.
      - Not built yet. The rule is carried by
        ``library:timing:two_core_budget``.
+
+Found while placing the nwell edge
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 12 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The plan shares diffusion in a stack by overlapping gencell devices at
+       the contacted pitch of 0.44 um with the gate contacts alternating.
+       gencell draws each gate contact pad 0.33 um wide and 0.275 um from the
+       gate, so at that pitch a pad lies 0.20 um from the neighbouring gate's
+       poly end cap. Magic's DRC of a four-high stack drawn so reported
+       poly.2 (0.21 um).
+     - Blocks every evaluate tree.
+     - Stacked devices place their gate contacts 0.36 um from the gate
+       (gencell's ``gate_to_polycont``), which clears poly.2 at 0.44 um. The
+       taller contact bands are part of the vertical budget from which the
+       nwell edge was placed at 2.91 um.
+     - tests/floorplan.test draws the slice of the reference manual, section
+       Choice of the nwell edge, and holds it clean in Magic's DRC with the
+       template's nwell edge and failing with the edge 0.02 um lower. The
+       trees themselves are not drawn yet (``library:cell:omdcvs_fa_1``).

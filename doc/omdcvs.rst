@@ -26,9 +26,9 @@ Every row cell is drawn on one template, whose numbers are kept in tcl/template.
    * - signal pins
      - li1, 0.17 um square, centred on a crossing of the track grid
    * - nwell
-     - from y = 2.72 um to 0.19 um above the top edge, and 0.19 um past each side
+     - from y = 2.91 um to 0.19 um above the top edge, and 0.19 um past each side
    * - implants
-     - nsdm from 0.19 um below the bottom edge up to y = 2.72 um, psdm from there to 0.19 um above the top edge
+     - nsdm from 0.19 um below the bottom edge up to y = 2.91 um, psdm from there to 0.19 um above the top edge
    * - cell width
      - a whole number of sites, at most 29 um
    * - keep-outs
@@ -43,7 +43,7 @@ The width limit comes from the latch-up rule. Cells have no well ties of their o
 Choice of the nwell edge
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The nwell edge is at y = 2.72 um, eight tracks above the bottom edge. It was chosen once, from floorplan sketches of fa_1 and cmp42_1, before any DCVSL cell was drawn, and it does not move for one cell.
+The nwell edge is at y = 2.91 um. It was chosen once, from floorplan sketches of fa_1 and cmp42_1 and a probe layout of a DCVSL gate slice, before any DCVSL cell was drawn, and it does not move for one cell.
 
 The sketches count the devices of the DCVSL cells that the architecture describes. Each output pair is one DCVSL gate with two precharge pfets, two hvt keepers, two output inverters, two hold nfets and one footer. The sum pair uses a shared XOR3 tree of ten nfets and the carry pair a shared majority tree of eight.
 
@@ -61,39 +61,41 @@ The sketches count the devices of the DCVSL cells that the architecture describe
      - 18
      - 10
      - 12
-     - about 8.3 um (18 sites)
+     - about 9 um (20 sites)
    * - cmp42_1
      - 4
      - 36
      - 20
      - 24
-     - about 14.5 um (32 sites)
+     - about 17 um (37 sites)
 
-Devices of a stack share diffusion at the contacted pitch of 0.44 um, where neighbouring gate contacts must alternate between the top and the bottom of the gates. Pfets connect only between VPWR and a node, so they form short groups around shared VPWR diffusion with their gate contacts on one side at a pitch of about 0.54 um. In one row, the 56 nfets of cmp42_1 would need about 27 um, which leaves no room under the 29 um limit, so the p region must hold two rows of nfets. The vertical budget below comes from the geometry of the gencell devices (a gate contact's li1 lies 0.19 um to 0.36 um beyond the nfet diffusion and 0.235 um to 0.405 um beyond the pfet diffusion) and the PDK's spacing rules.
+The sketches put the nfets in two rows. The lower row holds the evaluate trees, whose stacks share diffusion at the contacted pitch of 0.44 um with their gate contacts alternating below and above the diffusion. The upper row holds the nfets whose gates are also the gates of pfets (output inverter, hold nfet with keeper, footer with precharge pfet), so each such gate runs up as one poly column to a single contact in the band between the upper row and the pfets. With 0.44 um per tree device and about 0.6 um per poly column, fa_1 comes to about 9 um and cmp42_1 to about 17 um. In one row, the 56 nfets of cmp42_1 alone would need about 27 um, which leaves no room under the 29 um limit.
 
-.. list-table:: Vertical budget with the nwell edge at 2.72 um
+gencell draws a gate contact pad 0.33 um wide, 0.275 um from the gate by default. At the 0.44 um pitch such a pad lies 0.20 um from its neighbour's poly end cap, under the 0.21 um of poly.2, so the trees place their gate contacts 0.36 um from the gate (gencell's gate_to_polycont). The vertical budget follows from that geometry and the PDK's spacing rules.
+
+.. list-table:: Vertical budget with the nwell edge at 2.91 um
    :header-rows: 1
 
    * - y (um)
      - what lies there
    * - 0 to 0.17
      - VGND li1 rail
-   * - 0.34 to 0.67
-     - row 1 gate contacts, bottom band
-   * - 0.70 to 1.12
-     - row 1 nfet diffusion, W = 0.42 um
-   * - 1.23 to 1.56
-     - row 1 gate contacts, middle band (poly pads)
-   * - 1.90 to 2.38
-     - row 2 nfet diffusion, W up to 0.48 um, its poly end 0.21 um clear of the middle band
-   * - 2.38 to 2.72
-     - ndiff to nwell spacing of 0.34 um, shared band of row 2 and pfet gate contacts
-   * - 2.90 to 3.72
-     - pfet diffusion, W up to 0.82 um, 0.18 um inside the nwell
+   * - 0.34 to 0.51
+     - tree gate contacts below the trees (li1)
+   * - 0.79 to 1.21
+     - tree diffusion, W = 0.42 um
+   * - 1.41 to 1.74
+     - tree gate contacts above the trees (poly pads)
+   * - 2.08 to 2.50
+     - upper nfet row, W = 0.42 um, its poly end cap 0.21 um clear of those pads
+   * - 2.50 to 3.09
+     - the shared gate contact band, with the contact 0.19 um from the ndiff and 0.235 um from the pdiff
+   * - 3.09 to 3.72
+     - pfet diffusion, W up to 0.63 um, 0.18 um inside the nwell
    * - 3.91 to 4.08
      - VPWR li1 rail, 0.17 um clear of the pfet drain li1
 
-A lower edge leaves no room for the second nfet row, because the two rows with the middle band and the ndiff to nwell spacing need 2.66 um above the bottom edge. A higher edge narrows the pfets. At 3.06 um the widest pfet with its contacts would be 0.48 um, and the output and precharge stages would need more fingers and width. The edge at 2.72 um is the lowest point on the half-track grid that holds both nfet rows, and it leaves the pfets 0.82 um.
+tests/cases/floorplan.tcl draws that slice: a four-high stack of tree nfets with alternating contacts, and three nfets under three pfets of W = 0.63 um on shared gates. With the nwell edge at 2.91 um the slice is clean in Magic's DRC, which tests/floorplan.test runs in every ``make test``, and with the edge 0.02 um lower it is not. The same slice between two taps also passed the drc and abutment checks of ``signoff`` (the PDK's KLayout deck and Magic's full rules) in a separate configuration of that one probe cell. A lower edge therefore breaks the rules, and a higher one only narrows the pfets, which at 0.63 um already need two fingers for an output stage of the kit's drive-1 strength.
 
 Devices
 -------
@@ -175,9 +177,9 @@ The areas are those of ``signoff run signoff/omdcvs.toml``, recorded in doc/resu
      - pwell
      -
 
-omdcvs_inv_1 has an nfet of W = 0.52 um and a pfet of W = 0.82 um, both with L = 0.15 um. The pfet is the widest that the p region takes with its gate contact below the diffusion. The output is jogged on li1 to the column right of the drains, so that the gate contacts keep their spacing.
+omdcvs_inv_1 has an nfet of W = 0.42 um and a pfet of W = 0.63 um, both with L = 0.15 um. The pfet is the widest that the p region takes with its gate contact below the diffusion, and the nfet keeps the kit's ratio of about 1.5 between the two. The output is jogged on li1 to the column right of the drains, so that the gate contacts keep their spacing.
 
-omdcvs_tap and omdcvs_fill have the ports VPWR, VGND, VPB and VNB. The tap has a p tie of 0.35 um by 0.47 um over the substrate and an n tie of 0.35 um by 0.50 um in the nwell, each with one contact and li1 to its rail. It is two sites wide, because a tie with its contact enclosure does not fit in one site with diffusion 0.135 um inside the sides. The filler draws the rails, the nwell and the implants.
+omdcvs_tap and omdcvs_fill have the ports VPWR, VGND, VPB and VNB. The tap has a p tie of 0.41 um by 0.47 um over the substrate and an n tie of 0.41 um by 0.35 um in the nwell, each with one contact and li1 to its rail. Each tie lies inside its inverted implant with the implant's 0.125 um enclosure. It is two sites wide, because a tie with its contact enclosure does not fit in one site with diffusion 0.135 um inside the sides. The filler draws the rails, the nwell and the implants.
 
 Package
 -------
@@ -254,14 +256,14 @@ A tap and a filler have no logic, so a bench stands in for the logic check of ea
      - ss_125C
    * - tap_rail_capacitance
      - at least 0.30 fF
-     - 0.460 fF
-     - 0.460 fF
+     - 0.429 fF
+     - 0.429 fF
    * - fill_rail_capacitance
      - 0.04 fF to 0.15 fF
      - 0.077 fF
      - 0.077 fF
 
-In the tap, the ties merge the nwell into VPWR and the substrate into VGND, so the junction between the nwell and the substrate lies between the rails. Without a tie it hangs on a floating node in series. In ``signoff sim`` runs on copies of the project with one tie removed, the figure fell to 0.219 fF without the n tie and to 0.162 fF without the p tie, and the limit of 0.30 fF lies between those and the intact 0.460 fF. Both copies are kept as the faults tap_without_n_tie and tap_without_p_tie, which must fail the row. Netgen does not judge a tap's ties in its own cell, so this row is the check that does.
+In the tap, the ties merge the nwell into VPWR and the substrate into VGND, so the junction between the nwell and the substrate lies between the rails. Without a tie it hangs on a floating node in series. In ``signoff sim`` runs on copies of the project with one tie removed, the figure fell to 0.220 fF without the n tie and to 0.159 fF without the p tie, and the limit of 0.30 fF lies between those and the intact 0.429 fF. Both copies are kept as the faults tap_without_n_tie and tap_without_p_tie, which must fail the row. Netgen does not judge a tap's ties in its own cell, so this row is the check that does.
 
 The filler's figure is the load that it adds between the supplies, through the rails' coupling and the floating nwell and substrate. Its limits are half and twice the extracted value. A short between the rails would draw a current through the whole ramp and read far above the upper limit. No fault of the filler is planted yet.
 

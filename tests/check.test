@@ -154,8 +154,8 @@ test reader-good {the inv_1 dump reads into its outline, shapes and labels} -bod
 } -result {omdcvs_inv_1 1.38 4.08 2 6}
 
 test reader-garbled-number {a garbled number names its line} -body {
-    dump omdcvs_inv_1.layers {0.000 2.720 1.380 2.720 1.380 -0.190} {0.000 2.7x0 1.380 2.720 1.380 -0.190}
-} -returnCodes error -match glob -result {*omdcvs_inv_1.layers:3: "2.7x0" is not a number}
+    dump omdcvs_inv_1.layers {0.000 2.910 1.380 2.910 1.380 -0.190} {0.000 2.9x0 1.380 2.910 1.380 -0.190}
+} -returnCodes error -match glob -result {*omdcvs_inv_1.layers:3: "2.9x0" is not a number}
 
 test reader-unknown-record {an unknown record names its line} -body {
     dump omdcvs_inv_1.layers {label li1label A} {text li1label A}
@@ -213,28 +213,28 @@ test template-fill {the fill case fits the template} -body {
 } -result {}
 
 test template-nwell-edge-off {an nwell edge 0.005 um high fails} -body {
-    template_of omdcvs_inv_1.layers {nwell -0.190 2.720 -0.190 4.270 1.570 4.270 1.570 2.720} \
-        {nwell -0.190 2.725 -0.190 4.270 1.570 4.270 1.570 2.725}
-} -match glob -result {{nwell runs from y 2.725 to 4.270 um, the template from 2.720 to 4.270 um} *}
+    template_of omdcvs_inv_1.layers {nwell -0.190 2.910 -0.190 4.270 1.570 4.270 1.570 2.910} \
+        {nwell -0.190 2.915 -0.190 4.270 1.570 4.270 1.570 2.915}
+} -match glob -result {{nwell runs from y 2.915 to 4.270 um, the template from 2.910 to 4.270 um} *}
 
 test template-nwell-edge-within-tolerance {an nwell edge 0.002 um high is within half the grid} -body {
-    template_of omdcvs_inv_1.layers {nwell -0.190 2.720 -0.190 4.270 1.570 4.270 1.570 2.720} \
-        {nwell -0.190 2.722 -0.190 4.270 1.570 4.270 1.570 2.722}
+    template_of omdcvs_inv_1.layers {nwell -0.190 2.910 -0.190 4.270 1.570 4.270 1.570 2.910} \
+        {nwell -0.190 2.912 -0.190 4.270 1.570 4.270 1.570 2.912}
 } -result {}
 
 test template-nsdm-edge-off {an nsdm edge 0.005 um low fails} -body {
-    template_of omdcvs_inv_1.layers {0.000 2.720 1.380 2.720 1.380 -0.190} {0.000 2.715 1.380 2.715 1.380 -0.190}
-} -result {{nsdm runs from y -0.190 to 2.715 um, the template from -0.190 to 2.720 um}}
+    template_of omdcvs_inv_1.layers {0.000 2.910 1.380 2.910 1.380 -0.190} {0.000 2.905 1.380 2.905 1.380 -0.190}
+} -result {{nsdm runs from y -0.190 to 2.905 um, the template from -0.190 to 2.910 um}}
 
 test template-tap-psdm-off {the tap's inner psdm 0.005 um too close to the nwell edge fails} -body {
-    template_of omdcvs_tap.layers {psdm 0.000 0.190 0.000 2.340 0.920 2.340} {psdm 0.000 0.190 0.000 2.345 0.920 2.345}
-} -result [list "psdm of the tap runs over y 0.190 to 2.345, 3.890 to 4.270 um,\
-    the template over 0.190 to 2.340, 3.890 to 4.270 um"]
+    template_of omdcvs_tap.layers {psdm 0.000 0.190 0.000 2.530 0.920 2.530} {psdm 0.000 0.190 0.000 2.535 0.920 2.535}
+} -result [list "psdm of the tap runs over y 0.190 to 2.535, 3.890 to 4.270 um,\
+    the template over 0.190 to 2.530, 3.890 to 4.270 um"]
 
 test template-tap-plain-implants {a tap drawn with the implants of other cells fails} -body {
     set failures [omdcvs::check::template omdcvs_tap [dump omdcvs_fill.layers omdcvs_fill omdcvs_tap]]
     lmap failure $failures {string range $failure 0 [string first , $failure]-1}
-} -result {{nsdm of the tap runs over y -0.190 to 2.720 um} {psdm of the tap runs over y 2.720 to 4.270 um}}
+} -result {{nsdm of the tap runs over y -0.190 to 2.910 um} {psdm of the tap runs over y 2.910 to 4.270 um}}
 
 test template-width-over-limit {a width of 29.44 um, 64 sites, is past the limit} -body {
     fill_at 29.44
@@ -263,8 +263,8 @@ test template-li1-rail-narrow {a VPWR li1 rail 0.005 um narrow fails} -body {
 } -result {{li1 does not cover the VPWR rail from y 3.910 to 4.250 um across the cell}}
 
 test template-diff-inset {diff 0.13 um from the left side fails} -body {
-    template_of omdcvs_inv_1.layers {diff 0.325 0.520 0.325 1.040} {diff 0.130 0.520 0.130 1.040}
-} -result {{diff (0.130, 0.520) to (1.055, 1.040) comes within 0.135 um of the cell's edge}}
+    template_of omdcvs_inv_1.layers {diff 0.325 0.520 0.325 0.940} {diff 0.130 0.520 0.130 0.940}
+} -result {{diff (0.130, 0.520) to (1.055, 0.940) comes within 0.135 um of the cell's edge}}
 
 test template-wrong-cell {a dump of another cell fails} -body {
     omdcvs::check::template omdcvs_inv_1 [dump omdcvs_fill.layers]
@@ -358,18 +358,18 @@ test layout-case {the inv_1 case's gencells match the table} -body {
 } -result {}
 
 test layout-parameters-differ {a gencell W that differs from the table fails} -body {
-    set folder [magic_copy sky130_fd_pr__nfet_01v8_JNA2CS.mag]
-    set text [read_text [file join $cases mag sky130_fd_pr__nfet_01v8_JNA2CS.mag]]
-    set channel [open [file join $folder sky130_fd_pr__nfet_01v8_JNA2CS.mag] w]
-    puts -nonewline $channel [string map {"parameters w 0.52 " "parameters w 0.50 "} $text]
+    set folder [magic_copy sky130_fd_pr__nfet_01v8_KFA2UZ.mag]
+    set text [read_text [file join $cases mag sky130_fd_pr__nfet_01v8_KFA2UZ.mag]]
+    set channel [open [file join $folder sky130_fd_pr__nfet_01v8_KFA2UZ.mag] w]
+    puts -nonewline $channel [string map {"parameters w 0.42 " "parameters w 0.44 "} $text]
     close $channel
     omdcvs::check::sizing_layout omdcvs_inv_1 $folder
-} -result {{device MN: sky130_fd_pr__nfet_01v8_JNA2CS.mag has w 0.50 where the sizing table has 0.52}}
+} -result {{device MN: sky130_fd_pr__nfet_01v8_KFA2UZ.mag has w 0.44 where the sizing table has 0.42}}
 
 test layout-missing-subcell {a missing gencell file fails} -body {
-    set folder [magic_copy sky130_fd_pr__pfet_01v8_WTTKF3.mag]
+    set folder [magic_copy sky130_fd_pr__pfet_01v8_W5MEK3.mag]
     string map [list $folder FOLDER] [omdcvs::check::sizing_layout omdcvs_inv_1 $folder]
-} -result {{device MP: its cell sky130_fd_pr__pfet_01v8_WTTKF3.mag is missing from FOLDER}}
+} -result {{device MP: its cell sky130_fd_pr__pfet_01v8_W5MEK3.mag is missing from FOLDER}}
 
 test layout-wrong-model {a gencell of another model than the table's fails} -body {
     omdcvs::check::sizing_layout omdcvs_inv_1 [file join $cases mag] -table [table_with {inv 1 MP model} pfet_hvt]
@@ -377,7 +377,7 @@ test layout-wrong-model {a gencell of another model than the table's fails} -bod
 
 test layout-use-without-entry {a gencell use without a table entry fails} -body {
     omdcvs::check::sizing_layout omdcvs_inv_1 [file join $cases mag] -table [table_without {inv 1 MP}]
-} -result {{device MP (sky130_fd_pr__pfet_01v8_WTTKF3) in omdcvs_inv_1.mag has no sizing table entry}}
+} -result {{device MP (sky130_fd_pr__pfet_01v8_W5MEK3) in omdcvs_inv_1.mag has no sizing table entry}}
 
 test layout-entry-without-use {a table device without a use fails} -body {
     set table [table_with {inv 1 MX} {model nfet w 0.42 l 0.15 nf 1}]
@@ -396,7 +396,7 @@ test main-pass {the command line passes the inv_1 case} -body {
 } -result {0 {omdcvs_inv_1: 4 checks, 0 failures}}
 
 test main-fail {the command line exits 1 on a failure} -body {
-    set path [edited omdcvs_inv_1.layers {0.000 2.720 1.380 2.720 1.380 -0.190} {0.000 2.715 1.380 2.715 1.380 -0.190}]
+    set path [edited omdcvs_inv_1.layers {0.000 2.910 1.380 2.910 1.380 -0.190} {0.000 2.905 1.380 2.905 1.380 -0.190}]
     check_command omdcvs_inv_1 $path [file join $cases mag]
 } -result {1 {omdcvs_inv_1: 4 checks, 1 failure}}
 
