@@ -267,7 +267,7 @@ In the tap, the ties merge the nwell into VPWR and the substrate into VGND, so t
 
 The filler's figure is the load that it adds between the supplies, through the rails' coupling and the floating nwell and substrate. Its limits are half and twice the extracted value. A short between the rails would draw a current through the whole ramp and read far above the upper limit. No fault of the filler is planted yet.
 
-The figures do not move between the corners, because the extracted netlist holds only capacitors for these cells. Each was compared with a hand calculation from the extracted netlist. The tap's netlist holds one capacitor of 0.46024 fF between VGND and VPWR, and the bench reports 0.46026 fF. The filler's netlist holds six capacitors among VPWR, VGND and its two floating well nodes, and solving that network by hand for the capacitance between the rails gives 0.07704 fF, as the bench reports.
+The figures do not move between the corners, because the extracted netlist holds only capacitors for these cells. Each was compared with a calculation from the extracted netlist. The tap's netlist holds one capacitor of 0.42862 fF between VGND and VPWR, and the bench reports 0.42864 fF. The filler's netlist holds six capacitors among VPWR, VGND and its two floating well nodes. A nodal solution of that network for the two floating nodes gives 0.07702 fF between the rails, and the bench reports 0.07703 fF.
 
 Results
 -------

@@ -2,8 +2,8 @@
 
 .SUBCKT omdcvs_inv_1 A Y VPWR VGND VPB VNB
 *.PININFO A:I Y:O VPWR:B VGND:B VPB:B VNB:B
-XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 nf=1 m=1
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15 nf=1 m=1
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 m=1
 .ENDS omdcvs_inv_1
 
 .SUBCKT omdcvs_tap VPWR VGND VPB VNB

@@ -12,16 +12,16 @@ MACRO omdcvs_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.201000 ;
+    ANTENNAGATEAREA 0.157500 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.400 0.775 2.495 ;
+        RECT 0.605 1.300 0.775 2.685 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.388600 ;
+    ANTENNADIFFAREA 0.304500 ;
     PORT
       LAYER li1 ;
         RECT 1.065 0.500 1.235 3.740 ;
@@ -48,7 +48,7 @@ MACRO omdcvs_inv_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.720 1.570 4.270 ;
+        RECT -0.190 2.910 1.570 4.270 ;
     END
   END VPB
   PIN VNB
@@ -56,15 +56,15 @@ MACRO omdcvs_inv_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.380 2.720 ;
+        RECT 0.000 0.000 1.380 2.910 ;
     END
   END VNB
   OBS
       LAYER li1 ;
         RECT 0.000 3.910 1.380 4.250 ;
-        RECT 0.000 2.665 0.895 3.910 ;
-        RECT 0.000 1.230 0.435 2.665 ;
-        RECT 0.000 0.330 0.895 1.230 ;
+        RECT 0.000 2.855 0.895 3.910 ;
+        RECT 0.000 1.130 0.435 2.855 ;
+        RECT 0.000 0.330 0.895 1.130 ;
         RECT 0.000 -0.170 1.380 0.330 ;
   END
 END omdcvs_inv_1
@@ -97,7 +97,7 @@ MACRO omdcvs_tap
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.720 1.110 4.270 ;
+        RECT -0.190 2.910 1.110 4.270 ;
     END
   END VPB
   PIN VNB
@@ -105,7 +105,7 @@ MACRO omdcvs_tap
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 0.920 2.720 ;
+        RECT 0.000 0.000 0.920 2.910 ;
     END
   END VNB
   OBS
@@ -142,7 +142,7 @@ MACRO omdcvs_fill
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.720 0.650 4.270 ;
+        RECT -0.190 2.910 0.650 4.270 ;
     END
   END VPB
   PIN VNB
@@ -150,7 +150,7 @@ MACRO omdcvs_fill
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 0.460 2.720 ;
+        RECT 0.000 0.000 0.460 2.910 ;
     END
   END VNB
   OBS
