@@ -69,9 +69,6 @@ proc omdcvs::layout::frame {width {inverted 0}} {
     property LEFsymmetry "X Y"
 }
 
-# Magic 8.3 writes an empty MASKHINTS property when the hints were set from
-# Tcl, so they are kept here and written into the saved file by finish, in
-# the file's own units.
 proc omdcvs::layout::implant_boxes {width args} {
     set boxes {}
     foreach {y1 y2} $args {
@@ -80,6 +77,9 @@ proc omdcvs::layout::implant_boxes {width args} {
     return $boxes
 }
 
+# Magic 8.3 writes an empty MASKHINTS property when the hints were set from
+# Tcl, so they are kept here and written into the saved file by finish, in
+# the file's own units.
 proc omdcvs::layout::hints {layer box} {
     variable mask_hints
     dict set mask_hints $layer $box
@@ -93,29 +93,28 @@ proc omdcvs::layout::port_label {name layer x1 y1 x2 y2 index class use} {
     port use $use
 }
 
-proc omdcvs::layout::supply_labels {width} {
-    namespace upvar ::omdcvs::template height height nwell_edge edge
+proc omdcvs::layout::port_index {name} {
     variable cell
-    set ports [dict get [omdcvs::topology::cell $cell] ports]
-    set index [lsearch -exact [dict keys $ports] VPWR]
+    return [expr {[lsearch -exact [omdcvs::topology::ports $cell] $name] + 1}]
+}
+
+proc omdcvs::layout::supply_labels {width} {
+    set height $::omdcvs::template::height
     set x [omdcvs::template::column_x 0]
-    port_label VPWR metal1 0 [expr {$height - 0.24}] $width [expr {$height + 0.24}] [expr {$index + 1}] bidirectional power
-    port_label VGND metal1 0 -0.24 $width 0.24 [expr {[lsearch -exact [dict keys $ports] VGND] + 1}] bidirectional ground
+    port_label VPWR metal1 0 [expr {$height - 0.24}] $width [expr {$height + 0.24}] [port_index VPWR] bidirectional power
+    port_label VGND metal1 0 -0.24 $width 0.24 [port_index VGND] bidirectional ground
     port_label VPB nwell [expr {$x - 0.085}] [expr {$height - 0.085}] [expr {$x + 0.085}] [expr {$height + 0.085}] \
-        [expr {[lsearch -exact [dict keys $ports] VPB] + 1}] bidirectional power
-    port_label VNB pwell [expr {$x - 0.085}] 0.0 [expr {$x + 0.085}] 0.085 \
-        [expr {[lsearch -exact [dict keys $ports] VNB] + 1}] bidirectional ground
+        [port_index VPB] bidirectional power
+    port_label VNB pwell [expr {$x - 0.085}] 0.0 [expr {$x + 0.085}] 0.085 [port_index VNB] bidirectional ground
 }
 
 proc omdcvs::layout::signal_pin {name column track} {
     variable cell
-    set directions [dict get [omdcvs::topology::cell $cell] ports]
-    set ports [dict keys $directions]
+    set direction [dict get [omdcvs::topology::cell $cell] ports $name]
     set x [omdcvs::template::column_x $column]
     set y [omdcvs::template::track_y $track]
-    set direction [dict get $directions $name]
     port_label $name locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] \
-        [expr {[lsearch -exact $ports $name] + 1}] $direction signal
+        [port_index $name] $direction signal
 }
 
 # Place one gencell device so that its channel is centred on x and its
@@ -256,7 +255,6 @@ proc omdcvs::layout::draw_inv {drive} {
     frame $width
     device MN $n $gate $n_bottom topc 1 botc 0
     device MP $p $gate $p_bottom topc 0 botc 1
-    load $::omdcvs::layout::cellname
 
     # gate
     rect locali [expr {$gate - 0.085}] [expr {$n_top + 0.19}] [expr {$gate + 0.085}] [expr {$p_bottom - 0.235}]
