@@ -21,12 +21,10 @@ proc omdcvs::write_atomic {path text} {
 foreach part {template sizing topology cdl lef check} {
     source [file join $omdcvs::home $part.tcl]
 }
-if {[info commands ::magic::gencell_makecell] ne ""} {
-    foreach part {layout} {
-        source [file join $omdcvs::home $part.tcl]
-    }
-}
 unset part
+if {[info commands ::magic::gencell] ne ""} {
+    source [file join $omdcvs::home layout.tcl]
+}
 
 proc omdcvs::parse_options {command arguments allowed} {
     if {[llength $arguments] % 2} {
@@ -82,8 +80,6 @@ proc omdcvs::cell {name args} {
     return $cellname
 }
 
-
-
 # entry points for make, each run in its own Magic or tclsh process
 proc omdcvs::build_cell {cellname outdir} {
     lassign [omdcvs::topology::parse_name $cellname] name drive
@@ -100,4 +96,5 @@ proc omdcvs::build_abstract {cellname celldir gdsdir} {
     load [file join $celldir $cellname]
     gds write [file join $gdsdir $cellname.gds]
 }
+
 package provide omdcvs 0.1
