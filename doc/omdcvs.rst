@@ -32,7 +32,7 @@ Every row cell is drawn on one template, whose numbers are kept in tcl/template.
    * - cell width
      - a whole number of sites, at most 29 um
    * - keep-outs
-     - diffusion at least 0.135 um inside every edge of the cell, li1 other than the rails at least 0.085 um inside its sides
+     - diffusion at least 0.135 um inside every edge of the cell
 
 Flipped rows share their rails, and the well and implants that run 0.19 um past the edges overlap the same layers of the neighbouring row. The tracks file gives li1 the column and track pitches of the template and the layers above li1 the pitches of the PDK's technology LEF (sky130_fd_sc_hd__nom.tlef), which the rows use for routing. The rows do not abut sky130_fd_sc_hd, because the heights differ.
 

@@ -29,9 +29,8 @@ namespace eval omdcvs::template {
     # the latch-up reach of a tap outside the cell
     variable width_max 29.0
 
-    # keep-outs from the cell's edges, half the spacing rules of diff/tap and li1
+    # diffusion keep-out from the cell's edges, half the diff/tap spacing
     variable diff_inset 0.135
-    variable li_inset 0.085
 
     variable grid 0.005
 }
