@@ -2,6 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set ::auto_path [linsert $::auto_path 0 [file join $root tcl]]
+package require omdcvs
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set magicrc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] omdcvs-cell-test-[pid]]
@@ -23,13 +25,6 @@ proc magic_run {script {workdir ""}} {
     }
     set errors [lsearch -all -inline [split $output \n] "ERROR: *"]
     return [list $code [join $errors \n]]
-}
-
-proc file_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc fresh {name} {
@@ -79,11 +74,11 @@ test cell-2.1 {the user's call writes layout and CDL into the current folder} -b
 test cell-2.2 {a W that gencell raises stops with the device and keeps the good files} -body {
     set folder [fresh readback]
     magic_run "omdcvs::cell inv -drive 1 -out $folder"
-    set layout [file_text [file join $folder omdcvs_inv_1.mag]]
-    set netlist [file_text [file join $folder omdcvs_inv_1.cdl]]
+    set layout [omdcvs::read_file [file join $folder omdcvs_inv_1.mag]]
+    set netlist [omdcvs::read_file [file join $folder omdcvs_inv_1.cdl]]
     set result [magic_run "dict set omdcvs::sizing::table inv 1 MN w 0.30; omdcvs::cell inv -drive 1 -out $folder"]
-    list $result [expr {[file_text [file join $folder omdcvs_inv_1.mag]] eq $layout}] \
-        [expr {[file_text [file join $folder omdcvs_inv_1.cdl]] eq $netlist}] \
+    list $result [expr {[omdcvs::read_file [file join $folder omdcvs_inv_1.mag]] eq $layout}] \
+        [expr {[omdcvs::read_file [file join $folder omdcvs_inv_1.cdl]] eq $netlist}] \
         [lmap path [glob -nocomplain -directory $folder -types hidden *] {
             if {[file tail $path] in {. ..}} continue
             set path
@@ -91,7 +86,6 @@ test cell-2.2 {a W that gencell raises stops with the device and keeps the good 
 } -result {{1 {ERROR: device MN of omdcvs_inv_1: gencell gave w 0.42 where the sizing table has 0.30}} 1 1 {}}
 
 test cell-2.3 {the CDL comes from the sizing table, not the layout} -body {
-    package require omdcvs
     omdcvs::cdl::subcircuit inv 1
 } -result {.SUBCKT omdcvs_inv_1 A Y VPWR VGND VPB VNB
 *.PININFO A:I Y:O VPWR:B VGND:B VPB:B VNB:B
@@ -101,13 +95,12 @@ XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 m=1
 }
 
 test cell-2.4 {cell names parse back to cell and drive} -body {
-    package require omdcvs
     list [omdcvs::topology::parse_name omdcvs_inv_1] [omdcvs::topology::parse_name omdcvs_tap] \
         [catch {omdcvs::topology::parse_name omdcvs_nand_2} message] $message
 } -match glob -result {{inv 1} {tap {}} 1 {unknown cell "nand"*}}
 
 proc without_timestamps {path} {
-    return [lsearch -all -inline -not [split [file_text $path] \n] timestamp*]
+    return [lsearch -all -inline -not [split [omdcvs::read_file $path] \n] timestamp*]
 }
 
 test cell-2.5 {a second call, in the same session or a new one, draws the same layout} -body {

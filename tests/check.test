@@ -11,13 +11,6 @@ file delete -force $scratch
 file mkdir $scratch
 set serial 0
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_case {name text} {
     global scratch serial
     set path [file join $scratch [incr serial]-$name]
@@ -31,7 +24,7 @@ proc write_case {name text} {
 # stops instead of quietly testing the good input.
 proc edited {case args} {
     global cases
-    set text [read_text [file join $cases $case]]
+    set text [omdcvs::read_file [file join $cases $case]]
     foreach {old new} $args {
         set count [llength [regexp -all -inline -- "***=$old" $text]]
         if {$count != 1} {
@@ -57,7 +50,7 @@ proc pins_of {case args} {
 # the fill cell stretched to another width
 proc fill_at {width} {
     global cases
-    set text [read_text [file join $cases omdcvs_fill.layers]]
+    set text [omdcvs::read_file [file join $cases omdcvs_fill.layers]]
     set nwell [format %.3f [expr {$width + $::omdcvs::template::nwell_overhang}]]
     set text [string map [list 0.460 [format %.3f $width] 0.650 $nwell] $text]
     return [omdcvs::check::template omdcvs_fill [omdcvs::check::read_layers [write_case omdcvs_fill.layers $text]]]
@@ -359,7 +352,7 @@ test layout-case {the inv_1 case's gencells match the table} -body {
 
 test layout-parameters-differ {a gencell W that differs from the table fails} -body {
     set folder [magic_copy sky130_fd_pr__nfet_01v8_KFA2UZ.mag]
-    set text [read_text [file join $cases mag sky130_fd_pr__nfet_01v8_KFA2UZ.mag]]
+    set text [omdcvs::read_file [file join $cases mag sky130_fd_pr__nfet_01v8_KFA2UZ.mag]]
     set channel [open [file join $folder sky130_fd_pr__nfet_01v8_KFA2UZ.mag] w]
     puts -nonewline $channel [string map {"parameters w 0.42 " "parameters w 0.44 "} $text]
     close $channel
