@@ -3,7 +3,6 @@ namespace eval omdcvs::layout {
     variable placed {}
     variable cell {}
     variable cellname {}
-    variable mask_hints {}
 }
 
 proc omdcvs::layout::iu {um} {
@@ -19,7 +18,6 @@ proc omdcvs::layout::rect {layer x1 y1 x2 y2} {
 proc omdcvs::layout::begin {cellname} {
     variable placed
     set placed {}
-    snap internal
     if {[cellname list exists $cellname] ne "0"} {
         cellname delete $cellname
     }
@@ -61,9 +59,6 @@ proc omdcvs::layout::frame {width {inverted 0}} {
         hints PSDM [implant_boxes $width $edge $top]
     }
 
-    dict for {layer box} $::omdcvs::layout::mask_hints {
-        property MASKHINTS_$layer $box
-    }
     property FIXED_BBOX [list 0 0 [iu $width] [iu $height]]
     property LEFsite $::omdcvs::template::site_name
     property LEFsymmetry "X Y"
@@ -77,12 +72,10 @@ proc omdcvs::layout::implant_boxes {width args} {
     return $boxes
 }
 
-# Magic 8.3 writes an empty MASKHINTS property when the hints were set from
-# Tcl, so they are kept here and written into the saved file by finish, in
-# the file's own units.
-proc omdcvs::layout::hints {layer box} {
-    variable mask_hints
-    dict set mask_hints $layer $box
+# Magic takes a mask hint's coordinates as separate arguments in the
+# current units, and keeps none from a single list.
+proc omdcvs::layout::hints {layer boxes} {
+    property MASKHINTS_$layer {*}$boxes
 }
 
 proc omdcvs::layout::port_label {name layer x1 y1 x2 y2 index class use} {
@@ -181,59 +174,44 @@ proc omdcvs::layout::extent {def layers} {
     return $extent
 }
 
+# Magic splits a file path at a space when it saves, so the cells are
+# written from inside the output folder into a staging folder of a bare
+# name.
 proc omdcvs::layout::finish {outdir} {
     variable placed
-    variable mask_hints
     variable cellname
     load $cellname
     select top cell
     select clear
 
-    set defs [lsort -unique [dict values $placed]]
-    set staging [file join $outdir .$cellname.[pid]]
+    set defs [concat [lsort -unique [dict values $placed]] [list $cellname]]
+    set staging .$cellname.[pid]
+    set here [pwd]
+    cd $outdir
     file delete -force $staging
     file mkdir $staging
     try {
-        foreach def [concat $defs [list $cellname]] {
+        foreach def $defs {
             cellname filepath $def $staging
             writeall force $def
         }
-        set path [file join $staging $cellname.mag]
-        set text [omdcvs::read_file $path]
-        if {![regexp -line {^magscale 1 2$} $text]} {
-            error "$cellname.mag was not saved at magscale 1 2, so its mask hints would be scaled"
+        foreach def $defs {
+            file rename -force [file join $staging $def.mag] $def.mag
         }
-        set lines {}
-        foreach line [split $text \n] {
-            if {[regexp {^string MASKHINTS_} $line]} {
-                continue
-            }
-            if {$line eq "<< end >>"} {
-                dict for {layer box} $mask_hints {
-                    lappend lines "string MASKHINTS_$layer [join $box]"
-                }
-            }
-            lappend lines $line
-        }
-        omdcvs::write_atomic $path [join $lines \n]
-        foreach file [glob -directory $staging *.mag] {
-            file rename -force $file [file join $outdir [file tail $file]]
-        }
-        foreach def [concat $defs [list $cellname]] {
+        foreach def $defs {
             cellname filepath $def $outdir
         }
     } finally {
         file delete -force $staging
+        cd $here
     }
 }
 
 proc omdcvs::layout::draw {name drive outdir} {
     variable cell
     variable cellname
-    variable mask_hints
     set cell $name
     set cellname [omdcvs::topology::cell_name $name $drive]
-    set mask_hints [dict create]
     begin $cellname
     draw_$name $drive
     finish $outdir

@@ -29,16 +29,22 @@ proc omdcvs::lef::tracks {} {
 }
 
 # Magic writes the abstract with every shape that is not a pin under OBS.
+# It is loaded and written from inside its folder under bare names, because
+# Magic splits paths at spaces.
 proc omdcvs::lef::write_cell {cellname outdir} {
-    load [file join $outdir $cellname]
-    set staging [file join $outdir .$cellname.lef.[pid]]
+    set outdir [file normalize $outdir]
+    set staging .$cellname.lef.[pid]
+    set here [pwd]
+    cd $outdir
     file delete -force $staging
     file mkdir $staging
     try {
+        load $cellname
         lef write [file join $staging $cellname.lef] -hide
-        file rename -force [file join $staging $cellname.lef] [file join $outdir $cellname.lef]
+        file rename -force [file join $staging $cellname.lef] $cellname.lef
     } finally {
         file delete -force $staging
+        cd $here
     }
 }
 

@@ -23,6 +23,7 @@ foreach part {template sizing topology cdl lef check} {
 }
 unset part
 if {[info commands ::magic::gencell] ne ""} {
+    source [file join $omdcvs::home session.tcl]
     source [file join $omdcvs::home layout.tcl]
 }
 
@@ -75,7 +76,9 @@ proc omdcvs::cell {name args} {
     if {[info commands ::omdcvs::layout::draw] eq ""} {
         error "omdcvs::cell: layouts are drawn inside Magic, started with the sky130A magicrc"
     }
-    omdcvs::layout::draw $name $drive $outdir
+    omdcvs::session::keep {
+        omdcvs::layout::draw $name $drive $outdir
+    }
     write_atomic [file join $outdir $cellname.cdl] $netlist
     return $cellname
 }
@@ -90,11 +93,25 @@ proc omdcvs::build_cell {cellname outdir} {
     }
 }
 
+# Magic splits paths at spaces, so it is handed bare names from inside the
+# cell folder, and the GDS is moved to its folder afterwards.
 proc omdcvs::build_abstract {cellname celldir gdsdir} {
-    omdcvs::lef::write_cell $cellname $celldir
+    set celldir [file normalize $celldir]
+    set gdsdir [file normalize $gdsdir]
     file mkdir $gdsdir
-    load [file join $celldir $cellname]
-    gds write [file join $gdsdir $cellname.gds]
+    session::keep {
+        omdcvs::lef::write_cell $cellname $celldir
+        set staging .$cellname.gds.[pid]
+        cd $celldir
+        file delete -force $staging
+        file mkdir $staging
+        try {
+            gds write [file join $staging $cellname.gds]
+            file rename -force [file join $staging $cellname.gds] [file join $gdsdir $cellname.gds]
+        } finally {
+            file delete -force $staging
+        }
+    }
 }
 
 package provide omdcvs 0.1

@@ -4,37 +4,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set ::auto_path [linsert $::auto_path 0 [file join $root tcl]]
 package require omdcvs
-set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-set magicrc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] omdcvs-cell-test-[pid]]
-
-# Magic ignores errors in a script, so each run reports the first error on
-# standard error and leaves with exit code 1.
-proc magic_run {script {workdir ""}} {
-    global root magicrc
-    if {$workdir eq ""} {
-        set workdir $root
-    }
-    set commands "if {\[catch {package require omdcvs; $script} message\]} {puts stderr \"ERROR: \$message\"; exit 1}\nquit -noprompt\n"
-    set here [pwd]
-    cd $workdir
-    try {
-        set code [catch {exec env TCLLIBPATH=[file join $root tcl] magic -dnull -noconsole -rcfile $magicrc << $commands 2>@1} output]
-    } finally {
-        cd $here
-    }
-    set errors [lsearch -all -inline [split $output \n] "ERROR: *"]
-    return [list $code [join $errors \n]]
-}
-
-proc fresh {name} {
-    global scratch
-    set path [file join $scratch $name]
-    file delete -force $path
-    file mkdir $path
-    return $path
-}
-
+source [file join $root tests magic.tcl]
 
 test cell-1.1 {an unknown cell stops with its name} -body {
     magic_run {omdcvs::cell nand -drive 1 -out build/unused}
@@ -112,6 +83,29 @@ test cell-2.5 {a second call, in the same session or a new one, draws the same l
     list $result [expr {[without_timestamps [file join $folder omdcvs_inv_1.mag]] eq $reference}] \
         [expr {[without_timestamps [file join $folder again omdcvs_inv_1.mag]] eq $reference}]
 } -result {{0 {} {0 {}}} 1 1}
+
+test cell-2.6 {an -out folder with a space, named from the current folder} -body {
+    set folder [fresh space-relative]
+    list [magic_run {omdcvs::cell inv -drive 1 -out "with space"} $folder] [files_below $folder]
+} -result {{0 {}} {{with space} {with space/omdcvs_inv_1.cdl} {with space/omdcvs_inv_1.mag} {with space/sky130_fd_pr__nfet_01v8_KFA2UZ.mag} {with space/sky130_fd_pr__pfet_01v8_W5MEK3.mag}}}
+
+test cell-2.7 {an -out folder with a space, named by its absolute path} -body {
+    set caller [fresh space-caller]
+    set target [file join [fresh space-absolute] "with space"]
+    list [magic_run "omdcvs::cell inv -drive 1 -out [list $target]" $caller] [files_below $caller] [files_below $target]
+} -result {{0 {}} {} {omdcvs_inv_1.cdl omdcvs_inv_1.mag sky130_fd_pr__nfet_01v8_KFA2UZ.mag sky130_fd_pr__pfet_01v8_W5MEK3.mag}}
+
+test cell-2.8 {a call that fails into a folder with a space leaves no file behind} -body {
+    set folder [fresh space-failing]
+    list [magic_run {dict set omdcvs::sizing::table inv 1 MN w 0.30; omdcvs::cell inv -drive 1 -out "with space"} $folder] \
+        [files_below $folder]
+} -result {{1 {ERROR: device MN of omdcvs_inv_1: gencell gave w 0.42 where the sizing table has 0.30}} {{with space}}}
+
+test cell-2.9 {the abstract of a cell in a folder with a space} -body {
+    set folder [fresh space-abstract]
+    set result [magic_run {omdcvs::cell inv -drive 1 -out "cells here"; omdcvs::build_abstract omdcvs_inv_1 "cells here" "gds here"} $folder]
+    list $result [files_below $folder]
+} -result {{0 {}} {{cells here} {cells here/omdcvs_inv_1.cdl} {cells here/omdcvs_inv_1.lef} {cells here/omdcvs_inv_1.mag} {cells here/sky130_fd_pr__nfet_01v8_KFA2UZ.mag} {cells here/sky130_fd_pr__pfet_01v8_W5MEK3.mag} {gds here} {gds here/omdcvs_inv_1.gds}}}
 
 test cell-3.1 {make install puts the package on a folder that Magic searches} -body {
     set folder [fresh install]

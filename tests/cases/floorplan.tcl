@@ -1,11 +1,12 @@
 # slice of a dcvsl gate
 proc floorplan_probe {name edge} {
+    units internal
+    snap internal
     set omdcvs::template::nwell_edge $edge
     set nfet {model nfet w 0.42 l 0.15 nf 1}
     set pfet {model pfet w 0.63 l 0.15 nf 1}
     set omdcvs::layout::cell probe
     set omdcvs::layout::cellname $name
-    set omdcvs::layout::mask_hints [dict create]
     omdcvs::layout::begin $name
     omdcvs::layout::frame 4.60
 
