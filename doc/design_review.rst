@@ -14,8 +14,10 @@ a requirement.
 
 Rows 10 and 17 were not found by the review. They come from the project's
 own runs, row 10 from its first sign-off run and row 17 from a probe layout
-drawn to place the nwell edge. A row whose covering test belongs to a later part of the work says so, and
-gives the key under which signoff/pending lists it.
+drawn to place the nwell edge. Rows 18 to 21 come from a schematic probe of
+fa_1 and hs_1, and rows 22 to 29 from a review of the plan as those rows
+changed it. A row whose covering test belongs to a later part of the work
+says so, and gives the key under which signoff/pending lists it.
 
 Findings
 --------
@@ -331,3 +333,170 @@ Found while placing the nwell edge
        Choice of the nwell edge, and holds it clean in Magic's DRC with the
        template's nwell edge and failing with the edge 0.02 um lower. The
        trees themselves are not drawn yet (``library:cell:omdcvs_fa_1``).
+
+Schematic probe of fa_1 and hs_1
+--------------------------------
+
+fa_1 and hs_1 were run at schematic level as the plan draws them, with a
+stated wiring capacitance and loads of 5 fF, at all five corners. The runs
+found the four faults below. Their figures come from those schematic runs
+and will move once the cells are drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 12 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A keeper of L = 0.5 um, which a tt estimate suggests, held a
+       four-deep stack of 0.42 um nfets at 0.82 V at ss 125 C, and hs_1
+       never fired at ss -40 C. The PDK's ss model gives a short
+       pfet_01v8_hvt more current than tt, and between L = 0.4 um and
+       0.55 um its current is not monotonic in L.
+     - Breaks the keeper requirement and stops every stage at the slow
+       corners.
+     - The keeper bench sets the keeper's L at all five corners, and no L
+       between 0.4 um and 0.6 um is used.
+     - Not built yet. The keeper bench at tt_027C and ss_125C in CI
+       (``library:bench:keeper``), and at the further corners in
+       ``make corners`` (``library:corner:ff_125C``,
+       ``library:corner:ff_n40C``, ``library:corner:ss_n40C``).
+   * - 19
+     - The ratio of hs_1's delay to fa_1's was lowest at the ff corners
+       (1.21 at ff_125C and ff_n40C) and highest at ss_125C (1.44), against
+       1.30 at tt_027C. The two corners of CI never show the binding case.
+     - Hides the binding margin from CI.
+     - hs_1 is sized against ff_125C and ff_n40C, and ``make corners`` is
+       run after every change to the sizing of a logic cell or of hs_1.
+     - Not built yet. The margin rows in ``make corners``
+       (``library:bench:margin``, ``library:corner:ff_125C``,
+       ``library:corner:ff_n40C``).
+   * - 20
+     - With the hs_1 stack as wide as the fa_1 tree the ratio was 1.06. One
+       more NOR stage alone does not give 1.15.
+     - Breaks the margin requirement.
+     - The sizing table keeps the hs_1 stack weaker than the tree, narrower
+       or with L = 0.20 um, and the reference manual records the reasoning
+       with the sizing.
+     - Not built yet. The sizing of hs_1 (``library:cell:omdcvs_hs_1``) and
+       the margin bench at every drive (``library:bench:margin``).
+   * - 21
+     - Row 12 expected the enable edge to slow the logic more than hs_1. For
+       an hs_1 stack gated by EN the opposite held: hs_1 slowed by 13 to
+       20 %, fa_1 by 4 to 11 %. Which run binds depends on where I sits in
+       the stack (I at the top: 1.21 against 1.32; I next to the footer:
+       1.20 against 1.35).
+     - Would leave the binding run unchecked if only one run were kept.
+     - Both margin runs stay, and the reasoning of row 12 is corrected.
+     - Not built yet. The margin bench, both runs
+       (``library:bench:margin``, ``library:bench:margin_from_enable``).
+
+Review of the changed plan
+--------------------------
+
+The sections of the plan changed by rows 10 to 21 were reviewed again,
+against the requirements and the plan alone, and eight more faults were
+found. Row 29 was run with the PDK's models before its fix was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 12 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A grid of the characterisation chosen at build time from measured
+       speed comes out 4 by 4 on the machine that committed lib/ and 3 by 3
+       on a slower CI runner, so the rebuilt Liberty and specify delays
+       differ from the committed ones.
+     - Fails the rebuilt check on any machine of another speed.
+     - The grid and the deck split are a choice committed in tcl/, made
+       once from a measured two-core run. The projection of the build time
+       is only reported.
+     - Not built yet. The rebuilt check of the Liberty files once
+       ``omdcvs::views`` writes them (``library:command:views``), and the
+       committed grid (``library:characterisation:grid``).
+   * - 23
+     - From the plan's own estimates, generation, the block, ``signoff run``
+       and the faults take about 40 min on two cores whatever the grid, and
+       the cheapest grid adds about 18 min, so 45 min cannot be reached on
+       estimates alone.
+     - Blocks every landing once the first release is built.
+     - The projection covers the whole ``make test``, the sign-off step is
+       measured on the first group, and the transient count is cut next,
+       starting with cmp42_1, which takes about 60 % of the transient time.
+     - Not built yet. The two-core timing run
+       (``library:timing:two_core_budget``).
+   * - 24
+     - The test of the user's calls makes ``omdcvs::library`` generate every
+       cell and view a second time inside CI, which adds about 18 to 36 min.
+     - Breaks the CI time limit.
+     - CI builds the library once, by the user's sequence of calls, and the
+       test inspects that build. ``omdcvs::views`` and ``omdcvs::library``
+       run their decks in a bounded parallel pool.
+     - Not built yet. The test of the user's calls
+       (``library:command:library``).
+   * - 25
+     - The time in which the producer must withdraw its operands scales
+       with the stage delay and is shortest at ff, 0.60 to 0.75 of its tt
+       value. CI characterises no ff corner, so a limit derived at tt or ss
+       lets stage 1 add old operands a second time at ff.
+     - Breaks the block's results at the ff corners.
+     - The limit is taken from the ff Liberty that ``make corners`` writes
+       and names its corner, and the block simulation also runs with the ff
+       delays.
+     - Not built yet. The block simulation in ``make corners``
+       (``library:block:operand_timing``, ``library:corner:ff_125C``,
+       ``library:corner:ff_n40C``).
+   * - 26
+     - A consumer that lowers ACK as soon as the result is valid precharges
+       the last stage before its hs_1 fires, whose margin is about 14 ps at
+       ff_n40C. AO of the last hs_1 then never falls, stage N-1 never
+       precharges, and the consumer receives the same result twice.
+     - Breaks the block's results with a prompt consumer.
+     - The port table gives ACK a least delay after the last result rail is
+       valid and a least low time, and the simulation's consumer
+       acknowledges at that limit.
+     - Not built yet. The block simulation
+       (``library:block:consumer_timing``).
+   * - 27
+     - Guarded by hs_1 alone, dbuf_1 must take at most about 1.05 adder
+       levels (hs_1 at 1.21 over 1.15). As the first guard level of cmp42_1
+       it must take at least 2.3 - 1.21 = 1.09 adder levels. One cell cannot
+       be both.
+     - Blocks every stage of cmp42 cells.
+     - A guard cell of its own, omdcvs_gbuf_1, a dual-rail buffer level
+       four devices deep that feeds only hs_1, sized so that gbuf_1 and
+       hs_1 together take at least 1.15 times the logic delay of cmp42_1 at
+       every corner. This changes the fix of rows 2 and 14.
+     - Not built yet. The cell (``library:cell:omdcvs_gbuf_1``), its
+       schematic run (``library:guard:cmp42``) and the margin bench of
+       cmp42_1 (``library:bench:margin``).
+   * - 28
+     - Even with the pulse on the last device of a conducting path (row 15),
+       a noise pulse of 0.4 V moved a node without its keeper by less than
+       1 %, so the row could not fail at that height. At 0.8 V the node
+       without its keeper fell to 0 V at ff_125C and the intact node to 73 %
+       of VDD.
+     - Breaks the noise requirement, because its row cannot fail.
+     - The pulse height is stated from a run in which the node without its
+       keeper fails the row and the intact node passes at every corner.
+     - Not built yet. The noise bench and the run that states its height
+       (``library:bench:noise``).
+   * - 29
+     - A pfet_01v8_hvt of W = 0.42 um with L between 0.5 um and 0.6 um stops
+       ngspice on the ss model's parameter check (Pclm not positive), so
+       every ss run of a cell with such a keeper aborts. The rule of row 18
+       still allowed L = 0.6 um.
+     - Stops every simulation of the cell at ss.
+     - Every keeper has L of at least 0.65 um.
+     - Not built yet. The sizing check's keeper rule comes with the first
+       keeper, in fa_1 (``library:sizing:keeper_length``), and the keeper
+       bench (``library:bench:keeper``).

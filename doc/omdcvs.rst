@@ -200,7 +200,22 @@ Package
 
 The folder is the current one unless ``-out`` names another, which is created if needed. An unknown cell, a drive that the cell does not have, an option that the command does not take, or an ``-out`` that is a file or cannot be created stops the command with an error that names it. The layout is written into a staging folder and renamed into place, and the CDL is written to a temporary name and renamed, so a failing call leaves the files already in place untouched.
 
-Magic 8.3 writes an empty MASKHINTS property when the mask hints were set from Tcl. The generator therefore writes the implant hints into the saved .mag file itself, in the file's units, and stops if the file was not saved at magscale 1 2.
+Session
+~~~~~~~
+
+Every command leaves the user's Magic session as it found it. It draws in internal units and snap, and when it returns, whether it succeeds or stops with an error, it restores the current folder, the units and snap, the loaded cell, the edit cell, the view, the box and the selection. The units are changed before the snap, because Magic prints a deprecation warning when a change of snap also changes the default units. Magic names the edit cell only by its definition, in the window caption, so where that definition has several instances below the loaded cell the command picks the one in whose coordinates the box reads as it did before. The selection is saved with ``select save`` and selected again by area on each layer and by instance name, so a selected label comes back together with the paint of its layer under the label. The PDK's device generator prints one diagnostic line for each device that it draws, and the package prints nothing of its own.
+
+The cells that a command writes stay loaded in the session, with their mask hints, so a GDS written from the session right after the call has the same layers as one written from the saved files.
+
+Folders with spaces
+~~~~~~~~~~~~~~~~~~~
+
+Magic splits a file path at a space when it saves a cell, so the package hands Magic only bare names from inside the output folder and moves the files into place itself. An ``-out`` folder may therefore have spaces in its name. Each written cell's file path in the session names its output folder, and where that name has a space, a later ``save`` or ``writeall`` of the cell from Magic writes to a file named after the part of the path before the space. That is Magic's own behaviour, and saving under another name avoids it.
+
+Mask hints
+~~~~~~~~~~
+
+The implant edges are drawn as the mask hints MASKHINTS_NSDM and MASKHINTS_PSDM, and the cells keep them in the string form that Magic itself writes. Magic 8.3.629 prints ``Mask-hint property number of values is not divisible by four.  Truncated.`` once for each box of such a hint when it loads a cell, although it reads every value back and the layout is complete. The smallest file that shows it is tests/cases/maskhints/string_form.mag, a single metal rectangle with one hint of two boxes. Magic reads the same hint without a message in the dimension form, but then crashes when it writes the cell to GDS, so that form cannot be used. tests/maskhints.test holds both behaviours, and its case that requires a silent load of every built cell is a listed miss in signoff/pending until Magic reads its own form without the message.
 
 Build
 -----
@@ -228,6 +243,8 @@ Verification
 
 ``signoff run signoff/omdcvs.toml`` judges the library. For these cells it runs DRC (the PDK's KLayout deck and Magic's full rules, with each cell between taps), abutment of every pair in every flip, LVS against the emitted CDL, extraction, the LEF against the layout, originality against the PDK's cells, the committed views against rebuilt ones, the tap and filler benches as spec rows, and the faults. The project writes no runner or test for any of these.
 
+signoff/omdcvs.toml includes signoff/omdcvs.limits.toml, the specification's locked file with the kind, the PDK and the corners. The project keeps an equal copy and never edits it, and the lock check of ``signoff run`` compares the two.
+
 The project's own checks read the GDS that Magic writes from each built cell, the cell's .mag file and the sizing table.
 
 .. list-table::
@@ -241,6 +258,8 @@ The project's own checks read the GDS that Magic writes from each built cell, th
      - every signal port has one pin on li1, centred on a crossing of the track grid
    * - sizing
      - every entry of the sizing table keeps the device rules and the model of its role, and every gencell instance of a built cell matches its entry
+
+The tcltest files under tests/ hold the project's own checks and the package's behaviour in a user's Magic session. ``make unit`` runs them through tests/all.tcl, which prints the closing line ``N passed, N failed``. A case that fails for a known reason carries the constraint ``listedMiss`` and has a row in signoff/pending. It runs apart from the others, its failure is counted apart, and a listed miss that passes fails the run until it is taken off the list.
 
 Tap and filler benches
 ~~~~~~~~~~~~~~~~~~~~~~
