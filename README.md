@@ -23,7 +23,7 @@ The tools are Magic with the sky130A PDK under `PDK_ROOT` (default /opt/pdk), KL
     omdcvs::cell tap
     omdcvs::cell fill
 
-Each call writes CELL.mag, the gencell subcells it uses, and CELL.cdl into the current folder, or into the folder given with `-out DIR`. An unknown cell, an unknown drive or an `-out` folder that cannot be written stops the call with an error that names it, and a file already in place is never replaced by a partial one.
+Each call writes CELL.mag, the gencell subcells it uses, and CELL.cdl into the current folder, or into the folder given with `-out DIR`. An unknown cell, an unknown drive or an `-out` folder that cannot be written stops the call with an error that names it, and a file already in place is never replaced by a partial one. The call leaves the session's units, snap, loaded and edit cell, box and selection as they were, and the folder may have spaces in its name.
 
 ## Sign-off
 
