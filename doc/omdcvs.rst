@@ -291,4 +291,4 @@ The figures do not move between the corners, because the extracted netlist holds
 Results
 -------
 
-doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run drc, abutment, lvs, pex, lef, original, rebuilt, spec and faults passed for the three cells. The routed check and the logic, liberty and arcs checks of omdcvs_inv_1 are open and listed in signoff/pending, because no block and no characterisation exist yet.
+doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run lock, drc, abutment, lvs, pex, lef, original, rebuilt, spec and faults passed for the three cells. The routed check and the logic, liberty and arcs checks of omdcvs_inv_1 are open and listed in signoff/pending, because no block and no characterisation exist yet.
