@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT := klayout -b -zz
 SIGNOFF := signoff
 
-CELLS := omdcvs_inv_1 omdcvs_tap omdcvs_fill
+CELLS := omdcvs_fa_1 omdcvs_hs_1 omdcvs_inv_1 omdcvs_tap omdcvs_fill
 SOURCES := $(wildcard tcl/*.tcl)
 
 CELL_VIEWS := $(foreach cell,$(CELLS),build/cells/$(cell).mag build/cells/$(cell).cdl)

@@ -368,9 +368,14 @@ proc omdcvs::check::pins {cellname layers} {
     set width [dict get $layers width]
     set labels [dict get $layers labels]
 
-    # labels naming no port
+    # labels naming no port; a dynamic node is labelled on li1, not as a pin
+    set topology [omdcvs::topology::cell $name]
+    set dynamic [expr {[dict exists $topology dynamic] ? [dict get $topology dynamic] : {}}]
     foreach label $labels {
         lassign $label layer text x y
+        if {$text in $dynamic && $layer eq "li1label"} {
+            continue
+        }
         if {![dict exists $ports $text]} {
             lappend failures "label $text on $layer at ([um $x], [um $y]) names no port of $cellname"
         } elseif {$text in $signals && $layer ni $li1_label_layers} {

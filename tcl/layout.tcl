@@ -213,8 +213,191 @@ proc omdcvs::layout::draw {name drive outdir} {
     set cell $name
     set cellname [omdcvs::topology::cell_name $name $drive]
     begin $cellname
-    draw_$name $drive
+    if {[dict exists [omdcvs::topology::cell $name] placement]} {
+        draw_placed $name $drive
+    } else {
+        draw_$name $drive
+    }
     finish $outdir
+}
+
+# A cell drawn from its placement: the devices, the li1 that carries each
+# contact onto the routing tracks, the diffusion between contacts of one
+# net, the shared gate columns and the routed wires.
+proc omdcvs::layout::draw_placed {name drive} {
+    set plan [omdcvs::place::plan $name $drive]
+    set topology [omdcvs::topology::cell $name]
+    set sizes [omdcvs::sizing::devices $name $drive]
+    set width [dict get $plan width]
+    set signals [omdcvs::topology::signal_ports $name]
+    set routed [omdcvs::place::route $plan $signals]
+
+    frame $width
+    dict for {device shape} [dict get $plan shapes] {
+        device $device [dict get $sizes $device] [dict get $shape x] [dict get $shape y] {*}[dict get $shape args]
+    }
+
+    # contacts onto their tracks
+    dict for {key contact} [dict get $plan contacts] {
+        set x [omdcvs::place::x [dict get $contact column]]
+        set tracks [dict get $contact tracks]
+        rect locali [expr {$x - 0.085}] [expr {[omdcvs::template::track_y [lindex $tracks 0]] - 0.085}] \
+            [expr {$x + 0.085}] [expr {[omdcvs::template::track_y [lindex $tracks end]] + 0.085}]
+    }
+
+    # diffusion between contacts of one net
+    foreach bridge [dict get $plan bridges] {
+        lassign $bridge x1 x2 row bottom w
+        rect [expr {$row eq "p" ? "pdiff" : "ndiff"}] $x1 $bottom $x2 [expr {$bottom + $w}]
+    }
+
+    # shared gate columns
+    foreach column [dict get $plan poly] {
+        lassign $column x track low high
+        set y [omdcvs::template::track_y $track]
+        set bottom [expr {$low eq "" ? $y : $low}]
+        set top [expr {$high eq "" ? $y : $high}]
+        rect poly [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top
+        rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+        rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+        rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+
+    dict for {net route} [dict get $routed routes] {
+        wires $route
+    }
+    dict for {net trunk} [dict get $plan trunks] {
+        lassign $trunk layer track
+        lassign [dict get $routed trunks $net] first last
+        set y [omdcvs::template::track_y $track]
+        set half [expr {$layer eq "met1" ? 0.07 : 0.085}]
+        rect [dict get {li1 locali met1 metal1} $layer] [expr {[omdcvs::place::x $first] - $half}] [expr {$y - $half}] \
+            [expr {[omdcvs::place::x $last] + $half}] [expr {$y + $half}]
+    }
+
+    supply_labels $width
+    dict for {net place} [dict get $routed pins] {
+        lassign $place i j
+        set direction [dict get $topology ports $net]
+        set x [omdcvs::place::x $i]
+        set y [omdcvs::template::track_y $j]
+        port_label $net locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] \
+            [port_index $net] $direction signal
+    }
+
+    # dynamic nodes are labelled, because a bench under a layout fault can
+    # probe only labelled nets
+    if {[dict exists $topology dynamic]} {
+        foreach net [dict get $topology dynamic] {
+            set vias [expr {[dict exists $routed routes $net] ? [dict get $routed routes $net vias] : {}}]
+            set spot {}
+            dict for {key contact} [dict get $plan contacts] {
+                if {[dict get $contact net] ne $net || [dict get $contact row] ne "n"} {
+                    continue
+                }
+                set column [dict get $contact column]
+                foreach track [dict get $contact tracks] {
+                    if {[list $column $track] ni $vias} {
+                        set spot [list [omdcvs::place::x $column] [omdcvs::template::track_y $track]]
+                        break
+                    }
+                }
+                if {$spot ne ""} {
+                    break
+                }
+            }
+            if {$spot eq ""} {
+                error "dynamic node $net of $name has no nfet contact free of mcons to label"
+            }
+            lassign $spot x y
+            box values [iu [expr {$x - 0.085}]] [iu [expr {$y - 0.085}]] [iu [expr {$x + 0.085}]] [iu [expr {$y + 0.085}]]
+            label $net c locali
+        }
+    }
+    property LEFclass CORE
+}
+
+# One net's routed nodes, wires and mcons. Shapes of one net that stand
+# closer than the spacing rule are joined, because the rule holds inside a
+# net too.
+proc omdcvs::layout::wires {route} {
+    set widths {li1 0.17 met1 0.14}
+    set spacings {li1 0.17 met1 0.14}
+    set shapes {li1 {} met1 {}}
+    foreach point [dict get $route points] {
+        lassign $point layer i j
+        set half [expr {[dict get $widths $layer] / 2.0}]
+        set x [omdcvs::place::x $i]
+        set y [omdcvs::template::track_y $j]
+        dict lappend shapes $layer [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    }
+    foreach wire [dict get $route wires] {
+        lassign $wire layer i1 j1 i2 j2
+        set half [expr {[dict get $widths $layer] / 2.0}]
+        set x1 [omdcvs::place::x [expr {min($i1, $i2)}]]
+        set x2 [omdcvs::place::x [expr {max($i1, $i2)}]]
+        set y1 [omdcvs::template::track_y [expr {min($j1, $j2)}]]
+        set y2 [omdcvs::template::track_y [expr {max($j1, $j2)}]]
+        dict lappend shapes $layer [list [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]]
+    }
+
+    # mcon with its met1 landing, longer along x
+    set cuts {}
+    foreach via [dict get $route vias] {
+        lassign $via i j
+        set x [omdcvs::place::x $i]
+        set y [omdcvs::template::track_y $j]
+        dict lappend shapes li1 [list [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]]
+        dict lappend shapes met1 [list [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]]
+        lappend cuts [list [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]]
+    }
+
+    foreach {layer type} {li1 locali met1 metal1} {
+        set boxes [dict get $shapes $layer]
+        foreach box [concat $boxes [close_gaps $boxes [dict get $spacings $layer]]] {
+            rect $type {*}$box
+        }
+    }
+    foreach cut $cuts {
+        rect viali {*}$cut
+    }
+}
+
+# Boxes that fill every gap narrower than spacing between two boxes, found
+# again over the fills until none is left.
+proc omdcvs::layout::close_gaps {boxes spacing} {
+    set fills {}
+    set all $boxes
+    for {set round 0} {$round < 4} {incr round} {
+        set added {}
+        set count [llength $all]
+        for {set a 0} {$a < $count} {incr a} {
+            lassign [lindex $all $a] ax1 ay1 ax2 ay2
+            for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+                lassign [lindex $all $b] bx1 by1 bx2 by2
+                set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+                set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+                if {$dx >= $spacing - 1e-9 || $dy >= $spacing - 1e-9 || ($dx <= 1e-9 && $dy <= 1e-9)} {
+                    continue
+                }
+                set fill [list [expr {min(max($ax1, $bx1), min($ax2, $bx2))}] [expr {min(max($ay1, $by1), min($ay2, $by2))}] \
+                    [expr {max(min($ax2, $bx2), max($ax1, $bx1))}] [expr {max(min($ay2, $by2), max($ay1, $by1))}]]
+                lassign $fill fx1 fy1 fx2 fy2
+                if {$fx2 - $fx1 < 1e-9 || $fy2 - $fy1 < 1e-9} {
+                    continue
+                }
+                if {[lsearch -exact $all $fill] < 0 && [lsearch -exact $added $fill] < 0} {
+                    lappend added $fill
+                }
+            }
+        }
+        if {[llength $added] == 0} {
+            break
+        }
+        lappend fills {*}$added
+        lappend all {*}$added
+    }
+    return $fills
 }
 
 proc omdcvs::layout::draw_inv {drive} {
