@@ -460,7 +460,8 @@ proc omdcvs::check::sizing_table {args} {
     set options [omdcvs::parse_options omdcvs::check::sizing_table $args {table cells}]
     set table [expr {[dict exists $options table] ? [dict get $options table] : $::omdcvs::sizing::table}]
     set cells [expr {[dict exists $options cells] ? [dict get $options cells] : $::omdcvs::topology::cells}]
-    namespace upvar ::omdcvs::sizing models models role_models role_models w_min w_min l_min l_min
+    namespace upvar ::omdcvs::sizing models models role_models role_models w_min w_min l_min l_min \
+        keeper_l_min keeper_l_min
     set failures {}
 
     # entries
@@ -510,6 +511,9 @@ proc omdcvs::check::sizing_table {args} {
                     lappend failures "$where has model kind \"$model\", not one of [join [dict keys $models] {, }]"
                 }
                 set role [dict get $devices $device role]
+                if {$role eq "keeper" && [is_number $l] && [below $l $keeper_l_min]} {
+                    lappend failures "$where is a keeper of L $l um under the keeper minimum $keeper_l_min um"
+                }
                 if {![dict exists $role_models $role]} {
                     lappend failures "$where has role \"$role\", which maps to no model kind"
                 } elseif {[dict get $role_models $role] ne $model} {

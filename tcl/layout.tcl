@@ -1,5 +1,6 @@
 namespace eval omdcvs::layout {
     variable scale 200
+    variable timestamp 1700000000
     variable placed {}
     variable cell {}
     variable cellname {}
@@ -195,8 +196,16 @@ proc omdcvs::layout::finish {outdir} {
             cellname filepath $def $staging
             writeall force $def
         }
+
+        # Cells that share a device write the same gencell file, so every
+        # timestamp is made one constant: otherwise the last writer's time
+        # differs from the one its other parents recorded, and Magic
+        # reports a mismatch on every load.
         foreach def $defs {
-            file rename -force [file join $staging $def.mag] $def.mag
+            set path [file join $staging $def.mag]
+            regsub -all -line {^timestamp [0-9]+$} [omdcvs::read_file $path] "timestamp $omdcvs::layout::timestamp" text
+            omdcvs::write_atomic $path $text
+            file rename -force $path $def.mag
         }
         foreach def $defs {
             cellname filepath $def $outdir
@@ -354,50 +363,13 @@ proc omdcvs::layout::wires {route} {
 
     foreach {layer type} {li1 locali met1 metal1} {
         set boxes [dict get $shapes $layer]
-        foreach box [concat $boxes [close_gaps $boxes [dict get $spacings $layer]]] {
+        foreach box [concat $boxes [omdcvs::place::close_gaps $boxes [dict get $spacings $layer]]] {
             rect $type {*}$box
         }
     }
     foreach cut $cuts {
         rect viali {*}$cut
     }
-}
-
-# Boxes that fill every gap narrower than spacing between two boxes, found
-# again over the fills until none is left.
-proc omdcvs::layout::close_gaps {boxes spacing} {
-    set fills {}
-    set all $boxes
-    for {set round 0} {$round < 4} {incr round} {
-        set added {}
-        set count [llength $all]
-        for {set a 0} {$a < $count} {incr a} {
-            lassign [lindex $all $a] ax1 ay1 ax2 ay2
-            for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
-                lassign [lindex $all $b] bx1 by1 bx2 by2
-                set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
-                set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
-                if {$dx >= $spacing - 1e-9 || $dy >= $spacing - 1e-9 || ($dx <= 1e-9 && $dy <= 1e-9)} {
-                    continue
-                }
-                set fill [list [expr {min(max($ax1, $bx1), min($ax2, $bx2))}] [expr {min(max($ay1, $by1), min($ay2, $by2))}] \
-                    [expr {max(min($ax2, $bx2), max($ax1, $bx1))}] [expr {max(min($ay2, $by2), max($ay1, $by1))}]]
-                lassign $fill fx1 fy1 fx2 fy2
-                if {$fx2 - $fx1 < 1e-9 || $fy2 - $fy1 < 1e-9} {
-                    continue
-                }
-                if {[lsearch -exact $all $fill] < 0 && [lsearch -exact $added $fill] < 0} {
-                    lappend added $fill
-                }
-            }
-        }
-        if {[llength $added] == 0} {
-            break
-        }
-        lappend fills {*}$added
-        lappend all {*}$added
-    }
-    return $fills
 }
 
 proc omdcvs::layout::draw_inv {drive} {

@@ -490,6 +490,43 @@ proc omdcvs::place::plan {name drive} {
         shapes $shapes contacts $contacts pads $pads bridges $bridges poly $poly trunks $trunks]
 }
 
+# Boxes that fill every gap narrower than spacing between two boxes, found
+# again over the fills until none is left.
+proc omdcvs::place::close_gaps {boxes spacing} {
+    set fills {}
+    set all $boxes
+    for {set round 0} {$round < 4} {incr round} {
+        set added {}
+        set count [llength $all]
+        for {set a 0} {$a < $count} {incr a} {
+            lassign [lindex $all $a] ax1 ay1 ax2 ay2
+            for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+                lassign [lindex $all $b] bx1 by1 bx2 by2
+                set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+                set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+                if {$dx >= $spacing - 1e-9 || $dy >= $spacing - 1e-9 || ($dx <= 1e-9 && $dy <= 1e-9)} {
+                    continue
+                }
+                set fill [list [expr {min(max($ax1, $bx1), min($ax2, $bx2))}] [expr {min(max($ay1, $by1), min($ay2, $by2))}] \
+                    [expr {max(min($ax2, $bx2), max($ax1, $bx1))}] [expr {max(min($ay2, $by2), max($ay1, $by1))}]]
+                lassign $fill fx1 fy1 fx2 fy2
+                if {$fx2 - $fx1 < 1e-9 || $fy2 - $fy1 < 1e-9} {
+                    continue
+                }
+                if {[lsearch -exact $all $fill] < 0 && [lsearch -exact $added $fill] < 0} {
+                    lappend added $fill
+                }
+            }
+        }
+        if {[llength $added] == 0} {
+            break
+        }
+        lappend fills {*}$added
+        lappend all {*}$added
+    }
+    return $fills
+}
+
 # Pins, on li1 at crossings of the track grid (odd columns), each near the
 # middle of its net's terminals and on the free tracks between the rows.
 # The met1 over and beside each pin is left free for the block's router.

@@ -18,6 +18,11 @@ namespace eval omdcvs::sizing {
     variable w_min 0.42
     variable l_min 0.15
 
+    # Keepers are weakened by length. ngspice stops on the ss model's
+    # parameter check for a pfet_01v8_hvt of L 0.5 to 0.6 um, and the ss
+    # model gives a shorter one more current than tt, so none is shorter.
+    variable keeper_l_min 0.65
+
     # The pfet width of inv_1 is the widest that keeps its drain li1 0.17 um
     # clear of the VPWR rail's li1 above the nwell's 0.18 um enclosure.
     variable table {

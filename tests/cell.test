@@ -107,6 +107,21 @@ test cell-2.9 {the abstract of a cell in a folder with a space} -body {
     list $result [files_below $folder]
 } -result {{0 {}} {{cells here} {cells here/omdcvs_inv_1.cdl} {cells here/omdcvs_inv_1.lef} {cells here/omdcvs_inv_1.mag} {cells here/sky130_fd_pr__nfet_01v8_KFA2UZ.mag} {cells here/sky130_fd_pr__pfet_01v8_W5MEK3.mag} {gds here} {gds here/omdcvs_inv_1.gds}}}
 
+test cell-2.10 {fa_1 and hs_1 are drawn from a folder outside the project, with their dynamic nodes labelled} -body {
+    set folder [fresh central]
+    set result [magic_run {omdcvs::cell fa -drive 1; omdcvs::cell hs -drive 1} $folder]
+    set labels {}
+    foreach cell {omdcvs_fa_1 omdcvs_hs_1} {
+        set text [omdcvs::read_file [file join $folder $cell.mag]]
+        foreach net [dict get [omdcvs::topology::cell [lindex [omdcvs::topology::parse_name $cell] 0]] dynamic] {
+            if {[regexp -line "^rlabel locali .* $net\$" $text]} {
+                lappend labels $net
+            }
+        }
+    }
+    list $result [lsort [lmap path [glob -directory $folder omdcvs_*] {file tail $path}]] $labels
+} -result {{0 {}} {omdcvs_fa_1.cdl omdcvs_fa_1.mag omdcvs_hs_1.cdl omdcvs_hs_1.mag} {NS NSN NC NCN NH}}
+
 test cell-3.1 {make install puts the package on a folder that Magic searches} -body {
     set folder [fresh install]
     exec make -s -C $root install INSTALL_DIR=$folder 2>@1

@@ -287,6 +287,14 @@ test pins-no-port {a pin whose name is no port fails} -body {
     pins_of omdcvs_inv_1.layers {label li1label Y} {label li1label Z}
 } -result {{label Z on li1label at (1.150, 1.870) names no port of omdcvs_inv_1} {port Y has no li1 pin}}
 
+test pins-dynamic-node {the label of a dynamic node on li1 is no pin and passes} -body {
+    pins_of omdcvs_hs_1.layers
+} -result {}
+
+test pins-dynamic-node-on-met1 {the label of a dynamic node on met1 fails} -body {
+    pins_of omdcvs_hs_1.layers {label li1label NH} {label met1label NH}
+} -result {{label NH on met1label at (3.220, 0.850) names no port of omdcvs_hs_1}}
+
 test pins-unlabelled {a pin without a label fails} -body {
     pins_of omdcvs_inv_1.layers "label li1label Y 1.150 1.870\n" ""
 } -result {{li1 pin (1.065, 1.785) to (1.235, 1.955) has no label} {port Y has no li1 pin}}
@@ -326,13 +334,21 @@ test table-unknown-kind {a model kind the table does not know fails} -body {
 test table-keeper-plain-pfet {a keeper given a plain pfet fails} -body {
     omdcvs::check::sizing_table \
         -cells {latch {drives {1} ports {D input Q output} devices {MK {role keeper d Q g D s VPWR b VPB}}}} \
-        -table {latch {1 {MK {model pfet w 0.42 l 0.15 nf 1}}}}
+        -table {latch {1 {MK {model pfet w 0.42 l 1.09 nf 1}}}}
 } -result {{omdcvs_latch_1 device MK is a pfet, where its role keeper takes a pfet_hvt}}
 
 test table-keeper-hvt {a keeper given a pfet_hvt passes} -body {
     omdcvs::check::sizing_table \
         -cells {latch {drives {1} ports {D input Q output} devices {MK {role keeper d Q g D s VPWR b VPB}}}} \
-        -table {latch {1 {MK {model pfet_hvt w 0.42 l 0.15 nf 1}}}}
+        -table {latch {1 {MK {model pfet_hvt w 0.42 l 1.09 nf 1}}}}
+} -result {}
+
+test table-keeper-short {a keeper of L 0.645 um is under the keeper minimum} -body {
+    omdcvs::check::sizing_table -table [table_with {fa 1 MSK1 l} 0.645]
+} -result {{omdcvs_fa_1 device MSK1 is a keeper of L 0.645 um under the keeper minimum 0.65 um}}
+
+test table-keeper-minimum {a keeper of L 0.65 um is at the keeper minimum} -body {
+    omdcvs::check::sizing_table -table [table_with {fa 1 MSK1 l} 0.65]
 } -result {}
 
 test table-device-missing {a topology device without an entry fails} -body {

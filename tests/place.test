@@ -1,0 +1,133 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::auto_path [linsert $::auto_path 0 [file join $root tcl]]
+package require omdcvs
+
+# every device once, and each strip a chain of shared nets
+proc strip_faults {devices names strips} {
+    set faults {}
+    set seen {}
+    foreach strip $strips {
+        set previous {}
+        foreach step $strip {
+            lassign $step device left right
+            lappend seen $device
+            set nets [list [dict get $devices $device d] [dict get $devices $device s]]
+            if {[lsort $nets] ne [lsort [list $left $right]]} {
+                lappend faults "$device turned onto $left $right"
+            }
+            if {$previous ne "" && $previous ne $left} {
+                lappend faults "$device does not meet $previous"
+            }
+            set previous $right
+        }
+    }
+    if {[lsort $seen] ne [lsort $names]} {
+        lappend faults "strips hold [lsort $seen]"
+    }
+    return $faults
+}
+
+set fa [dict get [omdcvs::topology::cell fa] devices]
+set xor {MSA1 MSA2 MSA3 MSA4 MSB1 MSB2 MSB3 MSB4 MSC1 MSC2}
+
+test place-1.1 {the XOR3 tree of fa is one strip} -body {
+    set strips [omdcvs::place::strips $fa $xor]
+    list [llength $strips] [strip_faults $fa $xor $strips]
+} -result {1 {}}
+
+test place-1.2 {a group with four nets of odd degree takes two strips} -body {
+    set names {MSVN1 MSF1 MSH1 MSH2}
+    set strips [omdcvs::place::strips $fa $names]
+    list [llength $strips] [strip_faults $fa $names $strips]
+} -result {2 {}}
+
+test place-1.3 {a group naming an unknown device stops with its name} -body {
+    omdcvs::place::strips $fa {MSA1 MXX9}
+} -returnCodes error -result {placement names device MXX9, which the topology does not define}
+
+set sizes {
+    n42 {model nfet w 0.42 l 0.17 nf 1}
+    n64 {model nfet w 0.64 l 0.17 nf 1}
+    p42 {model pfet w 0.42 l 0.17 nf 1}
+    k42 {model pfet_hvt w 0.42 l 1.09 nf 1}
+    k42b {model pfet_hvt w 0.42 l 1.09 nf 1}
+    short {model nfet w 0.42 l 0.15 nf 1}
+}
+
+test place-2.1 {neighbours share a contact only at equal width and threshold, in either order} -body {
+    list [omdcvs::place::can_share $sizes n64 n64] \
+        [omdcvs::place::can_share $sizes n42 n64] [omdcvs::place::can_share $sizes n64 n42] \
+        [omdcvs::place::can_share $sizes p42 k42] [omdcvs::place::can_share $sizes k42 p42] \
+        [omdcvs::place::can_share $sizes k42 k42b]
+} -result {1 0 0 0 0 1}
+
+# The hvt marker reaches 0.18 um past the keeper's gate and keeps 0.36 um
+# from the other gate: 0.545 + 0.18 + 0.36 + 0.085 = 1.17 um, six columns.
+test place-2.2 {an hvt keeper keeps six columns from another pfet, in either order} -body {
+    list [omdcvs::place::threshold_clearance $sizes k42 p42] [omdcvs::place::threshold_clearance $sizes p42 k42] \
+        [omdcvs::place::threshold_clearance $sizes k42 k42b] [omdcvs::place::threshold_clearance $sizes n42 p42]
+} -result {6 6 0 0}
+
+test place-2.3 {contacts lie one column from a gate of L 0.17 um and three from one of L 1.09 um} -body {
+    list [omdcvs::place::offset_of $sizes n42] [omdcvs::place::offset_of $sizes k42]
+} -result {1 3}
+
+test place-2.4 {an L that puts the contacts off the grid stops with the device} -body {
+    omdcvs::place::offset_of $sizes short
+} -returnCodes error -result {device short: L 0.15 um puts its contacts off the routing grid}
+
+proc plan_with {placement} {
+    set saved [dict get $omdcvs::topology::cells hs]
+    dict set omdcvs::topology::cells hs placement $placement
+    try {
+        return [omdcvs::place::plan hs 1]
+    } finally {
+        dict set omdcvs::topology::cells hs $saved
+    }
+}
+
+test place-3.1 {a placement that leaves out a device stops with its name} -body {
+    plan_with {columns {{MVN MVP} {MF MP} {MH MK}} stack {MA1 MA2 MI MIN} columns {{MRN1 MRP2}}}
+} -returnCodes error -result {placement of hs leaves out MRN2}
+
+test place-3.2 {a placement that places a device twice stops with its name} -body {
+    plan_with {columns {{MVN MVP} {MF MP} {MH MK}} stack {MA1 MA2 MI MIN MVN} columns {{MRN1 MRP2} {MRN2 MRP1}}}
+} -returnCodes error -result {placement of hs places MVN twice}
+
+test place-3.3 {an unknown block stops with its name} -body {
+    plan_with {row {MVN}}
+} -returnCodes error -result {placement of hs has a block "row", not stack or columns}
+
+test place-3.4 {a column that joins gates of different nets stops} -body {
+    plan_with {columns {{MVN MP} {MF MVP} {MH MK}} stack {MA1 MA2 MI MIN} columns {{MRN1 MRP2} {MRN2 MRP1}}}
+} -returnCodes error -result {column of MVN and MP joins gates of different nets}
+
+test place-3.5 {the plan of hs_1 places every device inside its width} -body {
+    set plan [omdcvs::place::plan hs 1]
+    set outside {}
+    dict for {device shape} [dict get $plan shapes] {
+        set x [dict get $shape x]
+        if {$x < 0.5 || $x > [dict get $plan width] - 0.5} {
+            lappend outside $device
+        }
+    }
+    list [lsort [dict keys [dict get $plan shapes]]] $outside
+} -result {{MA1 MA2 MF MH MI MIN MK MP MRN1 MRN2 MRP1 MRP2 MVN MVP} {}}
+
+test place-4.1 {a gap narrower than the spacing is filled, in either order} -body {
+    list [omdcvs::place::close_gaps {{0 0 1 1} {1.1 0.2 2 0.8}} 0.14] \
+        [omdcvs::place::close_gaps {{1.1 0.2 2 0.8} {0 0 1 1}} 0.14]
+} -result {{{1 0.2 1.1 0.8}} {{1 0.2 1.1 0.8}}}
+
+test place-4.2 {a gap at the spacing, or boxes that touch, need no fill} -body {
+    list [omdcvs::place::close_gaps {{0 0 1 1} {1.14 0 2 1}} 0.14] [omdcvs::place::close_gaps {{0 0 1 1} {1 0 2 1}} 0.14]
+} -result {{} {}}
+
+test place-4.3 {a diagonal gap narrower than the spacing is filled at the corner} -body {
+    omdcvs::place::close_gaps {{0 0 1 1} {1.1 1.1 2 2}} 0.14
+} -result {{1 1 1.1 1.1}}
+
+cleanupTests
