@@ -164,10 +164,11 @@ Findings
        two rows of nfets, and no cell is wider than 29 um.
      - The template check limits every cell's width to 29 um (``width_max``
        in tcl/template.tcl), and its tests in tests/check.test try widths
-       just past and just within the limit. Diffusion sharing is drawn from
-       fa_1 on (``library:cell:omdcvs_fa_1``). The floorplan sketches in the
-       reference manual, section Choice of the nwell edge, estimate about
-       9 um for fa_1 and 17 um for cmp42_1 with two nfet rows.
+       just past and just within the limit. The trees of fa_1 and the
+       stack of hs_1 share diffusion, and both cells pass drc, lvs and
+       abutment in ``signoff run``. fa_1 came out 26.68 um wide, with one
+       nfet row and routing channels, against the sketch's 9 um (rows 30
+       to 32).
    * - 10
      - The plan put the tap's inverted implants at the y of the nwell edge and
        stopped every cell's implants at the cell edge. In the first
@@ -332,7 +333,9 @@ Found while placing the nwell edge
      - tests/floorplan.test draws the slice of the reference manual, section
        Choice of the nwell edge, and holds it clean in Magic's DRC with the
        template's nwell edge and failing with the edge 0.02 um lower. The
-       trees themselves are not drawn yet (``library:cell:omdcvs_fa_1``).
+       trees of fa_1 are drawn at L = 0.17 um and a pitch of 0.46 um with
+       their gate contacts well above the diffusion (row 30), where the
+       contacts clear poly.2 without the longer distance.
 
 Schematic probe of fa_1 and hs_1
 --------------------------------
@@ -497,6 +500,61 @@ found. Row 29 was run with the PDK's models before its fix was written.
        still allowed L = 0.6 um.
      - Stops every simulation of the cell at ss.
      - Every keeper has L of at least 0.65 um.
-     - Not built yet. The sizing check's keeper rule comes with the first
-       keeper, in fa_1 (``library:sizing:keeper_length``), and the keeper
-       bench (``library:bench:keeper``).
+     - The sizing check's keeper rule (``keeper_l_min`` in
+       tcl/sizing.tcl), with the cases table-keeper-short and
+       table-keeper-minimum in tests/check.test. The keepers of fa_1 and
+       hs_1 have L = 1.09 um. The keeper bench is not built yet
+       (``library:bench:keeper``).
+
+Found while drawing fa_1 and hs_1
+---------------------------------
+
+The first layouts of the central cells found three more faults, by
+Magic's DRC of the generated cells and by routing runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 12 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The routing pitch of the cell's tracks is 0.46 um, and the contacted
+       pitch of the device generator at L = 0.15 um is 0.44 um, so contacts
+       of a stack fall between routing columns. With the gate contacts of
+       the trees alternating just above and below the diffusion, every
+       contact of a strip was shut in on li1 by its neighbours' pads, and
+       fa_1 could not be routed.
+     - Blocks every DCVSL cell.
+     - Every device has L = 0.17 um, or 1.09 um for keepers, so that its
+       contacts lie on the 0.23 um columns. The gate contacts of a stack
+       stand on tracks 7 and 9 in turn, high above the diffusion, and each
+       contact can leave its strip on li1 below them.
+     - The drawn checks of ``signoff run`` on fa_1 and hs_1, and the
+       placement tests in tests/place.test.
+   * - 31
+     - Neighbours of different widths that share a contact overlap their
+       generators' contacts in part, which Magic refuses between subcells,
+       and the wider diffusion runs past the narrower gate's end cap
+       (poly.4). An hvt keeper sharing a contact with a precharge pfet puts
+       its hvt marker 0.1 um from that pfet's gate, under the 0.36 um of
+       hvtp.4.
+     - Blocks every DCVSL gate.
+     - Neighbours share a contact only where their widths and thresholds
+       agree. Otherwise each keeps its contact and the diffusion runs on
+       between them, and a keeper stands at least 1.38 um from another
+       pfet. The two keepers of a gate stand together.
+     - The drawn checks of ``signoff run``, and tests place-2.1 and
+       place-2.2 in tests/place.test.
+   * - 32
+     - fa_1, drawn with one nfet row, routing channels and the keeper's
+       spacing, is 26.68 um wide, three times the sketch's 9 um. cmp42_1
+       has two adder levels, and at this density it would be about 50 um
+       wide, over the 29 um that a tap outside the cell reaches.
+     - Blocks cmp42_1 and degrades area.
+     - None yet. cmp42_1 needs the two nfet rows of the sketch, or a denser
+       drawing of the DCVSL gate, before it is drawn.
+     - ``library:cell:omdcvs_cmp42_1`` carries the limit.

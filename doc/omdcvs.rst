@@ -3,7 +3,7 @@ omdcvs reference manual
 
 omdcvs generates a SKY130 standard-cell library of dual-rail DCVSL domino cells and the handshake cell that times each stage of a self-timed pipeline, following the pipeline of the thesis "An ALU Design using a Novel Asynchronous Pipeline Architecture" (sections 2.1.2, 2.1.3 and 3.2). The package runs inside Magic. Every transistor is a ``magic::gencell`` instance of a sky130_fd_pr device, placed and wired on li1 and met1 by Tcl procedures, and the CDL of each cell is written from the same sizing table and topology that the layout generator reads.
 
-The first cells are omdcvs_inv_1, omdcvs_tap and omdcvs_fill. They fix the template that every later cell is drawn on.
+The cells drawn so far are the full adder omdcvs_fa_1 and the handshake cell omdcvs_hs_1, which every stage needs, and omdcvs_inv_1, omdcvs_tap and omdcvs_fill, which fixed the template that every cell is drawn on.
 
 Template
 --------
@@ -127,6 +127,16 @@ Cells
      - devices
      - width (um)
      - area (um²)
+   * - omdcvs_fa_1
+     - dual-rail full adder
+     - 42
+     - 26.68
+     - 108.85
+   * - omdcvs_hs_1
+     - handshake cell, AO = !RESET & !(EN & (I | I_N))
+     - 14
+     - 8.74
+     - 35.66
    * - omdcvs_inv_1
      - Y = !A
      - 2
@@ -143,7 +153,7 @@ Cells
      - 0.46
      - 1.88
 
-The areas are those of ``signoff run signoff/omdcvs.toml``, recorded in doc/results/signoff.txt. omdcvs_inv_1 is as wide as sky130_fd_sc_hd__inv_1 (1.38 um by 2.72 um, 3.75 um²) and 1.5 times its area, which is the ratio of the heights.
+The areas are those of ``signoff run signoff/omdcvs.toml``, recorded in doc/results/signoff.txt. omdcvs_inv_1 is as wide as sky130_fd_sc_hd__inv_1 (1.38 um by 2.72 um, 3.75 um²) and 1.5 times its area, which is the ratio of the heights. omdcvs_fa_1 takes 5.4 times the area of sky130_fd_sc_hd__fa_1 (7.36 um by 2.72 um, 20.02 um²), for 42 devices against the kit cell's 28 and a static circuit; most of its width goes to the routing channels of the drawing method below and to the spacing that the hvt keepers need.
 
 .. list-table:: Ports of omdcvs_inv_1
    :header-rows: 1
@@ -179,6 +189,119 @@ The areas are those of ``signoff run signoff/omdcvs.toml``, recorded in doc/resu
 
 omdcvs_inv_1 has an nfet of W = 0.42 um and a pfet of W = 0.63 um, both with L = 0.15 um. The pfet is the widest that the p region takes with its gate contact below the diffusion, and the nfet keeps the kit's ratio of about 1.5 between the two. The output is jogged on li1 to the column right of the drains, so that the gate contacts keep their spacing.
 
+DCVSL cells
+~~~~~~~~~~~
+
+Each output pair of a DCVSL cell is one gate with two dynamic nodes. Each node has a precharge pfet (gate EN), an hvt keeper whose gate is the node's own output, a hold nfet from the node to the top of the footer with the same gate, and an output inverter. The two evaluate trees of a gate stand on one footer, drawn as two fingers, each under one of the precharge pfets. The output of a gate rises only while EN is high and falls only when EN falls. The dynamic nodes carry labels of their own names in the top cell, so that a bench can probe them in a faulted layout.
+
+omdcvs_fa_1 has a sum gate and a carry gate. The sum pair shares one XOR3 tree of ten nfets (A, B and CIN levels, with CIN next to the footer), and the carry pair shares one majority tree of eight nfets, in which A stands next to the footer and CIN at the top. SUM = A ^ B ^ CIN and COUT is the majority of A, B and CIN, each rail gated by EN as the architecture gives.
+
+.. list-table:: Ports of omdcvs_fa_1
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - A, A_N, B, B_N, CIN, CIN_N
+     - input
+     - dual-rail operands, both low at the spacer
+   * - EN
+     - input
+     - precharge while low, evaluate while high
+   * - SUM, SUM_N
+     - output
+     - dual-rail sum
+   * - COUT, COUT_N
+     - output
+     - dual-rail carry
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - rails on met1, wells
+
+.. list-table:: Dynamic nodes
+   :header-rows: 1
+
+   * - cell
+     - node
+     - falls when
+   * - omdcvs_fa_1
+     - NS, NSN
+     - SUM, SUM_N is asserted
+   * - omdcvs_fa_1
+     - NC, NCN
+     - COUT, COUT_N is asserted
+   * - omdcvs_hs_1
+     - NH
+     - EN is high and I or I_N is high
+
+omdcvs_hs_1 has one dynamic node, NH, precharged by EN. Its completion stack is two always-on nfets with their gates tied to VPWR, then I and I_N in parallel, then the footer with gate EN, so that it is four devices deep like the deepest path of fa_1. NH drives an inverter, HB, and AO is the NOR of HB and RESET. AO falls a delay after I or I_N rises while EN is high, and stays low until EN falls. RESET high forces AO low.
+
+.. list-table:: Ports of omdcvs_hs_1
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - I, I_N
+     - input
+     - the rails of the pair that the cell watches
+   * - EN
+     - input
+     - the stage's enable
+   * - RESET
+     - input
+     - forces AO low while high
+   * - AO
+     - output
+     - acknowledge, the enable of the stage before
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - rails on met1, wells
+
+Sizing of the central cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - model
+     - W (um)
+     - L (um)
+   * - evaluate trees of fa_1, footer fingers
+     - nfet_01v8
+     - 0.64
+     - 0.17
+   * - hold nfets, inverter nfets, all nfets of hs_1
+     - nfet_01v8
+     - 0.42
+     - 0.17
+   * - precharge pfets
+     - pfet_01v8
+     - 0.42
+     - 0.17
+   * - inverter pfets, NOR pfets of hs_1
+     - pfet_01v8
+     - 0.63
+     - 0.17
+   * - keepers
+     - pfet_01v8_hvt
+     - 0.42
+     - 1.09
+
+Every device has one finger. The lengths follow from the drawing grid. The PDK's device generator puts a contact L/2 + 0.145 um from the centre of its gate, so L = 0.17 um puts the contacts of neighbouring devices one routing column (0.23 um) either side of the gate, and devices that share a contact stand 0.46 um apart. The keeper's L of 1.09 um is the next length that keeps its contacts on the grid and is at least the 0.65 um that the sizing check requires of every keeper. The longer keeper is weaker, which the keeper must be, and it still holds a node against leakage.
+
+The margin of the handshake comes from the widths. The completion stack of hs_1 is 0.42 um wide against the 0.64 um of the trees, and hs_1 adds the NOR after its inverter. The order of its stack was chosen from three that a schematic study compared at all five corners: I next to NH under always-on devices gated by EN, the EN-gated devices above I, and the always-on devices above I with their gates tied to VPWR. The first order fell under the margin's limit of 1.15 at ff_n40C when A arrived last, and the second kept the least headroom in the enable-edge run. A is the pair that arrives last in the worst case, because it stands next to the footer in the carry tree. The order that was kept is rerun by ``python3 benches/sizing/study.py``, and doc/results/sizing.txt holds its figures per corner. It simulates the schematics that the CDL emitter writes, with 5 fF on every output and 1 fF on every internal node, so its delays are rough and the margin after extraction is the margin bench's to show. The extracted wiring of fa_1 is 48 fF in all (the pex check), far more than the study's allowance.
+
+Drawing from a placement
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DCVSL cells are drawn from their topology, their sizing and a placement, all data in tcl/topology.tcl and tcl/sizing.tcl. The placement lists blocks from left to right. A stack block lays its nfets in strips of shared diffusion, found as the fewest trails that cover the block's devices (each device an edge between its drain and source nets), with their gate contacts high above the diffusion on tracks 7 and 9 in turn. A column block puts an nfet under a pfet on one gate, drawn as one poly column with its contact between the rows on tracks 5 and 7 in turn. Neighbours share a contact where their widths and thresholds agree, and otherwise keep their own contacts with the diffusion running on between them. An hvt keeper stands at least six columns (1.38 um) from another pfet, because the hvt marker reaches 0.18 um past its gate and keeps 0.36 um from other pfet gates.
+
+The wiring is routed on a grid of li1 and met1 with a node at every column (0.23 um) of every track (0.34 um), and an mcon may join the two layers at any node. The grid keeps the spacing rules as three conditions: no net takes a node beside another net's node on the same layer and track, no two mcons lie within one node of each other, and drawn geometry (contacts carried onto tracks 2 to 4 and 8 to 10, gate contacts, rails) keeps other nets a column away. The router connects each net's terminals in turn and negotiates the places where nets crowd each other, raising their cost pass by pass, and finishes by routing the last crowded nets again around the others in orders drawn from a fixed seed. tcl/place.tcl holds the router settings that it tries in turn, so every build draws the same cell. EN of fa_1 runs on a met1 trunk along track 10. Each signal pin is then placed on li1 of its routed net at a crossing of the track grid with no met1 over it or beside it, so that the block's router can drop its own mcon there. Shapes of one net that would stand closer than the spacing rule are joined.
+
+The router ends with an error naming the net or the crowded places when a cell cannot be routed. fa_1 takes about 35 s to draw, most of it routing.
+
 omdcvs_tap and omdcvs_fill have the ports VPWR, VGND, VPB and VNB. The tap has a p tie of 0.41 um by 0.47 um over the substrate and an n tie of 0.41 um by 0.35 um in the nwell, each with one contact and li1 to its rail. Each tie lies inside its inverted implant with the implant's 0.125 um enclosure. It is two sites wide, because a tie with its contact enclosure does not fit in one site with diffusion 0.135 um inside the sides. The filler draws the rails, the nwell and the implants.
 
 Package
@@ -191,6 +314,10 @@ Package
 
    * - command
      - writes
+   * - ``omdcvs::cell fa -drive 1 ?-out DIR?``
+     - omdcvs_fa_1.mag with its gencell subcells, and omdcvs_fa_1.cdl
+   * - ``omdcvs::cell hs -drive 1 ?-out DIR?``
+     - omdcvs_hs_1.mag with its gencell subcells, and omdcvs_hs_1.cdl
    * - ``omdcvs::cell inv -drive 1 ?-out DIR?``
      - omdcvs_inv_1.mag with its gencell subcells, and omdcvs_inv_1.cdl
    * - ``omdcvs::cell tap ?-out DIR?``
@@ -291,4 +418,4 @@ The figures do not move between the corners, because the extracted netlist holds
 Results
 -------
 
-doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run lock, drc, abutment, lvs, pex, lef, original, rebuilt, spec and faults passed for the three cells. The routed check and the logic, liberty and arcs checks of omdcvs_inv_1 are open and listed in signoff/pending, because no block and no characterisation exist yet.
+doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run lock, drc, abutment, lvs, pex, lef, original, rebuilt, spec and faults passed for the five cells. The routed check and the logic, liberty and arcs checks of omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 are open and listed in signoff/pending, because no block and no characterisation exist yet.
