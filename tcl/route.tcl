@@ -123,6 +123,20 @@ proc omdcvs::route::nets {} {
     return [lsort [array names terminals]]
 }
 
+# the node and its neighbours on its track, each with its column offset
+proc omdcvs::route::around {n} {
+    variable columns
+    set i [expr {$n % $columns}]
+    set nodes [list $n 0]
+    if {$i > 0} {
+        lappend nodes [expr {$n - 1}] -1
+    }
+    if {$i + 1 < $columns} {
+        lappend nodes [expr {$n + 1}] 1
+    }
+    return $nodes
+}
+
 # which net may use a node: any, one, or none
 proc omdcvs::route::allowed_net {n} {
     variable allowed
@@ -132,13 +146,7 @@ proc omdcvs::route::allowed_net {n} {
         return $allowed($n)
     }
     set owners {}
-    set i [expr {$n % $columns}]
-    foreach di {0 -1 1} {
-        set k [expr {$i + $di}]
-        if {$k < 0 || $k >= $columns} {
-            continue
-        }
-        set m [expr {$n + $di}]
+    foreach {m di} [around $n] {
         if {[info exists fixed($m)]} {
             if {$fixed($m) eq "*" && $di == 0} {
                 lappend owners *
@@ -194,13 +202,7 @@ proc omdcvs::route::crowding {net n} {
     variable occupant
     variable columns
     set count 0
-    set i [expr {$n % $columns}]
-    foreach di {0 -1 1} {
-        set k [expr {$i + $di}]
-        if {$k < 0 || $k >= $columns} {
-            continue
-        }
-        set m [expr {$n + $di}]
+    foreach {m di} [around $n] {
         if {[info exists occupant($m)]} {
             foreach other $occupant($m) {
                 if {$other ne $net} {
