@@ -22,7 +22,7 @@ define magic_run
 		| $(MAGIC) >$(2).log 2>&1 || { tail -n 5 $(2).log; exit 1; }
 endef
 
-.PHONY: all cells views test unit check signoff pending results install release clean
+.PHONY: all cells views test unit check signoff pending results sizing install release clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CELLS:%=build/checks/%.layers)
 
@@ -71,7 +71,13 @@ release: views
 	cp build/lib/cdl/omdcvs.cdl lib/cdl/
 
 unit:
+	python3 -m unittest discover -s benches/sizing -q
 	tclsh tests/all.tcl
+
+sizing:
+	@mkdir -p doc/results build/sizing
+	python3 benches/sizing/study.py build/sizing >build/sizing/report.txt
+	{ echo "# written by make sizing from python3 benches/sizing/study.py on $$(git rev-parse --short HEAD)"; cat build/sizing/report.txt; } >doc/results/sizing.txt
 
 check: $(CHECKS)
 

@@ -290,6 +290,10 @@ proc omdcvs::layout::draw_placed {name drive} {
         set direction [dict get $topology ports $net]
         set x [omdcvs::place::x $i]
         set y [omdcvs::template::track_y $j]
+
+        # A pin on a gate contact lies on the device's own li1, so li1 is
+        # drawn under the label in the top cell too, where Magic looks for it.
+        rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
         port_label $net locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] \
             [port_index $net] $direction signal
     }

@@ -539,7 +539,7 @@ proc omdcvs::place::choose_pins {signals centres} {
         for {set i 1} {$i < $omdcvs::route::columns - 1} {incr i 2} {
             foreach {j penalty} {6 0 8 1 9 2 5 3 7 3} {
                 set n [omdcvs::route::node 0 $i $j]
-                if {![omdcvs::route::legal $net $n]} {
+                if {![omdcvs::route::legal $net $n] || [info exists omdcvs::route::fixed($n)]} {
                     continue
                 }
                 if {![clear_of_others $net $i $j]} {
@@ -635,8 +635,20 @@ proc omdcvs::place::route {plan signals} {
             set place [find_pin $net [dict values $pins]]
             if {$place eq ""} {
                 lappend missing $net
-            } else {
-                dict set pins $net $place
+                continue
+            }
+            lassign $place i j stub
+            dict set pins $net [list $i $j]
+            if {$stub ne ""} {
+                lassign $stub k l
+                if {![dict exists $routes $net]} {
+                    dict set routes $net {points {} wires {} vias {}}
+                }
+                dict with routes $net {
+                    lappend points [list li1 $i $j]
+                    lappend wires [list li1 $k $l $i $j]
+                }
+                lappend omdcvs::route::occupant([omdcvs::route::node 0 $i $j]) $net
             }
         }
         if {[llength $missing] == 0} {
@@ -683,46 +695,78 @@ proc omdcvs::place::centres {groups nets} {
 # grid, with no met1 over it or beside it and no mcon near it, so that the
 # block's router can drop its own mcon there. Pins keep clear of each other.
 proc omdcvs::place::find_pin {net taken} {
-    set columns $omdcvs::route::columns
     set best {}
     set best_score {}
     foreach n [net_nodes $net] {
         lassign [omdcvs::route::coordinates $n] layer i j
-        if {$layer != 0 || $i % 2 == 0 || $j < 2 || $j > 9} {
+        if {$layer != 0} {
             continue
         }
-        set free 1
+
+        # the node itself, or a free node beside it reached by a li1 stub
         foreach {di dj} {0 0 -1 0 1 0 0 -1 0 1} {
-            set m [omdcvs::route::node 1 [expr {$i + $di}] [expr {$j + $dj}]]
-            if {[info exists omdcvs::route::fixed($m)] || ([info exists omdcvs::route::occupant($m)]
-                    && [llength $omdcvs::route::occupant($m)] > 0)} {
-                set free 0
+            set k [expr {$i + $di}]
+            set l [expr {$j + $dj}]
+            if {$k % 2 == 0 || $l < 2 || $l > 9} {
+                continue
             }
-        }
-        foreach dj {-1 0 1} {
-            foreach di {-1 0 1} {
-                set key [expr {$i + $di}],[expr {$j + $dj}]
-                if {[info exists omdcvs::route::via_occupant($key)] && [llength $omdcvs::route::via_occupant($key)] > 0} {
-                    set free 0
+            set m [omdcvs::route::node 0 $k $l]
+            set stub {}
+            if {$di != 0 || $dj != 0} {
+                if {![stub_free $net $m]} {
+                    continue
                 }
+                set stub [list $i $j]
             }
-        }
-        foreach place $taken {
-            lassign $place k l
-            if {abs($k - $i) < 2 && abs($l - $j) < 2 || ($l == $j && abs($k - $i) < 3)} {
-                set free 0
+            if {![access_free $k $l $taken]} {
+                continue
             }
-        }
-        if {!$free} {
-            continue
-        }
-        set score [expr {abs($j - 6) * 10 + $i}]
-        if {$best_score eq "" || $score < $best_score} {
-            set best [list $i $j]
-            set best_score $score
+            set score [expr {abs($l - 6) * 10 + $k + ($stub eq "" ? 0 : 5)}]
+            if {$best_score eq "" || $score < $best_score} {
+                set best [list $k $l $stub]
+                set best_score $score
+            }
         }
     }
     return $best
+}
+
+# no met1 over the node or beside it, no mcon near it, no other pin close
+proc omdcvs::place::access_free {i j taken} {
+    foreach {di dj} {0 0 -1 0 1 0 0 -1 0 1} {
+        set m [omdcvs::route::node 1 [expr {$i + $di}] [expr {$j + $dj}]]
+        if {[info exists omdcvs::route::fixed($m)] || ([info exists omdcvs::route::occupant($m)]
+                && [llength $omdcvs::route::occupant($m)] > 0)} {
+            return 0
+        }
+    }
+    foreach dj {-1 0 1} {
+        foreach di {-1 0 1} {
+            set key [expr {$i + $di}],[expr {$j + $dj}]
+            if {[info exists omdcvs::route::via_occupant($key)] && [llength $omdcvs::route::via_occupant($key)] > 0} {
+                return 0
+            }
+        }
+    }
+    foreach place $taken {
+        lassign $place k l
+        if {abs($k - $i) < 2 && abs($l - $j) < 2 || ($l == $j && abs($k - $i) < 3)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# a li1 node that a stub may take: no drawn geometry near it and no other
+# net on it or beside it
+proc omdcvs::place::stub_free {net n} {
+    if {[info exists omdcvs::route::fixed($n)] || ![omdcvs::route::legal $net $n]} {
+        return 0
+    }
+    if {[info exists omdcvs::route::occupant($n)] && [llength $omdcvs::route::occupant($n)] > 0} {
+        return 0
+    }
+    return [expr {[omdcvs::route::crowding $net $n] == 0}]
 }
 
 # li1 nodes of a net, drawn or routed

@@ -60,7 +60,7 @@ MACRO omdcvs_fa_1
     ANTENNAGATEAREA 0.217600 ;
     PORT
       LAYER li1 ;
-        RECT 15.725 2.125 17.335 2.295 ;
+        RECT 16.705 1.785 16.875 2.295 ;
     END
   END CIN_N
   PIN EN
@@ -79,7 +79,7 @@ MACRO omdcvs_fa_1
     ANTENNADIFFAREA 0.304500 ;
     PORT
       LAYER li1 ;
-        RECT 5.665 1.955 5.835 2.295 ;
+        RECT 3.765 2.125 5.145 2.295 ;
     END
   END SUM
   PIN SUM_N
@@ -89,7 +89,7 @@ MACRO omdcvs_fa_1
     ANTENNADIFFAREA 0.304500 ;
     PORT
       LAYER li1 ;
-        RECT 4.515 2.125 4.915 2.295 ;
+        RECT 5.665 2.805 6.065 2.975 ;
     END
   END SUM_N
   PIN COUT
@@ -109,7 +109,7 @@ MACRO omdcvs_fa_1
     ANTENNADIFFAREA 0.304500 ;
     PORT
       LAYER li1 ;
-        RECT 24.065 2.805 24.235 3.655 ;
+        RECT 24.065 2.805 24.235 3.315 ;
     END
   END COUT_N
   PIN VPWR
@@ -146,27 +146,28 @@ MACRO omdcvs_fa_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.000 3.825 26.680 4.250 ;
-        RECT 0.000 3.485 23.895 3.825 ;
-        RECT 0.000 2.975 8.025 3.485 ;
+        RECT 0.000 3.485 26.680 4.250 ;
+        RECT 0.000 3.145 8.025 3.485 ;
+        RECT 0.000 2.635 5.495 3.145 ;
+        RECT 6.235 2.975 8.025 3.145 ;
         RECT 8.765 2.975 23.895 3.485 ;
-        RECT 0.000 2.805 23.895 2.975 ;
-        RECT 0.000 2.465 7.795 2.805 ;
-        RECT 0.000 1.955 4.345 2.465 ;
-        RECT 5.085 1.955 5.495 2.465 ;
-        RECT 0.000 1.785 5.495 1.955 ;
-        RECT 6.005 1.955 7.795 2.465 ;
+        RECT 6.235 2.805 23.895 2.975 ;
+        RECT 6.235 2.635 7.795 2.805 ;
+        RECT 0.000 2.465 7.795 2.635 ;
+        RECT 0.000 1.955 3.595 2.465 ;
+        RECT 5.315 1.955 7.795 2.465 ;
         RECT 8.305 2.295 8.715 2.805 ;
         RECT 9.225 2.635 23.895 2.805 ;
-        RECT 24.405 2.635 26.680 3.825 ;
+        RECT 24.405 2.635 26.680 3.485 ;
         RECT 9.225 2.295 10.555 2.635 ;
         RECT 8.305 1.955 10.555 2.295 ;
         RECT 11.065 2.465 26.680 2.635 ;
         RECT 11.065 1.955 13.025 2.465 ;
-        RECT 13.825 1.955 15.555 2.465 ;
+        RECT 13.825 1.955 16.535 2.465 ;
+        RECT 0.000 1.615 16.535 1.955 ;
+        RECT 17.045 1.955 17.455 2.465 ;
         RECT 18.425 1.955 22.975 2.465 ;
-        RECT 6.005 1.785 22.975 1.955 ;
-        RECT 0.000 1.615 22.975 1.785 ;
+        RECT 17.045 1.615 22.975 1.955 ;
         RECT 23.485 1.615 26.680 2.465 ;
         RECT 0.000 -0.170 26.680 1.615 ;
       LAYER met1 ;
@@ -196,7 +197,7 @@ MACRO omdcvs_hs_1
     ANTENNAGATEAREA 0.071400 ;
     PORT
       LAYER li1 ;
-        RECT 5.205 3.145 5.375 3.315 ;
+        RECT 5.205 2.805 5.375 3.145 ;
     END
   END I_N
   PIN EN
@@ -214,7 +215,7 @@ MACRO omdcvs_hs_1
     ANTENNAGATEAREA 0.178500 ;
     PORT
       LAYER li1 ;
-        RECT 7.965 2.465 8.135 2.635 ;
+        RECT 7.965 2.125 8.135 2.465 ;
     END
   END RESET
   PIN AO
@@ -223,7 +224,7 @@ MACRO omdcvs_hs_1
     ANTENNADIFFAREA 0.426300 ;
     PORT
       LAYER li1 ;
-        RECT 7.045 2.805 7.445 2.975 ;
+        RECT 7.045 0.765 7.275 0.935 ;
     END
   END AO
   PIN VPWR
@@ -260,21 +261,19 @@ MACRO omdcvs_hs_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.000 3.485 8.740 4.250 ;
-        RECT 0.000 2.975 5.035 3.485 ;
-        RECT 5.545 3.145 8.740 3.485 ;
-        RECT 5.545 2.975 6.875 3.145 ;
-        RECT 0.000 2.805 6.875 2.975 ;
+        RECT 0.000 3.315 8.740 4.250 ;
+        RECT 0.000 2.805 5.035 3.315 ;
         RECT 0.000 2.635 4.575 2.805 ;
+        RECT 5.545 2.635 8.740 3.315 ;
         RECT 0.000 1.955 1.355 2.635 ;
         RECT 1.865 2.295 4.575 2.635 ;
-        RECT 5.085 2.635 6.875 2.805 ;
-        RECT 7.615 2.805 8.740 3.145 ;
-        RECT 7.615 2.635 7.795 2.805 ;
         RECT 5.085 2.295 7.795 2.635 ;
-        RECT 8.305 2.295 8.740 2.805 ;
-        RECT 1.865 1.955 8.740 2.295 ;
-        RECT 0.000 -0.170 8.740 1.955 ;
+        RECT 1.865 1.955 7.795 2.295 ;
+        RECT 8.305 1.955 8.740 2.635 ;
+        RECT 0.000 1.105 8.740 1.955 ;
+        RECT 0.000 0.595 6.875 1.105 ;
+        RECT 7.445 0.595 8.740 1.105 ;
+        RECT 0.000 -0.170 8.740 0.595 ;
       LAYER met1 ;
         RECT 0.315 0.520 7.965 3.560 ;
   END
