@@ -11,8 +11,10 @@ CELLS := omdcvs_fa_1 omdcvs_hs_1 omdcvs_inv_1 omdcvs_tap omdcvs_fill
 SOURCES := $(wildcard tcl/*.tcl)
 
 CELL_VIEWS := $(foreach cell,$(CELLS),build/cells/$(cell).mag build/cells/$(cell).cdl)
+MODELS := $(foreach cell,$(CELLS),build/cells/$(cell).v)
 ABSTRACTS := $(foreach cell,$(CELLS),build/cells/$(cell).lef build/gds/$(cell).gds)
-LIBRARY := build/lib/lef/omdcvs.lef build/lib/lef/omdcvs_site.lef build/lib/omdcvs.tracks build/lib/cdl/omdcvs.cdl
+LIBRARY := build/lib/lef/omdcvs.lef build/lib/lef/omdcvs_site.lef build/lib/omdcvs.tracks build/lib/cdl/omdcvs.cdl \
+	build/lib/verilog/omdcvs.v
 CHECKS := $(foreach cell,$(CELLS),build/checks/$(cell).ok)
 
 # Magic reads its commands from standard input and leaves with the exit
@@ -30,7 +32,7 @@ all: views
 
 cells: $(CELL_VIEWS)
 
-views: cells $(ABSTRACTS) $(LIBRARY)
+views: cells $(MODELS) $(ABSTRACTS) $(LIBRARY)
 
 build/cells/%.mag build/cells/%.cdl: $(SOURCES)
 	@mkdir -p build/cells build/logs
@@ -52,6 +54,14 @@ build/lib/omdcvs.tracks: tcl/template.tcl tcl/lef.tcl
 	@mkdir -p $(dir $@)
 	tclsh tcl/library.tcl tracks $@
 
+build/cells/%.v: $(SOURCES)
+	@mkdir -p build/cells
+	tclsh tcl/library.tcl verilog $@ $*
+
+build/lib/verilog/omdcvs.v: $(MODELS)
+	@mkdir -p $(dir $@)
+	tclsh tcl/library.tcl models $@ $^
+
 build/lib/cdl/omdcvs.cdl: $(foreach cell,$(CELLS),build/cells/$(cell).cdl)
 	@mkdir -p $(dir $@)
 	tclsh tcl/library.tcl cdl $@ $^
@@ -65,10 +75,11 @@ build/checks/%.ok: build/checks/%.layers build/cells/%.mag $(SOURCES)
 	@touch $@
 
 release: views
-	mkdir -p lib/lef lib/cdl
+	mkdir -p lib/lef lib/cdl lib/verilog
 	cp build/lib/lef/omdcvs.lef build/lib/lef/omdcvs_site.lef lib/lef/
 	cp build/lib/omdcvs.tracks lib/
 	cp build/lib/cdl/omdcvs.cdl lib/cdl/
+	cp build/lib/verilog/omdcvs.v lib/verilog/
 
 unit:
 	python3 -m unittest discover -s benches/sizing -q

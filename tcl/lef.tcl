@@ -28,9 +28,10 @@ proc omdcvs::lef::tracks {} {
     return [join $lines \n]\n
 }
 
-# Magic writes the abstract with every shape that is not a pin under OBS.
-# It is loaded and written from inside its folder under bare names, because
-# Magic splits paths at spaces.
+# Magic writes every li1 shape of a port's net as its pin and the other
+# shapes as they are under OBS, so the block's router reaches a pin wherever
+# the cell's met1 leaves room. The cell is loaded and written from inside
+# its folder under bare names, because Magic splits paths at spaces.
 proc omdcvs::lef::write_cell {cellname outdir} {
     set outdir [file normalize $outdir]
     set staging .$cellname.lef.[pid]
@@ -40,7 +41,7 @@ proc omdcvs::lef::write_cell {cellname outdir} {
     file mkdir $staging
     try {
         load $cellname
-        lef write [file join $staging $cellname.lef] -hide
+        lef write [file join $staging $cellname.lef]
         file rename -force [file join $staging $cellname.lef] $cellname.lef
     } finally {
         file delete -force $staging

@@ -17,6 +17,9 @@ namespace eval omdcvs::place {
     # next: two contact enclosures and the diffusion spacing, rounded up
     variable break_columns 4
 
+    # li1 steps that a pin may stand from its routed net
+    variable stub_reach 4
+
     # Router settings tried in turn until one routes the cell: passes,
     # whether every net is routed again in each pass, the start and growth
     # of the crowding cost, and the step of the history cost.
@@ -527,138 +530,77 @@ proc omdcvs::place::close_gaps {boxes spacing} {
     return $fills
 }
 
-# Pins, on li1 at crossings of the track grid (odd columns), each near the
-# middle of its net's terminals and on the free tracks between the rows.
-# The met1 over and beside each pin is left free for the block's router.
-proc omdcvs::place::choose_pins {signals centres} {
-    set pins [dict create]
-    set taken {}
-    foreach net $signals {
-        set best {}
-        set best_score {}
-        for {set i 1} {$i < $omdcvs::route::columns - 1} {incr i 2} {
-            foreach {j penalty} {6 0 8 1 9 2 5 3 7 3} {
-                set n [omdcvs::route::node 0 $i $j]
-                if {![omdcvs::route::legal $net $n] || [info exists omdcvs::route::fixed($n)]} {
-                    continue
-                }
-                if {![clear_of_others $net $i $j]} {
-                    continue
-                }
-                set clear 1
-                foreach other $taken {
-                    lassign $other k l
-                    if {abs($k - $i) < 3 && abs($l - $j) < 2} {
-                        set clear 0
-                    }
-                }
-                if {!$clear} {
-                    continue
-                }
-                set score [expr {abs($i - [dict get $centres $net]) + $penalty}]
-                if {$best_score eq "" || $score < $best_score} {
-                    set best [list $i $j]
-                    set best_score $score
-                }
-            }
-        }
-        if {$best eq ""} {
-            error "no free place for the pin of $net"
-        }
-        lassign $best i j
-        lappend taken $best
-        dict set pins $net $best
-        omdcvs::route::own li1 $i $j $net
-        omdcvs::route::forbid_via $i $j
-        foreach {di dj} {-1 0 0 0 1 0 0 -1 0 1} {
-            omdcvs::route::block met1 [expr {$i + $di}] [expr {$j + $dj}]
-        }
-    }
-    return $pins
-}
-
-# a pin keeps two columns and one track from fixed geometry of other nets,
-# so that it does not shut in a pad or a contact
-proc omdcvs::place::clear_of_others {net i j} {
-    for {set dj -1} {$dj <= 1} {incr dj} {
-        for {set di -2} {$di <= 2} {incr di} {
-            set k [expr {$i + $di}]
-            set l [expr {$j + $dj}]
-            if {![omdcvs::route::inside $k $l]} {
-                return 0
-            }
-            foreach layer {0 1} {
-                set n [omdcvs::route::node $layer $k $l]
-                if {[info exists omdcvs::route::fixed($n)] && $omdcvs::route::fixed($n) ne $net} {
-                    return 0
-                }
-            }
-        }
-    }
-    return 1
-}
-
 proc omdcvs::place::route {plan signals} {
-    set pinned [dict create]
-    for {set round 0} {$round < 3} {incr round} {
-        set groups [setup $plan]
-        foreach net $signals {
-            if {![dict exists $groups $net]} {
-                error "port $net reaches no device"
-            }
-        }
-        if {[dict size $pinned] > 0} {
-            set pinned [choose_pins [dict keys $pinned] [centres $groups [dict keys $pinned]]]
-            dict for {net place} $pinned {
-                lassign $place i j
-                dict lappend groups $net [list [list li1 $i $j]]
-            }
-        }
-
-        # a net inside one diffusion needs no wire
-        dict for {net list} $groups {
-            if {[llength $list] == 1 && $net ni {VGND VPWR}} {
-                continue
-            }
-            foreach group $list {
-                omdcvs::route::terminal $net $group
-            }
-        }
-        set routes [run_schedules]
-
-        set pins $pinned
-        set missing {}
-        foreach net $signals {
-            if {[dict exists $pins $net]} {
-                continue
-            }
-            set place [find_pin $net [dict values $pins]]
-            if {$place eq ""} {
-                lappend missing $net
-                continue
-            }
-            lassign $place i j stub
-            dict set pins $net [list $i $j]
-            if {$stub ne ""} {
-                lassign $stub k l
-                if {![dict exists $routes $net]} {
-                    dict set routes $net {points {} wires {} vias {}}
-                }
-                dict with routes $net {
-                    lappend points [list li1 $i $j]
-                    lappend wires [list li1 $k $l $i $j]
-                }
-                lappend omdcvs::route::occupant([omdcvs::route::node 0 $i $j]) $net
-            }
-        }
-        if {[llength $missing] == 0} {
-            return [list pins $pins routes $routes trunks $omdcvs::place::trunk_extents]
-        }
-        foreach net $missing {
-            dict set pinned $net {}
+    set groups [setup $plan]
+    foreach net $signals {
+        if {![dict exists $groups $net]} {
+            error "port $net reaches no device"
         }
     }
-    error "no pin place for [join $missing {, }] after $round rounds"
+
+    # a net inside one diffusion needs no wire
+    dict for {net list} $groups {
+        if {[llength $list] == 1 && $net ni {VGND VPWR}} {
+            continue
+        }
+        foreach group $list {
+            omdcvs::route::terminal $net $group
+        }
+    }
+    set routes [run_schedules]
+
+    set pins [dict create]
+    foreach net $signals {
+        set place [find_pin $net [dict values $pins]]
+        if {$place eq ""} {
+            set place [label_place $net [dict values $pins]]
+        }
+        lassign $place i j stub
+        dict set pins $net [list $i $j]
+        if {[llength $stub] > 0 && ![dict exists $routes $net]} {
+            dict set routes $net {points {} wires {} vias {}}
+        }
+        foreach step $stub {
+            lassign $step - - k l
+            dict with routes $net {
+                lappend points [list li1 $k $l]
+                lappend wires [list li1 {*}$step]
+            }
+            lappend omdcvs::route::occupant([omdcvs::route::node 0 $k $l]) $net
+        }
+    }
+    return [list pins $pins routes $routes trunks $omdcvs::place::trunk_extents]
+}
+
+# Where no place has free met1 around it, the label goes on any li1 node
+# of the net at a crossing of the track grid. The cell's abstract gives all
+# of the net's li1 as the pin, so the block's router can still reach it
+# where the met1 is free.
+proc omdcvs::place::label_place {net taken} {
+    set best {}
+    set best_score {}
+    foreach n [net_nodes $net] {
+        lassign [omdcvs::route::coordinates $n] layer i j
+        if {$layer != 0 || $i % 2 == 0 || $j < 1 || $j > 10} {
+            continue
+        }
+        set clear 1
+        foreach place $taken {
+            lassign $place k l
+            if {abs($k - $i) < 2 && abs($l - $j) < 2 || ($l == $j && abs($k - $i) < 3)} {
+                set clear 0
+            }
+        }
+        set score [expr {abs($j - 6) * 100 + $i}]
+        if {$clear && ($best_score eq "" || $score < $best_score)} {
+            set best [list $i $j {}]
+            set best_score $score
+        }
+    }
+    if {$best eq ""} {
+        error "net $net has no li1 at a crossing of the track grid for its pin"
+    }
+    return $best
 }
 
 proc omdcvs::place::run_schedules {} {
@@ -677,58 +619,66 @@ proc omdcvs::place::run_schedules {} {
     error [lindex $messages end]
 }
 
-proc omdcvs::place::centres {groups nets} {
-    set centres [dict create]
-    foreach net $nets {
-        set sum 0
-        set count 0
-        foreach group [dict get $groups $net] {
-            incr sum [lindex $group 0 1]
-            incr count
-        }
-        dict set centres $net [expr {$sum / $count}]
-    }
-    return $centres
-}
-
 # A pin on the routed net: a li1 node of the net at a crossing of the track
 # grid, with no met1 over it or beside it and no mcon near it, so that the
 # block's router can drop its own mcon there. Pins keep clear of each other.
 proc omdcvs::place::find_pin {net taken} {
-    set best {}
-    set best_score {}
-    foreach n [net_nodes $net] {
-        lassign [omdcvs::route::coordinates $n] layer i j
-        if {$layer != 0} {
-            continue
-        }
+    variable stub_reach
 
-        # the node itself, or a free node beside it reached by a li1 stub
-        foreach {di dj} {0 0 -1 0 1 0 0 -1 0 1} {
-            set k [expr {$i + $di}]
-            set l [expr {$j + $dj}]
-            if {$k % 2 == 0 || $l < 2 || $l > 9} {
+    # breadth first from the net's li1 over free li1 nodes, so that the
+    # nearest place is found with the shortest stub
+    set from [dict create]
+    set frontier {}
+    foreach n [net_nodes $net] {
+        lassign [omdcvs::route::coordinates $n] layer
+        if {$layer == 0} {
+            dict set from $n {}
+            lappend frontier $n
+        }
+    }
+    for {set depth 0} {$depth <= $stub_reach} {incr depth} {
+        set best {}
+        set best_score {}
+        foreach n $frontier {
+            lassign [omdcvs::route::coordinates $n] - i j
+            if {$i % 2 == 0 || $j < 2 || $j > 9 || ![access_free $i $j $taken]} {
                 continue
             }
-            set m [omdcvs::route::node 0 $k $l]
-            set stub {}
-            if {$di != 0 || $dj != 0} {
-                if {![stub_free $net $m]} {
-                    continue
-                }
-                set stub [list $i $j]
-            }
-            if {![access_free $k $l $taken]} {
-                continue
-            }
-            set score [expr {abs($l - 6) * 10 + $k + ($stub eq "" ? 0 : 5)}]
+            set score [expr {abs($j - 6) * 100 + $i}]
             if {$best_score eq "" || $score < $best_score} {
-                set best [list $k $l $stub]
+                set best $n
                 set best_score $score
             }
         }
+        if {$best ne ""} {
+            set stub {}
+            for {set n $best} {[dict get $from $n] ne ""} {set n [dict get $from $n]} {
+                lappend stub [list {*}[lrange [omdcvs::route::coordinates [dict get $from $n]] 1 2] \
+                    {*}[lrange [omdcvs::route::coordinates $n] 1 2]]
+            }
+            lassign [omdcvs::route::coordinates $best] - i j
+            return [list $i $j $stub]
+        }
+        set next {}
+        foreach n $frontier {
+            lassign [omdcvs::route::coordinates $n] - i j
+            foreach {di dj} {-1 0 1 0 0 -1 0 1} {
+                set k [expr {$i + $di}]
+                set l [expr {$j + $dj}]
+                if {![omdcvs::route::inside $k $l]} {
+                    continue
+                }
+                set m [omdcvs::route::node 0 $k $l]
+                if {[dict exists $from $m] || ![stub_free $net $m]} {
+                    continue
+                }
+                dict set from $m $n
+                lappend next $m
+            }
+        }
+        set frontier $next
     }
-    return $best
+    return {}
 }
 
 # no met1 over the node or beside it, no mcon near it, no other pin close

@@ -70,6 +70,8 @@ namespace eval omdcvs::sizing {
                 MCB4 {model nfet w 0.64 l 0.17 nf 1}
                 MCC1 {model nfet w 0.64 l 0.17 nf 1}
                 MCC2 {model nfet w 0.64 l 0.17 nf 1}
+                MCC3 {model nfet w 0.64 l 0.17 nf 1}
+                MCC4 {model nfet w 0.64 l 0.17 nf 1}
             }
         }
         hs {

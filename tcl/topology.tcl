@@ -5,7 +5,10 @@ namespace eval omdcvs::topology {
 # Each cell lists its drives (empty for cells with one size), its ports in
 # netlist order with their directions, and its devices with their role and
 # drain, gate, source and bulk nets. Cells with no devices may tie ports
-# together through the wells, which the layout draws as taps.
+# together through the wells, which the layout draws as taps. A dynamic
+# cell lists its rails: each rises while EN is high once its expression is
+# true and holds until EN falls. logic gives the other outputs from the
+# inputs and rails.
 proc omdcvs::topology::define {name body} {
     variable cells
     dict set cells $name $body
@@ -48,6 +51,7 @@ proc omdcvs::topology::signal_ports {name} {
 omdcvs::topology::define inv {
     drives {1}
     ports {A input Y output VPWR power VGND ground VPB power VNB ground}
+    logic {Y {!A}}
     devices {
         MN {role pulldown d Y g A s VGND b VNB}
         MP {role pullup d Y g A s VPWR b VPB}
@@ -99,14 +103,22 @@ proc omdcvs::topology::dcvsl_columns {prefix} {
         [list ${prefix}VN2 ${prefix}VP2] [list ${prefix}H1 ${prefix}K1] [list ${prefix}H2 ${prefix}K2]]
 }
 
-# The sum pair shares one XOR3 tree and the carry pair one majority tree.
-# NS falls when SUM is asserted, NSN when SUM_N is, and so on.
+# The sum pair shares one XOR3 tree. Each carry rail is a majority of
+# its own rails, A over B or CIN and B over CIN, so that it rises as soon
+# as two of its inputs are, whatever the third. NS falls when SUM is
+# asserted, NSN when SUM_N is, and so on.
 omdcvs::topology::define fa [list \
     drives {1} \
     ports {A input A_N input B input B_N input CIN input CIN_N input EN input
         SUM output SUM_N output COUT output COUT_N output
         VPWR power VGND ground VPB power VNB ground} \
     dynamic {NS NSN NC NCN} \
+    rails {
+        SUM {(A & B_N & CIN_N) | (A_N & B & CIN_N) | (A_N & B_N & CIN) | (A & B & CIN)}
+        SUM_N {(A_N & B_N & CIN_N) | (A & B & CIN_N) | (A & B_N & CIN) | (A_N & B & CIN)}
+        COUT {(A & B) | (A & CIN) | (B & CIN)}
+        COUT_N {(A_N & B_N) | (A_N & CIN_N) | (B_N & CIN_N)}
+    } \
     devices [dict merge \
         [omdcvs::topology::dcvsl_gate MS FS {NS SUM NSN SUM_N} {
             A1 {NS A SX0}     A2 {NS A_N SX1}   A3 {NSN A SX1}    A4 {NSN A_N SX0}
@@ -114,14 +126,15 @@ omdcvs::topology::define fa [list \
             C1 {SC1 CIN FS}   C2 {SC0 CIN_N FS}
         }] \
         [omdcvs::topology::dcvsl_gate MC FC {NC COUT NCN COUT_N} {
-            A1 {CA A FC}      A2 {CAN A_N FC}
-            B1 {NC B CA}      B2 {CA B_N CP}    B3 {CAN B CP}     B4 {NCN B_N CAN}
-            C1 {NC CIN CP}    C2 {NCN CIN_N CP}
+            A1 {NC A CA}      B1 {CA B FC}      C1 {CA CIN FC}
+            B2 {NC B CB}      C2 {CB CIN FC}
+            A2 {NCN A_N CAN}  B3 {CAN B_N FC}   C3 {CAN CIN_N FC}
+            B4 {NCN B_N CBN}  C4 {CBN CIN_N FC}
         }]] \
     placement [list \
         columns [omdcvs::topology::dcvsl_columns MS] \
         stack {MSA1 MSA2 MSA3 MSA4 MSB1 MSB2 MSB3 MSB4 MSC1 MSC2} \
-        stack {MCA1 MCA2 MCB1 MCB2 MCB3 MCB4 MCC1 MCC2} \
+        stack {MCA1 MCA2 MCB1 MCB2 MCB3 MCB4 MCC1 MCC2 MCC3 MCC4} \
         columns [omdcvs::topology::dcvsl_columns MC]] \
     trunks {EN {met1 10}}]
 
@@ -134,6 +147,8 @@ omdcvs::topology::define hs {
     ports {I input I_N input EN input RESET input AO output
         VPWR power VGND ground VPB power VNB ground}
     dynamic {NH}
+    rails {HB {I | I_N}}
+    logic {AO {!(HB | RESET)}}
     devices {
         MA1 {role evaluate d NH g VPWR s HX b VNB}
         MA2 {role evaluate d HX g VPWR s HY b VNB}

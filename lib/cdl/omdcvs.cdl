@@ -36,14 +36,16 @@ XMCK2 NCN COUT_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.09 nf=1 m=1
 XMCH2 NCN COUT_N FC VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 nf=1 m=1
 XMCVN2 COUT_N NCN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 nf=1 m=1
 XMCVP2 COUT_N NCN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.17 nf=1 m=1
-XMCA1 CA A FC VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
-XMCA2 CAN A_N FC VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
-XMCB1 NC B CA VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
-XMCB2 CA B_N CP VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
-XMCB3 CAN B CP VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
-XMCB4 NCN B_N CAN VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
-XMCC1 NC CIN CP VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
-XMCC2 NCN CIN_N CP VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
+XMCA1 NC A CA VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
+XMCB1 CA B FC VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
+XMCC1 CA CIN FC VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
+XMCB2 NC B CB VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
+XMCC2 CB CIN FC VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
+XMCA2 NCN A_N CAN VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
+XMCB3 CAN B_N FC VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
+XMCC3 CAN CIN_N FC VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
+XMCB4 NCN B_N CBN VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
+XMCC4 CBN CIN_N FC VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
 .ENDS omdcvs_fa_1
 
 .SUBCKT omdcvs_hs_1 I I_N EN RESET AO VPWR VGND VPB VNB
