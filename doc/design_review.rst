@@ -509,8 +509,9 @@ found. Row 29 was run with the PDK's models before its fix was written.
 Found while drawing fa_1 and hs_1
 ---------------------------------
 
-The first layouts of the central cells found three more faults, by
-Magic's DRC of the generated cells and by routing runs.
+The first layouts of the central cells found four more faults, by
+Magic's DRC of the generated cells, by routing runs and by the logic
+check.
 
 .. list-table::
    :header-rows: 1
@@ -558,3 +559,14 @@ Magic's DRC of the generated cells and by routing runs.
      - None yet. cmp42_1 needs the two nfet rows of the sketch, or a denser
        drawing of the DCVSL gate, before it is drawn.
      - ``library:cell:omdcvs_cmp42_1`` carries the limit.
+   * - 33
+     - The carry tree of eight nfets shared its inner nodes between COUT and
+       COUT_N and reached COUT through A and B, or through CIN and one of A
+       and B with the other rail of B. With A and CIN high and B still at
+       the spacer, COUT stayed low, where the function of the architecture
+       rises. The logic check of ``signoff run`` found three such steps.
+     - Breaks the cell's function.
+     - Each carry rail has a tree of its own rails, A over B or CIN and B
+       over CIN, ten nfets in all, three devices deep with the footer.
+     - The logic check of ``signoff run`` at tt_027C and ss_125C, and the
+       fault fa_rails_swapped, which it catches.

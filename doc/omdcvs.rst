@@ -129,7 +129,7 @@ Cells
      - area (um²)
    * - omdcvs_fa_1
      - dual-rail full adder
-     - 42
+     - 44
      - 26.68
      - 108.85
    * - omdcvs_hs_1
@@ -153,7 +153,7 @@ Cells
      - 0.46
      - 1.88
 
-The areas are those of ``signoff run signoff/omdcvs.toml``, recorded in doc/results/signoff.txt. omdcvs_inv_1 is as wide as sky130_fd_sc_hd__inv_1 (1.38 um by 2.72 um, 3.75 um²) and 1.5 times its area, which is the ratio of the heights. omdcvs_fa_1 takes 5.4 times the area of sky130_fd_sc_hd__fa_1 (7.36 um by 2.72 um, 20.02 um²), for 42 devices against the kit cell's 28 and a static circuit; most of its width goes to the routing channels of the drawing method below and to the spacing that the hvt keepers need.
+The areas are those of ``signoff run signoff/omdcvs.toml``, recorded in doc/results/signoff.txt. omdcvs_inv_1 is as wide as sky130_fd_sc_hd__inv_1 (1.38 um by 2.72 um, 3.75 um²) and 1.5 times its area, which is the ratio of the heights. omdcvs_fa_1 takes 5.4 times the area of sky130_fd_sc_hd__fa_1 (7.36 um by 2.72 um, 20.02 um²), for 44 devices against the kit cell's 28 and a static circuit; most of its width goes to the routing channels of the drawing method below and to the spacing that the hvt keepers need.
 
 .. list-table:: Ports of omdcvs_inv_1
    :header-rows: 1
@@ -194,7 +194,7 @@ DCVSL cells
 
 Each output pair of a DCVSL cell is one gate with two dynamic nodes. Each node has a precharge pfet (gate EN), an hvt keeper whose gate is the node's own output, a hold nfet from the node to the top of the footer with the same gate, and an output inverter. The two evaluate trees of a gate stand on one footer, drawn as two fingers, each under one of the precharge pfets. The output of a gate rises only while EN is high and falls only when EN falls. The dynamic nodes carry labels of their own names in the top cell, so that a bench can probe them in a faulted layout.
 
-omdcvs_fa_1 has a sum gate and a carry gate. The sum pair shares one XOR3 tree of ten nfets (A, B and CIN levels, with CIN next to the footer), and the carry pair shares one majority tree of eight nfets, in which A stands next to the footer and CIN at the top. SUM = A ^ B ^ CIN and COUT is the majority of A, B and CIN, each rail gated by EN as the architecture gives.
+omdcvs_fa_1 has a sum gate and a carry gate. The sum pair shares one XOR3 tree of ten nfets (A, B and CIN levels, with CIN next to the footer). Each carry rail has a majority tree of five nfets of its own rails, A over B or CIN and B over CIN, so that it rises as soon as two of its inputs have, whatever the third. SUM = A ^ B ^ CIN and COUT is the majority of A, B and CIN, each rail gated by EN as the architecture gives. An earlier carry tree of eight nfets that shared nodes between the two rails waited for B even when A and CIN had decided the carry; the logic check found it (design review, row 33).
 
 .. list-table:: Ports of omdcvs_fa_1
    :header-rows: 1
@@ -291,16 +291,21 @@ Sizing of the central cells
 
 Every device has one finger. The lengths follow from the drawing grid. The PDK's device generator puts a contact L/2 + 0.145 um from the centre of its gate, so L = 0.17 um puts the contacts of neighbouring devices one routing column (0.23 um) either side of the gate, and devices that share a contact stand 0.46 um apart. The keeper's L of 1.09 um is the next length that keeps its contacts on the grid and is at least the 0.65 um that the sizing check requires of every keeper. The longer keeper is weaker, which the keeper must be, and it still holds a node against leakage.
 
-The margin of the handshake comes from the widths. The completion stack of hs_1 is 0.42 um wide against the 0.64 um of the trees, and hs_1 adds the NOR after its inverter. The order of its stack was chosen from three that a schematic study compared at all five corners: I next to NH under always-on devices gated by EN, the EN-gated devices above I, and the always-on devices above I with their gates tied to VPWR. The first order fell under the margin's limit of 1.15 at ff_n40C when A arrived last, and the second kept the least headroom in the enable-edge run. A is the pair that arrives last in the worst case, because it stands next to the footer in the carry tree. The order that was kept is rerun by ``python3 benches/sizing/study.py``, and doc/results/sizing.txt holds its figures per corner. It simulates the schematics that the CDL emitter writes, with 5 fF on every output and 1 fF on every internal node, so its delays are rough and the margin after extraction is the margin bench's to show. The extracted wiring of fa_1 is 48 fF in all (the pex check), far more than the study's allowance.
+The margin of the handshake comes from the widths. The completion stack of hs_1 is 0.42 um wide against the 0.64 um of the trees, and hs_1 adds the NOR after its inverter. The order of its stack was chosen from three that a schematic study compared at all five corners, with the earlier carry tree of eight nfets: I next to NH under always-on devices gated by EN, the EN-gated devices above I, and the always-on devices above I with their gates tied to VPWR. The first order fell under the margin's limit of 1.15 at ff_n40C when A, then next to the footer in the carry tree, arrived last, and the second kept the least headroom in the enable-edge run. With the present carry tree the binding path is the sum's, with CIN arriving last, and the worst ratio is 1.41 at ff_n40C. ``make sizing`` reruns the study on the present schematics, and doc/results/sizing.txt holds its figures per corner. It simulates the schematics that the CDL emitter writes, with 5 fF on every output and 1 fF on every internal node, so its delays are rough and the margin after extraction is the margin bench's to show. The extracted wiring of fa_1 is 48 fF in all (the pex check), far more than the study's allowance.
+
+Behavioural models
+~~~~~~~~~~~~~~~~~~
+
+tcl/verilog.tcl writes each cell's Verilog model from its topology. A dynamic cell lists its rails, each an expression that the rail's tree pulls down its node for, and the model keeps state as the circuit does: a rail rises while EN is high once its expression is true and holds until EN falls, even when the inputs return to the spacer. hs_1's internal rail HB rises on I or I_N, and AO = !(HB | RESET). Under monotonic inputs the models agree with the functions of the architecture. The logic check of ``signoff run`` drives every cell's extracted netlist through its input vectors with EN as the precharge and both rails of a pair high as illegal (``precharge`` and ``legal`` in signoff/omdcvs.toml), and compares the outputs with the model. The models have no specify block yet, because their delays come from the Liberty files, which are not written yet.
 
 Drawing from a placement
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The DCVSL cells are drawn from their topology, their sizing and a placement, all data in tcl/topology.tcl and tcl/sizing.tcl. The placement lists blocks from left to right. A stack block lays its nfets in strips of shared diffusion, found as the fewest trails that cover the block's devices (each device an edge between its drain and source nets), with their gate contacts high above the diffusion on tracks 7 and 9 in turn. A column block puts an nfet under a pfet on one gate, drawn as one poly column with its contact between the rows on tracks 5 and 7 in turn. Neighbours share a contact where their widths and thresholds agree, and otherwise keep their own contacts with the diffusion running on between them. An hvt keeper stands at least six columns (1.38 um) from another pfet, because the hvt marker reaches 0.18 um past its gate and keeps 0.36 um from other pfet gates.
 
-The wiring is routed on a grid of li1 and met1 with a node at every column (0.23 um) of every track (0.34 um), and an mcon may join the two layers at any node. The grid keeps the spacing rules as three conditions: no net takes a node beside another net's node on the same layer and track, no two mcons lie within one node of each other, and drawn geometry (contacts carried onto tracks 2 to 4 and 8 to 10, gate contacts, rails) keeps other nets a column away. The router connects each net's terminals in turn and negotiates the places where nets crowd each other, raising their cost pass by pass, and finishes by routing the last crowded nets again around the others in orders drawn from a fixed seed. tcl/place.tcl holds the router settings that it tries in turn, so every build draws the same cell. EN of fa_1 runs on a met1 trunk along track 10. Each signal pin is then placed on li1 of its routed net at a crossing of the track grid with no met1 over it or beside it, so that the block's router can drop its own mcon there. Shapes of one net that would stand closer than the spacing rule are joined.
+The wiring is routed on a grid of li1 and met1 with a node at every column (0.23 um) of every track (0.34 um), and an mcon may join the two layers at any node. The grid keeps the spacing rules as three conditions: no net takes a node beside another net's node on the same layer and track, no two mcons lie within one node of each other, and drawn geometry (contacts carried onto tracks 2 to 4 and 8 to 10, gate contacts, rails) keeps other nets a column away. The router connects each net's terminals in turn and negotiates the places where nets crowd each other, raising their cost pass by pass, and finishes by routing the last crowded nets again around the others in orders drawn from a fixed seed. tcl/place.tcl holds the router settings that it tries in turn, so every build draws the same cell. EN of fa_1 runs on a met1 trunk along track 10. Each signal pin is then placed on li1 of its routed net at a crossing of the track grid with no met1 over it or beside it, reached where needed by a short li1 stub, so that the block's router can drop its own mcon there. Where no such place exists the label goes on the net's li1 at a crossing all the same. The abstract gives all of a port's li1 as its pin and every other shape as it is, so the block's router can reach a pin wherever the cell's met1 leaves room. Shapes of one net that would stand closer than the spacing rule are joined.
 
-The router ends with an error naming the net or the crowded places when a cell cannot be routed. fa_1 takes about 35 s to draw, most of it routing.
+The router ends with an error naming the net or the crowded places when a cell cannot be routed. fa_1 takes about 15 s to draw, most of it routing.
 
 omdcvs_tap and omdcvs_fill have the ports VPWR, VGND, VPB and VNB. The tap has a p tie of 0.41 um by 0.47 um over the substrate and an n tie of 0.41 um by 0.35 um in the nwell, each with one contact and li1 to its rail. Each tie lies inside its inverted implant with the implant's 0.125 um enclosure. It is two sites wide, because a tie with its contact enclosure does not fit in one site with diffusion 0.135 um inside the sides. The filler draws the rails, the nwell and the implants.
 
@@ -418,4 +423,4 @@ The figures do not move between the corners, because the extracted netlist holds
 Results
 -------
 
-doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run lock, drc, abutment, lvs, pex, lef, original, rebuilt, spec and faults passed for the five cells. The routed check and the logic, liberty and arcs checks of omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 are open and listed in signoff/pending, because no block and no characterisation exist yet.
+doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt, spec and faults passed for the five cells. The logic check passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners, and the fault fa_rails_swapped was caught by it. The routed check and the liberty and arcs checks are open and listed in signoff/pending, because no block and no characterisation exist yet.
