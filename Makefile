@@ -10,11 +10,17 @@ SIGNOFF := signoff
 CELLS := omdcvs_fa_1 omdcvs_hs_1 omdcvs_inv_1 omdcvs_tap omdcvs_fill
 SOURCES := $(wildcard tcl/*.tcl)
 
+LOGIC_CELLS := omdcvs_fa_1 omdcvs_hs_1 omdcvs_inv_1
+CORNERS := tt_027C ss_125C
+
 CELL_VIEWS := $(foreach cell,$(CELLS),build/cells/$(cell).mag build/cells/$(cell).cdl)
 MODELS := $(foreach cell,$(CELLS),build/cells/$(cell).v)
+RESULTS := $(foreach cell,$(LOGIC_CELLS),$(foreach corner,$(CORNERS),build/char/$(cell).$(corner).result))
+LIBERTY := $(foreach corner,$(CORNERS),build/lib/omdcvs__$(corner).lib)
+DATASHEETS := $(foreach cell,$(LOGIC_CELLS),build/lib/datasheets/$(cell).rst)
 ABSTRACTS := $(foreach cell,$(CELLS),build/cells/$(cell).lef build/gds/$(cell).gds)
 LIBRARY := build/lib/lef/omdcvs.lef build/lib/lef/omdcvs_site.lef build/lib/omdcvs.tracks build/lib/cdl/omdcvs.cdl \
-	build/lib/verilog/omdcvs.v
+	build/lib/verilog/omdcvs.v $(LIBERTY) $(DATASHEETS)
 CHECKS := $(foreach cell,$(CELLS),build/checks/$(cell).ok)
 
 # Magic reads its commands from standard input and leaves with the exit
@@ -54,6 +60,28 @@ build/lib/omdcvs.tracks: tcl/template.tcl tcl/lef.tcl
 	@mkdir -p $(dir $@)
 	tclsh tcl/library.tcl tracks $@
 
+# one extraction for every cell with logic, because signoff keeps one
+# work folder
+build/extracted/stamp: $(foreach cell,$(LOGIC_CELLS),build/cells/$(cell).mag build/cells/$(cell).cdl)
+	@mkdir -p build/extracted
+	$(SIGNOFF) extract signoff/omdcvs.toml $(LOGIC_CELLS) >build/extracted/extract.log 2>&1 || { tail -n 5 build/extracted/extract.log; exit 1; }
+	@touch $@
+
+build/char/%.result: build/extracted/stamp $(SOURCES) signoff/omdcvs.limits.toml
+	@mkdir -p build/char
+	tclsh tcl/library.tcl characterise $@ $(basename $*) $(subst .,,$(suffix $*))
+
+$(LIBERTY): build/lib/omdcvs__%.lib: $(RESULTS) $(ABSTRACTS)
+	@mkdir -p build/lib
+	tclsh tcl/library.tcl liberty $@ $* $(CELLS)
+
+$(DATASHEETS): build/lib/datasheets/%.rst: $(foreach corner,$(CORNERS),build/char/%.$(corner).result) build/cells/%.lef
+	@mkdir -p $(dir $@)
+	tclsh tcl/library.tcl datasheet $@ $*
+
+$(foreach cell,$(LOGIC_CELLS),build/cells/$(cell).v): build/cells/%.v: build/char/%.tt_027C.result $(SOURCES)
+	tclsh tcl/library.tcl verilog $@ $* $<
+
 build/cells/%.v: $(SOURCES)
 	@mkdir -p build/cells
 	tclsh tcl/library.tcl verilog $@ $*
@@ -80,6 +108,9 @@ release: views
 	cp build/lib/omdcvs.tracks lib/
 	cp build/lib/cdl/omdcvs.cdl lib/cdl/
 	cp build/lib/verilog/omdcvs.v lib/verilog/
+	cp $(LIBERTY) lib/
+	mkdir -p lib/datasheets
+	cp $(DATASHEETS) lib/datasheets/
 
 unit:
 	python3 -m unittest discover -s benches/sizing -q

@@ -296,7 +296,59 @@ The margin of the handshake comes from the widths. The completion stack of hs_1 
 Behavioural models
 ~~~~~~~~~~~~~~~~~~
 
-tcl/verilog.tcl writes each cell's Verilog model from its topology. A dynamic cell lists its rails, each an expression that the rail's tree pulls down its node for, and the model keeps state as the circuit does: a rail rises while EN is high once its expression is true and holds until EN falls, even when the inputs return to the spacer. hs_1's internal rail HB rises on I or I_N, and AO = !(HB | RESET). Under monotonic inputs the models agree with the functions of the architecture. The logic check of ``signoff run`` drives every cell's extracted netlist through its input vectors with EN as the precharge and both rails of a pair high as illegal (``precharge`` and ``legal`` in signoff/omdcvs.toml), and compares the outputs with the model. The models have no specify block yet, because their delays come from the Liberty files, which are not written yet.
+tcl/verilog.tcl writes each cell's Verilog model from its topology. A dynamic cell lists its rails, each an expression that the rail's tree pulls down its node for, and the model keeps state as the circuit does: a rail rises while EN is high once its expression is true and holds until EN falls, even when the inputs return to the spacer. hs_1's internal rail HB rises on I or I_N, and AO = !(HB | RESET). Under monotonic inputs the models agree with the functions of the architecture. The logic check of ``signoff run`` drives every cell's extracted netlist through its input vectors with EN as the precharge and both rails of a pair high as illegal (``precharge`` and ``legal`` in signoff/omdcvs.toml), and compares the outputs with the model. The specify lines of each model give the delays of the tt_027C tables at the reference point, both edges where an arc has both and one where it has one, so that no delay is typed in. The Liberty function of hs_1's AO is combinational and cannot hold AO low when I or I_N falls back while EN is high, which the logic check shows and signoff/pending lists.
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+tcl/characterise.tcl characterises each cell with logic at each corner of the specification's limits file, from the netlist that ``signoff extract`` writes and with the PDK's combined models, so that the tables describe the very netlist that ``signoff`` simulates again. ``make views`` runs it for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at tt_027C and ss_125C, and writes one Liberty library per corner (lib/omdcvs__tt_027C.lib, lib/omdcvs__ss_125C.lib), the Verilog models with their specify lines, and a datasheet of each cell in lib/datasheets.
+
+Every transient moves one input while the others are held. A dynamic cell first precharges with every input low; EN rises at 1 ns, the held data inputs rise at 1.4 ns, and the measured edge comes at 3.5 ns, with 3.5 ns after it to settle, because hs_1 at ss_125C takes about a nanosecond from its input to AO. Data inputs rise only, EN has a rise arc into evaluation and a fall arc into precharge, and hs_1's RESET moves both ways. The arcs and their side states follow from the cell's rails and logic: a side state counts where the held inputs are legal and the moving edge switches the output. Each transient is run once at the reference point of the grid (0.1 ns, 6 fF), the slowest side state of each arc is kept, and only that one is swept over the grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - input transition (20 % to 80 %), ns
+     - 0.02, 0.1, 0.4, driven as straight ramps
+   * - output load, pF
+     - 0.002, 0.006, 0.018, on every output at once
+   * - delay and transition
+     - 50 % of VDD, and 20 % to 80 % of VDD
+   * - largest time step
+     - 2 ps
+   * - ngspice runs at once
+     - 2 for each characterisation, one thread each
+
+The energy of a transient is what VPWR supplies from 50 ps before the edge to the end of the window, less the current before the edge over the same time and the C·V² of every load that rises, shared among the outputs that the edge switches. Pin capacitance is the charge that a rising input draws from its source over VDD, with EN high and every other input low. Leakage is taken in three states: every input low, EN alone high, and EN high with the first rail of each pair. A state in which a node holds only by its keeper is reached by a transient from precharge; the others are solved at DC, because a keeper restores a node that shared its charge with the tree only over microseconds.
+
+Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid and the time step are fixed in tcl/characterise.tcl. They were not chosen from the two-core projection that the build-time budget asks for, and the time step is not yet shown to move no delay by more than 0.5 ps when halved; signoff/pending lists both.
+
+``make views`` took 5 min 49 s on 8 cores (19 min of processor time), almost all of it the characterisation of omdcvs_fa_1, whose 64 side states and 27 arcs come to about 330 transients a corner at about 1 s each.
+
+Hand checks
+^^^^^^^^^^^
+
+benches/hand/inv_1.sp simulates omdcvs_inv_1 once more at tt_027C in a deck of its own, at the grid's reference point, and ``ngspice -b benches/hand/inv_1.sp`` from the project's root prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - Liberty (tt_027C)
+     - second simulation
+   * - A rise to Y fall
+     - 79.78 ps
+     - 79.79 ps
+   * - A fall to Y rise
+     - 107.91 ps
+     - 107.92 ps
+   * - internal energy of Y rising
+     - 6.11 fJ
+     - 6.11 fJ (25.55 fJ from VPWR less 19.44 fJ for the load)
+
+The energy also agrees with a C·V² estimate: the 6 fF load and the 0.49 fF of extracted wiring on Y take (6 + 0.49) fF × (1.8 V)² = 21.0 fJ, against the 25.55 fJ that VPWR supplies; the remainder is the drains' junctions and the current through both devices during the edge. A factor of 2 in either figure, or a swapped edge, would show.
 
 Drawing from a placement
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -13,8 +13,54 @@ switch -- $view {
         omdcvs::write_atomic $out [omdcvs::lef::tracks]
     }
     verilog {
-        lassign [omdcvs::topology::parse_name [lindex $inputs 0]] name drive
-        omdcvs::write_atomic $out [omdcvs::verilog::model $name $drive]
+        lassign $inputs cellname result
+        lassign [omdcvs::topology::parse_name $cellname] name drive
+        set specify {}
+        if {$result ne ""} {
+            set specify [omdcvs::characterise::specify [omdcvs::read_file $result]]
+        }
+        omdcvs::write_atomic $out [omdcvs::verilog::model $name $drive $specify]
+    }
+    characterise {
+        lassign $inputs cellname corner
+        lassign [omdcvs::topology::parse_name $cellname] name drive
+        set corners [omdcvs::characterise::corners signoff/omdcvs.limits.toml]
+        if {![dict exists $corners $corner]} {
+            error "unknown corner \"$corner\": the limits file has [join [dict keys $corners] {, }]"
+        }
+        set folder [file join build char $cellname]
+        file mkdir $folder
+        set netlist [file normalize [file join build extracted $cellname.spice]]
+        if {![file isfile $netlist]} {
+            error "no extracted netlist $netlist"
+        }
+        set ::omdcvs::characterise::netlist $netlist
+        set result [omdcvs::characterise::cell $name $drive $netlist [dict get $corners $corner] $folder]
+        omdcvs::write_atomic $out $result\n
+    }
+    datasheet {
+        set cellname [lindex $inputs 0]
+        lassign [omdcvs::topology::parse_name $cellname] name drive
+        regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [omdcvs::read_file build/cells/$cellname.lef] -> width height
+        set results [dict create]
+        foreach corner [dict keys [omdcvs::characterise::corners signoff/omdcvs.limits.toml]] {
+            dict set results $corner [omdcvs::read_file build/char/$cellname.$corner.result]
+        }
+        omdcvs::write_atomic $out [omdcvs::datasheet::cell $name $drive [expr {$width * $height}] $results \
+            "the characterisation that make views runs"]\n
+    }
+    liberty {
+        set corner [lindex $inputs 0]
+        set corners [omdcvs::characterise::corners signoff/omdcvs.limits.toml]
+        set groups {}
+        foreach cellname [lrange $inputs 1 end] {
+            lassign [omdcvs::topology::parse_name $cellname] name drive
+            regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [omdcvs::read_file build/cells/$cellname.lef] -> width height
+            set path build/char/$cellname.$corner.result
+            set result [expr {[file isfile $path] ? [omdcvs::read_file $path] : {arcs {} leakage {} capacitance {}}}]
+            lappend groups [omdcvs::characterise::liberty_cell $name $drive [expr {$width * $height}] $result]
+        }
+        omdcvs::write_atomic $out [omdcvs::characterise::liberty [dict get $corners $corner] $groups]
     }
     models {
         set text "// omdcvs behavioural models, written by omdcvs::verilog from the topology\n"
@@ -31,7 +77,7 @@ switch -- $view {
         omdcvs::write_atomic $out $text
     }
     default {
-        puts stderr "unknown view \"$view\": expected lef, site, tracks, cdl, verilog or models"
+        puts stderr "unknown view \"$view\": expected lef, site, tracks, cdl, verilog, models, characterise or liberty"
         exit 1
     }
 }

@@ -113,6 +113,7 @@ omdcvs::topology::define fa [list \
         SUM output SUM_N output COUT output COUT_N output
         VPWR power VGND ground VPB power VNB ground} \
     dynamic {NS NSN NC NCN} \
+    pairs {{A A_N} {B B_N} {CIN CIN_N}} \
     rails {
         SUM {(A & B_N & CIN_N) | (A_N & B & CIN_N) | (A_N & B_N & CIN) | (A & B & CIN)}
         SUM_N {(A_N & B_N & CIN_N) | (A & B & CIN_N) | (A & B_N & CIN) | (A_N & B & CIN)}
@@ -147,6 +148,7 @@ omdcvs::topology::define hs {
     ports {I input I_N input EN input RESET input AO output
         VPWR power VGND ground VPB power VNB ground}
     dynamic {NH}
+    pairs {{I I_N}}
     rails {HB {I | I_N}}
     logic {AO {!(HB | RESET)}}
     devices {

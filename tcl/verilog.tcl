@@ -2,8 +2,8 @@ namespace eval omdcvs::verilog {}
 
 # A behavioural model that keeps state as the circuit does: a rail that
 # has risen stays high until EN falls, even when its inputs return to the
-# spacer.
-proc omdcvs::verilog::model {name drive} {
+# spacer. Its specify lines come from the Liberty tables.
+proc omdcvs::verilog::model {name drive {specify {}}} {
     set topology [omdcvs::topology::cell $name]
     set cellname [omdcvs::topology::cell_name $name $drive]
     set inputs {}
@@ -22,7 +22,7 @@ proc omdcvs::verilog::model {name drive} {
         }
     }
 
-    set lines [list "module $cellname ([join [concat $inputs $outputs] {, }]);"]
+    set lines [list "`timescale 1ns / 1ps" "module $cellname ([join [concat $inputs $outputs] {, }]);"]
     foreach port $inputs {
         lappend lines "    input $port;"
     }
@@ -41,6 +41,9 @@ proc omdcvs::verilog::model {name drive} {
     }
     dict for {output expression} $logic {
         lappend lines "    assign $output = [verilog_expression $expression];"
+    }
+    if {[llength $specify] > 0} {
+        lappend lines "" "    specify" {*}$specify "    endspecify"
     }
     lappend lines "endmodule"
     return [join $lines \n]\n

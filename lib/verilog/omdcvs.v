@@ -1,5 +1,6 @@
 // omdcvs behavioural models, written by omdcvs::verilog from the topology
 
+`timescale 1ns / 1ps
 module omdcvs_fa_1 (A, A_N, B, B_N, CIN, CIN_N, EN, SUM, SUM_N, COUT, COUT_N);
     input A;
     input A_N;
@@ -49,8 +50,34 @@ module omdcvs_fa_1 (A, A_N, B, B_N, CIN, CIN_N, EN, SUM, SUM_N, COUT, COUT_N);
             COUT_N = 1'b1;
     end
 
+
+    specify
+        (A => COUT) = 0.288;
+        (A => SUM) = 0.306;
+        (A => SUM_N) = 0.300;
+        (A_N => COUT_N) = 0.277;
+        (A_N => SUM_N) = 0.302;
+        (A_N => SUM) = 0.306;
+        (B => COUT) = 0.293;
+        (B => SUM) = 0.324;
+        (B => SUM_N) = 0.320;
+        (B_N => COUT_N) = 0.281;
+        (B_N => SUM_N) = 0.319;
+        (B_N => SUM) = 0.323;
+        (CIN => COUT) = 0.287;
+        (CIN => SUM) = 0.331;
+        (CIN => SUM_N) = 0.326;
+        (CIN_N => COUT_N) = 0.275;
+        (CIN_N => SUM_N) = 0.327;
+        (CIN_N => SUM) = 0.332;
+        (EN => COUT_N) = (0.308, 0.511);
+        (EN => COUT) = (0.316, 0.515);
+        (EN => SUM_N) = (0.341, 0.454);
+        (EN => SUM) = (0.345, 0.458);
+    endspecify
 endmodule
 
+`timescale 1ns / 1ps
 module omdcvs_hs_1 (I, I_N, EN, RESET, AO);
     input I;
     input I_N;
@@ -71,8 +98,16 @@ module omdcvs_hs_1 (I, I_N, EN, RESET, AO);
     end
 
     assign AO = ~(HB | RESET);
+
+    specify
+        (I => AO) = 0.471;
+        (I_N => AO) = 0.470;
+        (EN => AO) = (0.523, 0.479);
+        (RESET => AO) = (0.236, 0.093);
+    endspecify
 endmodule
 
+`timescale 1ns / 1ps
 module omdcvs_inv_1 (A, Y);
     input A;
     output Y;
@@ -82,8 +117,13 @@ module omdcvs_inv_1 (A, Y);
     supply0 VNB;
 
     assign Y = ~A;
+
+    specify
+        (A => Y) = (0.108, 0.080);
+    endspecify
 endmodule
 
+`timescale 1ns / 1ps
 module omdcvs_tap ();
     supply1 VPWR;
     supply0 VGND;
@@ -92,6 +132,7 @@ module omdcvs_tap ();
 
 endmodule
 
+`timescale 1ns / 1ps
 module omdcvs_fill ();
     supply1 VPWR;
     supply0 VGND;

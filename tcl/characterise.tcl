@@ -1,0 +1,800 @@
+namespace eval omdcvs::characterise {
+    # grid of input slews (ns, 20 % to 80 %) and output loads (pF)
+    variable slews {0.02 0.1 0.4}
+    variable loads {0.002 0.006 0.018}
+
+    # the grid point of the side-state search, the datasheet and the models
+    variable reference {1 1}
+
+    # simulation: largest time step, ngspice runs at once
+    variable max_step 2e-12
+    variable parallel 2
+
+    # Timeline of every transient (ns): precharge, side inputs, measured edge.
+# hs_1 at ss_125C takes about a nanosecond from its input to AO, so the
+# measured edge waits two after the side inputs.
+    variable enable_at 1.0
+    variable side_at 1.4
+    variable edge_at 3.5
+    variable window 3.5
+}
+
+# The corners of the specification's limits file: name, process, vdd and
+# temperature of each [[corner]].
+proc omdcvs::characterise::corners {path} {
+    set blocks {}
+    set inside 0
+    set number 0
+    foreach line [split [omdcvs::read_file $path] \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq ""} {
+            continue
+        }
+        if {$line eq {[[corner]]}} {
+            lappend blocks [dict create]
+            set inside 1
+            continue
+        }
+        if {[string match {\[*} $line]} {
+            set inside 0
+            continue
+        }
+        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
+            error "$path line $number: \"$line\" is no key = value"
+        }
+        if {$inside} {
+            set block [lindex $blocks end]
+            dict set block $key [string trim $value \"]
+            lset blocks end $block
+        }
+    }
+    set result [dict create]
+    foreach corner $blocks {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "$path: a corner has no $key"
+            }
+        }
+        if {![string is double -strict [dict get $corner vdd]] || ![string is double -strict [dict get $corner temp]]} {
+            error "$path: corner [dict get $corner name] has a vdd or temp that is no number"
+        }
+        dict set result [dict get $corner name] $corner
+    }
+    if {[dict size $result] == 0} {
+        error "$path holds no corner"
+    }
+    return $result
+}
+
+# the value of a function of the cell's signals
+proc omdcvs::characterise::evaluate {expression values} {
+    set text [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $expression {[dict get $values &]}]
+    return [expr [subst $text]]
+}
+
+# The cell's outputs, and its rails, after the inputs took the values
+# given, from the rails that were: a rail rises while EN is high once its
+# function is true and falls while EN is low.
+proc omdcvs::characterise::settle {topology values rails} {
+    set next [dict create]
+    dict for {rail function} [expr {[dict exists $topology rails] ? [dict get $topology rails] : {}}] {
+        if {[dict exists $values EN] && ![dict get $values EN]} {
+            dict set next $rail 0
+        } else {
+            dict set next $rail [expr {[dict get $rails $rail] || [evaluate $function $values]}]
+        }
+    }
+    set outputs [dict create]
+    set all [dict merge $values $next]
+    dict for {output function} [expr {[dict exists $topology logic] ? [dict get $topology logic] : {}}] {
+        dict set outputs $output [evaluate $function $all]
+    }
+    dict for {rail value} $next {
+        if {[dict exists $topology ports $rail] && [dict get $topology ports $rail] eq "output"} {
+            dict set outputs $rail $value
+        }
+    }
+    return [list $outputs $next]
+}
+
+proc omdcvs::characterise::legal {topology values} {
+    if {[dict exists $topology pairs]} {
+        foreach pair [dict get $topology pairs] {
+            lassign $pair a b
+            if {[dict get $values $a] && [dict get $values $b]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# every assignment of the pins given
+proc omdcvs::characterise::assignments {pins} {
+    set result [list [dict create]]
+    foreach pin $pins {
+        set next {}
+        foreach partial $result {
+            lappend next [dict merge $partial [dict create $pin 0]] [dict merge $partial [dict create $pin 1]]
+        }
+        set result $next
+    }
+    return $result
+}
+
+# Every transient that moves one input with the others held, and the
+# outputs that it switches. A dynamic cell precharges first with all its
+# inputs low; EN then rises, the held data inputs rise, and the moving
+# input makes its edge last. Data inputs rise only, and EN rises to
+# evaluate or falls to precharge. Each transient is {pin edge held
+# switched}, switched a dict of output and its edge.
+proc omdcvs::characterise::transients {name} {
+    set topology [omdcvs::topology::cell $name]
+    set inputs [omdcvs::topology::signal_ports $name]
+    set inputs [lmap pin $inputs {expr {[dict get $topology ports $pin] eq "input" ? $pin : [continue]}}]
+    set rails [expr {[dict exists $topology rails] ? [dict get $topology rails] : {}}]
+    set data {}
+    dict for {rail function} $rails {
+        foreach pin $inputs {
+            if {[regexp "\\m$pin\\M" $function] && $pin ni $data} {
+                lappend data $pin
+            }
+        }
+    }
+    set dynamic [expr {[dict size $rails] > 0}]
+    set empty [dict map {rail function} $rails {expr 0}]
+
+    set result {}
+    foreach pin $inputs {
+        if {$dynamic && $pin eq "EN"} {
+            set edges {rise fall}
+        } elseif {$pin in $data} {
+            set edges {rise}
+        } else {
+            set edges {rise fall}
+        }
+        set others [lmap other $inputs {expr {$other eq $pin ? [continue] : $other}}]
+        foreach edge $edges {
+            foreach held [assignments $others] {
+                if {$dynamic && $pin ni {EN} && $pin ni $data && ![dict exists $held EN]} {
+                    continue
+                }
+                set before [dict merge $held [dict create $pin [expr {$edge eq "fall"}]]]
+                set after [dict merge $held [dict create $pin [expr {$edge eq "rise"}]]]
+                if {![legal $topology $before] || ![legal $topology $after]} {
+                    continue
+                }
+                if {$dynamic && $pin eq "EN"} {
+                    # EN rises into evaluation, or falls from it
+                    lassign [settle $topology [dict merge $held {EN 0}] $empty] start state
+                    if {$edge eq "fall"} {
+                        lassign [settle $topology [dict merge $held {EN 1}] $state] start state
+                    }
+                } elseif {$dynamic} {
+                    lassign [settle $topology [dict merge [dict map {p v} $before {expr 0}] [dict create EN 0]] $empty] - state
+                    lassign [settle $topology $before $state] start state
+                } else {
+                    lassign [settle $topology $before $empty] start state
+                }
+                lassign [settle $topology $after $state] finish
+                set switched [dict create]
+                dict for {output value} $finish {
+                    if {$value != [dict get $start $output]} {
+                        dict set switched $output [expr {$value ? "rise" : "fall"}]
+                    }
+                }
+                if {[dict size $switched] > 0} {
+                    lappend result [list $pin $edge $held $switched]
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# One ngspice deck: the cell's extracted netlist under sources whose
+# edges are parameters, and a control block that runs each transient in
+# turn and prints every figure by name.
+proc omdcvs::characterise::deck {cellname topology netlist corner runs} {
+    variable max_step
+    set vdd [dict get $corner vdd]
+    set library [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice]
+    set inputs [lmap pin [dict keys [dict get $topology ports]] {
+        expr {[dict get $topology ports $pin] eq "input" ? $pin : [continue]}
+    }]
+    set outputs [lmap pin [dict keys [dict get $topology ports]] {
+        expr {[dict get $topology ports $pin] eq "output" ? $pin : [continue]}
+    }]
+    set ports [dict keys [dict get $topology ports]]
+
+    set lines [list "$cellname characterisation at [dict get $corner name]" \
+        ".lib $library [dict get $corner process]" ".include $netlist" ".temp [dict get $corner temp]" \
+        ".option reltol=1e-4"]
+    lappend lines "VPWR VPWR 0 $vdd" "VGND VGND 0 0" "VPB VPB 0 $vdd" "VNB VNB 0 0"
+    foreach pin $inputs {
+        set p p_$pin
+        lappend lines ".param ${p}_v0=0 ${p}_t1=50n ${p}_r1=10p ${p}_v1=0 ${p}_t2=60n ${p}_r2=10p ${p}_v2=0"
+        lappend lines "V$pin $pin 0 PWL(0 {${p}_v0} {${p}_t1} {${p}_v0} {${p}_t1+${p}_r1} {${p}_v1}\
+            {${p}_t2} {${p}_v1} {${p}_t2+${p}_r2} {${p}_v2})"
+    }
+    foreach pin $outputs {
+        lappend lines ".param p_${pin}_c=1f" "C$pin $pin 0 {p_${pin}_c}"
+    }
+    lappend lines "X1 [join $ports] $cellname" ".control"
+    foreach run $runs {
+        dict with run {
+            foreach {key value} $parameters {
+                lappend lines "alterparam $key=$value"
+            }
+            lappend lines reset
+            if {[info exists analysis]} {
+                lappend lines $analysis
+                unset analysis
+            } else {
+                lappend lines "tran [format %g $max_step] ${stop}n"
+            }
+            foreach line $measures {
+                lappend lines $line
+            }
+            lappend lines "print [join $names]"
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc omdcvs::characterise::pdk_root {} {
+    return [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+}
+
+# The parameters and measures of one transient: every input's edges, the
+# loads, and for each switched output its delay, slew and the energy drawn.
+proc omdcvs::characterise::number {value} {
+    return [format %.6g $value]
+}
+
+proc omdcvs::characterise::run {index topology corner transient slew load} {
+    variable enable_at
+    variable side_at
+    variable edge_at
+    variable window
+    lassign $transient pin edge held switched
+    set vdd [dict get $corner vdd]
+    set full [expr {$slew / 0.6}]
+    set fast [expr {0.05 / 0.6}]
+    set dynamic [dict exists $topology rails]
+    set parameters {}
+
+    set levels $held
+    if {$pin ne ""} {
+        dict set levels $pin [expr {$edge eq "fall"}]
+    }
+    foreach {input value} $levels {
+        set p p_$input
+        if {$input eq $pin} {
+            set start [expr {$edge eq "fall" && !($dynamic && $input eq "EN") ? $vdd : 0}]
+            set end [expr {$edge eq "rise" ? $vdd : 0}]
+            if {$dynamic && $input eq "EN" && $edge eq "fall"} {
+                lappend parameters ${p}_t1 ${enable_at}n ${p}_r1 ${fast}n ${p}_v1 $vdd \
+                    ${p}_t2 ${edge_at}n ${p}_r2 ${full}n ${p}_v2 0
+            } else {
+                lappend parameters ${p}_v0 $start ${p}_t1 ${edge_at}n ${p}_r1 ${full}n ${p}_v1 $end \
+                    ${p}_t2 [expr {$edge_at + 40}]n ${p}_v2 $end
+            }
+            continue
+        }
+        if {$dynamic && $input eq "EN"} {
+            set level [expr {$value ? $vdd : 0}]
+            lappend parameters ${p}_v0 0 ${p}_t1 ${enable_at}n ${p}_r1 ${fast}n ${p}_v1 $level \
+                ${p}_t2 [expr {$edge_at + 40}]n ${p}_v2 $level
+        } elseif {$dynamic && [is_data $topology $input]} {
+            set level [expr {$value ? $vdd : 0}]
+            lappend parameters ${p}_v0 0 ${p}_t1 ${side_at}n ${p}_r1 ${fast}n ${p}_v1 $level \
+                ${p}_t2 [expr {$edge_at + 40}]n ${p}_v2 $level
+        } else {
+            set level [expr {$value ? $vdd : 0}]
+            lappend parameters ${p}_v0 $level ${p}_t1 [expr {$edge_at + 30}]n ${p}_v1 $level \
+                ${p}_t2 [expr {$edge_at + 40}]n ${p}_v2 $level
+        }
+    }
+    dict for {port direction} [dict get $topology ports] {
+        if {$direction eq "output"} {
+            lappend parameters p_${port}_c ${load}p
+        }
+    }
+    set parameters [lmap item $parameters {
+        if {[regexp {^([-0-9.e]+)([np]?)$} $item -> value unit]} {
+            set item [number $value]$unit
+        }
+        set item
+    }]
+
+    set from [number [expr {$edge_at - 0.05}]]
+    set stop [number [expr {$edge_at + $full + $window}]]
+    set half [number [expr {$vdd / 2.0}]]
+    set low [number [expr {0.2 * $vdd}]]
+    set high [number [expr {0.8 * $vdd}]]
+    set measures {}
+    set names {}
+    dict for {output direction} $switched {
+        set name t${index}_d_$output
+        lappend measures "meas tran $name trig v($pin) val=$half $edge=1 td=${from}n targ v($output) val=$half $direction=1 td=${from}n"
+        lappend names $name
+        set name t${index}_s_$output
+        if {$direction eq "rise"} {
+            lappend measures "meas tran $name trig v($output) val=$low rise=1 td=${from}n targ v($output) val=$high rise=1 td=${from}n"
+        } else {
+            lappend measures "meas tran $name trig v($output) val=$high fall=1 td=${from}n targ v($output) val=$low fall=1 td=${from}n"
+        }
+        lappend names $name
+    }
+    lappend measures "meas tran t${index}_q integ i(VPWR) from=${from}n to=${stop}n" \
+        "meas tran t${index}_b avg i(VPWR) from=[number [expr {$edge_at - 0.3}]]n to=[number [expr {$edge_at - 0.1}]]n"
+    lappend names t${index}_q t${index}_b
+    return [dict create parameters $parameters measures $measures names $names stop $stop]
+}
+
+proc omdcvs::characterise::is_data {topology pin} {
+    dict for {rail function} [dict get $topology rails] {
+        if {[regexp "\\m$pin\\M" $function]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Every figure of a log, read by name: a figure printed twice, one that
+# is missing or a value that is no number stops the run with its name.
+# ngspice prints every name in lower case.
+proc omdcvs::characterise::read_figures {text names where} {
+    set wanted [dict create]
+    foreach name $names {
+        dict set wanted [string tolower $name] $name
+    }
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> printed value]} {
+            continue
+        }
+        if {![dict exists $wanted [string tolower $printed]]} {
+            continue
+        }
+        set name [dict get $wanted [string tolower $printed]]
+        if {[dict exists $found $name]} {
+            error "$where: $name is printed twice"
+        }
+        if {![string is double -strict $value]} {
+            error "$where: $name is \"$value\", not a number"
+        }
+        dict set found $name $value
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "$where: $name is missing"
+        }
+    }
+    return $found
+}
+
+# Run the decks in a pool of at most parallel ngspice processes, each in a
+# folder of its own with one thread, and give each deck's log.
+proc omdcvs::characterise::simulate {folder decks} {
+    variable parallel
+    set init "set num_threads=1\nset ngbehavior=hsa\n"
+    set logs [dict create]
+    set running [dict create]
+    set waiting $decks
+    while {[llength $waiting] > 0 || [dict size $running] > 0} {
+        while {[llength $waiting] > 0 && [dict size $running] < $parallel} {
+            lassign [lindex $waiting 0] name text
+            set waiting [lrange $waiting 1 end]
+            set run [file join $folder $name]
+            file mkdir $run
+            omdcvs::write_atomic [file join $run .spiceinit] $init
+            omdcvs::write_atomic [file join $run deck.sp] $text
+            set channel [open [list |sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $run] r]
+            dict set running $name $channel
+        }
+        set name [lindex [dict keys $running] 0]
+        set channel [dict get $running $name]
+        set log [read $channel]
+        if {[catch {close $channel} message]} {
+            error "ngspice stopped on [file join $folder $name deck.sp]: $message"
+        }
+        omdcvs::write_atomic [file join $folder $name deck.log] $log
+        dict set logs $name $log
+        dict unset running $name
+    }
+    return $logs
+}
+
+# A run that moves nothing, for leakage, solved at DC with every input at
+# its level where that state is unique, because a keeper restores a node
+# that shared its charge only over microseconds; or a run that moves one
+# input, for its capacitance.
+proc omdcvs::characterise::quiet_run {index topology corner held pin} {
+    variable edge_at
+    variable window
+    set run [run $index $topology $corner [list $pin rise $held {}] 0.1 0.002]
+    set names {}
+    set measures {}
+    if {$pin eq "" && ![held_dynamic $topology $held]} {
+        # every input held at its level from the start, solved at DC
+        set vdd [dict get $corner vdd]
+        set parameters {}
+        foreach {input value} $held {
+            set level [expr {$value ? $vdd : 0}]
+            lappend parameters p_${input}_v0 $level p_${input}_v1 $level p_${input}_v2 $level
+        }
+        dict set run parameters $parameters
+        dict set run analysis op
+        foreach supply {VPWR VPB} {
+            lappend measures "let t${index}_leak_$supply = i($supply)"
+            lappend names t${index}_leak_$supply
+        }
+    } elseif {$pin eq ""} {
+        foreach supply {VPWR VPB} {
+            lappend measures "meas tran t${index}_leak_$supply avg i($supply) from=[number [expr {$edge_at + 1.5}]]n to=[number [expr {$edge_at + 3.5}]]n"
+            lappend names t${index}_leak_$supply
+        }
+    } else {
+        set from [number [expr {$edge_at - 0.05}]]
+        set to [number [expr {$edge_at + 0.5}]]
+        lappend measures "meas tran t${index}_charge integ i(V$pin) from=${from}n to=${to}n"
+        lappend names t${index}_charge
+    }
+    dict set run measures $measures
+    dict set run names $names
+    return $run
+}
+
+# Characterise one cell at one corner from its extracted netlist. Each
+# transient is run once at the reference point of the grid; for each arc
+# the side state with the slowest delay is swept over the whole grid.
+proc omdcvs::characterise::cell {name drive netlist corner folder} {
+    variable slews
+    variable loads
+    variable reference
+    variable edge_at
+    variable window
+    set topology [omdcvs::topology::cell $name]
+    set cellname [omdcvs::topology::cell_name $name $drive]
+    set vdd [dict get $corner vdd]
+    lassign $reference si li
+    set transients [transients $name]
+
+    # the side states at the reference point
+    set runs {}
+    set index 0
+    foreach transient $transients {
+        lappend runs [run [incr index] $topology $corner $transient [lindex $slews $si] [lindex $loads $li]]
+    }
+    set search [figures $folder $cellname search $topology $corner $runs]
+
+    set arcs [slowest $transients $search]
+
+    # the grid, once for each transient that some arc takes
+    set chosen [lsort -unique [lmap {key arc} $arcs {dict get $arc transient}]]
+    set runs {}
+    set index 0
+    set places [dict create]
+    foreach transient $chosen {
+        foreach slew $slews {
+            foreach load $loads {
+                lappend runs [run [incr index] $topology $corner $transient $slew $load]
+                dict set places [list $transient $slew $load] $index
+            }
+        }
+    }
+
+    # leakage in three states, and the capacitance of each input
+    set states [leakage_states $topology]
+    foreach state $states {
+        lappend runs [quiet_run [incr index] $topology $corner $state ""]
+        dict set places [list leak $state] $index
+    }
+    set inputs [lmap pin [dict keys [dict get $topology ports]] {
+        expr {[dict get $topology ports $pin] eq "input" ? $pin : [continue]}
+    }]
+    foreach pin $inputs {
+        set held [dict create]
+        foreach other $inputs {
+            dict set held $other [expr {$other eq "EN"}]
+        }
+        dict unset held $pin
+        lappend runs [quiet_run [incr index] $topology $corner $held $pin]
+        dict set places [list cap $pin] $index
+    }
+    set sweep [figures $folder $cellname sweep $topology $corner $runs]
+
+    # tables
+    set result [dict create arcs {} leakage {} capacitance {}]
+    dict for {key arc} $arcs {
+        lassign $key pin edge output direction
+        set transient [dict get $arc transient]
+        set switched [lindex $transient 3]
+        set delay {}
+        set transition {}
+        set energy {}
+        foreach slew $slews {
+            set delay_row {}
+            set slew_row {}
+            set energy_row {}
+            foreach load $loads {
+                set k [dict get $places [list $transient $slew $load]]
+                lappend delay_row [expr {[dict get $sweep t${k}_d_$output] * 1e9}]
+                lappend slew_row [expr {[dict get $sweep t${k}_s_$output] * 1e9}]
+                lappend energy_row [internal_energy $sweep $k $switched $vdd $slew $load]
+            }
+            lappend delay $delay_row
+            lappend transition $slew_row
+            lappend energy $energy_row
+        }
+        dict lappend result arcs [dict create pin $pin edge $edge output $output direction $direction \
+            held [lindex $transient 2] delay $delay transition $transition energy $energy]
+    }
+    foreach state $states {
+        set k [dict get $places [list leak $state]]
+        set current [expr {[dict get $sweep t${k}_leak_VPWR] + [dict get $sweep t${k}_leak_VPB]}]
+        dict lappend result leakage [list $state [expr {-$current * $vdd * 1e9}]]
+    }
+    foreach pin $inputs {
+        set k [dict get $places [list cap $pin]]
+        dict set result capacitance $pin [expr {abs([dict get $sweep t${k}_charge]) / $vdd * 1e12}]
+    }
+    return $result
+}
+
+# The slowest side state of each arc, from the delays of the transients
+# in order (t1, t2 and so on).
+proc omdcvs::characterise::slowest {transients search} {
+    set arcs [dict create]
+    set index 0
+    foreach transient $transients {
+        incr index
+        lassign $transient pin edge held switched
+        dict for {output direction} $switched {
+            set delay [dict get $search t${index}_d_$output]
+            set key [list $pin $edge $output $direction]
+            if {![dict exists $arcs $key] || $delay > [dict get $arcs $key delay]} {
+                dict set arcs $key [dict create transient $transient delay $delay]
+            }
+        }
+    }
+    return $arcs
+}
+
+# Energy of one transient in pJ, shared among the outputs that it
+# switches: what the supply gave over the window, less the leakage and
+# the charge of the loads that rose.
+proc omdcvs::characterise::internal_energy {figures index switched vdd slew load} {
+    variable edge_at
+    variable window
+    set span [expr {(0.05 + $slew / 0.6 + $window) * 1e-9}]
+    set supplied [expr {-([dict get $figures t${index}_q] - [dict get $figures t${index}_b] * $span) * $vdd}]
+    set rising 0
+    dict for {output direction} $switched {
+        if {$direction eq "rise"} {
+            incr rising
+        }
+    }
+    set internal [expr {$supplied - $rising * $load * 1e-12 * $vdd * $vdd}]
+    return [expr {$internal / [dict size $switched] * 1e12}]
+}
+
+# A state in which a dynamic node holds only by its keeper, with EN high
+# and no rail's function true: at DC the node may settle either way, so
+# such a state is reached by a transient from precharge.
+proc omdcvs::characterise::held_dynamic {topology state} {
+    if {![dict exists $topology rails] || ![dict exists $state EN] || ![dict get $state EN]} {
+        return 0
+    }
+    dict for {rail function} [dict get $topology rails] {
+        if {[evaluate $function $state]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Three states for leakage: all inputs low, every input low but EN, and
+# the first pair of each dual-rail input high with EN; a cell without EN
+# takes its inputs all low, all high, and the first high alone.
+proc omdcvs::characterise::leakage_states {topology} {
+    set inputs [lmap pin [dict keys [dict get $topology ports]] {
+        expr {[dict get $topology ports $pin] eq "input" ? $pin : [continue]}
+    }]
+    set low [dict create]
+    foreach pin $inputs {
+        dict set low $pin 0
+    }
+    if {"EN" in $inputs} {
+        set enabled [dict merge $low {EN 1}]
+        set evaluated $enabled
+        if {[dict exists $topology pairs]} {
+            foreach pair [dict get $topology pairs] {
+                dict set evaluated [lindex $pair 0] 1
+            }
+        }
+        return [list $low $enabled $evaluated]
+    }
+    set high [dict map {pin value} $low {expr 1}]
+    set first [dict merge $low [dict create [lindex $inputs 0] 1]]
+    return [lsort -unique [list $low $high $first]]
+}
+
+# Run a list of transients as decks of a bounded size, and read every
+# figure they print.
+proc omdcvs::characterise::figures {folder cellname stage topology corner runs} {
+    set decks {}
+    set names {}
+    set size 40
+    set netlist [file normalize [file join $folder .. .. extracted $cellname.spice]]
+    if {[info exists ::omdcvs::characterise::netlist]} {
+        set netlist $::omdcvs::characterise::netlist
+    }
+    for {set first 0} {$first < [llength $runs]} {incr first $size} {
+        set part [lrange $runs $first [expr {$first + $size - 1}]]
+        set name [dict get $corner name].$stage.[expr {$first / $size}]
+        lappend decks [list $name [deck $cellname $topology $netlist $corner $part]]
+        dict set names $name [concat {*}[lmap run $part {dict get $run names}]]
+    }
+    set logs [simulate $folder $decks]
+    set found [dict create]
+    dict for {name log} $logs {
+        set found [dict merge $found [read_figures $log [dict get $names $name] [file join $folder $name deck.log]]]
+    }
+    return $found
+}
+
+proc omdcvs::characterise::table_text {name values indent} {
+    variable slews
+    variable loads
+    set pad [string repeat " " $indent]
+    set rows [lmap row $values {join [lmap value $row {format %.6f $value}] {, }}]
+    set lines [list "$pad$name (\"omdcvs_grid\") \{" \
+        "$pad    index_1(\"[join [lmap v $slews {format %.6f $v}] {, }]\");" \
+        "$pad    index_2(\"[join [lmap v $loads {format %.6f $v}] {, }]\");" \
+        "$pad    values(\"[join $rows "\", \\\n$pad        \""]\");" \
+        "$pad\}"]
+    return [join $lines \n]
+}
+
+# The Liberty function of an output: a rail is EN and its function, and
+# an output of logic takes its rails' functions in their place.
+proc omdcvs::characterise::function {topology output} {
+    set rails [expr {[dict exists $topology rails] ? [dict get $topology rails] : {}}]
+    if {[dict exists $rails $output]} {
+        return "EN & ([dict get $rails $output])"
+    }
+    set text [dict get $topology logic $output]
+    dict for {rail function} $rails {
+        set text [regsub -all "\\m$rail\\M" $text "(EN \\& ($function))"]
+    }
+    return $text
+}
+
+proc omdcvs::characterise::when {state} {
+    return [join [lmap {pin value} $state {expr {$value ? $pin : "!$pin"}}] " & "]
+}
+
+# one cell's group of the Liberty file
+proc omdcvs::characterise::liberty_cell {name drive area result} {
+    set topology [omdcvs::topology::cell $name]
+    set cellname [omdcvs::topology::cell_name $name $drive]
+    set lines [list "    cell (\"$cellname\") \{" "        area : [format %.4f $area];"]
+    set total 0
+    foreach item [dict get $result leakage] {
+        lassign $item state value
+        lappend lines "        leakage_power () \{" "            value : [format %.6f $value];" \
+            "            when : \"[when $state]\";" "        \}"
+        set total [expr {$total + $value}]
+    }
+    lappend lines "        cell_leakage_power : [format %.6f [expr {$total / max(1, [llength [dict get $result leakage]])}]];"
+    foreach {pin type} {VGND primary_ground VPWR primary_power} {
+        lappend lines "        pg_pin (\"$pin\") \{" "            pg_type : \"$type\";" "            voltage_name : \"$pin\";" "        \}"
+    }
+    dict for {pin direction} [dict get $topology ports] {
+        if {$direction eq "input"} {
+            lappend lines "        pin (\"$pin\") \{" "            direction : \"input\";" \
+                "            capacitance : [format %.6f [dict get $result capacitance $pin]];" \
+                "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" "        \}"
+        }
+    }
+    dict for {pin direction} [dict get $topology ports] {
+        if {$direction ne "output"} {
+            continue
+        }
+        lappend lines "        pin (\"$pin\") \{" "            direction : \"output\";" \
+            "            function : \"[function $topology $pin]\";" \
+            "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";"
+        set related [lsort -unique [lmap arc [dict get $result arcs] {
+            expr {[dict get $arc output] eq $pin ? [dict get $arc pin] : [continue]}
+        }]]
+        foreach input $related {
+            set arcs [lmap arc [dict get $result arcs] {
+                expr {[dict get $arc output] eq $pin && [dict get $arc pin] eq $input ? $arc : [continue]}
+            }]
+            set senses [lsort -unique [lmap arc $arcs {expr {[dict get $arc edge] eq [dict get $arc direction] ? "positive_unate" : "negative_unate"}}]]
+            if {[llength $senses] != 1} {
+                error "$cellname: $input to $pin is neither positive nor negative unate"
+            }
+            lappend lines "            timing () \{" "                related_pin : \"$input\";" \
+                "                timing_sense : \"[lindex $senses 0]\";"
+            foreach arc $arcs {
+                set which [dict get $arc direction]
+                lappend lines [table_text cell_$which [dict get $arc delay] 16]
+                lappend lines [table_text ${which}_transition [dict get $arc transition] 16]
+            }
+            lappend lines "            \}"
+            lappend lines "            internal_power () \{" "                related_pin : \"$input\";"
+            foreach arc $arcs {
+                lappend lines [table_text [dict get $arc direction]_power [dict get $arc energy] 16]
+            }
+            lappend lines "            \}"
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}"
+    return [join $lines \n]
+}
+
+# a whole library of one corner
+proc omdcvs::characterise::liberty {corner cells} {
+    variable slews
+    variable loads
+    set name omdcvs__[dict get $corner name]
+    set lines [list "library (\"$name\") \{" \
+        "    technology (\"cmos\");" "    delay_model : \"table_lookup\";" \
+        "    time_unit : \"1ns\";" "    voltage_unit : \"1V\";" "    current_unit : \"1mA\";" \
+        "    leakage_power_unit : \"1nW\";" "    pulling_resistance_unit : \"1kohm\";" \
+        "    capacitive_load_unit (1, \"pf\");" \
+        "    nom_process : 1.0;" "    nom_voltage : [dict get $corner vdd];" "    nom_temperature : [dict get $corner temp];" \
+        "    operating_conditions (\"[dict get $corner name]\") \{" "        process : 1.0;" \
+        "        voltage : [dict get $corner vdd];" "        temperature : [dict get $corner temp];" "    \}" \
+        "    default_operating_conditions : \"[dict get $corner name]\";" \
+        "    voltage_map (\"VPWR\", [dict get $corner vdd]);" "    voltage_map (\"VGND\", 0);" \
+        "    input_threshold_pct_rise : 50;" "    input_threshold_pct_fall : 50;" \
+        "    output_threshold_pct_rise : 50;" "    output_threshold_pct_fall : 50;" \
+        "    slew_lower_threshold_pct_rise : 20;" "    slew_lower_threshold_pct_fall : 20;" \
+        "    slew_upper_threshold_pct_rise : 80;" "    slew_upper_threshold_pct_fall : 80;" \
+        "    slew_derate_from_library : 1;" \
+        "    default_max_transition : 1.5;" \
+        "    lu_table_template (\"omdcvs_grid\") \{" \
+        "        variable_1 : input_net_transition;" "        variable_2 : total_output_net_capacitance;" \
+        "        index_1(\"[join [lmap v $slews {format %.6f $v}] {, }]\");" \
+        "        index_2(\"[join [lmap v $loads {format %.6f $v}] {, }]\");" "    \}" \
+        "    power_lut_template (\"omdcvs_grid\") \{" \
+        "        variable_1 : input_transition_time;" "        variable_2 : total_output_net_capacitance;" \
+        "        index_1(\"[join [lmap v $slews {format %.6f $v}] {, }]\");" \
+        "        index_2(\"[join [lmap v $loads {format %.6f $v}] {, }]\");" "    \}"]
+    foreach cell $cells {
+        lappend lines $cell
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+# Verilog specify lines from the tables at the reference point: both
+# edges where the arc has both, the one edge where it has one.
+proc omdcvs::characterise::specify {result} {
+    variable reference
+    lassign $reference si li
+    set paths [dict create]
+    foreach arc [dict get $result arcs] {
+        set key [list [dict get $arc pin] [dict get $arc output]]
+        dict set paths $key [dict get $arc direction] [lindex [dict get $arc delay] $si $li]
+    }
+    set lines {}
+    dict for {key edges} $paths {
+        lassign $key pin output
+        if {[dict exists $edges rise] && [dict exists $edges fall]} {
+            set value "([format %.3f [dict get $edges rise]], [format %.3f [dict get $edges fall]])"
+        } else {
+            set value [format %.3f [lindex [dict values $edges] 0]]
+        }
+        lappend lines "        ($pin => $output) = $value;"
+    }
+    return $lines
+}

@@ -1,0 +1,130 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::auto_path [linsert $::auto_path 0 [file join $root tcl]]
+package require omdcvs
+set cases [file join $root tests cases corners]
+
+test characterise-1.1 {the corners of a limits file are read with their process, vdd and temperature} -body {
+    set corners [omdcvs::characterise::corners [file join $cases good.toml]]
+    list [dict keys $corners] [dict get $corners ss_125C process] [dict get $corners ss_125C vdd] [dict get $corners tt_027C temp]
+} -result {{tt_027C ss_125C} ss 1.60 27}
+
+test characterise-1.2 {a corner without its temperature stops the read} -body {
+    omdcvs::characterise::corners [file join $cases no_temp.toml]
+} -returnCodes error -match glob -result {*no_temp.toml: a corner has no temp}
+
+test characterise-1.3 {a vdd that is no number stops the read} -body {
+    omdcvs::characterise::corners [file join $cases bad_vdd.toml]
+} -returnCodes error -match glob -result {*bad_vdd.toml: corner ss_125C has a vdd or temp that is no number}
+
+test characterise-1.4 {a garbled line stops the read with its number} -body {
+    omdcvs::characterise::corners [file join $cases garbled.toml]
+} -returnCodes error -match glob -result {*garbled.toml line 12: "process "ss"" is no key = value}
+
+test characterise-1.5 {a file without corners stops the read} -body {
+    omdcvs::characterise::corners [file join $cases none.toml]
+} -returnCodes error -match glob -result {*none.toml holds no corner}
+
+test characterise-1.6 {a missing file stops the read} -body {
+    omdcvs::characterise::corners [file join $cases missing.toml]
+} -returnCodes error -match glob -result {couldn't open*}
+
+test characterise-2.1 {figures are read by name, whatever the case ngspice prints} -body {
+    omdcvs::characterise::read_figures "t1_d_y = 1.5e-10\nother = 3\nt1_q = -2e-14\n" {t1_d_Y t1_q} deck
+} -result {t1_d_Y 1.5e-10 t1_q -2e-14}
+
+test characterise-2.2 {a missing figure stops the run with its name} -body {
+    omdcvs::characterise::read_figures "t1_d_y = 1.5e-10\n" {t1_d_Y t1_q} deck
+} -returnCodes error -result {deck: t1_q is missing}
+
+test characterise-2.3 {a figure printed twice stops the run} -body {
+    omdcvs::characterise::read_figures "t1_q = 1\nt1_q = 2\n" {t1_q} deck
+} -returnCodes error -result {deck: t1_q is printed twice}
+
+test characterise-2.4 {a figure that is no number stops the run} -body {
+    omdcvs::characterise::read_figures "t1_q = 1.2.3\n" {t1_q} deck
+} -returnCodes error -result {deck: t1_q is "1.2.3", not a number}
+
+test characterise-3.1 {the inverter moves its input both ways} -body {
+    omdcvs::characterise::transients inv
+} -result {{A rise {} {Y fall}} {A fall {} {Y rise}}}
+
+test characterise-3.2 {data inputs of fa rise only, and EN rises and falls} -body {
+    set edges [dict create]
+    foreach transient [omdcvs::characterise::transients fa] {
+        lassign $transient pin edge
+        dict set edges $pin $edge 1
+    }
+    dict map {pin set} $edges {lsort [dict keys $set]}
+} -result {A rise A_N rise B rise B_N rise CIN rise CIN_N rise EN {fall rise}}
+
+test characterise-3.3 {A rising after B and CIN_N switches SUM_N and COUT} -body {
+    foreach transient [omdcvs::characterise::transients fa] {
+        lassign $transient pin edge held switched
+        if {$pin eq "A" && [dict get $held B] && [dict get $held CIN_N]} {
+            return $switched
+        }
+    }
+} -result {SUM_N rise COUT rise}
+
+test characterise-3.4 {RESET of hs switches AO only while the node is precharged} -body {
+    lmap transient [omdcvs::characterise::transients hs] {
+        lassign $transient pin edge held switched
+        expr {$pin eq "RESET" && $edge eq "rise" ? $held : [continue]}
+    }
+} -result {{I 0 I_N 0 EN 0} {I 0 I_N 0 EN 1} {I 0 I_N 1 EN 0} {I 1 I_N 0 EN 0}}
+
+set pair {{A rise {B 0} {Y fall}} {A rise {B 1} {Y fall}}}
+
+test characterise-4.1 {the slowest side state is kept, in either order} -body {
+    list [dict get [omdcvs::characterise::slowest $pair {t1_d_Y 2e-10 t2_d_Y 3e-10}] {A rise Y fall} transient] \
+        [dict get [omdcvs::characterise::slowest $pair {t1_d_Y 3e-10 t2_d_Y 2e-10}] {A rise Y fall} transient]
+} -result {{A rise {B 1} {Y fall}} {A rise {B 0} {Y fall}}}
+
+# One output rising into 10 fF from 1.8 V takes 32.4 fJ to charge the
+# load; the 0.5 fJ left over, less leakage, is the cell's own.
+test characterise-5.1 {the energy of a rising output leaves out its load's charge and the leakage} -body {
+    set span [expr {(0.05 + 0.1 / 0.6 + $omdcvs::characterise::window) * 1e-9}]
+    set leak -1e-9
+    set charge [expr {-(32.9e-15 / 1.8) + $leak * $span}]
+    format %.4f [omdcvs::characterise::internal_energy [dict create t1_q $charge t1_b $leak] 1 {Y rise} 1.8 0.1 0.01]
+} -result 0.0005
+
+test characterise-6.1 {specify takes both edges where the arc has both, one where it has one} -body {
+    set grid {{0 0 0} {0 0.1 0} {0 0 0}}
+    omdcvs::characterise::specify [dict create arcs [list \
+        [dict create pin A output Y direction rise delay [lmap row $grid {lmap v $row {expr {$v * 2}}}]] \
+        [dict create pin A output Y direction fall delay $grid] \
+        [dict create pin EN output SUM direction rise delay $grid]]]
+} -result {{        (A => Y) = (0.200, 0.100);} {        (EN => SUM) = 0.100;}}
+
+test characterise-7.1 {the Liberty function of a rail has EN, and hs's AO takes HB's function} -body {
+    list [omdcvs::characterise::function [omdcvs::topology::cell fa] COUT] \
+        [omdcvs::characterise::function [omdcvs::topology::cell hs] AO]
+} -result {{EN & ((A & B) | (A & CIN) | (B & CIN))} {!((EN & (I | I_N)) | RESET)}}
+
+set grid {{0.1 0.1 0.1} {0.1 0.1 0.1} {0.1 0.1 0.1}}
+proc arc {pin edge output direction} {
+    global grid
+    dict create pin $pin edge $edge output $output direction $direction held {} delay $grid transition $grid energy $grid
+}
+
+test characterise-8.1 {an output that rises and falls with its input is written positive unate} -body {
+    set text [omdcvs::characterise::liberty_cell inv 1 5.63 [dict create \
+        arcs [list [arc A rise Y rise] [arc A fall Y fall]] leakage {{{A 0} 0.1}} capacitance {A 0.002}]]
+    regexp -inline {timing_sense : "[a-z_]+"} $text
+} -result {{timing_sense : "positive_unate"}}
+
+test characterise-8.2 {an output that moves both ways on one input edge stops the library} -body {
+    omdcvs::characterise::liberty_cell inv 1 5.63 [dict create \
+        arcs [list [arc A rise Y rise] [arc A rise Y fall]] leakage {} capacitance {A 0.002}]
+} -returnCodes error -result {omdcvs_inv_1: A to Y is neither positive nor negative unate}
+
+test characterise-8.3 {the library states the thresholds of the PDK's libraries} -body {
+    set text [omdcvs::characterise::liberty {name tt_027C vdd 1.80 temp 27} {}]
+    regexp -all -inline {(?:input|output|slew_lower|slew_upper)_threshold_pct_rise : [0-9]+} $text
+} -result {{input_threshold_pct_rise : 50} {output_threshold_pct_rise : 50} {slew_lower_threshold_pct_rise : 20} {slew_upper_threshold_pct_rise : 80}}
+
+cleanupTests
