@@ -570,3 +570,40 @@ check.
        over CIN, ten nfets in all, three devices deep with the footer.
      - The logic check of ``signoff run`` at tt_027C and ss_125C, and the
        fault fa_rails_swapped, which it catches.
+
+Found while characterising
+--------------------------
+
+The first characterisation of inv_1, fa_1 and hs_1 found two more faults
+in its own method, by the arcs check of ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 12 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - Leakage was first taken at the end of a transient. With EN high and
+       A, B and CIN just risen, NSN had shared its charge with the XOR
+       tree, and its keeper of L = 1.09 um was still restoring it 2 ns
+       later: 74 nW against the 0.14 nW that the state leaks. Solved at
+       DC instead, the state with EN high and every input low settled with
+       a node half way and gave 13 uW, because a node that only its keeper
+       holds may settle either way.
+     - Breaks the leakage of the Liberty files.
+     - A state in which a rail's function is true, or EN is low, is solved
+       at DC. A state in which a node holds only by its keeper is reached
+       by a transient from precharge, with nothing moving.
+     - The arcs check of ``signoff run``, leakage items of fa_1 and hs_1.
+   * - 35
+     - With EN falling 0.8 ns after hs_1's held input rose, AO at ss_125C
+       had not yet fallen, so the precharge arc measured nothing and the
+       build stopped on the missing figure.
+     - Breaks the characterisation at the slow corner.
+     - The measured edge comes 2.1 ns after the held inputs, with 3.5 ns
+       to settle.
+     - The strict reading of every figure, and the arcs check at ss_125C.

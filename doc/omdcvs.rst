@@ -410,7 +410,7 @@ Build
    * - target
      - what it makes
    * - ``make`` or ``make views``
-     - the layouts and CDL in build/cells, the LEF of each cell, the GDS in build/gds, and build/lib with the merged LEF, site LEF, tracks file and CDL
+     - the layouts, CDL and Verilog models in build/cells, the LEF of each cell, the GDS in build/gds, the extracted netlists, the characterisation in build/char, and build/lib with the merged LEF, site LEF, tracks file, CDL, Verilog, one Liberty file per corner and the datasheets
    * - ``make cells``
      - the layouts and CDL only
    * - ``make check``
@@ -419,13 +419,15 @@ Build
      - views, checks, tcltest cases, ``signoff run`` and the pending list
    * - ``make release``
      - copies build/lib into the committed lib/
+   * - ``make sizing``
+     - the schematic sizing study of fa_1 and hs_1, into doc/results/sizing.txt
    * - ``make install``
      - links tcl/ into a folder on Magic's auto_path
 
 Verification
 ------------
 
-``signoff run signoff/omdcvs.toml`` judges the library. For these cells it runs DRC (the PDK's KLayout deck and Magic's full rules, with each cell between taps), abutment of every pair in every flip, LVS against the emitted CDL, extraction, the LEF against the layout, originality against the PDK's cells, the committed views against rebuilt ones, the tap and filler benches as spec rows, and the faults. The project writes no runner or test for any of these.
+``signoff run signoff/omdcvs.toml`` judges the library. For these cells it runs DRC (the PDK's KLayout deck and Magic's full rules, with each cell between taps), abutment of every pair in every flip, LVS against the emitted CDL, extraction, the LEF against the layout, originality against the PDK's cells, the logic of each cell's extracted netlist against its Verilog model and Liberty function, the Liberty files and their arcs against fresh ngspice runs, the committed views against rebuilt ones, the tap and filler benches as spec rows, and the faults. The project writes no runner or test for any of these.
 
 signoff/omdcvs.toml includes signoff/omdcvs.limits.toml, the specification's locked file with the kind, the PDK and the corners. The project keeps an equal copy and never edits it, and the lock check of ``signoff run`` compares the two.
 
@@ -475,4 +477,4 @@ The figures do not move between the corners, because the extracted netlist holds
 Results
 -------
 
-doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt, spec and faults passed for the five cells. The logic check passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners, and the fault fa_rails_swapped was caught by it. The routed check and the liberty and arcs checks are open and listed in signoff/pending, because no block and no characterisation exist yet.
+doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run lock, drc, abutment, lvs, pex, lef, original, liberty, arcs, rebuilt, spec and faults passed for the five cells. The logic check passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners but for the Liberty function of hs_1's AO, the liberty and arcs checks passed for the three cells at both corners, and the fault fa_rails_swapped was caught by the logic check. The routed check is open, because no block exists yet. Both open items are listed in signoff/pending.
