@@ -456,8 +456,6 @@ proc omdcvs::characterise::cell {name drive netlist corner folder} {
     variable slews
     variable loads
     variable reference
-    variable edge_at
-    variable window
     set topology [omdcvs::topology::cell $name]
     set cellname [omdcvs::topology::cell_name $name $drive]
     set vdd [dict get $corner vdd]
@@ -470,7 +468,7 @@ proc omdcvs::characterise::cell {name drive netlist corner folder} {
     foreach transient $transients {
         lappend runs [run [incr index] $topology $corner $transient [lindex $slews $si] [lindex $loads $li]]
     }
-    set search [figures $folder $cellname search $topology $corner $runs]
+    set search [figures $folder $cellname $netlist search $topology $corner $runs]
 
     set arcs [slowest $transients $search]
 
@@ -506,7 +504,7 @@ proc omdcvs::characterise::cell {name drive netlist corner folder} {
         lappend runs [quiet_run [incr index] $topology $corner $held $pin]
         dict set places [list cap $pin] $index
     }
-    set sweep [figures $folder $cellname sweep $topology $corner $runs]
+    set sweep [figures $folder $cellname $netlist sweep $topology $corner $runs]
 
     # tables
     set result [dict create arcs {} leakage {} capacitance {}]
@@ -569,7 +567,6 @@ proc omdcvs::characterise::slowest {transients search} {
 # switches: what the supply gave over the window, less the leakage and
 # the charge of the loads that rose.
 proc omdcvs::characterise::internal_energy {figures index switched vdd slew load} {
-    variable edge_at
     variable window
     set span [expr {(0.05 + $slew / 0.6 + $window) * 1e-9}]
     set supplied [expr {-([dict get $figures t${index}_q] - [dict get $figures t${index}_b] * $span) * $vdd}]
@@ -626,14 +623,10 @@ proc omdcvs::characterise::leakage_states {topology} {
 
 # Run a list of transients as decks of a bounded size, and read every
 # figure they print.
-proc omdcvs::characterise::figures {folder cellname stage topology corner runs} {
+proc omdcvs::characterise::figures {folder cellname netlist stage topology corner runs} {
     set decks {}
     set names {}
     set size 40
-    set netlist [file normalize [file join $folder .. .. extracted $cellname.spice]]
-    if {[info exists ::omdcvs::characterise::netlist]} {
-        set netlist $::omdcvs::characterise::netlist
-    }
     for {set first 0} {$first < [llength $runs]} {incr first $size} {
         set part [lrange $runs $first [expr {$first + $size - 1}]]
         set name [dict get $corner name].$stage.[expr {$first / $size}]

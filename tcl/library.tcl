@@ -34,7 +34,6 @@ switch -- $view {
         if {![file isfile $netlist]} {
             error "no extracted netlist $netlist"
         }
-        set ::omdcvs::characterise::netlist $netlist
         set result [omdcvs::characterise::cell $name $drive $netlist [dict get $corners $corner] $folder]
         omdcvs::write_atomic $out $result\n
     }
