@@ -325,7 +325,25 @@ The energy of a transient is what VPWR supplies from 50 ps before the edge to th
 
 Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid and the time step are fixed in tcl/characterise.tcl. They were not chosen from the two-core projection that the build-time budget asks for, and the time step is not yet shown to move no delay by more than 0.5 ps when halved; signoff/pending lists both.
 
-``make views`` took 5 min 49 s on 8 cores (19 min of processor time), almost all of it the characterisation of omdcvs_fa_1, whose 64 side states and 27 arcs come to about 330 transients a corner at about 1 s each.
+Almost all of the build time is the characterisation of omdcvs_fa_1, whose 64 side states and 27 arcs come to about 330 transients a corner at about 1 s each.
+
+.. list-table:: Build time of the first group, from a clean clone
+   :header-rows: 1
+
+   * - run
+     - cores
+     - time
+   * - ``make -j8 views``
+     - 8
+     - 5 min 49 s (19 min of processor time)
+   * - ``.ci/run``, which runs ``make test``
+     - 6 (``taskset -c 2-7``)
+     - 531 s for ``make test``
+   * - ``taskset -c 0,1 make -j2 test``
+     - 2
+     - 884 s
+
+The two timed runs of ``make test`` ran at the same time on separate cores of one machine. No projection of the whole first release has been made from them yet.
 
 Hand checks
 ^^^^^^^^^^^
