@@ -323,7 +323,7 @@ Every transient moves one input while the others are held. A dynamic cell first 
 
 The energy of a transient is what VPWR supplies from 50 ps before the edge to the end of the window, less the current before the edge over the same time and the C·V² of every load that rises, shared among the outputs that the edge switches. Pin capacitance is the charge that a rising input draws from its source over VDD, with EN high and every other input low. Leakage is taken in three states: every input low, EN alone high, and EN high with the first rail of each pair. A state in which a node holds only by its keeper is reached by a transient from precharge; the others are solved at DC, because a keeper restores a node that shared its charge with the tree only over microseconds.
 
-Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid and the time step are fixed in tcl/characterise.tcl. They were not chosen from the two-core projection that the build-time budget asks for, and the time step is not yet shown to move no delay by more than 0.5 ps when halved; signoff/pending lists both.
+Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid and the time step are fixed in tcl/characterise.tcl. The grid was not chosen from the two-core projection that the build-time budget asks for, which signoff/pending lists. The time step was checked by ``tclsh benches/hand/time_step.tcl CELL CORNER``, which runs every side state at the reference point with the step and with half of it: for each of the three cells at both corners, halving the step from 2 ps moved no delay by more than 0.003 ps (2 delays of inv_1, 14 of hs_1 and 92 of fa_1).
 
 Almost all of the build time is the characterisation of omdcvs_fa_1, whose 64 side states and 27 arcs come to about 330 transients a corner at about 1 s each.
 
