@@ -105,8 +105,12 @@ Findings
        no delay by more than 0.5 ps. The budget gives the measured time per
        transient and the count, and ``make test`` is timed once on two cores
        before the budget is committed.
-     - Not built yet. Characterisation comes with ``omdcvs::views``
-       (``library:command:views``), and the timed two-core run is
+     - Partly built. tcl/characterise.tcl splits the decks by cell, corner,
+       input and side state and measures every switched output of an edge.
+       The grid is 3 slews by 3 loads, chosen without the two-core run
+       (``library:characterisation:grid``). Halving the 2 ps step moved no
+       delay of fa_1, hs_1 or inv_1 by more than 0.003 ps at tt_027C and
+       ss_125C (benches/hand/time_step.tcl). The timed two-core run is
        ``library:timing:two_core_budget``.
    * - 6
      - With A and A_N swapped, the arc from A to SUM never switches, so the
@@ -137,8 +141,12 @@ Findings
        signoff/omdcvs.toml.
      - The user's calls of ``omdcvs::cell`` run in a scratch folder outside
        the repository in tcltest case cell-2.1 of tests/cell.test.
-       ``omdcvs::views`` is not written yet (``library:command:views``), and
-       its part of the call sequence comes with it.
+       The calls of ``omdcvs::cell`` and ``omdcvs::views`` for inv_1 and the
+       tap run in a scratch folder in tcltest case views-2.1 of
+       tests/views.test, and views-2.2 and views-2.3 compare inv_1's Liberty
+       group at tt_027C and its abstract with lib/. make does not call
+       ``omdcvs::views`` yet, so the whole release from the user's calls
+       waits for ``omdcvs::library`` (``library:command:library``).
    * - 8
      - RESET does not initialise the last stage, whose EN comes from the
        consumer and is high at rest. An hs node that powers up low then stays
@@ -423,9 +431,10 @@ found. Row 29 was run with the PDK's models before its fix was written.
      - The grid and the deck split are a choice committed in tcl/, made
        once from a measured two-core run. The projection of the build time
        is only reported.
-     - Not built yet. The rebuilt check of the Liberty files once
-       ``omdcvs::views`` writes them (``library:command:views``), and the
-       committed grid (``library:characterisation:grid``).
+     - Partly built. The grid is committed in tcl/characterise.tcl and the
+       rebuilt check of ``signoff run`` compares the committed Liberty files
+       with rebuilt ones. The grid was not chosen from a measured two-core
+       run (``library:characterisation:grid``).
    * - 23
      - From the plan's own estimates, generation, the block, ``signoff run``
        and the faults take about 40 min on two cores whatever the grid, and

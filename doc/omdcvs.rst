@@ -399,8 +399,12 @@ Package
      - omdcvs_tap.mag and omdcvs_tap.cdl
    * - ``omdcvs::cell fill ?-out DIR?``
      - omdcvs_fill.mag and omdcvs_fill.cdl
+   * - ``omdcvs::views CELL ?-corners LIST? ?-out DIR?``
+     - CELL.lef, CELL.v, CELL__CORNER.lib for each corner, and CELL.rst for a cell with logic
 
 The folder is the current one unless ``-out`` names another, which is created if needed. An unknown cell, a drive that the cell does not have, an option that the command does not take, or an ``-out`` that is a file or cannot be created stops the command with an error that names it. The layout is written into a staging folder and renamed into place, and the CDL is written to a temporary name and renamed, so a failing call leaves the files already in place untouched.
+
+``omdcvs::views`` writes the views of a cell that ``omdcvs::cell`` has drawn in the same folder. It writes the abstract, extracts the cell with ``signoff extract`` in a run folder beside the layout, characterises it at each corner named in ``-corners`` (by default every corner of signoff/omdcvs.limits.toml), and writes a Liberty library of the one cell per corner, its Verilog model and its datasheet. The views are the ones that ``make`` builds into the release, and the tests compare the tt_027C Liberty group and the abstract of omdcvs_inv_1 from the user's calls with those in lib/. A corner that the limits file does not hold, a missing layout or CDL, or a failing extraction stops the command with an error that names it, and the views are moved into the folder only once all of them are written.
 
 Session
 ~~~~~~~

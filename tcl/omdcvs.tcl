@@ -1,6 +1,6 @@
 namespace eval omdcvs {
     variable home [file dirname [file normalize [info script]]]
-    namespace export cell
+    namespace export cell views
 }
 
 proc omdcvs::read_file {path} {
@@ -81,6 +81,83 @@ proc omdcvs::cell {name args} {
     }
     write_atomic [file join $outdir $cellname.cdl] $netlist
     return $cellname
+}
+
+# The cell is extracted by signoff from a configuration in a run folder so
+# that the netlist is the one that signoff simulates again.
+proc omdcvs::views {cellname args} {
+    variable home
+    set options [parse_options omdcvs::views $args {corners out}]
+    lassign [omdcvs::topology::parse_name $cellname] name drive
+    set topology [omdcvs::topology::cell $name]
+    set outdir [output_folder omdcvs::views [expr {[dict exists $options out] ? [dict get $options out] : [pwd]}]]
+    foreach suffix {mag cdl} {
+        if {![file isfile [file join $outdir $cellname.$suffix]]} {
+            error "omdcvs::views: no $cellname.$suffix in $outdir: draw the cell with omdcvs::cell first"
+        }
+    }
+    set known [omdcvs::characterise::corners [file join $home .. signoff omdcvs.limits.toml]]
+    set corners [expr {[dict exists $options corners] ? [dict get $options corners] : [dict keys $known]}]
+    foreach corner $corners {
+        if {![dict exists $known $corner]} {
+            error "omdcvs::views: unknown corner \"$corner\", expected one of [join [dict keys $known] {, }]"
+        }
+    }
+
+    set run [file join $outdir .$cellname.views.[pid]]
+    file delete -force $run
+    file mkdir $run
+    try {
+        # abstract
+        session::keep {
+            omdcvs::lef::write_cell $cellname $outdir
+        }
+        file rename -force [file join $outdir $cellname.lef] [file join $run $cellname.lef]
+        regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [read_file [file join $run $cellname.lef]] -> width height
+
+        # extraction
+        set lines [list "kind = \"cells\"" "kit = \"sky130\"" "\[library\]" "cells = \[\"$cellname\"\]" \
+            "layout = \"[file join $outdir {{cell}.mag}]\"" "mag_path = \[\"$outdir\"\]" \
+            "schematic = \"[file join $outdir {{cell}.cdl}]\""]
+        write_atomic [file join $run extract.toml] [join $lines \n]\n
+        if {[catch {exec sh -c {cd "$1" && exec signoff extract extract.toml "$2"} sh $run $cellname 2>@1} message]} {
+            error "omdcvs::views: signoff extract of $cellname failed: $message"
+        }
+        set netlist [file join $run build extracted $cellname.spice]
+        if {![file isfile $netlist]} {
+            error "omdcvs::views: signoff extract wrote no $netlist"
+        }
+
+        # characterisation, Liberty, model and datasheet
+        set results [dict create]
+        set logic [expr {[dict exists $topology rails] || [dict exists $topology logic]}]
+        foreach corner $corners {
+            set result {arcs {} leakage {} capacitance {}}
+            if {$logic} {
+                set result [omdcvs::characterise::cell $name $drive $netlist [dict get $known $corner] [file join $run char]]
+            }
+            dict set results $corner $result
+            write_atomic [file join $run ${cellname}__$corner.lib] [omdcvs::characterise::liberty [dict get $known $corner] \
+                [list [omdcvs::characterise::liberty_cell $name $drive [expr {$width * $height}] $result]]]
+        }
+        set first [dict get $results [lindex $corners 0]]
+        write_atomic [file join $run $cellname.v] [omdcvs::verilog::model $name $drive \
+            [expr {$logic ? [omdcvs::characterise::specify $first] : {}}]]
+        if {$logic} {
+            write_atomic [file join $run $cellname.rst] \
+                [omdcvs::datasheet::cell $name $drive [expr {$width * $height}] $results "omdcvs::views $cellname"]\n
+        }
+
+        # into place only once every view is written
+        set written {}
+        foreach path [glob -directory $run -types f $cellname.* ${cellname}__*] {
+            file rename -force $path [file join $outdir [file tail $path]]
+            lappend written [file tail $path]
+        }
+    } finally {
+        file delete -force $run
+    }
+    return [lsort $written]
 }
 
 # entry points for make, each run in its own Magic or tclsh process
