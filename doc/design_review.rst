@@ -260,7 +260,10 @@ that rule when it is built.
      - ``omdcvs::library`` writes the release from the user's own calls in an
        empty folder, and generates every missing cell and view first. A test
        runs exactly those calls.
-     - Not built yet. The rule is carried by ``library:command:library``.
+     - Partly built. ``omdcvs::cell`` and ``omdcvs::views`` run from the
+       user's folder for inv_1 and the tap in tcltest case views-2.1 of
+       tests/views.test. ``omdcvs::library`` and the user's whole sequence
+       are not built (``library:command:library``).
    * - 14
      - The plan requires the guarding path to be as deep as the logic. Each
        of the two adder levels of cmp42_1 has four series devices, but its
@@ -311,8 +314,14 @@ that rule when it is built.
        and one deck per cell and corner are costed, and ``make test`` is
        timed on two cores, before cmp42_1 is drawn. The 4 by 4 grid and the
        decks per input pin of row 5's fix are recosted with them.
-     - Not built yet. The rule is carried by
-       ``library:timing:two_core_budget``.
+     - Partly built. ``taskset -c 0,1 make -j2 test`` of the first group
+       took 884 s. The transients were counted and timed one deck at a time
+       (reference manual, Characterisation): fa_1 runs 306 a corner at
+       1.21 s (tt_027C) and 1.45 s (ss_125C) each, more than five times the
+       0.22 s costed above, and loading the models takes about 5 s a deck.
+       The projection of the whole first release is not made, so the 3 by 3
+       grid was not chosen from it (``library:timing:two_core_budget``,
+       ``library:characterisation:grid``).
 
 Found while placing the nwell edge
 ----------------------------------

@@ -325,7 +325,37 @@ The energy of a transient is what VPWR supplies from 50 ps before the edge to th
 
 Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid and the time step are fixed in tcl/characterise.tcl. The grid was not chosen from the two-core projection that the build-time budget asks for, which signoff/pending lists. The time step was checked by ``tclsh benches/hand/time_step.tcl CELL CORNER``, which runs every side state at the reference point with the step and with half of it: for each of the three cells at both corners, halving the step from 2 ps moved no delay by more than 0.003 ps (2 delays of inv_1, 14 of hs_1 and 92 of fa_1).
 
-Almost all of the build time is the characterisation of omdcvs_fa_1, whose 64 side states and 27 arcs come to about 330 transients a corner at about 1 s each.
+Almost all of the build time is the characterisation of omdcvs_fa_1. The table gives the transients that ``make views`` runs for each cell and corner, counted from the decks in build/char, and the time of one deck of 40 transients or fewer run alone with ``ngspice -b`` on an otherwise idle machine. The time of a deck that only loads the PDK's combined models and the extracted netlist was 5.8 s at tt and 5.0 s at ss, and the time per transient is the rest of the deck's time divided by its transients.
+
+.. list-table:: Transients and their time, one ngspice process with one thread
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - decks
+     - transients
+     - timed deck
+     - time per transient
+   * - omdcvs_inv_1
+     - tt_027C, ss_125C
+     - 2
+     - 21
+     - 2 transients in 5.0 s and 5.4 s
+     - within the spread of the loading time
+   * - omdcvs_hs_1
+     - tt_027C, ss_125C
+     - 3
+     - 73
+     - 14 transients in 9.0 s and 9.4 s
+     - 0.23 s and 0.31 s
+   * - omdcvs_fa_1
+     - tt_027C, ss_125C
+     - 9
+     - 306
+     - 40 transients in 54.2 s and 63.2 s
+     - 1.21 s and 1.45 s
+
+From these, omdcvs_fa_1 takes about 15 minutes of processor time for both corners, loading included, which on two cores is about half of the 884 s of the two-core run below.
 
 .. list-table:: Build time of the first group, from a clean clone
    :header-rows: 1
@@ -339,11 +369,14 @@ Almost all of the build time is the characterisation of omdcvs_fa_1, whose 64 si
    * - ``.ci/run``, which runs ``make test``
      - 6 (``taskset -c 2-7``)
      - 531 s for ``make test``
+   * - ``.ci/run``, which runs ``make test`` with tests/views.test
+     - 8
+     - 514 s for ``make test``
    * - ``taskset -c 0,1 make -j2 test``
      - 2
      - 884 s
 
-The two timed runs of ``make test`` ran at the same time on separate cores of one machine. No projection of the whole first release has been made from them yet.
+The runs on 6 and 2 cores ran at the same time on separate cores of one machine, and the run on 8 cores ran alone on it. No projection of the whole first release has been made from them yet.
 
 Hand checks
 ^^^^^^^^^^^
