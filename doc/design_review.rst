@@ -174,7 +174,7 @@ Findings
        in tcl/template.tcl), and its tests in tests/check.test try widths
        just past and just within the limit. The trees of fa_1 and the
        stack of hs_1 share diffusion, and both cells pass drc, lvs and
-       abutment in ``signoff run``. fa_1 came out 26.68 um wide, with one
+       abutment in ``signoff run``. fa_1 came out 27.60 um wide, with one
        nfet row and routing channels, against the sketch's 9 um (rows 30
        to 32).
    * - 10
@@ -570,7 +570,7 @@ check.
        place-2.2 in tests/place.test.
    * - 32
      - fa_1, drawn with one nfet row, routing channels and the keeper's
-       spacing, is 26.68 um wide, three times the sketch's 9 um. cmp42_1
+       spacing, is 27.60 um wide, three times the sketch's 9 um. cmp42_1
        has two adder levels, and at this density it would be about 50 um
        wide, over the 29 um that a tap outside the cell reaches.
      - Blocks cmp42_1 and degrades area.

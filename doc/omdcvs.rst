@@ -130,8 +130,8 @@ Cells
    * - omdcvs_fa_1
      - dual-rail full adder
      - 44
-     - 26.68
-     - 108.85
+     - 27.60
+     - 112.61
    * - omdcvs_hs_1
      - handshake cell, AO = !RESET & !(EN & (I | I_N))
      - 14
@@ -153,7 +153,7 @@ Cells
      - 0.46
      - 1.88
 
-The areas are those of ``signoff run signoff/omdcvs.toml``, recorded in doc/results/signoff.txt. omdcvs_inv_1 is as wide as sky130_fd_sc_hd__inv_1 (1.38 um by 2.72 um, 3.75 um²) and 1.5 times its area, which is the ratio of the heights. omdcvs_fa_1 takes 5.4 times the area of sky130_fd_sc_hd__fa_1 (7.36 um by 2.72 um, 20.02 um²), for 44 devices against the kit cell's 28 and a static circuit; most of its width goes to the routing channels of the drawing method below and to the spacing that the hvt keepers need.
+The areas are those of ``signoff run signoff/omdcvs.toml``, recorded in doc/results/signoff.txt. omdcvs_inv_1 is as wide as sky130_fd_sc_hd__inv_1 (1.38 um by 2.72 um, 3.75 um²) and 1.5 times its area, which is the ratio of the heights. omdcvs_fa_1 takes 5.6 times the area of sky130_fd_sc_hd__fa_1 (7.36 um by 2.72 um, 20.02 um²), for 44 devices against the kit cell's 28 and a static circuit; most of its width goes to the routing channels of the drawing method below and to the spacing that the hvt keepers need.
 
 .. list-table:: Ports of omdcvs_inv_1
    :header-rows: 1

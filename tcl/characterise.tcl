@@ -19,6 +19,21 @@ namespace eval omdcvs::characterise {
     variable window 3.5
 }
 
+proc omdcvs::characterise::limits_file {} {
+    return [file normalize [file join $omdcvs::home .. signoff omdcvs.limits.toml]]
+}
+
+# A cell without logic is not simulated, and its Liberty group holds its
+# pins and area only.
+proc omdcvs::characterise::has_logic {name} {
+    set topology [omdcvs::topology::cell $name]
+    return [expr {[dict exists $topology rails] || [dict exists $topology logic]}]
+}
+
+proc omdcvs::characterise::no_arcs {} {
+    return [dict create arcs {} leakage {} capacitance {}]
+}
+
 # The corners of the specification's limits file: name, process, vdd and
 # temperature of each [[corner]].
 proc omdcvs::characterise::corners {path} {
@@ -507,7 +522,7 @@ proc omdcvs::characterise::cell {name drive netlist corner folder} {
     set sweep [figures $folder $cellname $netlist sweep $topology $corner $runs]
 
     # tables
-    set result [dict create arcs {} leakage {} capacitance {}]
+    set result [no_arcs]
     dict for {key arc} $arcs {
         lassign $key pin edge output direction
         set transient [dict get $arc transient]

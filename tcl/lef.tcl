@@ -49,6 +49,13 @@ proc omdcvs::lef::write_cell {cellname outdir} {
     }
 }
 
+proc omdcvs::lef::area {path} {
+    if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} [omdcvs::read_file $path] -> width height]} {
+        error "$path gives no SIZE of its macro"
+    }
+    return [expr {$width * $height}]
+}
+
 # merge cell abstracts into one library file, dropping each one's header
 proc omdcvs::lef::merge {paths} {
     set body {}

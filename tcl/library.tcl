@@ -24,7 +24,7 @@ switch -- $view {
     characterise {
         lassign $inputs cellname corner
         lassign [omdcvs::topology::parse_name $cellname] name drive
-        set corners [omdcvs::characterise::corners signoff/omdcvs.limits.toml]
+        set corners [omdcvs::characterise::corners [omdcvs::characterise::limits_file]]
         if {![dict exists $corners $corner]} {
             error "unknown corner \"$corner\": the limits file has [join [dict keys $corners] {, }]"
         }
@@ -40,24 +40,24 @@ switch -- $view {
     datasheet {
         set cellname [lindex $inputs 0]
         lassign [omdcvs::topology::parse_name $cellname] name drive
-        regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [omdcvs::read_file build/cells/$cellname.lef] -> width height
         set results [dict create]
-        foreach corner [dict keys [omdcvs::characterise::corners signoff/omdcvs.limits.toml]] {
+        foreach corner [dict keys [omdcvs::characterise::corners [omdcvs::characterise::limits_file]]] {
             dict set results $corner [omdcvs::read_file build/char/$cellname.$corner.result]
         }
-        omdcvs::write_atomic $out [omdcvs::datasheet::cell $name $drive [expr {$width * $height}] $results \
+        omdcvs::write_atomic $out [omdcvs::datasheet::cell $name $drive [omdcvs::lef::area build/cells/$cellname.lef] $results \
             "the characterisation that make views runs"]\n
     }
     liberty {
         set corner [lindex $inputs 0]
-        set corners [omdcvs::characterise::corners signoff/omdcvs.limits.toml]
+        set corners [omdcvs::characterise::corners [omdcvs::characterise::limits_file]]
         set groups {}
         foreach cellname [lrange $inputs 1 end] {
             lassign [omdcvs::topology::parse_name $cellname] name drive
-            regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [omdcvs::read_file build/cells/$cellname.lef] -> width height
-            set path build/char/$cellname.$corner.result
-            set result [expr {[file isfile $path] ? [omdcvs::read_file $path] : {arcs {} leakage {} capacitance {}}}]
-            lappend groups [omdcvs::characterise::liberty_cell $name $drive [expr {$width * $height}] $result]
+            set result [omdcvs::characterise::no_arcs]
+            if {[omdcvs::characterise::has_logic $name]} {
+                set result [omdcvs::read_file build/char/$cellname.$corner.result]
+            }
+            lappend groups [omdcvs::characterise::liberty_cell $name $drive [omdcvs::lef::area build/cells/$cellname.lef] $result]
         }
         omdcvs::write_atomic $out [omdcvs::characterise::liberty [dict get $corners $corner] $groups]
     }

@@ -86,23 +86,26 @@ proc omdcvs::cell {name args} {
 # The cell is extracted by signoff from a configuration in a run folder so
 # that the netlist is the one that signoff simulates again.
 proc omdcvs::views {cellname args} {
-    variable home
     set options [parse_options omdcvs::views $args {corners out}]
     lassign [omdcvs::topology::parse_name $cellname] name drive
-    set topology [omdcvs::topology::cell $name]
+    set logic [omdcvs::characterise::has_logic $name]
     set outdir [output_folder omdcvs::views [expr {[dict exists $options out] ? [dict get $options out] : [pwd]}]]
     foreach suffix {mag cdl} {
         if {![file isfile [file join $outdir $cellname.$suffix]]} {
             error "omdcvs::views: no $cellname.$suffix in $outdir: draw the cell with omdcvs::cell first"
         }
     }
-    set known [omdcvs::characterise::corners [file join $home .. signoff omdcvs.limits.toml]]
-    set corners [expr {[dict exists $options corners] ? [dict get $options corners] : [dict keys $known]}]
-    foreach corner $corners {
+    set known [omdcvs::characterise::corners [omdcvs::characterise::limits_file]]
+    set asked [expr {[dict exists $options corners] ? [dict get $options corners] : [dict keys $known]}]
+    foreach corner $asked {
         if {![dict exists $known $corner]} {
             error "omdcvs::views: unknown corner \"$corner\", expected one of [join [dict keys $known] {, }]"
         }
     }
+
+    # The model's specify delays come from the first corner in the limits
+    # file's order, as in make, whatever order the user gives.
+    set corners [lmap corner [dict keys $known] {expr {$corner in $asked ? $corner : [continue]}}]
 
     set run [file join $outdir .$cellname.views.[pid]]
     file delete -force $run
@@ -113,7 +116,7 @@ proc omdcvs::views {cellname args} {
             omdcvs::lef::write_cell $cellname $outdir
         }
         file rename -force [file join $outdir $cellname.lef] [file join $run $cellname.lef]
-        regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [read_file [file join $run $cellname.lef]] -> width height
+        set area [omdcvs::lef::area [file join $run $cellname.lef]]
 
         # extraction
         set lines [list "kind = \"cells\"" "kit = \"sky130\"" "\[library\]" "cells = \[\"$cellname\"\]" \
@@ -130,23 +133,22 @@ proc omdcvs::views {cellname args} {
 
         # characterisation, Liberty, model and datasheet
         set results [dict create]
-        set logic [expr {[dict exists $topology rails] || [dict exists $topology logic]}]
         foreach corner $corners {
-            set result {arcs {} leakage {} capacitance {}}
+            set result [omdcvs::characterise::no_arcs]
             if {$logic} {
                 set result [omdcvs::characterise::cell $name $drive $netlist [dict get $known $corner] [file join $run char]]
             }
             dict set results $corner $result
             write_atomic [file join $run ${cellname}__$corner.lib] [omdcvs::characterise::liberty [dict get $known $corner] \
-                [list [omdcvs::characterise::liberty_cell $name $drive [expr {$width * $height}] $result]]]
+                [list [omdcvs::characterise::liberty_cell $name $drive $area $result]]]
         }
-        set first [dict get $results [lindex $corners 0]]
-        write_atomic [file join $run $cellname.v] [omdcvs::verilog::model $name $drive \
-            [expr {$logic ? [omdcvs::characterise::specify $first] : {}}]]
+        set specify {}
         if {$logic} {
+            set specify [omdcvs::characterise::specify [dict get $results [lindex $corners 0]]]
             write_atomic [file join $run $cellname.rst] \
-                [omdcvs::datasheet::cell $name $drive [expr {$width * $height}] $results "omdcvs::views $cellname"]\n
+                [omdcvs::datasheet::cell $name $drive $area $results "omdcvs::views $cellname"]\n
         }
+        write_atomic [file join $run $cellname.v] [omdcvs::verilog::model $name $drive $specify]
 
         # into place only once every view is written
         set written {}

@@ -127,4 +127,16 @@ test characterise-8.3 {the library states the thresholds of the PDK's libraries}
     regexp -all -inline {(?:input|output|slew_lower|slew_upper)_threshold_pct_rise : [0-9]+} $text
 } -result {{input_threshold_pct_rise : 50} {output_threshold_pct_rise : 50} {slew_lower_threshold_pct_rise : 20} {slew_upper_threshold_pct_rise : 80}}
 
+test characterise-9.1 {the area of a cell comes from the SIZE of its abstract} -body {
+    omdcvs::lef::area [file join $root tests cases lef size.lef]
+} -result 5.6304
+
+test characterise-9.2 {an abstract with a garbled SIZE stops with its path} -body {
+    omdcvs::lef::area [file join $root tests cases lef garbled_size.lef]
+} -returnCodes error -match glob -result {*garbled_size.lef gives no SIZE of its macro}
+
+test characterise-9.3 {only cells with rails or logic are characterised} -body {
+    lmap name {fa hs inv tap fill} {omdcvs::characterise::has_logic $name}
+} -result {1 1 1 0 0}
+
 cleanupTests

@@ -3,7 +3,7 @@ package require omdcvs
 
 lassign $argv cellname corner_name
 lassign [omdcvs::topology::parse_name $cellname] name drive
-set corner [dict get [omdcvs::characterise::corners signoff/omdcvs.limits.toml] $corner_name]
+set corner [dict get [omdcvs::characterise::corners [omdcvs::characterise::limits_file]] $corner_name]
 set topology [omdcvs::topology::cell $name]
 set netlist [file normalize build/extracted/$cellname.spice]
 set step $omdcvs::characterise::max_step
