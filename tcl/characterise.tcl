@@ -93,7 +93,7 @@ proc omdcvs::characterise::evaluate {expression values} {
 # function is true and falls while EN is low.
 proc omdcvs::characterise::settle {topology values rails} {
     set next [dict create]
-    dict for {rail function} [expr {[dict exists $topology rails] ? [dict get $topology rails] : {}}] {
+    dict for {rail function} [omdcvs::topology::functions $topology rails] {
         if {[dict exists $values EN] && ![dict get $values EN]} {
             dict set next $rail 0
         } else {
@@ -102,7 +102,7 @@ proc omdcvs::characterise::settle {topology values rails} {
     }
     set outputs [dict create]
     set all [dict merge $values $next]
-    dict for {output function} [expr {[dict exists $topology logic] ? [dict get $topology logic] : {}}] {
+    dict for {output function} [omdcvs::topology::functions $topology logic] {
         dict set outputs $output [evaluate $function $all]
     }
     dict for {rail value} $next {
@@ -148,7 +148,7 @@ proc omdcvs::characterise::transients {name} {
     set topology [omdcvs::topology::cell $name]
     set inputs [omdcvs::topology::signal_ports $name]
     set inputs [lmap pin $inputs {expr {[dict get $topology ports $pin] eq "input" ? $pin : [continue]}}]
-    set rails [expr {[dict exists $topology rails] ? [dict get $topology rails] : {}}]
+    set rails [omdcvs::topology::functions $topology rails]
     set data {}
     dict for {rail function} $rails {
         foreach pin $inputs {
@@ -672,7 +672,7 @@ proc omdcvs::characterise::table_text {name values indent} {
 # The Liberty function of an output: a rail is EN and its function, and
 # an output of logic takes its rails' functions in their place.
 proc omdcvs::characterise::function {topology output} {
-    set rails [expr {[dict exists $topology rails] ? [dict get $topology rails] : {}}]
+    set rails [omdcvs::topology::functions $topology rails]
     if {[dict exists $rails $output]} {
         return "EN & ([dict get $rails $output])"
     }

@@ -22,6 +22,11 @@ proc omdcvs::topology::cell {name} {
     return [dict get $cells $name]
 }
 
+# the rails or logic of a topology, empty where it has none
+proc omdcvs::topology::functions {topology kind} {
+    return [expr {[dict exists $topology $kind] ? [dict get $topology $kind] : {}}]
+}
+
 proc omdcvs::topology::names {} {
     variable cells
     return [lsort [dict keys $cells]]

@@ -14,8 +14,8 @@ proc omdcvs::verilog::model {name drive {specify {}}} {
             output {lappend outputs $port}
         }
     }
-    set rails [expr {[dict exists $topology rails] ? [dict get $topology rails] : {}}]
-    set logic [expr {[dict exists $topology logic] ? [dict get $topology logic] : {}}]
+    set rails [omdcvs::topology::functions $topology rails]
+    set logic [omdcvs::topology::functions $topology logic]
     foreach output $outputs {
         if {![dict exists $rails $output] && ![dict exists $logic $output]} {
             error "cell $name gives no function for its output $output"
