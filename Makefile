@@ -8,19 +8,11 @@ KLAYOUT := klayout -b -zz
 SIGNOFF := signoff
 
 CELLS := omdcvs_fa_1 omdcvs_hs_1 omdcvs_inv_1 omdcvs_tap omdcvs_fill
+LOGIC_CELLS := omdcvs_fa_1 omdcvs_hs_1 omdcvs_inv_1
 SOURCES := $(wildcard tcl/*.tcl)
 
-LOGIC_CELLS := omdcvs_fa_1 omdcvs_hs_1 omdcvs_inv_1
-CORNERS := tt_027C ss_125C
-
-CELL_VIEWS := $(foreach cell,$(CELLS),build/cells/$(cell).mag build/cells/$(cell).cdl)
-MODELS := $(foreach cell,$(CELLS),build/cells/$(cell).v)
-RESULTS := $(foreach cell,$(LOGIC_CELLS),$(foreach corner,$(CORNERS),build/char/$(cell).$(corner).result))
-LIBERTY := $(foreach corner,$(CORNERS),build/lib/omdcvs__$(corner).lib)
-DATASHEETS := $(foreach cell,$(LOGIC_CELLS),build/lib/datasheets/$(cell).rst)
-ABSTRACTS := $(foreach cell,$(CELLS),build/cells/$(cell).lef build/gds/$(cell).gds)
-LIBRARY := build/lib/lef/omdcvs.lef build/lib/lef/omdcvs_site.lef build/lib/omdcvs.tracks build/lib/cdl/omdcvs.cdl \
-	build/lib/verilog/omdcvs.v $(LIBERTY) $(DATASHEETS)
+# the folder of the user's calls, with the release in lib/
+RELEASE := build/release
 CHECKS := $(foreach cell,$(CELLS),build/checks/$(cell).ok)
 
 # Magic reads its commands from standard input and leaves with the exit
@@ -30,87 +22,55 @@ define magic_run
 		| $(MAGIC) >$(2).log 2>&1 || { tail -n 5 $(2).log; exit 1; }
 endef
 
-.PHONY: all cells views test unit check signoff pending results sizing install release clean
+.PHONY: all cells views test unit check signoff pending results sizing hand budget install release clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CELLS:%=build/checks/%.layers)
 
 all: views
 
-cells: $(CELL_VIEWS)
+# The library is built once, by the user's own calls in an empty folder.
+views: $(RELEASE)/calls.log
 
-views: cells $(MODELS) $(ABSTRACTS) $(LIBRARY)
+$(RELEASE)/calls.log: $(SOURCES) examples/library.tcl signoff/omdcvs.limits.toml
+	rm -rf $(RELEASE)
+	@mkdir -p $(RELEASE) build/logs
+	cd $(RELEASE) && $(call magic_run,set sequence $(CURDIR)/examples/library.tcl; source $(CURDIR)/tcl/calls.tcl,$(CURDIR)/build/logs/release)
 
-build/cells/%.mag build/cells/%.cdl: $(SOURCES)
-	@mkdir -p build/cells build/logs
-	$(call magic_run,omdcvs::build_cell $* build/cells,build/logs/$*.cell)
+# The cells alone, drawn again over the release's, for a planted fault.
+cells: $(foreach cell,$(CELLS),$(RELEASE)/$(cell).mag $(RELEASE)/$(cell).cdl)
 
-build/cells/%.lef build/gds/%.gds: build/cells/%.mag
-	@mkdir -p build/gds build/logs
-	$(call magic_run,omdcvs::build_abstract $* build/cells build/gds,build/logs/$*.abstract)
+$(RELEASE)/%.mag $(RELEASE)/%.cdl: $(SOURCES)
+	@mkdir -p $(RELEASE) build/logs
+	$(call magic_run,omdcvs::build_cell $* $(RELEASE),build/logs/$*.cell)
 
-build/lib/lef/omdcvs.lef: $(foreach cell,$(CELLS),build/cells/$(cell).lef)
-	@mkdir -p $(dir $@)
-	tclsh tcl/library.tcl lef $@ $^
+build/checks/%.layers: $(RELEASE)/calls.log tcl/layers.py
+	@mkdir -p build/checks
+	$(KLAYOUT) -r tcl/layers.py -rd gds=$(RELEASE)/lib/gds/$*.gds -rd out=$@
 
-build/lib/lef/omdcvs_site.lef: tcl/template.tcl tcl/lef.tcl
-	@mkdir -p $(dir $@)
-	tclsh tcl/library.tcl site $@
+build/checks/%.ok: build/checks/%.layers $(SOURCES)
+	tclsh tcl/check.tcl $* build/checks/$*.layers $(RELEASE)
+	@touch $@
 
-build/lib/omdcvs.tracks: tcl/template.tcl tcl/lef.tcl
-	@mkdir -p $(dir $@)
-	tclsh tcl/library.tcl tracks $@
-
-# one extraction for every cell with logic, because signoff keeps one
-# work folder
-build/extracted/stamp: $(foreach cell,$(LOGIC_CELLS),build/cells/$(cell).mag build/cells/$(cell).cdl)
+# the extracted netlists of the hand checks
+hand: $(RELEASE)/calls.log
 	@mkdir -p build/extracted
 	$(SIGNOFF) extract signoff/omdcvs.toml $(LOGIC_CELLS) >build/extracted/extract.log 2>&1 || { tail -n 5 build/extracted/extract.log; exit 1; }
-	@touch $@
-
-build/char/%.result: build/extracted/stamp $(SOURCES) signoff/omdcvs.limits.toml
-	@mkdir -p build/char
-	tclsh tcl/library.tcl characterise $@ $(basename $*) $(subst .,,$(suffix $*))
-
-$(LIBERTY): build/lib/omdcvs__%.lib: $(RESULTS) $(ABSTRACTS)
-	@mkdir -p build/lib
-	tclsh tcl/library.tcl liberty $@ $* $(CELLS)
-
-$(DATASHEETS): build/lib/datasheets/%.rst: $(foreach corner,$(CORNERS),build/char/%.$(corner).result) build/cells/%.lef
-	@mkdir -p $(dir $@)
-	tclsh tcl/library.tcl datasheet $@ $*
-
-$(foreach cell,$(LOGIC_CELLS),build/cells/$(cell).v): build/cells/%.v: build/char/%.tt_027C.result $(SOURCES)
-	tclsh tcl/library.tcl verilog $@ $* $<
-
-build/cells/%.v: $(SOURCES)
-	@mkdir -p build/cells
-	tclsh tcl/library.tcl verilog $@ $*
-
-build/lib/verilog/omdcvs.v: $(MODELS)
-	@mkdir -p $(dir $@)
-	tclsh tcl/library.tcl models $@ $^
-
-build/lib/cdl/omdcvs.cdl: $(foreach cell,$(CELLS),build/cells/$(cell).cdl)
-	@mkdir -p $(dir $@)
-	tclsh tcl/library.tcl cdl $@ $^
-
-build/checks/%.layers: build/gds/%.gds tcl/layers.py
-	@mkdir -p build/checks
-	$(KLAYOUT) -r tcl/layers.py -rd gds=$< -rd out=$@
-
-build/checks/%.ok: build/checks/%.layers build/cells/%.mag $(SOURCES)
-	tclsh tcl/check.tcl $* build/checks/$*.layers build/cells
-	@touch $@
 
 release: views
-	mkdir -p lib/lef lib/cdl lib/verilog
-	cp build/lib/lef/omdcvs.lef build/lib/lef/omdcvs_site.lef lib/lef/
-	cp build/lib/omdcvs.tracks lib/
-	cp build/lib/cdl/omdcvs.cdl lib/cdl/
-	cp build/lib/verilog/omdcvs.v lib/verilog/
-	cp $(LIBERTY) lib/
-	mkdir -p lib/datasheets
-	cp $(DATASHEETS) lib/datasheets/
+	mkdir -p lib/lef lib/cdl lib/verilog lib/datasheets
+	cp $(RELEASE)/lib/lef/omdcvs.lef $(RELEASE)/lib/lef/omdcvs_site.lef lib/lef/
+	cp $(RELEASE)/lib/omdcvs.tracks lib/
+	cp $(RELEASE)/lib/cdl/omdcvs.cdl lib/cdl/
+	cp $(RELEASE)/lib/verilog/omdcvs.v lib/verilog/
+	cp $(RELEASE)/lib/omdcvs__*.lib lib/
+	cp $(RELEASE)/lib/datasheets/*.rst lib/datasheets/
+
+# Run on an otherwise idle machine after benches/budget/two_core.sh has
+# written doc/results/two_core.txt, because it times ngspice runs.
+budget: hand
+	@mkdir -p doc/results build/budget
+	tclsh benches/budget/project.tcl doc/results/two_core.txt build/budget >build/budget/report.txt
+	{ echo "# written by make budget from tclsh benches/budget/project.tcl on $$(git rev-parse --short HEAD)"; cat build/budget/report.txt; } >doc/results/budget.txt
 
 unit:
 	python3 -m unittest discover -s benches/sizing -q

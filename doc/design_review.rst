@@ -136,17 +136,18 @@ Findings
      - Breaks the user's stated calls.
      - ``omdcvs::views`` extracts the cell from the folder that
        ``omdcvs::cell`` wrote, through a signoff configuration that it writes
-       into its run folder with the project's extraction settings. make calls
-       both commands with ``-out build/cells``, the layout folder of
-       signoff/omdcvs.toml.
+       into its run folder with the project's extraction settings. make runs
+       the user's sequence of calls, ending with ``omdcvs::library``, in the
+       empty folder build/release, which signoff/omdcvs.toml names.
      - The user's calls of ``omdcvs::cell`` run in a scratch folder outside
        the repository in tcltest case cell-2.1 of tests/cell.test.
        The calls of ``omdcvs::cell`` and ``omdcvs::views`` for inv_1 and the
        tap run in a scratch folder in tcltest case views-2.1 of
        tests/views.test, and views-2.2 and views-2.3 compare inv_1's Liberty
-       group at tt_027C and its abstract with lib/. make does not call
-       ``omdcvs::views`` yet, so the whole release from the user's calls
-       waits for ``omdcvs::library`` (``library:command:library``).
+       group at tt_027C and its abstract with lib/. tests/library.test
+       reads what the user's sequence wrote in build/release; its case
+       library-1.1 stays a listed miss while fa_2 and cmp42_1 are not drawn
+       (``library:test:library-1.1``).
    * - 8
      - RESET does not initialise the last stage, whose EN comes from the
        consumer and is high at rest. An hs node that powers up low then stays

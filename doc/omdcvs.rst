@@ -296,12 +296,12 @@ The margin of the handshake comes from the widths. The completion stack of hs_1 
 Behavioural models
 ~~~~~~~~~~~~~~~~~~
 
-tcl/verilog.tcl writes each cell's Verilog model from its topology. A dynamic cell lists its rails, each an expression that the rail's tree pulls down its node for, and the model keeps state as the circuit does: a rail rises while EN is high once its expression is true and holds until EN falls, even when the inputs return to the spacer. hs_1's internal rail HB rises on I or I_N, and AO = !(HB | RESET). Under monotonic inputs the models agree with the functions of the architecture. The logic check of ``signoff run`` drives every cell's extracted netlist through its input vectors with EN as the precharge and both rails of a pair high as illegal (``precharge`` and ``legal`` in signoff/omdcvs.toml), and compares the outputs with the model. The specify lines of each model give the delays of the tt_027C tables at the reference point, both edges where an arc has both and one where it has one, so that no delay is typed in. The Liberty function of hs_1's AO is combinational and cannot hold AO low when I or I_N falls back while EN is high, which the logic check shows and signoff/pending lists.
+tcl/verilog.tcl writes each cell's Verilog model from its topology. A dynamic cell lists its rails, each an expression that the rail's tree pulls down its node for, and the model keeps state as the circuit does: a rail rises while EN is high once its expression is true and holds until EN falls, even when the inputs return to the spacer. hs_1's internal rail HB rises on I or I_N, and AO = !(HB | RESET). Under monotonic inputs the models agree with the functions of the architecture. The logic check of ``signoff run`` drives every cell's extracted netlist through its input vectors with EN as the precharge and both rails of a pair high as illegal (``precharge`` and ``legal`` in signoff/omdcvs.toml), and compares the outputs with the model. The specify lines of each model give the delays of the tt_027C tables at the reference point, both edges where an arc has both and one where it has one, so that no delay is typed in. In Liberty, an output rail of a dynamic cell has the function EN and its expression, which holds under monotonic inputs. An internal rail such as HB is a latch group with clear ``!EN`` and preset ``EN & (I | I_N)``, and AO's function ``!(HB | RESET)`` reads it, so that AO stays low when I or I_N falls back while EN is high, as in the circuit. A combinational function of AO failed the logic check in that case.
 
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-tcl/characterise.tcl characterises each cell with logic at each corner of the specification's limits file, from the netlist that ``signoff extract`` writes and with the PDK's combined models, so that the tables describe the very netlist that ``signoff`` simulates again. ``make views`` runs it for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at tt_027C and ss_125C, and writes one Liberty library per corner (lib/omdcvs__tt_027C.lib, lib/omdcvs__ss_125C.lib), the Verilog models with their specify lines, and a datasheet of each cell in lib/datasheets.
+tcl/characterise.tcl characterises each cell with logic at each corner of the specification's limits file, from the netlist that ``signoff extract`` writes and with the PDK's combined models, so that the tables describe the very netlist that ``signoff`` simulates again. ``omdcvs::views`` and ``omdcvs::library`` run it for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at tt_027C and ss_125C, and the release holds one Liberty library per corner (lib/omdcvs__tt_027C.lib, lib/omdcvs__ss_125C.lib), the Verilog models with their specify lines, and a datasheet of each cell in lib/datasheets.
 
 Every transient moves one input while the others are held. A dynamic cell first precharges with every input low; EN rises at 1 ns, the held data inputs rise at 1.4 ns, and the measured edge comes at 3.5 ns, with 3.5 ns after it to settle, because hs_1 at ss_125C takes about a nanosecond from its input to AO. Data inputs rise only, EN has a rise arc into evaluation and a fall arc into precharge, and hs_1's RESET moves both ways. The arcs and their side states follow from the cell's rails and logic: a side state counts where the held inputs are legal and the moving edge switches the output. Each transient is run once at the reference point of the grid (0.1 ns, 6 fF), the slowest side state of each arc is kept, and only that one is swept over the grid.
 
@@ -319,7 +319,7 @@ Every transient moves one input while the others are held. A dynamic cell first 
    * - largest time step
      - 2 ps
    * - ngspice runs at once
-     - 2 for each characterisation, one thread each
+     - as many as the processors that ``nproc`` counts, one thread each, for every cell and corner of a command together
 
 The energy of a transient is what VPWR supplies from 50 ps before the edge to the end of the window, less the current before the edge over the same time and the C·V² of every load that rises, shared among the outputs that the edge switches. Pin capacitance is the charge that a rising input draws from its source over VDD, with EN high and every other input low. Leakage is taken in three states: every input low, EN alone high, and EN high with the first rail of each pair. A state in which a node holds only by its keeper is reached by a transient from precharge; the others are solved at DC, because a keeper restores a node that shared its charge with the tree only over microseconds.
 
@@ -434,10 +434,23 @@ Package
      - omdcvs_fill.mag and omdcvs_fill.cdl
    * - ``omdcvs::views CELL ?-corners LIST? ?-out DIR?``
      - CELL.lef, CELL.v, CELL__CORNER.lib for each corner, and CELL.rst for a cell with logic
+   * - ``omdcvs::library -out DIR ?-from DIR?``
+     - the release in DIR: lef/omdcvs.lef, lef/omdcvs_site.lef, omdcvs.tracks, cdl/omdcvs.cdl, verilog/omdcvs.v, omdcvs__CORNER.lib for each corner, datasheets/CELL.rst and gds/CELL.gds
 
 The folder is the current one unless ``-out`` names another, which is created if needed. An unknown cell, a drive that the cell does not have, an option that the command does not take, or an ``-out`` that is a file or cannot be created stops the command with an error that names it. The layout is written into a staging folder and renamed into place, and the CDL is written to a temporary name and renamed, so a failing call leaves the files already in place untouched.
 
 ``omdcvs::views`` writes the views of a cell that ``omdcvs::cell`` has drawn in the same folder. It writes the abstract, extracts the cell with ``signoff extract`` in a run folder beside the layout, characterises it at each corner named in ``-corners`` (by default every corner of signoff/omdcvs.limits.toml), and writes a Liberty library of the one cell per corner, its Verilog model and its datasheet. The views are the ones that ``make`` builds into the release, and the tests compare the tt_027C Liberty group and the abstract of omdcvs_inv_1 from the user's calls with those in lib/. A corner that the limits file does not hold, a missing layout or CDL, or a failing extraction stops the command with an error that names it, and the views are moved into the folder only once all of them are written.
+
+``omdcvs::library`` assembles the release from the cells and views in the ``-from`` folder, by default the current one. It first draws every cell of the release that the folder lacks and writes the views of every cell whose views are missing, older than its layout, short of a corner of the limits file, or in a Liberty form that the package would not write as it stands, so a user's own sequence of calls ends with a complete library. The cells whose views are made together are characterised in one pool of ngspice runs. Every file's text is built before the first is written, and the GDS of each cell is written last. The release of the repository is this command's output, built by ``make views`` from the calls in examples/library.tcl.
+
+.. code-block:: tcl
+
+   omdcvs::cell fa -drive 2
+   omdcvs::cell cmp42 -drive 1
+   omdcvs::views omdcvs_fa_2 -corners {tt_027C ss_125C}
+   omdcvs::library -out lib/
+
+make runs these calls in an empty folder, build/release, each on its own as a user types them, writes the outcome of each into build/release/calls.log, and goes on after a call that fails. The first three fail today, because fa_2 and cmp42_1 are not drawn yet, so the library holds the five cells that exist. tests/library.test reads calls.log and the release that the calls wrote, and its case library-1.1, that every call succeeds, is a listed miss until fa_2 and cmp42_1 exist.
 
 Session
 ~~~~~~~
@@ -465,15 +478,19 @@ Build
    * - target
      - what it makes
    * - ``make`` or ``make views``
-     - the layouts, CDL and Verilog models in build/cells, the LEF of each cell, the GDS in build/gds, the extracted netlists, the characterisation in build/char, and build/lib with the merged LEF, site LEF, tracks file, CDL, Verilog, one Liberty file per corner and the datasheets
+     - the release in build/release/lib, built by the calls of examples/library.tcl in the emptied folder build/release, which also holds the cells, their views and calls.log
    * - ``make cells``
-     - the layouts and CDL only
+     - the layouts and CDL alone, drawn again into build/release, which a planted fault uses
    * - ``make check``
      - the project's template, pin-grid and sizing checks on every built cell
    * - ``make test``
      - views, checks, tcltest cases, ``signoff run`` and the pending list
    * - ``make release``
-     - copies build/lib into the committed lib/
+     - copies build/release/lib, without its GDS, into the committed lib/
+   * - ``make hand``
+     - the extracted netlists in build/extracted that the hand checks and the budget use
+   * - ``make budget``
+     - the projection of the build time of the first release, into doc/results/budget.txt
    * - ``make sizing``
      - the schematic sizing study of fa_1 and hs_1, into doc/results/sizing.txt
    * - ``make install``
@@ -532,4 +549,4 @@ The figures do not move between the corners, because the extracted netlist holds
 Results
 -------
 
-doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run lock, drc, abutment, lvs, pex, lef, original, liberty, arcs, rebuilt, spec and faults passed for the five cells. The logic check passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners but for the Liberty function of hs_1's AO, the liberty and arcs checks passed for the three cells at both corners, and the fault fa_rails_swapped was caught by the logic check. The routed check is open, because no block exists yet. Both open items are listed in signoff/pending.
+doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run lock, drc, abutment, lvs, pex, lef, original, liberty, arcs, rebuilt, spec and faults passed for the five cells. The logic, liberty and arcs checks passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners, and the fault fa_rails_swapped was caught by the logic check. The routed check is open, because no block exists yet, and signoff/pending lists it.

@@ -6,13 +6,15 @@ namespace eval omdcvs::characterise {
     # the grid point of the side-state search, the datasheet and the models
     variable reference {1 1}
 
-    # simulation: largest time step, ngspice runs at once
+    # largest time step
     variable max_step 2e-12
-    variable parallel 2
 
-    # Timeline of every transient (ns): precharge, side inputs, measured edge.
-# hs_1 at ss_125C takes about a nanosecond from its input to AO, so the
-# measured edge waits two after the side inputs.
+    # ngspice runs at once, or as many as the processors when empty
+    variable parallel {}
+
+    # Timeline of every transient (ns): precharge, side inputs, measured
+    # edge. hs_1 at ss_125C takes about a nanosecond from its input to AO,
+    # so the measured edge waits two after the side inputs.
     variable enable_at 1.0
     variable side_at 1.4
     variable edge_at 3.5
@@ -392,36 +394,82 @@ proc omdcvs::characterise::read_figures {text names where} {
     return $found
 }
 
-# Run the decks in a pool of at most parallel ngspice processes, each in a
-# folder of its own with one thread, and give each deck's log.
-proc omdcvs::characterise::simulate {folder decks} {
+# Run the decks of several requests in one pool of at most parallel ngspice
+# processes, each in a folder of its own with one thread, and give each
+# request's logs. A request is a folder and its decks of name and text.
+# ngspice writes its log to a file, so that a run never waits on a full
+# pipe, and the pool refills as soon as any run ends.
+proc omdcvs::characterise::simulate_all {requests} {
     variable parallel
+    variable ended {}
+    set size [expr {$parallel eq "" ? [processors] : $parallel}]
     set init "set num_threads=1\nset ngbehavior=hsa\n"
-    set logs [dict create]
+    set waiting {}
+    set index 0
+    foreach request $requests {
+        lassign $request folder decks
+        foreach deck $decks {
+            lappend waiting [list $index $folder {*}$deck]
+        }
+        incr index
+    }
+    set logs [lrepeat [llength $requests] [dict create]]
     set running [dict create]
-    set waiting $decks
-    while {[llength $waiting] > 0 || [dict size $running] > 0} {
-        while {[llength $waiting] > 0 && [dict size $running] < $parallel} {
-            lassign [lindex $waiting 0] name text
-            set waiting [lrange $waiting 1 end]
-            set run [file join $folder $name]
-            file mkdir $run
-            omdcvs::write_atomic [file join $run .spiceinit] $init
-            omdcvs::write_atomic [file join $run deck.sp] $text
-            set channel [open [list |sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $run] r]
-            dict set running $name $channel
+    try {
+        while {[llength $waiting] > 0 || [dict size $running] > 0} {
+            while {[llength $waiting] > 0 && [dict size $running] < $size} {
+                lassign [lindex $waiting 0] index folder name text
+                set waiting [lrange $waiting 1 end]
+                set run [file join $folder $name]
+                file mkdir $run
+                omdcvs::write_atomic [file join $run .spiceinit] $init
+                omdcvs::write_atomic [file join $run deck.sp] $text
+                set channel [open [list |sh -c {cd "$1" && exec ngspice -b deck.sp >deck.log 2>&1} sh $run] r]
+                fconfigure $channel -blocking 0
+                fileevent $channel readable [list [namespace current]::ended $channel]
+                dict set running $channel [list $index $folder $name]
+            }
+            if {[llength $ended] == 0} {
+                vwait [namespace current]::ended
+            }
+            set channel [lindex $ended 0]
+            set ended [lrange $ended 1 end]
+            lassign [dict get $running $channel] index folder name
+            dict unset running $channel
+            read $channel
+            fconfigure $channel -blocking 1
+            if {[catch {close $channel} message]} {
+                error "ngspice stopped on [file join $folder $name deck.sp]: $message"
+            }
+            set found [lindex $logs $index]
+            dict set found $name [omdcvs::read_file [file join $folder $name deck.log]]
+            lset logs $index $found
         }
-        set name [lindex [dict keys $running] 0]
-        set channel [dict get $running $name]
-        set log [read $channel]
-        if {[catch {close $channel} message]} {
-            error "ngspice stopped on [file join $folder $name deck.sp]: $message"
+    } finally {
+        dict for {channel item} $running {
+            catch {exec kill {*}[pid $channel]}
+            catch {close $channel}
         }
-        omdcvs::write_atomic [file join $folder $name deck.log] $log
-        dict set logs $name $log
-        dict unset running $name
     }
     return $logs
+}
+
+proc omdcvs::characterise::ended {channel} {
+    variable ended
+    fileevent $channel readable {}
+    lappend ended $channel
+}
+
+proc omdcvs::characterise::simulate {folder decks} {
+    return [lindex [simulate_all [list [list $folder $decks]]] 0]
+}
+
+# The processors this process may run on, for the pool's size.
+proc omdcvs::characterise::processors {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "nproc gave no processor count: $count"
+    }
+    return $count
 }
 
 # A run that moves nothing, for leakage, solved at DC with every input at
@@ -559,6 +607,45 @@ proc omdcvs::characterise::cell {name drive netlist corner folder} {
     return $result
 }
 
+# Several cells or corners at once, each job a list of the arguments of
+# cell. Each job runs as a coroutine that yields its decks, so that the
+# decks of every job share one pool, stage by stage.
+proc omdcvs::characterise::cells {jobs} {
+    set results [lrepeat [llength $jobs] {}]
+    set waiting [dict create]
+    try {
+        set index 0
+        foreach job $jobs {
+            set name [namespace current]::job$index
+            set answer [coroutine $name apply [list {job} {
+                return [list done [cell {*}$job]]
+            } [namespace current]] $job]
+            dict set waiting $index [list $name $answer]
+            incr index
+        }
+        while {[dict size $waiting] > 0} {
+            dict for {index item} $waiting {
+                lassign $item name answer
+                if {[lindex $answer 0] eq "done"} {
+                    lset results $index [lindex $answer 1]
+                    dict unset waiting $index
+                }
+            }
+            set indices [dict keys $waiting]
+            set logs [simulate_all [lmap index $indices {lrange [lindex [dict get $waiting $index] 1] 1 end}]]
+            foreach index $indices log $logs {
+                set name [lindex [dict get $waiting $index] 0]
+                dict set waiting $index [list $name [$name $log]]
+            }
+        }
+    } finally {
+        dict for {index item} $waiting {
+            catch {rename [lindex $item 0] {}}
+        }
+    }
+    return $results
+}
+
 # The slowest side state of each arc, from the delays of the transients
 # in order (t1, t2 and so on).
 proc omdcvs::characterise::slowest {transients search} {
@@ -648,7 +735,11 @@ proc omdcvs::characterise::figures {folder cellname netlist stage topology corne
         lappend decks [list $name [deck $cellname $topology $netlist $corner $part]]
         dict set names $name [concat {*}[lmap run $part {dict get $run names}]]
     }
-    set logs [simulate $folder $decks]
+    if {[info coroutine] ne ""} {
+        set logs [yield [list simulate $folder $decks]]
+    } else {
+        set logs [simulate $folder $decks]
+    }
     set found [dict create]
     dict for {name log} $logs {
         set found [dict merge $found [read_figures $log [dict get $names $name] [file join $folder $name deck.log]]]
@@ -669,18 +760,29 @@ proc omdcvs::characterise::table_text {name values indent} {
     return [join $lines \n]
 }
 
-# The Liberty function of an output: a rail is EN and its function, and
-# an output of logic takes its rails' functions in their place.
+# The Liberty function of an output: a rail that is an output is EN and
+# its function, because its inputs only rise while EN is high. A rail
+# inside the cell is a latch set by EN and its function and cleared while
+# EN is low, because an output of logic holds after the inputs return to
+# the spacer.
 proc omdcvs::characterise::function {topology output} {
     set rails [omdcvs::topology::functions $topology rails]
     if {[dict exists $rails $output]} {
         return "EN & ([dict get $rails $output])"
     }
-    set text [dict get $topology logic $output]
-    dict for {rail function} $rails {
-        set text [regsub -all "\\m$rail\\M" $text "(EN \\& ($function))"]
+    return [dict get $topology logic $output]
+}
+
+proc omdcvs::characterise::latches {topology} {
+    set lines {}
+    dict for {rail function} [omdcvs::topology::functions $topology rails] {
+        if {[dict exists $topology ports $rail]} {
+            continue
+        }
+        lappend lines "        latch (\"$rail\", \"${rail}_N\") \{" "            clear : \"!EN\";" \
+            "            preset : \"EN & ($function)\";" "        \}"
     }
-    return $text
+    return $lines
 }
 
 proc omdcvs::characterise::when {state} {
@@ -710,6 +812,7 @@ proc omdcvs::characterise::liberty_cell {name drive area result} {
                 "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" "        \}"
         }
     }
+    lappend lines {*}[latches $topology]
     dict for {pin direction} [dict get $topology ports] {
         if {$direction ne "output"} {
             continue
@@ -746,6 +849,20 @@ proc omdcvs::characterise::liberty_cell {name drive area result} {
     }
     lappend lines "    \}"
     return [join $lines \n]
+}
+
+# One cell's group out of a Liberty file that this package wrote, or
+# nothing where the file has no such group.
+proc omdcvs::characterise::cell_group {text cellname} {
+    set first [string first "\n    cell (\"$cellname\") \{\n" $text]
+    if {$first < 0} {
+        return ""
+    }
+    set last [string first "\n    \}\n" $text $first]
+    if {$last < 0} {
+        return ""
+    }
+    return [string range $text [expr {$first + 1}] [expr {$last + 5}]]
 }
 
 # a whole library of one corner

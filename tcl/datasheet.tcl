@@ -36,6 +36,11 @@ proc omdcvs::datasheet::cell {name drive area results source} {
         }
     }
     lappend lines [table {pin direction function} $rows] ""
+    dict for {rail function} [omdcvs::topology::functions $topology rails] {
+        if {![dict exists $topology ports $rail]} {
+            lappend lines "$rail is the cell's inner rail. It rises while EN is high once ``$function`` is true, holds when the inputs return to the spacer, and falls while EN is low." ""
+        }
+    }
 
     dict for {corner result} $results {
         lappend lines $corner [string repeat - [string length $corner]] ""

@@ -1,6 +1,6 @@
 namespace eval omdcvs {
     variable home [file dirname [file normalize [info script]]]
-    namespace export cell views
+    namespace export cell views library
 }
 
 proc omdcvs::read_file {path} {
@@ -83,12 +83,9 @@ proc omdcvs::cell {name args} {
     return $cellname
 }
 
-# The cell is extracted by signoff from a configuration in a run folder so
-# that the netlist is the one that signoff simulates again.
 proc omdcvs::views {cellname args} {
     set options [parse_options omdcvs::views $args {corners out}]
-    lassign [omdcvs::topology::parse_name $cellname] name drive
-    set logic [omdcvs::characterise::has_logic $name]
+    omdcvs::topology::parse_name $cellname
     set outdir [output_folder omdcvs::views [expr {[dict exists $options out] ? [dict get $options out] : [pwd]}]]
     foreach suffix {mag cdl} {
         if {![file isfile [file join $outdir $cellname.$suffix]]} {
@@ -104,57 +101,92 @@ proc omdcvs::views {cellname args} {
     }
 
     # The model's specify delays come from the first corner in the limits
-    # file's order, as in make, whatever order the user gives.
+    # file's order, whatever order the user gives.
     set corners [lmap corner [dict keys $known] {expr {$corner in $asked ? $corner : [continue]}}]
+    return [write_views omdcvs::views [list $cellname] [lmap corner $corners {dict get $known $corner}] $outdir]
+}
 
-    set run [file join $outdir .$cellname.views.[pid]]
+# The views of several drawn cells, characterised in one pool. The cells
+# are extracted by signoff from a configuration in a run folder, so that
+# the netlist is the one that signoff simulates again. No view is moved
+# into place before every view of every cell is written.
+proc omdcvs::write_views {command cellnames corners outdir} {
+    set run [file join $outdir .views.[pid]]
     file delete -force $run
     file mkdir $run
     try {
-        # abstract
-        session::keep {
-            omdcvs::lef::write_cell $cellname $outdir
+        # abstracts
+        set areas [dict create]
+        set logic {}
+        foreach cellname $cellnames {
+            session::keep {
+                omdcvs::lef::write_cell $cellname $outdir
+            }
+            file rename -force [file join $outdir $cellname.lef] [file join $run $cellname.lef]
+            dict set areas $cellname [omdcvs::lef::area [file join $run $cellname.lef]]
+            if {[omdcvs::characterise::has_logic [lindex [omdcvs::topology::parse_name $cellname] 0]]} {
+                lappend logic $cellname
+            }
         }
-        file rename -force [file join $outdir $cellname.lef] [file join $run $cellname.lef]
-        set area [omdcvs::lef::area [file join $run $cellname.lef]]
 
         # extraction
-        set lines [list "kind = \"cells\"" "kit = \"sky130\"" "\[library\]" "cells = \[\"$cellname\"\]" \
-            "layout = \"[file join $outdir {{cell}.mag}]\"" "mag_path = \[\"$outdir\"\]" \
-            "schematic = \"[file join $outdir {{cell}.cdl}]\""]
-        write_atomic [file join $run extract.toml] [join $lines \n]\n
-        if {[catch {exec sh -c {cd "$1" && exec signoff extract extract.toml "$2"} sh $run $cellname 2>@1} message]} {
-            error "omdcvs::views: signoff extract of $cellname failed: $message"
-        }
-        set netlist [file join $run build extracted $cellname.spice]
-        if {![file isfile $netlist]} {
-            error "omdcvs::views: signoff extract wrote no $netlist"
+        if {[llength $logic] > 0} {
+            set lines [list "kind = \"cells\"" "kit = \"sky130\"" "\[library\]" \
+                "cells = \[[join [lmap cellname $logic {string cat \" $cellname \"}] {, }]\]" \
+                "layout = \"[file join $outdir {{cell}.mag}]\"" "mag_path = \[\"$outdir\"\]" \
+                "schematic = \"[file join $outdir {{cell}.cdl}]\""]
+            write_atomic [file join $run extract.toml] [join $lines \n]\n
+            if {[catch {exec sh -c {cd "$1" && shift && exec signoff extract extract.toml "$@"} sh $run {*}$logic 2>@1} message]} {
+                error "$command: signoff extract of [join $logic {, }] failed: $message"
+            }
         }
 
-        # characterisation, Liberty, model and datasheet
-        set results [dict create]
-        foreach corner $corners {
-            set result [omdcvs::characterise::no_arcs]
-            if {$logic} {
-                set result [omdcvs::characterise::cell $name $drive $netlist [dict get $known $corner] [file join $run char]]
+        # characterisation, every cell and corner in one pool
+        set jobs {}
+        foreach cellname $logic {
+            set netlist [file join $run build extracted $cellname.spice]
+            if {![file isfile $netlist]} {
+                error "$command: signoff extract wrote no $netlist"
             }
-            dict set results $corner $result
-            write_atomic [file join $run ${cellname}__$corner.lib] [omdcvs::characterise::liberty [dict get $known $corner] \
-                [list [omdcvs::characterise::liberty_cell $name $drive $area $result]]]
+            lassign [omdcvs::topology::parse_name $cellname] name drive
+            foreach corner $corners {
+                lappend jobs [list $name $drive $netlist $corner [file join $run char $cellname]]
+            }
         }
-        set specify {}
-        if {$logic} {
-            set specify [omdcvs::characterise::specify [dict get $results [lindex $corners 0]]]
-            write_atomic [file join $run $cellname.rst] \
-                [omdcvs::datasheet::cell $name $drive $area $results "omdcvs::views $cellname"]\n
+        set results [dict create]
+        foreach job $jobs result [omdcvs::characterise::cells $jobs] {
+            lassign $job name drive netlist corner
+            dict set results [omdcvs::topology::cell_name $name $drive] [dict get $corner name] $result
         }
-        write_atomic [file join $run $cellname.v] [omdcvs::verilog::model $name $drive $specify]
+
+        # Liberty, model and datasheet
+        foreach cellname $cellnames {
+            lassign [omdcvs::topology::parse_name $cellname] name drive
+            set area [dict get $areas $cellname]
+            set specify {}
+            foreach corner $corners {
+                set result [omdcvs::characterise::no_arcs]
+                if {$cellname in $logic} {
+                    set result [dict get $results $cellname [dict get $corner name]]
+                }
+                write_atomic [file join $run ${cellname}__[dict get $corner name].lib] \
+                    [omdcvs::characterise::liberty $corner [list [omdcvs::characterise::liberty_cell $name $drive $area $result]]]
+            }
+            if {$cellname in $logic} {
+                set specify [omdcvs::characterise::specify [dict get $results $cellname [dict get [lindex $corners 0] name]]]
+                write_atomic [file join $run $cellname.rst] \
+                    [omdcvs::datasheet::cell $name $drive $area [dict get $results $cellname] "omdcvs::views $cellname"]\n
+            }
+            write_atomic [file join $run $cellname.v] [omdcvs::verilog::model $name $drive $specify]
+        }
 
         # into place only once every view is written
         set written {}
-        foreach path [glob -directory $run -types f $cellname.* ${cellname}__*] {
-            file rename -force $path [file join $outdir [file tail $path]]
-            lappend written [file tail $path]
+        foreach cellname $cellnames {
+            foreach path [glob -directory $run -types f $cellname.* ${cellname}__*] {
+                file rename -force $path [file join $outdir [file tail $path]]
+                lappend written [file tail $path]
+            }
         }
     } finally {
         file delete -force $run
@@ -162,7 +194,129 @@ proc omdcvs::views {cellname args} {
     return [lsort $written]
 }
 
-# entry points for make, each run in its own Magic or tclsh process
+# every cell of the release, by name and drive
+proc omdcvs::release_cells {} {
+    set cellnames {}
+    foreach name [omdcvs::topology::names] {
+        set drives [dict get [omdcvs::topology::cell $name] drives]
+        foreach drive [expr {[llength $drives] ? $drives : {{}}}] {
+            lappend cellnames [omdcvs::topology::cell_name $name $drive]
+        }
+    }
+    return $cellnames
+}
+
+# The view files of a cell at the corners given.
+proc omdcvs::view_files {cellname corners} {
+    set files [list $cellname.lef $cellname.v]
+    foreach corner $corners {
+        lappend files ${cellname}__$corner.lib
+    }
+    if {[omdcvs::characterise::has_logic [lindex [omdcvs::topology::parse_name $cellname] 0]]} {
+        lappend files $cellname.rst
+    }
+    return $files
+}
+
+# The cells whose views are missing in the folder, or older than their
+# layout, or whose Liberty this package would not write as it stands.
+proc omdcvs::stale_views {folder cellnames corners} {
+    set stale {}
+    foreach cellname $cellnames {
+        set layout [file mtime [file join $folder $cellname.mag]]
+        foreach file [view_files $cellname [dict keys $corners]] {
+            set path [file join $folder $file]
+            if {![file isfile $path] || [file mtime $path] < $layout} {
+                lappend stale $cellname
+                break
+            }
+        }
+        if {$cellname in $stale} {
+            continue
+        }
+        dict for {corner values} $corners {
+            set text [read_file [file join $folder ${cellname}__$corner.lib]]
+            set group [omdcvs::characterise::cell_group $text $cellname]
+            if {$group eq "" || [omdcvs::characterise::liberty $values [list $group]] ne $text} {
+                lappend stale $cellname
+                break
+            }
+        }
+    }
+    return $stale
+}
+
+# The release folder: merged LEF, site LEF and tracks file, CDL, Verilog,
+# one Liberty file per corner, datasheets and GDS, from the cells and
+# views in the -from folder. Cells and views that are missing there, or
+# stale, are made first, in that folder.
+proc omdcvs::library {args} {
+    set options [parse_options omdcvs::library $args {out from}]
+    if {![dict exists $options out]} {
+        error "omdcvs::library: give the release folder with -out DIR"
+    }
+    set from [output_folder omdcvs::library [expr {[dict exists $options from] ? [dict get $options from] : [pwd]}]]
+    set out [output_folder omdcvs::library [dict get $options out]]
+    set corners [omdcvs::characterise::corners [omdcvs::characterise::limits_file]]
+    set cellnames [release_cells]
+
+    # cells not drawn yet
+    foreach cellname $cellnames {
+        if {![file isfile [file join $from $cellname.mag]] || ![file isfile [file join $from $cellname.cdl]]} {
+            lassign [omdcvs::topology::parse_name $cellname] name drive
+            cell $name {*}[expr {$drive eq "" ? {} : [list -drive $drive]}] -out $from
+        }
+    }
+
+    # views missing or stale
+    set stale [stale_views $from $cellnames $corners]
+    if {[llength $stale] > 0} {
+        write_views omdcvs::library $stale [dict values $corners] $from
+    }
+
+    # every file's text first, so that a failure replaces nothing
+    set texts [dict create]
+    dict set texts lef/omdcvs.lef [omdcvs::lef::merge [lmap cellname $cellnames {file join $from $cellname.lef}]]
+    dict set texts lef/omdcvs_site.lef [omdcvs::lef::site]
+    dict set texts omdcvs.tracks [omdcvs::lef::tracks]
+    set text "* omdcvs schematics, written by omdcvs::cdl from the sizing table and topology\n"
+    foreach cellname $cellnames {
+        append text \n [read_file [file join $from $cellname.cdl]]
+    }
+    dict set texts cdl/omdcvs.cdl $text
+    set text "// omdcvs behavioural models, written by omdcvs::verilog from the topology\n"
+    foreach cellname $cellnames {
+        append text \n [read_file [file join $from $cellname.v]]
+    }
+    dict set texts verilog/omdcvs.v $text
+    dict for {corner values} $corners {
+        set groups [lmap cellname $cellnames {
+            set group [omdcvs::characterise::cell_group [read_file [file join $from ${cellname}__$corner.lib]] $cellname]
+            if {$group eq ""} {
+                error "omdcvs::library: ${cellname}__$corner.lib in $from holds no group of $cellname"
+            }
+            set group
+        }]
+        dict set texts omdcvs__$corner.lib [omdcvs::characterise::liberty $values $groups]
+    }
+    foreach cellname $cellnames {
+        if {[file isfile [file join $from $cellname.rst]]} {
+            dict set texts datasheets/$cellname.rst [read_file [file join $from $cellname.rst]]
+        }
+    }
+
+    dict for {file text} $texts {
+        file mkdir [file dirname [file join $out $file]]
+        write_atomic [file join $out $file] $text
+    }
+    foreach cellname $cellnames {
+        write_gds $cellname $from [file join $out gds]
+        dict set texts gds/$cellname.gds {}
+    }
+    return [lsort [dict keys $texts]]
+}
+
+# entry point for make, run in its own Magic process
 proc omdcvs::build_cell {cellname outdir} {
     lassign [omdcvs::topology::parse_name $cellname] name drive
     if {$drive eq ""} {
@@ -174,17 +328,17 @@ proc omdcvs::build_cell {cellname outdir} {
 
 # Magic splits paths at spaces, so it is handed bare names from inside the
 # cell folder, and the GDS is moved to its folder afterwards.
-proc omdcvs::build_abstract {cellname celldir gdsdir} {
+proc omdcvs::write_gds {cellname celldir gdsdir} {
     set celldir [file normalize $celldir]
     set gdsdir [file normalize $gdsdir]
     file mkdir $gdsdir
     session::keep {
-        omdcvs::lef::write_cell $cellname $celldir
         set staging .$cellname.gds.[pid]
         cd $celldir
         file delete -force $staging
         file mkdir $staging
         try {
+            load $cellname
             gds write [file join $staging $cellname.gds]
             file rename -force [file join $staging $cellname.gds] [file join $gdsdir $cellname.gds]
         } finally {

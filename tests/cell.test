@@ -101,9 +101,9 @@ test cell-2.8 {a call that fails into a folder with a space leaves no file behin
         [files_below $folder]
 } -result {{1 {ERROR: device MN of omdcvs_inv_1: gencell gave w 0.42 where the sizing table has 0.30}} {{with space}}}
 
-test cell-2.9 {the abstract of a cell in a folder with a space} -body {
+test cell-2.9 {the LEF and GDS of a cell in a folder with a space} -body {
     set folder [fresh space-abstract]
-    set result [magic_run {omdcvs::cell inv -drive 1 -out "cells here"; omdcvs::build_abstract omdcvs_inv_1 "cells here" "gds here"} $folder]
+    set result [magic_run {omdcvs::cell inv -drive 1 -out "cells here"; omdcvs::lef::write_cell omdcvs_inv_1 "cells here"; omdcvs::write_gds omdcvs_inv_1 "cells here" "gds here"} $folder]
     list $result [files_below $folder]
 } -result {{0 {}} {{cells here} {cells here/omdcvs_inv_1.cdl} {cells here/omdcvs_inv_1.lef} {cells here/omdcvs_inv_1.mag} {cells here/sky130_fd_pr__nfet_01v8_KFA2UZ.mag} {cells here/sky130_fd_pr__pfet_01v8_W5MEK3.mag} {gds here} {gds here/omdcvs_inv_1.gds}}}
 

@@ -100,10 +100,15 @@ test characterise-6.1 {specify takes both edges where the arc has both, one wher
         [dict create pin EN output SUM direction rise delay $grid]]]
 } -result {{        (A => Y) = (0.200, 0.100);} {        (EN => SUM) = 0.100;}}
 
-test characterise-7.1 {the Liberty function of a rail has EN, and hs's AO takes HB's function} -body {
+test characterise-7.1 {the Liberty function of a rail has EN, and hs's AO reads its latch HB} -body {
     list [omdcvs::characterise::function [omdcvs::topology::cell fa] COUT] \
         [omdcvs::characterise::function [omdcvs::topology::cell hs] AO]
-} -result {{EN & ((A & B) | (A & CIN) | (B & CIN))} {!((EN & (I | I_N)) | RESET)}}
+} -result {{EN & ((A & B) | (A & CIN) | (B & CIN))} {!(HB | RESET)}}
+
+test characterise-7.2 {a rail inside the cell is a latch cleared by !EN, a rail that is an output is none} -body {
+    list [omdcvs::characterise::latches [omdcvs::topology::cell fa]] \
+        [join [omdcvs::characterise::latches [omdcvs::topology::cell hs]] \n]
+} -result [list {} "        latch (\"HB\", \"HB_N\") \{\n            clear : \"!EN\";\n            preset : \"EN & (I | I_N)\";\n        \}"]
 
 set grid {{0.1 0.1 0.1} {0.1 0.1 0.1} {0.1 0.1 0.1}}
 proc arc {pin edge output direction} {
@@ -138,5 +143,20 @@ test characterise-9.2 {an abstract with a garbled SIZE stops with its path} -bod
 test characterise-9.3 {only cells with rails or logic are characterised} -body {
     lmap name {fa hs inv tap fill} {omdcvs::characterise::has_logic $name}
 } -result {1 1 1 0 0}
+
+test characterise-10.1 {no jobs give no results} -body {
+    omdcvs::characterise::cells {}
+} -result {}
+
+test characterise-10.2 {a job whose deck fails stops every job and leaves none behind} -body {
+    set corner [dict get [omdcvs::characterise::corners [omdcvs::characterise::limits_file]] tt_027C]
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] omdcvs-characterise-test-[pid]]
+    set missing [file join $folder nokit.spice]
+    set code [catch {omdcvs::characterise::cells [list [list inv 1 $missing $corner [file join $folder inv]] \
+        [list hs 1 $missing $corner [file join $folder hs]]]} message]
+    file delete -force $folder
+    list $code [string match "ngspice stopped on */tt_027C.search.0/deck.sp: *" $message] \
+        [info commands ::omdcvs::characterise::job*]
+} -result {1 1 {}}
 
 cleanupTests

@@ -121,7 +121,7 @@ proc check_command {args} {
 # the dump make wrote, or a fresh one from the built GDS
 proc built_dump {cellname} {
     global root scratch
-    set gds [file join $root build gds $cellname.gds]
+    set gds [file join $root build release lib gds $cellname.gds]
     set made [file join $root build checks $cellname.layers]
     if {[file isfile $made] && (![file exists $gds] || [file mtime $made] >= [file mtime $gds])} {
         return $made
@@ -437,7 +437,7 @@ foreach cellname [product_cells] {
     test built-$cellname "the built $cellname passes the template, pin and sizing checks" -body {
         set layers [omdcvs::check::read_layers [built_dump $cellname]]
         concat [omdcvs::check::template $cellname $layers] [omdcvs::check::pins $cellname $layers] \
-            [omdcvs::check::sizing_layout $cellname [file join $root build cells]]
+            [omdcvs::check::sizing_layout $cellname [file join $root build release]]
     } -result {}
 }
 

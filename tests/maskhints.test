@@ -42,7 +42,7 @@ proc load_report {folder cells layers} {
 }
 
 test maskhints-1.1 {every built cell loads without a message and keeps both hints} -constraints listedMiss -body {
-    set folder [file join $root build cells]
+    set folder [file join $root build release]
     set cells [lsort [lmap path [glob -nocomplain -directory $folder omdcvs_*.mag] {file rootname [file tail $path]}]]
     if {[llength $cells] == 0} {
         error "no built cells in $folder: run make views first"

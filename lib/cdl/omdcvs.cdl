@@ -48,6 +48,10 @@ XMCB4 NCN B_N CBN VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
 XMCC4 CBN CIN_N FC VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.17 nf=1 m=1
 .ENDS omdcvs_fa_1
 
+.SUBCKT omdcvs_fill VPWR VGND VPB VNB
+*.PININFO VPWR:B VGND:B VPB:B VNB:B
+.ENDS omdcvs_fill
+
 .SUBCKT omdcvs_hs_1 I I_N EN RESET AO VPWR VGND VPB VNB
 *.PININFO I:I I_N:I EN:I RESET:I AO:O VPWR:B VGND:B VPB:B VNB:B
 XMA1 NH VPWR HX VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 nf=1 m=1
@@ -75,7 +79,3 @@ XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 m=1
 .SUBCKT omdcvs_tap VPWR VGND VPB VNB
 *.PININFO VPWR:B VGND:B VPB:B VNB:B
 .ENDS omdcvs_tap
-
-.SUBCKT omdcvs_fill VPWR VGND VPB VNB
-*.PININFO VPWR:B VGND:B VPB:B VNB:B
-.ENDS omdcvs_fill

@@ -518,6 +518,51 @@ MACRO omdcvs_fa_1
   END
 END omdcvs_fa_1
 
+MACRO omdcvs_fill
+  CLASS CORE SPACER ;
+  FOREIGN omdcvs_fill ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE omdcvs_site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.910 0.460 4.250 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 0.460 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.170 0.460 0.170 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 2.910 0.650 4.270 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.460 2.910 ;
+    END
+  END VNB
+END omdcvs_fill
+
 MACRO omdcvs_hs_1
   CLASS CORE ;
   FOREIGN omdcvs_hs_1 ;
@@ -787,50 +832,5 @@ MACRO omdcvs_tap
     END
   END VGND
 END omdcvs_tap
-
-MACRO omdcvs_fill
-  CLASS CORE SPACER ;
-  FOREIGN omdcvs_fill ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 0.460 BY 4.080 ;
-  SYMMETRY X Y ;
-  SITE omdcvs_site ;
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER li1 ;
-        RECT 0.000 3.910 0.460 4.250 ;
-      LAYER met1 ;
-        RECT 0.000 3.840 0.460 4.320 ;
-    END
-  END VPWR
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER li1 ;
-        RECT 0.000 -0.170 0.460 0.170 ;
-      LAYER met1 ;
-        RECT 0.000 -0.240 0.460 0.240 ;
-    END
-  END VGND
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.190 2.910 0.650 4.270 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 0.460 2.910 ;
-    END
-  END VNB
-END omdcvs_fill
 
 END LIBRARY

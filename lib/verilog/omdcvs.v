@@ -78,6 +78,15 @@ module omdcvs_fa_1 (A, A_N, B, B_N, CIN, CIN_N, EN, SUM, SUM_N, COUT, COUT_N);
 endmodule
 
 `timescale 1ns / 1ps
+module omdcvs_fill ();
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+
+endmodule
+
+`timescale 1ns / 1ps
 module omdcvs_hs_1 (I, I_N, EN, RESET, AO);
     input I;
     input I_N;
@@ -125,15 +134,6 @@ endmodule
 
 `timescale 1ns / 1ps
 module omdcvs_tap ();
-    supply1 VPWR;
-    supply0 VGND;
-    supply1 VPB;
-    supply0 VNB;
-
-endmodule
-
-`timescale 1ns / 1ps
-module omdcvs_fill ();
     supply1 VPWR;
     supply0 VGND;
     supply1 VPB;

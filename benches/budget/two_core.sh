@@ -1,0 +1,18 @@
+#!/bin/sh
+# Run from the project's root on an otherwise idle machine. Each step of
+# make test runs from a clean build on cores 0 and 1, and its time goes to
+# standard output in the form that benches/budget/project.tcl reads.
+set -eu
+make clean >/dev/null
+echo "# written by benches/budget/two_core.sh on $(git rev-parse --short HEAD), taskset -c 0,1 make -j2 STEP"
+total=0
+for step in views check unit signoff; do
+    start=$(date +%s)
+    taskset -c 0,1 make -j2 "$step" >"build/two_core.$step.out" 2>&1
+    seconds=$(( $(date +%s) - start ))
+    total=$(( total + seconds ))
+    echo "$step $seconds"
+done
+echo "# make test $total s"
+echo 'package require omdcvs; source benches/budget/budget.tcl; dict for {check seconds} [budget::check_seconds build/signoff/omdcvs/report.json] {puts "$check $seconds"}' \
+    | TCLLIBPATH=tcl tclsh

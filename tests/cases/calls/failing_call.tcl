@@ -1,0 +1,2 @@
+omdcvs::topology::cell nokit
+set reached 1

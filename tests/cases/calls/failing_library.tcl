@@ -1,0 +1,2 @@
+omdcvs::topology::cell inv
+omdcvs::library -nokit 1

@@ -2,16 +2,16 @@
 
 omdcvs is a Tcl package for Magic that generates a SKY130 standard-cell library of dual-rail DCVSL domino logic and the handshake cell that times each stage of a self-timed pipeline. It draws every transistor as a `magic::gencell` instance of a sky130_fd_pr device, wires the cells on li1 and met1, and writes each cell's layout, CDL, LEF, and the site and tracks files that OpenROAD needs for its rows. The CDL comes from the sizing table and the topology, never from the layout.
 
-This release holds the dual-rail full adder omdcvs_fa_1, the handshake cell omdcvs_hs_1, omdcvs_inv_1, omdcvs_tap and omdcvs_fill on the library's 4.08 um template, with their Liberty files at tt_027C and ss_125C, Verilog models and datasheets in lib/. The other cells, the package command for the whole library, and the routed block are still to come, and signoff/pending lists each of them. The reference manual is doc/omdcvs.rst.
+This release holds the dual-rail full adder omdcvs_fa_1, the handshake cell omdcvs_hs_1, omdcvs_inv_1, omdcvs_tap and omdcvs_fill on the library's 4.08 um template, with their Liberty files at tt_027C and ss_125C, Verilog models and datasheets in lib/. The other cells and the routed block are still to come, and signoff/pending lists each of them. The reference manual is doc/omdcvs.rst.
 
 ## Set-up
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell and its views into build/, characterising the cells with logic in ngspice |
+| `make` | runs the user's calls of examples/library.tcl in the empty folder build/release, which draw every cell, characterise the cells with logic in ngspice and write the release into build/release/lib |
 | `make test` | builds everything, runs the project's checks and tcltest cases, and runs `signoff` on the library |
 
-`make release` copies the built LEF, site, tracks file, CDL, Verilog models, Liberty files and datasheets into lib/, which is committed. `make install` links tcl/ into /usr/local/share/tcltk (set `INSTALL_DIR` for another folder on Magic's auto_path), so that `package require omdcvs` works without TCLLIBPATH.
+`make release` copies the built LEF, site, tracks file, CDL, Verilog models, Liberty files and datasheets into lib/, which is committed without the GDS. `make install` links tcl/ into /usr/local/share/tcltk (set `INSTALL_DIR` for another folder on Magic's auto_path), so that `package require omdcvs` works without TCLLIBPATH.
 
 The tools are Magic with the sky130A PDK under `PDK_ROOT` (default /opt/pdk), KLayout, Netgen, ngspice, OpenROAD, tclsh with tcllib, and `signoff`. `.ci/run` installs the distribution packages and stops with a message naming any tool that is missing.
 
@@ -25,7 +25,7 @@ The tools are Magic with the sky130A PDK under `PDK_ROOT` (default /opt/pdk), KL
     omdcvs::cell tap
     omdcvs::cell fill
 
-Each call writes CELL.mag, the gencell subcells it uses, and CELL.cdl into the current folder, or into the folder given with `-out DIR`. An unknown cell, an unknown drive or an `-out` folder that cannot be written stops the call with an error that names it, and a file already in place is never replaced by a partial one. The call leaves the session's units, snap, loaded and edit cell, box and selection as they were, and the folder may have spaces in its name.
+Each call writes CELL.mag, the gencell subcells it uses, and CELL.cdl into the current folder, or into the folder given with `-out DIR`. `omdcvs::views omdcvs_fa_1` then writes the cell's LEF, Verilog model, one Liberty file per corner and datasheet beside it, and `omdcvs::library -out lib/` writes the whole release into lib/, drawing and characterising first every cell that the folder lacks. An unknown cell, an unknown drive or an `-out` folder that cannot be written stops the call with an error that names it, and a file already in place is never replaced by a partial one. The call leaves the session's units, snap, loaded and edit cell, box and selection as they were, and the folder may have spaces in its name.
 
 ## Sign-off
 
