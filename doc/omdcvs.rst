@@ -317,13 +317,47 @@ Every transient moves one input while the others are held. A dynamic cell first 
    * - delay and transition
      - 50 % of VDD, and 20 % to 80 % of VDD
    * - largest time step
-     - 2 ps
+     - 20 ps
    * - ngspice runs at once
      - as many as the processors that ``nproc`` counts, one thread each, for every cell and corner of a command together
 
 The energy of a transient is what VPWR supplies from 50 ps before the edge to the end of the window, less the current before the edge over the same time and the C·V² of every load that rises, shared among the outputs that the edge switches. Pin capacitance is the charge that a rising input draws from its source over VDD, with EN high and every other input low. Leakage is taken in three states: every input low, EN alone high, and EN high with the first rail of each pair. A state in which a node holds only by its keeper is reached by a transient from precharge; the others are solved at DC, because a keeper restores a node that shared its charge with the tree only over microseconds.
 
-Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid and the time step are fixed in tcl/characterise.tcl. The grid was not chosen from the two-core projection that the build-time budget asks for, which signoff/pending lists. The time step was checked by ``tclsh benches/hand/time_step.tcl CELL CORNER``, which runs every side state at the reference point with the step and with half of it: for each of the three cells at both corners, halving the step from 2 ps moved no delay by more than 0.003 ps (2 delays of inv_1, 14 of hs_1 and 92 of fa_1).
+Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid and the time step are fixed in tcl/characterise.tcl. The grid was not chosen from the two-core projection that the build-time budget asks for, which signoff/pending lists. The time step was set by ``tclsh benches/hand/time_step.tcl CELL CORNER STEP``, which runs every side state at the reference point with the step and with half of it (2 arcs of inv_1, 14 of hs_1 and 92 of fa_1) and prints the largest move of a delay and of a transition.
+
+.. list-table:: Largest move when the step is halved, delay and transition
+   :header-rows: 1
+
+   * - step
+     - inv_1
+     - hs_1
+     - fa_1
+   * - 2 ps, both corners
+     - 0.003 ps, not printed
+     - 0.003 ps, not printed
+     - 0.003 ps, not printed
+   * - 10 ps, tt_027C
+     - 0.097 ps, 0.454 ps
+     - 0.055 ps, 0.542 ps
+     - 0.081 ps, 0.314 ps
+   * - 10 ps, ss_125C
+     - 0.054 ps, 0.388 ps
+     - 0.076 ps, 0.263 ps
+     - 0.060 ps, 0.153 ps
+   * - 20 ps, tt_027C
+     - 0.315 ps, not printed
+     - 0.269 ps, 1.920 ps
+     - 0.247 ps, not printed
+   * - 20 ps, ss_125C
+     - 0.222 ps, not printed
+     - 0.301 ps, not printed
+     - 0.255 ps, not printed
+   * - 40 ps, ss_125C
+     - not run
+     - 1.562 ps, not printed
+     - 1.654 ps, not printed
+
+At 20 ps every delay kept within 0.5 ps, but the transitions moved by up to 1.9 ps, and a library built with that step failed the arcs check of ``signoff run`` on one transition of hs_1 (I_N to AO falling at 2 fF, 53.27 ps in the table against 50.23 ps, 6.0 %). The step is therefore 10 ps, at which halving moves no delay by more than 0.1 ps and no transition by more than 0.6 ps.
 
 Almost all of the build time is the characterisation of omdcvs_fa_1. The table gives the transients that ``make views`` runs for each cell and corner, counted from the decks in build/char, and the time of one deck of 40 transients or fewer run alone with ``ngspice -b`` on an otherwise idle machine. The time of a deck that only loads the PDK's combined models and the extracted netlist was 5.8 s at tt and 5.0 s at ss, and the time per transient is the rest of the deck's time divided by its transients.
 
@@ -390,14 +424,16 @@ benches/hand/inv_1.sp simulates omdcvs_inv_1 once more at tt_027C in a deck of i
      - Liberty (tt_027C)
      - second simulation
    * - A rise to Y fall
-     - 79.78 ps
+     - 79.67 ps
      - 79.79 ps
    * - A fall to Y rise
-     - 107.91 ps
+     - 107.88 ps
      - 107.92 ps
    * - internal energy of Y rising
-     - 6.11 fJ
+     - 6.09 fJ
      - 6.11 fJ (25.55 fJ from VPWR less 19.44 fJ for the load)
+
+The second simulation takes a step of 1 ps against the characterisation's 10 ps.
 
 The energy also agrees with a C·V² estimate: the 6 fF load and the 0.49 fF of extracted wiring on Y take (6 + 0.49) fF × (1.8 V)² = 21.0 fJ, against the 25.55 fJ that VPWR supplies; the remainder is the drains' junctions and the current through both devices during the edge. A factor of 2 in either figure, or a swapped edge, would show.
 

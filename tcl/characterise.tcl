@@ -7,7 +7,7 @@ namespace eval omdcvs::characterise {
     variable reference {1 1}
 
     # largest time step
-    variable max_step 2e-12
+    variable max_step 1e-11
 
     # ngspice runs at once, or as many as the processors when empty
     variable parallel {}
