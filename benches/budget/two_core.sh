@@ -4,6 +4,7 @@
 # standard output in the form that benches/budget/project.tcl reads.
 set -eu
 make clean >/dev/null
+mkdir -p build
 echo "# written by benches/budget/two_core.sh on $(git rev-parse --short HEAD), taskset -c 0,1 make -j2 STEP"
 total=0
 for step in views check unit signoff; do
