@@ -69,7 +69,7 @@ release: views
 # written doc/results/two_core.txt, because it times ngspice runs.
 budget: hand
 	@mkdir -p doc/results build/budget
-	tclsh benches/budget/project.tcl doc/results/two_core.txt build/budget >build/budget/report.txt
+	tclsh benches/budget/project.tcl doc/results/two_core.txt build/budget/runs >build/budget/report.txt
 	{ echo "# written by make budget from tclsh benches/budget/project.tcl on $$(git rev-parse --short HEAD)"; cat build/budget/report.txt; } >doc/results/budget.txt
 
 unit:

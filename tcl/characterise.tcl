@@ -723,18 +723,13 @@ proc omdcvs::characterise::leakage_states {topology} {
     return [lsort -unique [list $low $high $first]]
 }
 
-# Run a list of transients as decks of a bounded size, and read every
-# figure they print.
+# Run a list of transients as one deck, and read every figure it prints.
+# One deck for each stage of a cell and corner loads the models least
+# often, which the projection of the two-core build time chose.
 proc omdcvs::characterise::figures {folder cellname netlist stage topology corner runs} {
-    set decks {}
-    set names {}
-    set size 40
-    for {set first 0} {$first < [llength $runs]} {incr first $size} {
-        set part [lrange $runs $first [expr {$first + $size - 1}]]
-        set name [dict get $corner name].$stage.[expr {$first / $size}]
-        lappend decks [list $name [deck $cellname $topology $netlist $corner $part]]
-        dict set names $name [concat {*}[lmap run $part {dict get $run names}]]
-    }
+    set name [dict get $corner name].$stage
+    set decks [list [list $name [deck $cellname $topology $netlist $corner $runs]]]
+    set names [dict create $name [concat {*}[lmap run $runs {dict get $run names}]]]
     if {[info coroutine] ne ""} {
         set logs [yield [list simulate $folder $decks]]
     } else {

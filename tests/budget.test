@@ -8,21 +8,26 @@ source [file join $root benches budget budget.tcl]
 set cases [file join $root tests cases budget]
 
 test budget-1.1 {the grid with more points is chosen where both fit, in either order} -body {
-    list [budget::choose {{3 per_40_transients} 1000 {4 per_40_transients} 2000} 2700] \
-        [budget::choose {{4 per_40_transients} 2000 {3 per_40_transients} 1000} 2700]
-} -result {{4 per_40_transients 2000} {4 per_40_transients 2000}}
+    list [budget::choose {{3 per_40_transients none} 1000 {4 per_40_transients none} 2000} 2700] \
+        [budget::choose {{4 per_40_transients none} 2000 {3 per_40_transients none} 1000} 2700]
+} -result {{4 per_40_transients none 2000} {4 per_40_transients none 2000}}
 
 test budget-1.2 {a projection just past the limit is not chosen} -body {
-    budget::choose {{4 per_40_transients} 2700.5 {3 per_40_transients} 2699.5} 2700
-} -result {3 per_40_transients 2699.5}
+    budget::choose {{4 per_40_transients none} 2700.5 {3 per_40_transients none} 2699.5} 2700
+} -result {3 per_40_transients none 2699.5}
 
 test budget-1.3 {of two splits of one grid the quicker is chosen, in either order} -body {
-    list [budget::choose {{3 per_input_pin} 1500 {3 per_cell_and_corner} 1200} 2700] \
-        [budget::choose {{3 per_cell_and_corner} 1200 {3 per_input_pin} 1500} 2700]
-} -result {{3 per_cell_and_corner 1200} {3 per_cell_and_corner 1200}}
+    list [budget::choose {{3 per_input_pin none} 1500 {3 per_cell_and_corner none} 1200} 2700] \
+        [budget::choose {{3 per_cell_and_corner none} 1200 {3 per_input_pin none} 1500} 2700]
+} -result {{3 per_cell_and_corner none 1200} {3 per_cell_and_corner none 1200}}
 
-test budget-1.4 {where nothing fits nothing is chosen} -body {
-    budget::choose {{4 per_40_transients} 5000 {3 per_40_transients} 2701} 2700
+test budget-1.4 {no cut is chosen before a quicker cut, in either order} -body {
+    list [budget::choose {{3 per_40_transients cmp42_complete_codes} 1000 {3 per_40_transients none} 2000} 2700] \
+        [budget::choose {{3 per_40_transients none} 2000 {3 per_40_transients cmp42_complete_codes} 1000} 2700]
+} -result {{3 per_40_transients none 2000} {3 per_40_transients none 2000}}
+
+test budget-1.5 {where nothing fits nothing is chosen} -body {
+    budget::choose {{4 per_40_transients none} 5000 {3 per_40_transients cmp42_complete_codes} 2701} 2700
 } -result {}
 
 test budget-2.1 {the longest job is placed first, whatever the order given} -body {
@@ -35,9 +40,20 @@ test budget-2.2 {decks of 40 transients, of each input pin, and of the cell and 
         [budget::decks {} per_40_transients]
 } -result {{40 40 5} {50 30 5} 85 {}}
 
+test budget-2.4 {the median of three or four trials, whatever their order} -body {
+    list [budget::median {7.0 5.0 6.0}] [budget::median {5.0 6.0 7.0}] [budget::median {8 5 7 6}]
+} -result {6.0 6.0 6.5}
+
 test budget-2.3 {an unknown split stops} -body {
     budget::decks {A 1} per_nokit
 } -returnCodes error -result {unknown deck split "per_nokit"}
+
+test budget-3.2 {with complete codes only, a side state with a pair at the spacer is left out} -body {
+    set topology [omdcvs::topology::cell fa]
+    list [budget::complete_code $topology A {A_N 0 B 1 B_N 0 CIN 0 CIN_N 1 EN 1}] \
+        [budget::complete_code $topology A {A_N 0 B 0 B_N 0 CIN 0 CIN_N 1 EN 1}] \
+        [budget::complete_code $topology EN {A 1 A_N 0 B 0 B_N 1 CIN 1 CIN_N 0}]
+} -result {1 0 1}
 
 test budget-3.1 {fa is counted as the characteriser runs it: 64 side states, and 26 arcs on the grid} -body {
     list [budget::counts fa 3] [budget::counts fa 4]
@@ -46,7 +62,7 @@ test budget-3.1 {fa is counted as the characteriser runs it: 64 side states, and
 test budget-4.1 {the measured steps are read by name} -body {
     set measured [budget::read_measured [file join $cases measured.txt]]
     list [dict size $measured] [dict get $measured views] [dict get $measured signoff.faults]
-} -result {16 600 45}
+} -result {17 600 45}
 
 test budget-4.2 {a missing step stops the read with its name} -body {
     budget::read_measured [file join $cases no_arcs.txt]
@@ -58,7 +74,7 @@ test budget-4.3 {a garbled line stops the read with its number} -body {
 
 test budget-4.4 {a step given twice stops the read} -body {
     budget::read_measured [file join $cases twice.txt]
-} -returnCodes error -match glob -result {*twice.txt line 18: check is given twice}
+} -returnCodes error -match glob -result {*twice.txt line 19: check is given twice}
 
 test budget-4.5 {a missing file stops the read} -body {
     budget::read_measured [file join $cases nokit.txt]

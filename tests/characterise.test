@@ -155,7 +155,7 @@ test characterise-10.2 {a job whose deck fails stops every job and leaves none b
     set code [catch {omdcvs::characterise::cells [list [list inv 1 $missing $corner [file join $folder inv]] \
         [list hs 1 $missing $corner [file join $folder hs]]]} message]
     file delete -force $folder
-    list $code [string match "ngspice stopped on */tt_027C.search.0/deck.sp: *" $message] \
+    list $code [string match "ngspice stopped on */tt_027C.search/deck.sp: *" $message] \
         [info commands ::omdcvs::characterise::job*]
 } -result {1 1 {}}
 

@@ -7,6 +7,13 @@ namespace eval budget {
     variable grids {4 3}
     variable splits {per_40_transients per_input_pin per_cell_and_corner}
 
+    # the cut of the transient count tried where no grid fits: cmp42_1's
+    # side states only where every other pair holds a valid code
+    variable cuts {none cmp42_complete_codes}
+
+    # the plan's estimate of the block flow on two cores, with nothing measured yet
+    variable block 300
+
     # Cells of the first release: the device count of each, and the cell
     # whose measured time per transient it scales from. The counts of the
     # cells not drawn yet come from the topologies of the plan.
@@ -95,7 +102,7 @@ proc budget::define_planned {} {
 # states at the reference point, then every arc over the grid with
 # leakage and pin capacitance. Each arc counts as a transient of its own,
 # which bounds the sweep from above where one transient serves two arcs.
-proc budget::counts {name n} {
+proc budget::counts {name n {complete 0}} {
     set topology [omdcvs::topology::cell $name]
     if {![omdcvs::characterise::has_logic $name]} {
         return [dict create search {} sweep {}]
@@ -104,6 +111,9 @@ proc budget::counts {name n} {
     set arcs [dict create]
     foreach transient [omdcvs::characterise::transients $name] {
         lassign $transient pin edge held switched
+        if {$complete && ![complete_code $topology $pin $held]} {
+            continue
+        }
         dict incr search $pin
         dict for {output direction} $switched {
             dict set arcs [list $pin $edge $output $direction] $pin
@@ -121,6 +131,20 @@ proc budget::counts {name n} {
     }
     dict incr sweep [lindex $inputs 0] [llength [omdcvs::characterise::leakage_states $topology]]
     return [dict create search $search sweep $sweep]
+}
+
+# whether every pair but the moving pin's holds a valid code
+proc budget::complete_code {topology pin held} {
+    foreach pair [omdcvs::topology::functions $topology pairs] {
+        if {$pin in $pair} {
+            continue
+        }
+        lassign $pair rail other
+        if {[dict get $held $rail] == [dict get $held $other]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # The decks of one stage, each its number of transients, by the split.
@@ -169,14 +193,15 @@ proc budget::makespan {jobs cores} {
 # Seconds of characterisation on the cores given for a set of cells, both
 # stages of every cell and corner sharing one pool as omdcvs::library runs
 # them. times holds per measured cell and corner: load and transient.
-proc budget::characterisation {cellnames n split times cores} {
+proc budget::characterisation {cellnames n split times cores {cut none}} {
     variable cells
     set total 0.0
     foreach stage {search sweep} {
         set jobs {}
         foreach cellname $cellnames {
             set cell [dict get $cells $cellname]
-            set counts [counts [dict get $cell name] $n]
+            set complete [expr {$cut eq "cmp42_complete_codes" && [dict get $cell name] eq "cmp42"}]
+            set counts [counts [dict get $cell name] $n $complete]
             set measured [dict get $cell measured]
             if {$measured eq ""} {
                 continue
@@ -209,37 +234,43 @@ proc budget::devices {cellnames} {
 # characterisation scales with what it works on: drawing, extraction and
 # the drawn checks with the devices, abutment with the pairs of cells,
 # logic and arcs with the characterisation, faults with their number.
-proc budget::project {n split times measured} {
+# signoff runs its checks side by side, so its measured time scales by
+# the sum of its checks' times.
+proc budget::project {n split cut times measured} {
     variable cells
     variable cores
     variable first_group
     variable faults
     variable first_faults
+    variable block
     set release [dict keys $cells]
     set devices [expr {double([devices $release]) / [devices $first_group]}]
     set first_characterisation [characterisation $first_group 3 per_40_transients $times $cores]
-    set characterisation [characterisation $release $n $split $times $cores]
+    set characterisation [characterisation $release $n $split $times $cores $cut]
     set ratio [expr {$characterisation / $first_characterisation}]
     set pairs [expr {pow(double([llength $release]) / [llength $first_group], 2)}]
+
+    set scales [dict create drc $devices lvs $devices pex $devices lef $devices original $devices \
+        abutment $pairs logic $ratio arcs $ratio faults [expr {double($faults) / $first_faults}]]
+    set before 0.0
+    set after 0.0
+    dict for {key seconds} $measured {
+        if {![string match signoff.* $key]} {
+            continue
+        }
+        set check [string range $key 8 end]
+        set scale [expr {[dict exists $scales $check] ? [dict get $scales $check] : 1.0}]
+        set before [expr {$before + $seconds}]
+        set after [expr {$after + $seconds * $scale}]
+    }
 
     set steps [dict create]
     dict set steps characterisation $characterisation
     dict set steps "drawing, extraction and views" [expr {max(0.0, [dict get $measured views] - $first_characterisation) * $devices}]
     dict set steps "project checks" [expr {[dict get $measured check] * double([llength $release]) / [llength $first_group]}]
     dict set steps "tcltest cases" [dict get $measured unit]
-    set drawn 0.0
-    foreach check {drc lvs pex lef original} {
-        set drawn [expr {$drawn + [dict get $measured signoff.$check]}]
-    }
-    dict set steps "signoff drawn checks" [expr {$drawn * $devices}]
-    dict set steps "signoff abutment" [expr {[dict get $measured signoff.abutment] * $pairs}]
-    dict set steps "signoff logic and arcs" [expr {([dict get $measured signoff.logic] + [dict get $measured signoff.arcs]) * $ratio}]
-    dict set steps "signoff faults" [expr {[dict get $measured signoff.faults] * double($faults) / $first_faults}]
-    set other 0.0
-    foreach check {lock liberty spec rebuilt} {
-        set other [expr {$other + [dict get $measured signoff.$check]}]
-    }
-    dict set steps "signoff, other checks" $other
+    dict set steps "signoff run" [expr {[dict get $measured signoff] * $after / $before}]
+    dict set steps "block flow, estimated" $block
     set total 0.0
     dict for {step seconds} $steps {
         set total [expr {$total + $seconds}]
@@ -248,25 +279,34 @@ proc budget::project {n split times measured} {
     return $steps
 }
 
-# The grid with the most points whose best split stays within the limit,
-# with that split, or nothing where none does.
+# The projection to commit, of those within the limit: the grid with the
+# most points, then no cut before a cut, then the quickest. Each key is
+# {grid split cut}. Nothing where none is within the limit.
 proc budget::choose {projections limit} {
     set best {}
     dict for {key total} $projections {
-        lassign $key n split
+        lassign $key n split cut
         if {$total > $limit} {
             continue
         }
-        if {$best eq ""} {
-            set best [list $n $split $total]
-            continue
-        }
-        lassign $best best_n best_split best_total
-        if {$n > $best_n || ($n == $best_n && $total < $best_total)} {
-            set best [list $n $split $total]
+        set rank [list [expr {-$n}] [expr {$cut ne "none"}] $total]
+        if {$best eq "" || [better $rank [lindex $best 0]]} {
+            set best [list $rank [list $n $split $cut $total]]
         }
     }
-    return $best
+    return [lindex $best 1]
+}
+
+proc budget::better {rank other} {
+    foreach value $rank against $other {
+        if {$value < $against} {
+            return 1
+        }
+        if {$value > $against} {
+            return 0
+        }
+    }
+    return 0
 }
 
 # times of the check groups of a report.json of signoff run, by name
@@ -304,7 +344,7 @@ proc budget::read_measured {path} {
         }
         dict set measured {*}$line
     }
-    foreach step {views check unit signoff.lock signoff.drc signoff.abutment signoff.lvs signoff.pex signoff.lef
+    foreach step {views check unit signoff signoff.lock signoff.drc signoff.abutment signoff.lvs signoff.pex signoff.lef
         signoff.original signoff.logic signoff.liberty signoff.arcs signoff.spec signoff.rebuilt signoff.faults} {
         if {![dict exists $measured $step]} {
             error "$path gives no time for $step"
@@ -313,90 +353,152 @@ proc budget::read_measured {path} {
     return $measured
 }
 
-# Load time and time per transient of each cell and corner, each deck run
-# alone with one thread: one deck that only loads the models and the
-# netlist, and one with the side-state search, repeated up to count runs.
-proc budget::measure {netlists corners folder {count 20}} {
+# Load time and time per transient of each cell and corner, from a deck
+# that only loads the models and the netlist and a deck of the side-state
+# search repeated up to the cell's count of runs, each with one thread.
+# The decks of every cell and corner run side by side, one process a
+# core, and each figure is the median of three trials.
+proc budget::measure {netlists corners folder counts {trials 3}} {
     lassign $omdcvs::characterise::reference si li
     set slew [lindex $omdcvs::characterise::slews $si]
     set load [lindex $omdcvs::characterise::loads $li]
-    set times [dict create]
+    set decks [dict create]
     dict for {cellname netlist} $netlists {
         lassign [omdcvs::topology::parse_name $cellname] name drive
         set topology [omdcvs::topology::cell $name]
         set transients [omdcvs::characterise::transients $name]
+        set count [dict get $counts $cellname]
         dict for {corner values} $corners {
             set runs {}
             for {set index 1} {$index <= $count} {incr index} {
                 set transient [lindex $transients [expr {($index - 1) % [llength $transients]}]]
                 lappend runs [omdcvs::characterise::run $index $topology $values $transient $slew $load]
             }
-            set seconds {}
-            foreach part [list {} $runs] {
-                set run [file join $folder $cellname.$corner.[llength $part]]
+            set text [omdcvs::characterise::deck $cellname $topology $netlist $values {}]
+            # ngspice fails a batch deck that runs no analysis, so the
+            # loading deck solves one operating point
+            dict set decks [list $cellname $corner load] [list [string map [list ".control\n" ".control\nop\n"] $text] {}]
+            dict set decks [list $cellname $corner runs] [list [omdcvs::characterise::deck $cellname $topology $netlist $values $runs] \
+                [concat {*}[lmap item $runs {dict get $item names}]]]
+        }
+    }
+
+    set seconds [dict create]
+    for {set trial 1} {$trial <= $trials} {incr trial} {
+        foreach part {load runs} {
+            set running [dict create]
+            dict for {key deck} $decks {
+                if {[lindex $key 2] ne $part} {
+                    continue
+                }
+                set run [file join $folder [join $key .].$trial]
                 file mkdir $run
                 omdcvs::write_atomic [file join $run .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
-                omdcvs::write_atomic [file join $run deck.sp] [omdcvs::characterise::deck $cellname $topology $netlist $values $part]
-                set start [clock milliseconds]
-                exec sh -c {cd "$1" && exec ngspice -b deck.sp >deck.log 2>&1} sh $run
-                lappend seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-                if {[llength $part] > 0} {
-                    set names [concat {*}[lmap item $part {dict get $item names}]]
-                    omdcvs::characterise::read_figures [omdcvs::read_file [file join $run deck.log]] $names [file join $run deck.log]
-                }
+                omdcvs::write_atomic [file join $run deck.sp] [lindex $deck 0]
+                dict set running $key [open [list |sh -c {cd "$1" && start=$(date +%s%N) && ngspice -b deck.sp >deck.log 2>&1 &&
+                    echo $(( ($(date +%s%N) - start) / 1000000 ))} sh $run] r]
             }
-            lassign $seconds empty full
-            dict set times $cellname $corner [dict create load $empty transient [expr {($full - $empty) / $count}]]
+            dict for {key channel} $running {
+                set output [string trim [read $channel]]
+                if {[catch {close $channel} message] || ![string is integer -strict $output]} {
+                    error "ngspice failed on [join $key .] in trial $trial: $message $output"
+                }
+                set names [lindex [dict get $decks $key] 1]
+                if {[llength $names] > 0} {
+                    set log [file join $folder [join $key .].$trial deck.log]
+                    omdcvs::characterise::read_figures [omdcvs::read_file $log] $names $log
+                }
+                dict lappend seconds $key [expr {$output / 1000.0}]
+            }
+        }
+    }
+
+    set times [dict create]
+    dict for {cellname netlist} $netlists {
+        dict for {corner values} $corners {
+            set empty [median [dict get $seconds [list $cellname $corner load]]]
+            set full [median [dict get $seconds [list $cellname $corner runs]]]
+            set transient [expr {($full - $empty) / [dict get $counts $cellname]}]
+            if {$transient <= 0} {
+                error "$cellname at $corner: the runs took no longer than loading ([format %.2f $full] s against [format %.2f $empty] s)"
+            }
+            dict set times $cellname $corner [dict create load $empty transient $transient]
         }
     }
     return $times
 }
 
-# the report: measured times, then the projection for every grid and split
+proc budget::median {values} {
+    set sorted [lsort -real $values]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle - 1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# the report: measured times, counts, the projection of every grid,
+# split and cut, and the steps of the one chosen
 proc budget::report {times measured} {
     variable grids
     variable splits
+    variable cuts
     variable limit
     variable cells
+    variable cores
+    variable first_group
     set lines {}
-    lappend lines "measured, one ngspice process with one thread" [format "%-14s %-8s %8s %14s" cell corner "load (s)" "transient (s)"]
+    lappend lines "measured, one ngspice process with one thread, median of three trials" \
+        [format "%-14s %-8s %8s %14s" cell corner "load (s)" "transient (s)"]
     dict for {cellname corners} $times {
         dict for {corner time} $corners {
             lappend lines [format "%-14s %-8s %8.2f %14.3f" $cellname $corner [dict get $time load] [dict get $time transient]]
         }
     }
-    lappend lines "" "transients per corner, search and sweep, by grid"
+    lappend lines "" [format "model against the two-core run: the first group's characterisation projects to %.0f s, and the views step that also draws and extracts took %.0f s" \
+        [characterisation $first_group 3 per_40_transients $times $cores] [dict get $measured views]]
+
+    lappend lines "" "transients per corner (search, sweep) by grid; cmp42_1 also with complete codes only" \
+        [format "%-14s %12s %12s %12s" cell 4x4 3x3 "3x3, cut"]
     foreach cellname [dict keys $cells] {
         set name [dict get $cells $cellname name]
         set row [format "%-14s" $cellname]
-        foreach n $grids {
-            set counts [counts $name $n]
+        foreach {n complete} {4 0 3 0 3 1} {
+            set counts [counts $name $n [expr {$complete && $name eq "cmp42"}]]
             set search 0
             set sweep 0
             dict for {pin count} [dict get $counts search] {incr search $count}
             dict for {pin count} [dict get $counts sweep] {incr sweep $count}
-            append row [format " %dx%d %5d %5d" $n $n $search $sweep]
+            append row [format " %5d %5d " $search $sweep]
         }
         lappend lines $row
     }
+
     set projections [dict create]
+    set details [dict create]
+    lappend lines "" "projected make test of the first release on two cores (s)" \
+        [format "%-5s %-20s %-21s %16s %7s" grid decks cut characterisation total]
     foreach n $grids {
         foreach split $splits {
-            set steps [project $n $split $times $measured]
-            dict set projections [list $n $split] [dict get $steps total]
-            lappend lines "" "projected make test of the first release on two cores, ${n}x$n grid, decks $split"
-            dict for {step seconds} $steps {
-                lappend lines [format "  %-32s %7.0f s" $step $seconds]
+            foreach cut $cuts {
+                set steps [project $n $split $cut $times $measured]
+                dict set projections [list $n $split $cut] [dict get $steps total]
+                dict set details [list $n $split $cut] $steps
+                lappend lines [format "%-5s %-20s %-21s %16.0f %7.0f" ${n}x$n $split $cut \
+                    [dict get $steps characterisation] [dict get $steps total]]
             }
         }
     }
     set chosen [choose $projections $limit]
     lappend lines ""
     if {$chosen eq ""} {
-        lappend lines "no grid and split stays within [expr {$limit / 60}] minutes"
+        lappend lines "no grid, split and cut stays within $limit s"
     } else {
-        lassign $chosen n split total
-        lappend lines [format "chosen: %dx%d grid, decks %s, %.0f s of the %d s limit" $n $n $split $total $limit]
+        lassign $chosen n split cut total
+        lappend lines [format "chosen: %dx%d grid, decks %s, cut %s, %.0f s of the %d s limit" $n $n $split $cut $total $limit]
+        dict for {step seconds} [dict get $details [list $n $split $cut]] {
+            lappend lines [format "  %-32s %7.0f" $step $seconds]
+        }
     }
     return [join $lines \n]
 }

@@ -15,4 +15,4 @@ foreach cellname {omdcvs_inv_1 omdcvs_hs_1 omdcvs_fa_1} {
 }
 file delete -force $folder
 file mkdir $folder
-puts [budget::report [budget::measure $netlists $corners $folder] $measured]
+puts [budget::report [budget::measure $netlists $corners $folder {omdcvs_inv_1 400 omdcvs_hs_1 100 omdcvs_fa_1 40}] $measured]
