@@ -105,13 +105,12 @@ Findings
        no delay by more than 0.5 ps. The budget gives the measured time per
        transient and the count, and ``make test`` is timed once on two cores
        before the budget is committed.
-     - Partly built. tcl/characterise.tcl splits the decks by cell, corner,
-       input and side state and measures every switched output of an edge.
-       The grid is 3 slews by 3 loads, chosen without the two-core run
-       (``library:characterisation:grid``). Halving the 2 ps step moved no
-       delay of fa_1, hs_1 or inv_1 by more than 0.003 ps at tt_027C and
-       ss_125C (benches/hand/time_step.tcl). The timed two-core run is
-       ``library:timing:two_core_budget``.
+     - Built. Each transient measures every output that its edge switches.
+       The grid is 3 slews by 3 loads and each stage of a cell and corner is
+       one deck, both chosen from the projection of row 16. Halving the
+       10 ps step moved no delay of fa_1, hs_1 or inv_1 by more than 0.1 ps
+       and no transition by more than 0.6 ps at tt_027C and ss_125C
+       (benches/hand/time_step.tcl, reference manual, Characterisation).
    * - 6
      - With A and A_N swapped, the arc from A to SUM never switches, so the
        strict reader of the characteriser stops, make fails and ``signoff``
@@ -261,10 +260,12 @@ that rule when it is built.
      - ``omdcvs::library`` writes the release from the user's own calls in an
        empty folder, and generates every missing cell and view first. A test
        runs exactly those calls.
-     - Partly built. ``omdcvs::cell`` and ``omdcvs::views`` run from the
-       user's folder for inv_1 and the tap in tcltest case views-2.1 of
-       tests/views.test. ``omdcvs::library`` and the user's whole sequence
-       are not built (``library:command:library``).
+     - Built. make runs the user's four calls of examples/library.tcl in
+       the empty folder build/release, and ``omdcvs::library`` draws and
+       characterises every missing cell before it writes the release.
+       tests/library.test inspects what the calls wrote. Its case
+       library-1.1, that every call succeeds, is a listed miss while fa_2
+       and cmp42_1 are not drawn (``library:test:library-1.1``).
    * - 14
      - The plan requires the guarding path to be as deep as the logic. Each
        of the two adder levels of cmp42_1 has four series devices, but its
@@ -315,14 +316,15 @@ that rule when it is built.
        and one deck per cell and corner are costed, and ``make test`` is
        timed on two cores, before cmp42_1 is drawn. The 4 by 4 grid and the
        decks per input pin of row 5's fix are recosted with them.
-     - Partly built. ``taskset -c 0,1 make -j2 test`` of the first group
-       took 884 s. The transients were counted and timed one deck at a time
-       (reference manual, Characterisation): fa_1 runs 306 a corner at
-       1.21 s (tt_027C) and 1.45 s (ss_125C) each, more than five times the
-       0.22 s costed above, and loading the models takes about 5 s a deck.
-       The projection of the whole first release is not made, so the 3 by 3
-       grid was not chosen from it (``library:timing:two_core_budget``,
-       ``library:characterisation:grid``).
+     - Built. benches/budget/two_core.sh timed ``make test`` of the first
+       group on two cores (409 s at 4a119c0), and ``make budget`` projects
+       the first release from measured times per transient and the counts
+       of every planned cell (reference manual, Build time). With the 10 ps
+       step fa_1 takes about 0.36 s a transient. The 3 by 3 grid with one
+       deck per stage of a cell and corner projects to 2532 s, within the
+       45 min of the plan; the 4 by 4 grid does not fit even with cmp42_1's
+       side states cut to complete codes (2707 s). The block flow is the
+       plan's estimate and the benches are not in the projection.
 
 Found while placing the nwell edge
 ----------------------------------
@@ -441,10 +443,10 @@ found. Row 29 was run with the PDK's models before its fix was written.
      - The grid and the deck split are a choice committed in tcl/, made
        once from a measured two-core run. The projection of the build time
        is only reported.
-     - Partly built. The grid is committed in tcl/characterise.tcl and the
-       rebuilt check of ``signoff run`` compares the committed Liberty files
-       with rebuilt ones. The grid was not chosen from a measured two-core
-       run (``library:characterisation:grid``).
+     - Built. The grid and the decks are committed in tcl/characterise.tcl,
+       chosen from the projection of row 16, and the rebuilt check of
+       ``signoff run`` compares the committed Liberty files with rebuilt
+       ones.
    * - 23
      - From the plan's own estimates, generation, the block, ``signoff run``
        and the faults take about 40 min on two cores whatever the grid, and
@@ -454,8 +456,10 @@ found. Row 29 was run with the PDK's models before its fix was written.
      - The projection covers the whole ``make test``, the sign-off step is
        measured on the first group, and the transient count is cut next,
        starting with cmp42_1, which takes about 60 % of the transient time.
-     - Not built yet. The two-core timing run
-       (``library:timing:two_core_budget``).
+     - Built. ``make budget`` projects every step of ``make test``, with
+       the sign-off step scaled from its measured checks, and compares a cut
+       of cmp42_1's side states to complete codes. No cut is needed at
+       3 by 3 (reference manual, Build time).
    * - 24
      - The test of the user's calls makes ``omdcvs::library`` generate every
        cell and view a second time inside CI, which adds about 18 to 36 min.
@@ -463,8 +467,10 @@ found. Row 29 was run with the PDK's models before its fix was written.
      - CI builds the library once, by the user's sequence of calls, and the
        test inspects that build. ``omdcvs::views`` and ``omdcvs::library``
        run their decks in a bounded parallel pool.
-     - Not built yet. The test of the user's calls
-       (``library:command:library``).
+     - Built. CI runs the user's sequence once, in build/release, and
+       tests/library.test reads calls.log and the release. The decks of
+       every cell and corner of a command share one pool as large as the
+       processor count.
    * - 25
      - The time in which the producer must withdraw its operands scales
        with the stage delay and is shortest at ff, 0.60 to 0.75 of its tt

@@ -317,13 +317,15 @@ Every transient moves one input while the others are held. A dynamic cell first 
    * - delay and transition
      - 50 % of VDD, and 20 % to 80 % of VDD
    * - largest time step
-     - 20 ps
+     - 10 ps
+   * - decks
+     - one for the side-state search and one for the grid of each cell and corner
    * - ngspice runs at once
      - as many as the processors that ``nproc`` counts, one thread each, for every cell and corner of a command together
 
 The energy of a transient is what VPWR supplies from 50 ps before the edge to the end of the window, less the current before the edge over the same time and the C·V² of every load that rises, shared among the outputs that the edge switches. Pin capacitance is the charge that a rising input draws from its source over VDD, with EN high and every other input low. Leakage is taken in three states: every input low, EN alone high, and EN high with the first rail of each pair. A state in which a node holds only by its keeper is reached by a transient from precharge; the others are solved at DC, because a keeper restores a node that shared its charge with the tree only over microseconds.
 
-Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid and the time step are fixed in tcl/characterise.tcl. The grid was not chosen from the two-core projection that the build-time budget asks for, which signoff/pending lists. The time step was set by ``tclsh benches/hand/time_step.tcl CELL CORNER STEP``, which runs every side state at the reference point with the step and with half of it (2 arcs of inv_1, 14 of hs_1 and 92 of fa_1) and prints the largest move of a delay and of a transition.
+Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid, the decks and the time step are fixed in tcl/characterise.tcl, the grid and the decks from the projection under Build time below. The time step was set by ``tclsh benches/hand/time_step.tcl CELL CORNER STEP``, which runs every side state at the reference point with the step and with half of it (2 arcs of inv_1, 14 of hs_1 and 92 of fa_1) and prints the largest move of a delay and of a transition.
 
 .. list-table:: Largest move when the step is halved, delay and transition
    :header-rows: 1
@@ -359,58 +361,71 @@ Every figure is printed by name and read by name, and a figure that is missing, 
 
 At 20 ps every delay kept within 0.5 ps, but the transitions moved by up to 1.9 ps, and a library built with that step failed the arcs check of ``signoff run`` on one transition of hs_1 (I_N to AO falling at 2 fF, 53.27 ps in the table against 50.23 ps, 6.0 %). The step is therefore 10 ps, at which halving moves no delay by more than 0.1 ps and no transition by more than 0.6 ps.
 
-Almost all of the build time is the characterisation of omdcvs_fa_1. The table gives the transients that ``make views`` runs for each cell and corner, counted from the decks in build/char, and the time of one deck of 40 transients or fewer run alone with ``ngspice -b`` on an otherwise idle machine. The time of a deck that only loads the PDK's combined models and the extracted netlist was 5.8 s at tt and 5.0 s at ss, and the time per transient is the rest of the deck's time divided by its transients.
+Build time
+^^^^^^^^^^
 
-.. list-table:: Transients and their time, one ngspice process with one thread
+The grid and the split of the decks were chosen once, from a projection of the whole ``make test`` of the first release on two cores, which must stay within 45 minutes. ``benches/budget/two_core.sh`` times each step of ``make test`` from a clean build on cores 0 and 1 and writes doc/results/two_core.txt. ``make budget`` then times ngspice decks of inv_1, hs_1 and fa_1 at both corners, each run alone with one thread, and projects every step from those times and from the transient counts that the characteriser's own procedures give for each cell of the plan, into doc/results/budget.txt. The projection is a report and gates nothing, and no build picks its grid from a time that it measures.
+
+.. list-table:: Measured times, median of three trials (doc/results/budget.txt, make budget on 4a119c0)
    :header-rows: 1
 
    * - cell
-     - corner
-     - decks
-     - transients
-     - timed deck
-     - time per transient
+     - loading the models and netlist, tt_027C and ss_125C
+     - time per transient, tt_027C and ss_125C
    * - omdcvs_inv_1
-     - tt_027C, ss_125C
-     - 2
-     - 21
-     - 2 transients in 5.0 s and 5.4 s
-     - within the spread of the loading time
+     - 4.74 s and 6.03 s
+     - 0.042 s and 0.035 s
    * - omdcvs_hs_1
-     - tt_027C, ss_125C
-     - 3
-     - 73
-     - 14 transients in 9.0 s and 9.4 s
-     - 0.23 s and 0.31 s
+     - 5.42 s and 4.77 s
+     - 0.105 s and 0.126 s
    * - omdcvs_fa_1
-     - tt_027C, ss_125C
-     - 9
-     - 306
-     - 40 transients in 54.2 s and 63.2 s
-     - 1.21 s and 1.45 s
+     - 4.56 s and 5.59 s
+     - 0.367 s and 0.350 s
 
-From these, omdcvs_fa_1 takes about 15 minutes of processor time for both corners, loading included, which on two cores is about half of the 884 s of the two-core run below.
+The two-core run of 4a119c0, with decks of 40 transients, took 226 s to build the release, 8 s for the project's checks, 64 s for the tcltest cases and 111 s for ``signoff run``, 409 s in all. The model of the projection gives 192 s for the characterisation of that run, against the 226 s of a step that also draws and extracts the cells.
 
-.. list-table:: Build time of the first group, from a clean clone
+The cells that are not drawn yet take their transient counts from their functions in the plan, and their time per transient from fa_1 (from inv_1 for inv_4 and buf_2) in proportion to their devices: 44 for fa_2 and fa_4, 34 for ha_1, 88 for cmp42_1, 14 for dbuf_1 and 18 for gbuf_1. Each arc counts as a transient of its own on the grid, which bounds the sweep from above. Drawing, extraction and the drawn checks of ``signoff run`` scale with the devices, abutment with the square of the number of cells, logic and arcs with the characterisation, and the faults with their number, seven against three. The block flow is the plan's estimate of 5 minutes, because nothing of it is measured yet, and the benches of the next issue are not in the projection.
+
+.. list-table:: Projected make test of the first release on two cores, in seconds
    :header-rows: 1
 
-   * - run
-     - cores
-     - time
-   * - ``make -j8 views``
-     - 8
-     - 5 min 49 s (19 min of processor time)
-   * - ``.ci/run``, which runs ``make test``
-     - 6 (``taskset -c 2-7``)
-     - 531 s for ``make test``
-   * - ``.ci/run``, which runs ``make test`` with tests/views.test
-     - 8
-     - 514 s for ``make test``
-   * - ``taskset -c 0,1 make -j2 test``
-     - 2
-     - 884 s
+   * - grid
+     - decks
+     - cmp42_1 side states
+     - characterisation
+     - make test
+   * - 4 by 4
+     - 40 transients each
+     - all
+     - 2387
+     - 3665
+   * - 4 by 4
+     - one for each stage of a cell and corner
+     - all
+     - 1952
+     - 3150
+   * - 4 by 4
+     - one for each stage of a cell and corner
+     - complete codes only
+     - 1578
+     - 2707
+   * - 3 by 3
+     - 40 transients each
+     - all
+     - 1722
+     - 2877
+   * - 3 by 3
+     - one for each input pin
+     - all
+     - 1826
+     - 3000
+   * - 3 by 3
+     - one for each stage of a cell and corner
+     - all
+     - 1429
+     - 2532
 
-The runs on 6 and 2 cores ran at the same time on separate cores of one machine, and the run on 8 cores ran alone on it. No projection of the whole first release has been made from them yet.
+doc/results/budget.txt holds all twelve combinations. The largest grid that stays within 2700 s is 3 by 3, with one deck for each stage of a cell and corner and every side state of cmp42_1, at 2532 s, and tcl/characterise.tcl fixes both. cmp42_1 takes 748 side states a corner, three fifths of all, and restricting them to complete codes (224) would be the next cut. One deck for each stage loads the models least often, but it runs fewer decks side by side, so the build of the release on eight cores took 3 min 29 s against 1 min 39 s with decks of 40 transients.
 
 Hand checks
 ^^^^^^^^^^^
