@@ -254,7 +254,9 @@ proc omdcvs::characterise::deck {cellname topology netlist corner runs} {
             foreach line $measures {
                 lappend lines $line
             }
-            lappend lines "print [join $names]"
+            # ngspice keeps every run's vectors, and a deck of a few hundred
+            # runs slows down by a sixth unless each is dropped once printed
+            lappend lines "print [join $names]" "destroy all"
         }
     }
     lappend lines ".endc" ".end"

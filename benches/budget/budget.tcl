@@ -434,7 +434,7 @@ proc budget::median {values} {
     if {[llength $sorted] % 2} {
         return [lindex $sorted $middle]
     }
-    return [expr {([lindex $sorted $middle - 1] + [lindex $sorted $middle]) / 2.0}]
+    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
 }
 
 # the report: measured times, counts, the projection of every grid,
