@@ -45,9 +45,12 @@ Findings
        the node was estimated to fall in about 1.3 us. Dynamic nodes are
        labelled in the top cell so that a bench can probe them in a faulted
        layout.
-     - Not built yet. The retention bench comes with the benches of fa_1 and
-       hs_1 (``library:bench:retention``), and the keeper fault with it
-       (``library:fault:keeper_gate_disconnected``).
+     - Partly built. The retention bench (benches/retention.sp, rows
+       retention_node and retention_sharing) runs every path of fa_1 and
+       hs_1, and the fault keeper_gate_disconnected fails retention_node at
+       both corners. The node falls to 0.861 of VDD while it shares its
+       charge with the tree, before the hold, which
+       ``omdcvs:spec:retention_sharing`` lists.
    * - 2
      - cmp42_1 has two DCVSL levels. At tt_027C its path from X1 to SUM was
        estimated at 220 to 290 ps and hs_1 at 140 to 175 ps, a margin of about
@@ -71,10 +74,11 @@ Findings
        The sizing table scales the trees, footer and precharge devices with
        the output stage, and the inverter and NOR of hs_1 are sized for
        ff_n40C.
-     - Not built yet. The margin bench at every drive
-       (``library:bench:margin``) and the further corners of ``make corners``
-       (``library:corner:ff_125C``, ``library:corner:ff_n40C``,
-       ``library:corner:ss_n40C``).
+     - Partly built. The margin benches of fa_1 against hs_1
+       (benches/margin_input.sp and benches/margin_enable.sp) at tt_027C and
+       ss_125C. The other drives and the further corners of ``make corners``
+       are not run (``library:bench:margin``, ``library:corner:ff_125C``,
+       ``library:corner:ff_n40C``, ``library:corner:ss_n40C``).
    * - 4
      - A 0.36 um nfet can be neither drawn, matched nor simulated. gencell
        raises W to its minimum of 0.42 um with only a message, so CDL and
@@ -156,9 +160,9 @@ Findings
        and the data inputs to be the spacer while RESET is high. A
        transistor-level start-up bench starts every dynamic node at 0 V and
        requires the outputs at the spacer and AO high after reset.
-     - Not built yet. The start-up bench needs a stage of fa_1 with its hs_1
-       (``library:bench:start-up``), and the port rule comes with the block
-       (``library:block:adder``).
+     - Partly built. The start-up bench (benches/start_up.sp) releases a
+       stage of fa_1 and hs_1 from RESET with every dynamic node at 0 V. The
+       port rule comes with the block (``library:block:adder``).
    * - 9
      - With one gencell per transistor and no shared diffusion, fa_1 was
        estimated at about 28 um wide and cmp42_1 at about 56 um. A tap outside
@@ -245,8 +249,8 @@ that rule when it is built.
      - The margin also holds, against the same limit, when valid inputs are
        applied during precharge and EN rising is the common edge, for every
        code and drive.
-     - Not built yet. The rule is carried by
-       ``library:bench:margin_from_enable``.
+     - Built. benches/margin_enable.sp, row margin_enable_edge, every code
+       with each pair watched in turn, at tt_027C and ss_125C.
    * - 13
      - In an empty folder the user calls ``omdcvs::cell fa -drive 2``,
        ``omdcvs::cell cmp42 -drive 1``, ``omdcvs::views omdcvs_fa_2`` and
@@ -294,7 +298,9 @@ that rule when it is built.
      - For each path, the other inputs are high and the last input is low,
        and the pulse goes on that last input. The limit holds on the dynamic
        node as well as on the output.
-     - Not built yet. The rule is carried by ``library:bench:noise``.
+     - Built. benches/noise.sp, rows noise_node and noise_output, with the
+       pulse on the last input of each path and the limit on the node and
+       the output.
    * - 16
      - The two-core column of the architecture, section Build time, already
        sums to 60 min (2, 20, 5, 25 and 8) with no slack, and its
@@ -316,15 +322,16 @@ that rule when it is built.
        and one deck per cell and corner are costed, and ``make test`` is
        timed on two cores, before cmp42_1 is drawn. The 4 by 4 grid and the
        decks per input pin of row 5's fix are recosted with them.
-     - Built. benches/budget/two_core.sh timed ``make test`` of the first
-       group on two cores (409 s at 4a119c0), and ``make budget`` projects
-       the first release from measured times per transient and the counts
-       of every planned cell (reference manual, Build time). With the 10 ps
-       step fa_1 takes about 0.36 s a transient. The 3 by 3 grid with one
-       deck per stage of a cell and corner projects to 2532 s, within the
-       45 min of the plan; the 4 by 4 grid does not fit even with cmp42_1's
-       side states cut to complete codes (2707 s). The block flow is the
-       plan's estimate and the benches are not in the projection.
+     - Partly built. benches/budget/two_core.sh timed ``make test`` of the
+       first group on two cores (405 s at f0f9559), and ``make budget``
+       projects the first release from measured times per transient and the
+       counts of every planned cell (reference manual, Build time). With the
+       10 ps step fa_1 takes about 0.4 s a transient. The 3 by 3 grid with
+       one deck per stage of a cell and corner projects to 2814 s, over the
+       45 min of the plan, and to 2273 s with cmp42_1's side states cut to
+       complete codes, which must come with cmp42_1
+       (``library:timing:cmp42_side_states``). The 4 by 4 grid does not fit
+       even with the cut (3024 s). The block flow is the plan's estimate.
 
 Found while placing the nwell edge
 ----------------------------------
@@ -384,10 +391,11 @@ and will move once the cells are drawn and extracted.
        corners.
      - The keeper bench sets the keeper's L at all five corners, and no L
        between 0.4 um and 0.6 um is used.
-     - Not built yet. The keeper bench at tt_027C and ss_125C in CI
-       (``library:bench:keeper``), and at the further corners in
-       ``make corners`` (``library:corner:ff_125C``,
-       ``library:corner:ff_n40C``, ``library:corner:ss_n40C``).
+     - Partly built. benches/keeper.sp, row keeper_node, every path of fa_1
+       at tt_027C and ss_125C. hs_1 has no keeper row, and the further
+       corners wait for ``make corners`` (``library:bench:keeper``,
+       ``library:corner:ff_125C``, ``library:corner:ff_n40C``,
+       ``library:corner:ss_n40C``).
    * - 19
      - The ratio of hs_1's delay to fa_1's was lowest at the ff corners
        (1.21 at ff_125C and ff_n40C) and highest at ss_125C (1.44), against
@@ -415,8 +423,10 @@ and will move once the cells are drawn and extracted.
        1.20 against 1.35).
      - Would leave the binding run unchecked if only one run were kept.
      - Both margin runs stay, and the reasoning of row 12 is corrected.
-     - Not built yet. The margin bench, both runs
-       (``library:bench:margin``, ``library:bench:margin_from_enable``).
+     - Built for fa_1 against hs_1. benches/margin_input.sp and
+       benches/margin_enable.sp, rows margin_input_edge and
+       margin_enable_edge. The enable edge binds, with a least ratio of
+       1.37 at tt_027C against 1.43 from the input edge.
 
 Review of the changed plan
 --------------------------
@@ -456,10 +466,10 @@ found. Row 29 was run with the PDK's models before its fix was written.
      - The projection covers the whole ``make test``, the sign-off step is
        measured on the first group, and the transient count is cut next,
        starting with cmp42_1, which takes about 60 % of the transient time.
-     - Built. ``make budget`` projects every step of ``make test``, with
-       the sign-off step scaled from its measured checks, and compares a cut
-       of cmp42_1's side states to complete codes. No cut is needed at
-       3 by 3 (reference manual, Build time).
+     - Partly built. ``make budget`` projects every step of ``make test``,
+       with the sign-off step scaled from its measured checks, and compares
+       a cut of cmp42_1's side states to complete codes, which the last
+       projection needs (``library:timing:cmp42_side_states``).
    * - 24
      - The test of the user's calls makes ``omdcvs::library`` generate every
        cell and view a second time inside CI, which adds about 18 to 36 min.
@@ -516,8 +526,10 @@ found. Row 29 was run with the PDK's models before its fix was written.
      - Breaks the noise requirement, because its row cannot fail.
      - The pulse height is stated from a run in which the node without its
        keeper fails the row and the intact node passes at every corner.
-     - Not built yet. The noise bench and the run that states its height
-       (``library:bench:noise``).
+     - Built. benches/noise.sp with a pulse of 0.75 V, stated from runs of
+       the intact fa_1 and of fa_1 with its keepers off (the layout of the
+       fault keeper_gate_disconnected) at tt_027C and ss_125C (reference
+       manual, Benches).
    * - 29
      - A pfet_01v8_hvt of W = 0.42 um with L between 0.5 um and 0.6 um stops
        ngspice on the ss model's parameter check (Pclm not positive), so
@@ -528,7 +540,8 @@ found. Row 29 was run with the PDK's models before its fix was written.
      - The sizing check's keeper rule (``keeper_l_min`` in
        tcl/sizing.tcl), with the cases table-keeper-short and
        table-keeper-minimum in tests/check.test. The keepers of fa_1 and
-       hs_1 have L = 1.09 um. The keeper bench is not built yet
+       hs_1 have L = 1.09 um. The keeper bench (benches/keeper.sp) runs fa_1
+       at tt_027C and ss_125C, not yet at every corner
        (``library:bench:keeper``).
 
 Found while drawing fa_1 and hs_1

@@ -366,27 +366,27 @@ Build time
 
 The grid and the split of the decks were chosen once, from a projection of the whole ``make test`` of the first release on two cores, which must stay within 45 minutes. ``benches/budget/two_core.sh`` times each step of ``make test`` from a clean build on cores 0 and 1 and writes doc/results/two_core.txt. ``make budget`` then times ngspice decks of inv_1, hs_1 and fa_1 at both corners, each run alone with one thread, and projects every step from those times and from the transient counts that the characteriser's own procedures give for each cell of the plan, into doc/results/budget.txt. The projection is a report and gates nothing, and no build picks its grid from a time that it measures.
 
-.. list-table:: Measured times, median of three trials (doc/results/budget.txt, make budget on 4a119c0)
+.. list-table:: Measured times, median of three trials (doc/results/budget.txt, make budget on f0f9559)
    :header-rows: 1
 
    * - cell
      - loading the models and netlist, tt_027C and ss_125C
      - time per transient, tt_027C and ss_125C
    * - omdcvs_inv_1
-     - 4.74 s and 6.03 s
-     - 0.042 s and 0.035 s
+     - 7.39 s and 6.93 s
+     - 0.040 s and 0.039 s
    * - omdcvs_hs_1
-     - 5.42 s and 4.77 s
-     - 0.105 s and 0.126 s
+     - 7.07 s and 6.61 s
+     - 0.132 s and 0.155 s
    * - omdcvs_fa_1
-     - 4.56 s and 5.59 s
-     - 0.367 s and 0.350 s
+     - 7.43 s and 6.09 s
+     - 0.412 s and 0.483 s
 
-The two-core run of 4a119c0, with decks of 40 transients, took 226 s to build the release, 8 s for the project's checks, 64 s for the tcltest cases and 111 s for ``signoff run``, 409 s in all. The model of the projection gives 192 s for the characterisation of that run, against the 226 s of a step that also draws and extracts the cells.
+The two-core run of f0f9559 (doc/results/two_core.txt) took 190 s to build the release, 9 s for the project's checks, 83 s for the tcltest cases and 123 s for ``signoff run``, 405 s in all, while other simulations ran on the other cores. The same run of 4a119c0, with decks of 40 transients, took 409 s. The model of the projection gives 245 s for the characterisation of the f0f9559 run, against the 190 s of a step that also draws and extracts the cells, so it errs on the slow side.
 
-The cells that are not drawn yet take their transient counts from their functions in the plan, and their time per transient from fa_1 (from inv_1 for inv_4 and buf_2) in proportion to their devices: 44 for fa_2 and fa_4, 34 for ha_1, 88 for cmp42_1, 14 for dbuf_1 and 18 for gbuf_1. Each arc counts as a transient of its own on the grid, which bounds the sweep from above. Drawing, extraction and the drawn checks of ``signoff run`` scale with the devices, abutment with the square of the number of cells, logic and arcs with the characterisation, and the faults with their number, seven against three. The block flow is the plan's estimate of 5 minutes, because nothing of it is measured yet, and the benches of the next issue are not in the projection.
+The cells that are not drawn yet take their transient counts from their functions in the plan, and their time per transient from fa_1 (from inv_1 for inv_4 and buf_2) in proportion to their devices: 44 for fa_2 and fa_4, 34 for ha_1, 88 for cmp42_1, 14 for dbuf_1 and 18 for gbuf_1. Each arc counts as a transient of its own on the grid, which bounds the sweep from above. Drawing, extraction and the drawn checks of ``signoff run`` scale with the devices, abutment with the square of the number of cells, logic and arcs with the characterisation, and the faults with their number, seven against three. The block flow is the plan's estimate of 5 minutes, because nothing of it is measured yet. The benches are in the measured ``signoff run`` of the first group only.
 
-.. list-table:: Projected make test of the first release on two cores, in seconds
+.. list-table:: Projected make test of the first release on two cores, in seconds (make budget on f0f9559)
    :header-rows: 1
 
    * - grid
@@ -397,35 +397,35 @@ The cells that are not drawn yet take their transient counts from their function
    * - 4 by 4
      - 40 transients each
      - all
-     - 2387
-     - 3665
-   * - 4 by 4
-     - one for each stage of a cell and corner
-     - all
-     - 1952
-     - 3150
+     - 3024
+     - 4237
    * - 4 by 4
      - one for each stage of a cell and corner
      - complete codes only
-     - 1578
-     - 2707
+     - 1975
+     - 3024
    * - 3 by 3
      - 40 transients each
      - all
-     - 1722
-     - 2877
+     - 2182
+     - 3263
    * - 3 by 3
      - one for each input pin
      - all
-     - 1826
-     - 3000
+     - 2317
+     - 3420
    * - 3 by 3
      - one for each stage of a cell and corner
      - all
-     - 1429
-     - 2532
+     - 1793
+     - 2814
+   * - 3 by 3
+     - one for each stage of a cell and corner
+     - complete codes only
+     - 1325
+     - 2273
 
-doc/results/budget.txt holds all twelve combinations. The largest grid that stays within 2700 s is 3 by 3, with one deck for each stage of a cell and corner and every side state of cmp42_1, at 2532 s, and tcl/characterise.tcl fixes both. cmp42_1 takes 748 side states a corner, three fifths of all, and restricting them to complete codes (224) would be the next cut. One deck for each stage loads the models least often, but it runs fewer decks side by side, so the build of the release on eight cores took 3 min 29 s against 1 min 39 s with decks of 40 transients.
+doc/results/budget.txt holds all twelve combinations. The largest grid that fits within 2700 s is 3 by 3, with one deck for each stage of a cell and corner, and tcl/characterise.tcl fixes both. The earlier projection, made on 4a119c0 when the machine measured faster (loading 4.6 s to 6.0 s), gave 2532 s for that choice with every side state of cmp42_1. This one gives 2814 s, and fits only when cmp42_1's side states are cut to those in which every other pair holds a valid code, 224 a corner instead of 748. That cut comes with cmp42_1, and signoff/pending carries it. One deck for each stage loads the models least often, but runs fewer decks side by side. Each run in a deck drops its vectors once it has printed its figures, without which a deck of 240 runs of fa_1 took 126 s against 106 s. The build of the release on eight cores took 2 min 9 s.
 
 Hand checks
 ^^^^^^^^^^^
@@ -596,6 +596,128 @@ In the tap, the ties merge the nwell into VPWR and the substrate into VGND, so t
 The filler's figure is the load that it adds between the supplies, through the rails' coupling and the floating nwell and substrate. Its limits are half and twice the extracted value. A short between the rails would draw a current through the whole ramp and read far above the upper limit. No fault of the filler is planted yet.
 
 The figures do not move between the corners, because the extracted netlist holds only capacitors for these cells. Each was compared with a calculation from the extracted netlist. The tap's netlist holds one capacitor of 0.42862 fF between VGND and VPWR, and the bench reports 0.42864 fF. The filler's netlist holds six capacitors among VPWR, VGND and its two floating well nodes. A nodal solution of that network for the two floating nodes gives 0.07702 fF between the rails, and the bench reports 0.07703 fF.
+
+Benches of the dynamic cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches of fa_1 and hs_1 are ngspice decks written by ``tclsh benches/decks.tcl`` from the topology, so that their paths and codes follow the trees, and committed under benches/. ``signoff run`` runs each deck on the extracted netlists at tt_027C and ss_125C. Each deck prints one figure for each path, code or case, and ``tclsh benches/worst.tcl``, run by ``signoff`` after each deck, prints the worst of them under the row's figure. It fails where a figure is missing, printed twice or no number, or where fewer or more cases print than the deck runs. Inputs are driven as 100 ps ramps, and outputs and AO carry the datasheet's reference load of 6 fF.
+
+.. list-table:: Bench rows, from the run of ``signoff run signoff/omdcvs.toml`` in doc/results/signoff.txt
+   :header-rows: 1
+
+   * - row
+     - what the bench does
+     - limit
+     - tt_027C
+     - ss_125C
+   * - codes_wrong_rail, codes_right_rail
+     - fa_1 through all 8 codes in one run, each a precharge and evaluate cycle with A, B and CIN arriving 0.5 ns apart from the top of the trees down; the highest wrong rail over each cycle and the right rail before the inputs return to the spacer
+     - wrong rail at most 0.10 VDD, right rail at least 0.90 VDD
+     - 0.009 and 1.000
+     - 0.015 and 1.000
+   * - keeper_node
+     - each of the 14 paths of fa_1 alone, with EN high and the outputs held at 0 V so that each keeper stays fully on; the node where the path and the keeper balance
+     - at most 0.20 VDD
+     - 0.027
+     - 0.030
+   * - retention_node, retention_sharing
+     - each of the 16 paths of fa_1 and hs_1 evaluates once, precharges, then takes its inputs from the top down but the last, whose gate stays at 0.4 V for 1 ms; the lowest node over the hold, and over the whole disturbance
+     - at least 0.90 VDD
+     - 0.983 and 0.889
+     - 0.946 and 0.861
+   * - hold_output
+     - fa_1 with both codes 111 and 000, and hs_1 watching CIN, evaluate and hold 1 ms with the inputs back at the spacer; the lowest evaluated rail, HB for hs_1
+     - at least 0.90 VDD
+     - 1.000
+     - 1.000
+   * - margin_input_edge
+     - fa_1 and three hs_1 watching A, B and CIN; for each of the 8 codes and each pair arriving last, the delay to AO falling over the delay to the later rising rail of fa_1, both from the last pair's edge
+     - at least 1.15
+     - 1.43
+     - 1.73
+   * - margin_enable_edge
+     - the same cells with every pair valid during precharge and EN rising as the common edge, for each code and watched pair
+     - at least 1.15
+     - 1.37
+     - 1.61
+   * - noise_node, noise_output
+     - each of the 16 paths with its other inputs high, and a pulse of 0.75 V, flat for 500 ps, on its last input with EN high; the lowest node and the highest output
+     - node at least 0.80 VDD, output at most 0.10 VDD
+     - 0.909 and 0.001
+     - 0.862 and 0.002
+   * - start_up_outputs, start_up_ao
+     - a stage of fa_1 and hs_1 with every dynamic node at 0 V, RESET high, EN low and the inputs at the spacer, 3 ns after RESET falls
+     - outputs at most 0.10 VDD, AO at least 0.90 VDD
+     - 0.000 and 1.000
+     - 0.000 and 1.000
+
+The limits have these reasons. A wrong rail below 10 % of VDD and a right rail above 90 % leave the next stage's trees and hs_1 a full noise margin. A keeper that holds a node above 20 % of VDD against a single path would slow or stop the evaluation. The retention and hold rows ask for 90 % of VDD after the longest stall that the pipeline may see, a millisecond. The margin of 1.15 is the plan's, so that hs_1 never acknowledges before the logic it guards has evaluated. The noise row's 80 % on the node keeps the output inverter well below its switching point, and its 10 % on the output is the codes row's limit.
+
+The retention bench reads the node over two windows. Over the hold, from 0.5 ns after the last input on, the keeper holds every node above 0.946 of VDD. Over the whole disturbance, when the upper inputs of a path rise, the node shares its charge with the tree's inner nets, which the first evaluation left at 0 V, and falls to 0.861 of VDD at ss_125C (NSN, path A_N & B_N & CIN_N) for about a nanosecond before the keeper restores it. That fails retention_sharing, which signoff/pending lists. The codes row shows the same sharing leaving the wrong rail below 0.015 of VDD.
+
+hs_1 has no keeper row, because its keeper's gate is its inner net HB, which a bench cannot hold at 0 V from outside the cell.
+
+The noise pulse was chosen from runs of the noise bench on the intact fa_1 and on fa_1 with every keeper's gate tied to VPWR, the layout of the fault keeper_gate_disconnected. The pulse of 0.75 V is the one at which the node without its keeper fails the row and the intact node passes at both corners of CI. The ff corners were not run.
+
+.. list-table:: Lowest node of the noise bench against the pulse height (runs of ``signoff sim signoff/omdcvs.toml noise``)
+   :header-rows: 1
+
+   * - pulse
+     - intact, tt_027C
+     - intact, ss_125C
+     - keepers off, tt_027C
+     - keepers off, ss_125C
+   * - 0.6 V
+     - 0.939
+     - 0.918
+     - 0.867
+     - 0.846
+   * - 0.7 V
+     - 0.939
+     - 0.915
+     - 0.786
+     - 0.753
+   * - 0.75 V
+     - 0.909
+     - 0.862
+     - 0.688
+     - 0.658
+   * - 0.8 V
+     - 0.838
+     - 0.780
+     - 0.557
+     - 0.545
+   * - 1.0 V
+     - 0.000
+     - 0.000
+     - -0.002
+     - 0.000
+
+The faults keeper_gate_disconnected and hs_completion_tree_shortened are caught. With every keeper of fa_1 off, retention_node read -0.005 of VDD at ss_125C and -0.0003 at tt_027C, the node fully discharged. With hs_1's completion tree cut to I and I_N over the footer, the margin fell to 1.01 from the input edge and 0.98 from the enable edge at tt_027C.
+
+Hand checks of the benches
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each kind of bench figure was compared once with a second simulation, each deck under benches/hand and run with ``ngspice -b`` from the project's root after ``make hand``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - second simulation
+   * - keeper: NS against the path A & B & CIN, tt_027C
+     - 0.0269 of VDD
+     - 0.0270 of VDD, the DC point of the schematic (benches/hand/keeper.sp)
+   * - margin from the input edge, tt_027C and ss_125C
+     - least ratio over every case 1.43 and 1.73
+     - 1.42 and 1.69, hs_1's I to AO delay over fa_1's slowest CIN to SUM delay in the Liberty tables at 0.1 ns and 6 fF
+   * - retention: NS with A and B_N open and CIN_N at 0.4 V, ss_125C
+     - lowest node 0.863 of VDD over the disturbance
+     - 0.853 on the schematic with the extracted wiring of NS, SX0 and SC0 added as capacitors to ground (benches/hand/retention.sp), and 0.892 without them
+   * - noise: NS with A and B_N high and the pulse on CIN_N, tt_027C
+     - lowest node 0.921 of VDD
+     - 0.897 on the schematic, whose node is lighter by its missing wiring (benches/hand/noise.sp)
 
 Results
 -------

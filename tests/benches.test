@@ -1,0 +1,74 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::auto_path [linsert $::auto_path 0 [file join $root tcl]]
+package require omdcvs
+source [file join $root benches decks.tcl]
+set cases [file join $root tests cases worst]
+
+proc worst {case args} {
+    global root cases
+    set code [catch {exec env SIGNOFF_DIR=[file join $cases $case] tclsh [file join $root benches worst.tcl] {*}$args 2>@1} output]
+    return [list $code [lindex [split $output \n] 0]]
+}
+
+test worst-1.1 {the greatest and least figures are picked, in either order} -body {
+    list [worst good wrong=max:2:c*_wrong_* right=min:2:c*_right_*] \
+        [worst reversed wrong=max:2:c*_wrong_* right=min:2:c*_right_*]
+} -result {{0 {wrong = 4.500000e-02}} {0 {wrong = 4.500000e-02}}}
+
+test worst-1.2 {the least is printed after the greatest} -body {
+    exec env SIGNOFF_DIR=[file join $cases reversed] tclsh [file join $root benches worst.tcl] wrong=max:2:c*_wrong_* right=min:2:c*_right_*
+} -result "wrong = 4.500000e-02\nright = 9.700000e-01"
+
+test worst-1.3 {a figure that is no number fails} -body {
+    worst garbled wrong=max:2:c*_wrong_*
+} -result {1 {c1_wrong_sum is "failed", not a number}}
+
+test worst-1.4 {a figure printed twice fails} -body {
+    worst twice right=min:2:c*_right_*
+} -match glob -result {1 {*twice/run.log: c0_right_sum is printed twice}}
+
+test worst-1.5 {fewer figures than expected fail} -body {
+    worst short right=min:2:c*_right_*
+} -result {1 {right: 1 figures match c*_right_*, where 2 are expected}}
+
+test worst-1.6 {more figures than expected fail} -body {
+    worst good right=min:1:c*_right_*
+} -result {1 {right: 2 figures match c*_right_*, where 1 are expected}}
+
+test worst-1.7 {a garbled rule fails} -body {
+    worst good wrong=largest:2:c*_wrong_*
+} -result {1 {"wrong=largest:2:c*_wrong_*" is no NAME=max|min:COUNT:PATTERN}}
+
+test worst-1.8 {a run without its log fails} -body {
+    worst nokit wrong=max:2:c*_wrong_*
+} -match glob -result {1 {couldn't open "*nokit/run.log": no such file or directory}}
+
+test worst-1.9 {no rule fails} -body {
+    worst good
+} -result {1 {no rule given}}
+
+test decks-1.1 {every committed bench deck is the one that benches/decks.tcl writes} -body {
+    lmap bench {codes keeper retention hold margin_input margin_enable start_up noise} {
+        set lines [split [decks::$bench] \n]
+        set expected [join [linsert $lines 1 "* written by tclsh benches/decks.tcl"] \n]
+        expr {[omdcvs::read_file [file join $root benches $bench.sp]] eq $expected ? [continue] : $bench}
+    }
+} -result {}
+
+test decks-2.1 {a path's inputs run from the node down, past always-on devices} -body {
+    list [decks::path_order fa NS {A B CIN}] [decks::path_order fa NC {B CIN}] [decks::path_order fa NCN {A_N CIN_N}] \
+        [decks::path_order hs NH {I_N}]
+} -result {{A B CIN} {B CIN} {A_N CIN_N} I_N}
+
+test decks-2.2 {a term that no path of the tree carries stops} -body {
+    decks::path_order fa NS {A_N B_N CIN_N}
+} -returnCodes error -result {fa: no evaluate device continues the path A_N & B_N & CIN_N from SC1}
+
+test decks-2.3 {the terms of a rail's function} -body {
+    decks::terms {(A & B) | (A & CIN) | (B & CIN)}
+} -result {{A B} {A CIN} {B CIN}}
+
+cleanupTests
