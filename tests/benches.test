@@ -7,9 +7,23 @@ package require omdcvs
 source [file join $root benches decks.tcl]
 set cases [file join $root tests cases worst]
 
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] omdcvs-benches-test-[pid]]
+
+# A run folder as signoff leaves it, with the case as its run.log.
+proc run_folder {case} {
+    global cases scratch
+    set folder [file join $scratch $case]
+    file delete -force $folder
+    file mkdir $folder
+    if {[file exists [file join $cases $case.txt]]} {
+        file copy [file join $cases $case.txt] [file join $folder run.log]
+    }
+    return $folder
+}
+
 proc worst {case args} {
-    global root cases
-    set code [catch {exec env SIGNOFF_DIR=[file join $cases $case] tclsh [file join $root benches worst.tcl] {*}$args 2>@1} output]
+    global root
+    set code [catch {exec env SIGNOFF_DIR=[run_folder $case] tclsh [file join $root benches worst.tcl] {*}$args 2>@1} output]
     return [list $code [lindex [split $output \n] 0]]
 }
 
@@ -19,7 +33,7 @@ test worst-1.1 {the greatest and least figures are picked, in either order} -bod
 } -result {{0 {wrong = 4.500000e-02}} {0 {wrong = 4.500000e-02}}}
 
 test worst-1.2 {the least is printed after the greatest} -body {
-    exec env SIGNOFF_DIR=[file join $cases reversed] tclsh [file join $root benches worst.tcl] wrong=max:2:c*_wrong_* right=min:2:c*_right_*
+    exec env SIGNOFF_DIR=[run_folder reversed] tclsh [file join $root benches worst.tcl] wrong=max:2:c*_wrong_* right=min:2:c*_right_*
 } -result "wrong = 4.500000e-02\nright = 9.700000e-01"
 
 test worst-1.3 {a figure that is no number fails} -body {
@@ -71,4 +85,5 @@ test decks-2.3 {the terms of a rail's function} -body {
     decks::terms {(A & B) | (A & CIN) | (B & CIN)}
 } -result {{A B} {A CIN} {B CIN}}
 
+file delete -force $scratch
 cleanupTests
