@@ -722,4 +722,4 @@ Each kind of bench figure was compared once with a second simulation, each deck 
 Results
 -------
 
-doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run lock, drc, abutment, lvs, pex, lef, original, liberty, arcs, rebuilt, spec and faults passed for the five cells. The logic, liberty and arcs checks passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners, and the fault fa_rails_swapped was caught by the logic check. The routed check is open, because no block exists yet, and signoff/pending lists it.
+doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults passed for the five cells. The logic, liberty and arcs checks passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners. Every spec row passed at both corners but retention_sharing, and all five faults were caught: fa_rails_swapped by the logic check, the two tap faults by the tap's row, keeper_gate_disconnected by the retention row and hs_completion_tree_shortened by the margin row from the input edge. The routed check is open, because no block exists yet. Both open items are listed in signoff/pending.
