@@ -36,6 +36,10 @@ test worst-1.2 {the least is printed after the greatest} -body {
     exec env SIGNOFF_DIR=[run_folder reversed] tclsh [file join $root benches worst.tcl] wrong=max:2:c*_wrong_* right=min:2:c*_right_*
 } -result "wrong = 4.500000e-02\nright = 9.700000e-01"
 
+test worst-1.10 {a worst just past a limit of 0.1 is printed as read, not rounded} -body {
+    worst limit wrong=max:2:c*_wrong_*
+} -result {0 {wrong = 1.001e-01}}
+
 test worst-1.3 {a figure that is no number fails} -body {
     worst garbled wrong=max:2:c*_wrong_*
 } -result {1 {c1_wrong_sum is "failed", not a number}}
