@@ -22,7 +22,7 @@ define magic_run
 		| $(MAGIC) >$(2).log 2>&1 || { tail -n 5 $(2).log; exit 1; }
 endef
 
-.PHONY: all cells views test unit check signoff pending results sizing hand budget install release clean
+.PHONY: all cells views block test unit check signoff pending results sizing hand budget install release clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CELLS:%=build/checks/%.layers)
 
@@ -50,6 +50,21 @@ build/checks/%.layers: $(RELEASE)/calls.log tcl/layers.py
 build/checks/%.ok: build/checks/%.layers $(SOURCES)
 	tclsh tcl/check.tcl $* build/checks/$*.layers $(RELEASE)
 	@touch $@
+
+# the routed block, placed and routed by OpenROAD, and its GDS from Magic
+BLOCK := build/block
+
+block: $(BLOCK)/omdcvs_adder4.gds
+
+$(BLOCK)/omdcvs_adder4.odb: block/omdcvs_adder4.v block/flow.tcl $(RELEASE)/calls.log
+	@mkdir -p $(BLOCK)
+	cp block/omdcvs_adder4.v $(BLOCK)/
+	RELEASE=$(RELEASE)/lib OUT=$(BLOCK) PDK_ROOT=$(PDK_ROOT) openroad -exit -no_init block/flow.tcl >$(BLOCK)/flow.log 2>&1 \
+		|| { tail -n 5 $(BLOCK)/flow.log; exit 1; }
+
+$(BLOCK)/omdcvs_adder4.gds: $(BLOCK)/omdcvs_adder4.odb block/gds.tcl
+	printf '%s\n' 'if {[catch {source block/gds.tcl} message]} {puts stderr "ERROR: $$message"; exit 1}' 'quit -noprompt' \
+		| RELEASE=$(RELEASE) OUT=$(BLOCK) $(MAGIC) >$(BLOCK)/gds.log 2>&1 || { tail -n 5 $(BLOCK)/gds.log; exit 1; }
 
 # the extracted netlists of the hand checks
 hand: $(RELEASE)/calls.log
@@ -83,10 +98,10 @@ sizing:
 
 check: $(CHECKS)
 
-signoff: views
+signoff: views block
 	$(SIGNOFF) run signoff/omdcvs.toml
 
-results: views
+results: views block
 	@mkdir -p doc/results
 	{ echo "# written by make results from signoff run signoff/omdcvs.toml -v"; $(SIGNOFF) run signoff/omdcvs.toml -v; } >doc/results/signoff.txt.tmp
 	mv doc/results/signoff.txt.tmp doc/results/signoff.txt
@@ -98,6 +113,7 @@ pending:
 test:
 	$(MAKE) views
 	$(MAKE) check
+	$(MAKE) block
 	$(MAKE) unit
 	$(MAKE) signoff
 	$(MAKE) pending

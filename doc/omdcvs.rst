@@ -719,7 +719,32 @@ Each kind of bench figure was compared once with a second simulation, each deck 
      - lowest node 0.921 of VDD
      - 0.897 on the schematic, whose node is lighter by its missing wiring (benches/hand/noise.sp)
 
+Routed block
+------------
+
+block/omdcvs_adder4.v is a pipelined dual-rail ripple adder of four stages, written by ``tclsh block/generate.tcl block/omdcvs_adder4.v`` from the first group of cells. Stage k adds bit k of A and B to the carry of stage k-1, or to CIN for stage 0, with one fa_1. Its hs_1 watches the carry pair, which arrives last. AO of stage k+1, through two inv_1, is EN of stage k, ACK is EN of the last stage, and AO of stage 0 is the port AO. The reset tree is a chain of inv_1 pairs, so RESET falls at stage 0 first and one pair of inverters later at each stage after it.
+
+``make block`` places and routes the netlist with OpenROAD (block/flow.tcl), reading the PDK's technology LEF (sky130_fd_sc_hd__nom.tlef), the release's site LEF, cell LEF, tracks file and tt_027C Liberty. It makes the floorplan on omdcvs_site at 35 % utilisation, places omdcvs_tap every 14 um, builds the power grid on the met1 rails with met4 straps and pins, places, routes the signals on met1 to met4, and fills the rows with omdcvs_fill. Magic then reads the DEF over the cells' layouts and writes the GDS (block/gds.tcl). No step of the flow takes a seed, and two runs wrote the same DEF. Signals do not route on li1, because a route on li1 across a row boundary shorted to the li1 rails of the fillers that OpenROAD places after routing, which the routed check of ``signoff`` found as a short of two reset nets to the supplies.
+
+.. list-table:: The block, from make block
+   :header-rows: 1
+
+   * - item
+     - value
+   * - cells
+     - 4 omdcvs_fa_1, 4 omdcvs_hs_1, 14 omdcvs_inv_1, 16 omdcvs_tap, 465 omdcvs_fill
+   * - die
+     - 53.0 um by 53.0 um
+   * - area of the cells other than fill, and utilisation of the core
+     - 732 um², 46 %
+   * - detailed routing violations
+     - 0
+   * - run time of make block
+     - 40 s on one core
+
+``signoff run`` judges the block's DRC, LVS and taps under its routed check, which passes. The port table of the block and its simulation at the port limits are not built yet, and signoff/pending lists them.
+
 Results
 -------
 
-doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults passed for the five cells. The logic, liberty and arcs checks passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners. Every spec row passed at both corners but retention_sharing, and all five faults were caught: fa_rails_swapped by the logic check, the two tap faults by the tap's row, keeper_gate_disconnected by the retention row and hs_completion_tree_shortened by the margin row from the input edge. The routed check is open, because no block exists yet. Both open items are listed in signoff/pending.
+doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results``. In that run lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults passed for the five cells. The logic, liberty and arcs checks passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners. Every spec row passed at both corners but retention_sharing, and all five faults were caught: fa_rails_swapped by the logic check, the two tap faults by the tap's row, keeper_gate_disconnected by the retention row and hs_completion_tree_shortened by the margin row from the input edge. The routed check passed for the block of the first group. The open item, retention_sharing, is listed in signoff/pending.
