@@ -2,7 +2,10 @@ package require omdcvs
 
 # A pipelined dual-rail ripple adder of the first group of cells. Stage k
 # adds bit k of A and B to the carry of stage k-1 (CIN for stage 0) with
-# one fa_1, and its hs_1 watches the carry pair, which arrives last. AO of
+# one fa_1. Its hs_1 watches the sum of stage k-1, which arrives last
+# (CIN for stage 0). A carry can rise on two of its three inputs, before
+# the stage's own sum, so a hs_1 that watched it would precharge the stage
+# before its sum was valid. AO of
 # stage k+1, through two inv_1, is EN of stage k, and ACK is EN of the
 # last stage. The reset tree is a chain of inv_1 pairs, so RESET falls at
 # stage 0 first and one pair later at each stage after it.
@@ -45,10 +48,12 @@ proc adder {bits} {
         set cout [expr {$k == $bits - 1 ? "COUT" : "carry[expr {$k + 1}]"}]
         set cout_n [expr {$k == $bits - 1 ? "COUT_N" : "carry_n[expr {$k + 1}]"}]
         set enable [dict get $en $k]
+        set watch [expr {$k == 0 ? "CIN" : "S[expr {$k - 1}]"}]
+        set watch_n [expr {$k == 0 ? "CIN_N" : "S[expr {$k - 1}]_N"}]
         lappend lines "    // stage $k" \
             "    omdcvs_fa_1 fa$k (.A(A$k), .A_N(A${k}_N), .B(B$k), .B_N(B${k}_N), .CIN($carry), .CIN_N($carry_n), .EN($enable)," \
             "        .SUM(S$k), .SUM_N(S${k}_N), .COUT($cout), .COUT_N($cout_n));" \
-            "    omdcvs_hs_1 hs$k (.I($carry), .I_N($carry_n), .EN($enable), .RESET(reset$k), .AO([dict get $ao $k]));"
+            "    omdcvs_hs_1 hs$k (.I($watch), .I_N($watch_n), .EN($enable), .RESET(reset$k), .AO([dict get $ao $k]));"
         if {$k < $bits - 1} {
             set next [expr {$k + 1}]
             lappend lines "    omdcvs_inv_1 ao_inv$next (.A(ao$next), .Y(ao_n$next));" \

@@ -50,7 +50,7 @@ module omdcvs_adder4 (CIN, CIN_N, ACK, RESET, A0, A0_N, B0, B0_N, A1, A1_N, B1, 
     // stage 1
     omdcvs_fa_1 fa1 (.A(A1), .A_N(A1_N), .B(B1), .B_N(B1_N), .CIN(carry1), .CIN_N(carry_n1), .EN(en1),
         .SUM(S1), .SUM_N(S1_N), .COUT(carry2), .COUT_N(carry_n2));
-    omdcvs_hs_1 hs1 (.I(carry1), .I_N(carry_n1), .EN(en1), .RESET(reset1), .AO(ao1));
+    omdcvs_hs_1 hs1 (.I(S0), .I_N(S0_N), .EN(en1), .RESET(reset1), .AO(ao1));
     omdcvs_inv_1 ao_inv2 (.A(ao2), .Y(ao_n2));
     omdcvs_inv_1 en_inv1 (.A(ao_n2), .Y(en1));
     omdcvs_inv_1 reset_inv1 (.A(reset0), .Y(reset_n1));
@@ -59,7 +59,7 @@ module omdcvs_adder4 (CIN, CIN_N, ACK, RESET, A0, A0_N, B0, B0_N, A1, A1_N, B1, 
     // stage 2
     omdcvs_fa_1 fa2 (.A(A2), .A_N(A2_N), .B(B2), .B_N(B2_N), .CIN(carry2), .CIN_N(carry_n2), .EN(en2),
         .SUM(S2), .SUM_N(S2_N), .COUT(carry3), .COUT_N(carry_n3));
-    omdcvs_hs_1 hs2 (.I(carry2), .I_N(carry_n2), .EN(en2), .RESET(reset2), .AO(ao2));
+    omdcvs_hs_1 hs2 (.I(S1), .I_N(S1_N), .EN(en2), .RESET(reset2), .AO(ao2));
     omdcvs_inv_1 ao_inv3 (.A(ao3), .Y(ao_n3));
     omdcvs_inv_1 en_inv2 (.A(ao_n3), .Y(en2));
     omdcvs_inv_1 reset_inv2 (.A(reset1), .Y(reset_n2));
@@ -68,7 +68,7 @@ module omdcvs_adder4 (CIN, CIN_N, ACK, RESET, A0, A0_N, B0, B0_N, A1, A1_N, B1, 
     // stage 3
     omdcvs_fa_1 fa3 (.A(A3), .A_N(A3_N), .B(B3), .B_N(B3_N), .CIN(carry3), .CIN_N(carry_n3), .EN(ACK),
         .SUM(S3), .SUM_N(S3_N), .COUT(COUT), .COUT_N(COUT_N));
-    omdcvs_hs_1 hs3 (.I(carry3), .I_N(carry_n3), .EN(ACK), .RESET(reset3), .AO(ao3));
+    omdcvs_hs_1 hs3 (.I(S2), .I_N(S2_N), .EN(ACK), .RESET(reset3), .AO(ao3));
     omdcvs_inv_1 reset_inv3 (.A(reset2), .Y(reset_n3));
     omdcvs_inv_1 reset_buf3 (.A(reset_n3), .Y(reset3));
 

@@ -234,7 +234,11 @@ that rule when it is built.
        Both are derived over the corners, and the block is simulated at those
        limits.
      - Not built yet. The rule is carried by
-       ``library:block:operand_timing``.
+       ``library:block:operand_timing``. The simulation of the first routed
+       block (block/tb_adder4.v) showed that a block whose later operand
+       bits enter the later stages directly cannot keep such a rule with one
+       acknowledge (reference manual, Routed block;
+       ``library:block:simulation``).
    * - 12
      - When the consumer stalls and the pipeline fills, stage k waits
        precharged with valid inputs, and EN rising starts both its logic and
@@ -503,7 +507,11 @@ found. Row 29 was run with the PDK's models before its fix was written.
        valid and a least low time, and the simulation's consumer
        acknowledges at that limit.
      - Not built yet. The block simulation
-       (``library:block:consumer_timing``).
+       (``library:block:consumer_timing``, ``library:block:simulation``).
+       In the simulation of the first routed block the last hs_1 watches
+       the sum of the stage before, which can be valid as late as the last
+       result, so ACK must wait a whole hs_1 delay (0.47 ns at tt_027C)
+       after the last result rail, not the difference of hs_1 and fa_1.
    * - 27
      - Guarded by hs_1 alone, dbuf_1 must take at most about 1.05 adder
        levels (hs_1 at 1.21 over 1.15). As the first guard level of cmp42_1

@@ -722,7 +722,7 @@ Each kind of bench figure was compared once with a second simulation, each deck 
 Routed block
 ------------
 
-block/omdcvs_adder4.v is a pipelined dual-rail ripple adder of four stages, written by ``tclsh block/generate.tcl block/omdcvs_adder4.v`` from the first group of cells. Stage k adds bit k of A and B to the carry of stage k-1, or to CIN for stage 0, with one fa_1. Its hs_1 watches the carry pair, which arrives last. AO of stage k+1, through two inv_1, is EN of stage k, ACK is EN of the last stage, and AO of stage 0 is the port AO. The reset tree is a chain of inv_1 pairs, so RESET falls at stage 0 first and one pair of inverters later at each stage after it.
+block/omdcvs_adder4.v is a pipelined dual-rail ripple adder of four stages, written by ``tclsh block/generate.tcl block/omdcvs_adder4.v`` from the first group of cells. Stage k adds bit k of A and B to the carry of stage k-1, or to CIN for stage 0, with one fa_1. Its hs_1 watches the sum of stage k-1, or CIN for stage 0, so that a stage is precharged only once the stage before it has its sum. A carry rises on two of its three inputs, before the sum of its stage, and a hs_1 that watched the carry precharged stage 0 before CIN had arrived in the simulation below. AO of stage k+1, through two inv_1, is EN of stage k, ACK is EN of the last stage, and AO of stage 0 is the port AO. The reset tree is a chain of inv_1 pairs, so RESET falls at stage 0 first and one pair of inverters later at each stage after it.
 
 ``make block`` places and routes the netlist with OpenROAD (block/flow.tcl), reading the PDK's technology LEF (sky130_fd_sc_hd__nom.tlef), the release's site LEF, cell LEF, tracks file and tt_027C Liberty. It makes the floorplan on omdcvs_site at 35 % utilisation, places omdcvs_tap every 14 um, builds the power grid on the met1 rails with met4 straps and pins, places, routes the signals on met1 to met4, and fills the rows with omdcvs_fill. Magic then reads the DEF over the cells' layouts and writes the GDS (block/gds.tcl). No step of the flow takes a seed, and two runs wrote the same DEF. Signals do not route on li1, because a route on li1 across a row boundary shorted to the li1 rails of the fillers that OpenROAD places after routing, which the routed check of ``signoff`` found as a short of two reset nets to the supplies.
 
@@ -742,7 +742,9 @@ block/omdcvs_adder4.v is a pipelined dual-rail ripple adder of four stages, writ
    * - run time of make block
      - 40 s on one core
 
-``signoff run`` judges the block's DRC, LVS and taps under its routed check, which passes. The port table of the block and its simulation at the port limits are not built yet, and signoff/pending lists them.
+``signoff run`` judges the block's DRC, LVS and taps under its routed check, which passes.
+
+block/tb_adder4.v simulates the block's netlist in Icarus with the cells' Verilog models and their specify delays. Its producer presents A and B, then CIN, withdraws every operand a stated time after AO falls, and presents the next set once AO is high again, and its consumer records each result bit as its rail rises and drops ACK a stated time after the last result rail of a set. The simulation fails, and tcltest case block-2.1 is a listed miss. When A and B of bit k-1 are equal, the carry into stage k rises without waiting for the carry into stage k-1, so stage k completes, and with it the later stages, before stage 0 has its CIN. Those stages then precharge and enable again. The operands of those stages, which the producer withdraws on AO of stage 0, are still present when they enable again, and the stages deliver their results twice. With a single acknowledge for the producer, every operand must enter the block at stage 0 and travel on through dbuf_1 stages, as in the plan's block, or each stage must give the producer an acknowledge of its own. The port table waits for a block whose simulation passes, and signoff/pending lists it.
 
 Results
 -------

@@ -34,5 +34,18 @@ test block-1.3 {the routed block uses every row cell} -body {
     }
 } -result {}
 
+# the testbench with its defaults, on the cells' Verilog models with
+# their specify delays
+proc simulate {} {
+    global root scratch
+    exec iverilog -g2012 -gspecify -o [file join $scratch tb.vvp] [file join $root block tb_adder4.v] \
+        [file join $root lib verilog omdcvs.v] [file join $root block omdcvs_adder4.v]
+    return [lindex [split [exec vvp -n [file join $scratch tb.vvp]] \n] 0]
+}
+
+test block-2.1 {sixteen operand sets pass through the block from reset, each sum delivered once and right} -constraints listedMiss -body {
+    simulate
+} -result {PASS 16 sets}
+
 file delete -force $scratch
 cleanupTests
