@@ -532,10 +532,12 @@ Build
      - the release in build/release/lib, built by the calls of examples/library.tcl in the emptied folder build/release, which also holds the cells, their views and calls.log
    * - ``make cells``
      - the layouts and CDL alone, drawn again into build/release, which a planted fault uses
+   * - ``make block``
+     - the routed block in build/block: its netlist, the OpenROAD database, DEF and log, and the GDS that Magic writes
    * - ``make check``
      - the project's template, pin-grid and sizing checks on every built cell
    * - ``make test``
-     - views, checks, tcltest cases, ``signoff run`` and the pending list
+     - views, checks, the block, tcltest cases, ``signoff run`` and the pending list
    * - ``make release``
      - copies build/release/lib, without its GDS, into the committed lib/
    * - ``make hand``
@@ -726,7 +728,7 @@ block/omdcvs_adder4.v is a pipelined dual-rail ripple adder of four stages, writ
 
 ``make block`` places and routes the netlist with OpenROAD (block/flow.tcl), reading the PDK's technology LEF (sky130_fd_sc_hd__nom.tlef), the release's site LEF, cell LEF, tracks file and tt_027C Liberty. It makes the floorplan on omdcvs_site at 35 % utilisation, places omdcvs_tap every 14 um, builds the power grid on the met1 rails with met4 straps and pins, places, routes the signals on met1 to met4, and fills the rows with omdcvs_fill. Magic then reads the DEF over the cells' layouts and writes the GDS (block/gds.tcl). No step of the flow takes a seed, and two runs wrote the same DEF. Signals do not route on li1, because a route on li1 across a row boundary shorted to the li1 rails of the fillers that OpenROAD places after routing, which the routed check of ``signoff`` found as a short of two reset nets to the supplies.
 
-.. list-table:: The block, from make block
+.. list-table:: The block, from make block on 56ced28
    :header-rows: 1
 
    * - item
