@@ -534,10 +534,11 @@ found. Row 29 was run with the PDK's models before its fix was written.
      - Breaks the noise requirement, because its row cannot fail.
      - The pulse height is stated from a run in which the node without its
        keeper fails the row and the intact node passes at every corner.
-     - Built. benches/noise.sp with a pulse of 0.75 V, stated from runs of
-       the intact fa_1 and of fa_1 with its keepers off (the layout of the
-       fault keeper_gate_disconnected) at tt_027C and ss_125C (reference
-       manual, Benches).
+     - Partly built. benches/noise.sp with a pulse of 0.75 V, stated from
+       runs of the intact fa_1 and of fa_1 with its keepers off (the layout
+       of the fault keeper_gate_disconnected) at tt_027C and ss_125C. At the
+       further corners no height separates the two
+       (``library:bench:noise_height``, reference manual, Benches).
    * - 29
      - A pfet_01v8_hvt of W = 0.42 um with L between 0.5 um and 0.6 um stops
        ngspice on the ss model's parameter check (Pclm not positive), so

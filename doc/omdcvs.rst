@@ -659,7 +659,7 @@ The retention bench reads the node over two windows. Over the hold, from 0.5 ns 
 
 hs_1 has no keeper row, because its keeper's gate is its inner net HB, which a bench cannot hold at 0 V from outside the cell.
 
-The noise pulse was chosen from runs of the noise bench on the intact fa_1 and on fa_1 with every keeper's gate tied to VPWR, the layout of the fault keeper_gate_disconnected. The pulse of 0.75 V is the one at which the node without its keeper fails the row and the intact node passes at both corners of CI. The ff corners were not run.
+The noise pulse was chosen from runs of the noise bench on the intact fa_1 and on fa_1 with every keeper's gate tied to VPWR, the layout of the fault keeper_gate_disconnected. The pulse of 0.75 V is the one at which the node without its keeper fails the row and the intact node passes at both corners of CI.
 
 .. list-table:: Lowest node of the noise bench against the pulse height (runs of ``signoff sim signoff/omdcvs.toml noise``)
    :header-rows: 1
@@ -694,6 +694,47 @@ The noise pulse was chosen from runs of the noise bench on the intact fa_1 and o
      - 0.000
      - -0.002
      - 0.000
+
+The further corners of the plan are not in signoff's configuration, so ``tclsh benches/noise_corners.tcl build/extracted`` runs the same deck on the extracted netlists at ff_125C, ff_n40C and ss_n40C, once for the intact cells and once in a copy of the project with the patch of keeper_gate_disconnected applied. No height separates the two at all five corners. The intact node fails at ff_125C above about 0.73 V, and the node without its keepers passes at ss_n40C below about 0.81 V, so the row at 0.75 V, stated from tt_027C and ss_125C, does not hold at ff_125C and cannot tell a missing keeper at ss_n40C. signoff/pending lists this, and a stronger keeper is the likely remedy.
+
+.. list-table:: Lowest node of the noise bench at the further corners (benches/noise_corners.tcl)
+   :header-rows: 1
+
+   * - pulse
+     - intact, ff_125C
+     - intact, ff_n40C
+     - intact, ss_n40C
+     - keepers off, ff_125C
+     - keepers off, ff_n40C
+     - keepers off, ss_n40C
+   * - 0.70 V
+     - 0.868
+     - 0.964
+     - 0.932
+     - 0.603
+     - 0.802
+     - 0.900
+   * - 0.75 V
+     - 0.787
+     - 0.932
+     - 0.932
+     - 0.508
+     - 0.692
+     - 0.871
+   * - 0.80 V
+     - 0.670
+     - 0.863
+     - 0.927
+     - 0.000
+     - 0.548
+     - 0.804
+   * - 0.85 V
+     - 0.508
+     - 0.739
+     - 0.856
+     - 0.000
+     - 0.000
+     - 0.675
 
 The faults keeper_gate_disconnected and hs_completion_tree_shortened are caught. With every keeper of fa_1 off, retention_node read -0.005 of VDD at ss_125C and -0.0003 at tt_027C, the node fully discharged. With hs_1's completion tree cut to I and I_N over the footer, the margin fell to 1.01 from the input edge and 0.98 from the enable edge at tt_027C.
 
