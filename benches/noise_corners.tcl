@@ -1,7 +1,3 @@
-# tclsh benches/noise_corners.tcl FOLDER from the project's root, after
-# make hand. Runs benches/noise.sp on the extracted netlists in FOLDER at
-# the further corners of the plan, which signoff's configuration does not
-# hold, and prints the lowest node and highest output of each.
 set folder [file normalize [lindex $argv 0]]
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set channel [open benches/noise.sp r]
@@ -9,6 +5,7 @@ set body [lrange [split [read $channel] \n] 1 end]
 close $channel
 set body [lsearch -all -inline -not -exact $body .end]
 
+# the further corners of the plan, which signoff's configuration does not hold
 foreach {corner process vdd temp} {ff_125C ff 1.95 125 ff_n40C ff 1.95 -40 ss_n40C ss 1.60 -40} {
     set run [file join [pwd] build noise_corners [file tail $folder].$corner]
     file mkdir $run

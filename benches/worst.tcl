@@ -1,7 +1,4 @@
-# Print the greatest or least of a bench's figures under a name of its
-# own, for signoff's post step: each argument is NAME=max:COUNT:PATTERN or
-# NAME=min:COUNT:PATTERN, and exactly COUNT figures of the run must match
-# PATTERN (ngspice prints names in lower case).
+# ngspice prints every name in lower case
 proc read_log {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -20,6 +17,8 @@ proc read_log {path} {
     return $figures
 }
 
+# Exactly COUNT figures must match, so that a case that printed nothing or
+# twice is never passed over.
 proc pick {figures rule} {
     if {![regexp {^([a-z0-9_]+)=(max|min):([0-9]+):(\S+)$} $rule -> name which count pattern]} {
         error "\"$rule\" is no NAME=max|min:COUNT:PATTERN"

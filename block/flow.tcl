@@ -1,5 +1,3 @@
-# Run by make block from the project's root, with RELEASE the release
-# folder and OUT the block's build folder in the environment.
 set release $::env(RELEASE)
 set out $::env(OUT)
 set pdk $::env(PDK_ROOT)

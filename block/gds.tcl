@@ -1,11 +1,9 @@
-# Run in Magic by make block from the project's root, with RELEASE the
-# cells' folder and OUT the block's build folder in the environment. The
-# cells are loaded from their layouts before the DEF names them, and the
-# PDK's technology LEF gives the vias that the router used.
 set release $::env(RELEASE)
 set out $::env(OUT)
 set pdk $::env(PDK_ROOT)
 
+# The cells are loaded from their layouts before the DEF names them, and
+# the PDK's technology LEF gives the vias that the router used.
 drc off
 addpath $release
 foreach cell {omdcvs_fa_1 omdcvs_hs_1 omdcvs_inv_1 omdcvs_tap omdcvs_fill} {

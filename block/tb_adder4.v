@@ -1,13 +1,10 @@
 `timescale 1ns/1ps
 
-// The producer presents A and B, then CIN SKEW later, withdraws every
-// operand WITHDRAW after AO falls, and presents the next set once AO is
-// high again. The consumer records each result bit as its rail rises, and
-// drops ACK ACK_DELAY after the last result rail of a set, for ACK_LOW.
-// The defaults come from the tt_027C datasheets: EN of stage 0 rises again
-// 1.51 ns after AO falls, hs_1 takes 0.47 ns from its input to AO, and the
-// last stage precharges within 0.52 ns (0.74 ns at ss_125C).
 module tb_adder4;
+
+    // From the tt_027C datasheets, EN of stage 0 rises again 1.51 ns after
+    // AO falls, hs_1 takes 0.47 ns from its input to AO, and the last stage
+    // precharges within 0.52 ns (0.74 ns at ss_125C).
     parameter integer SETS = 16;
     parameter integer SEED = 7;
     parameter real SKEW = 1.0;

@@ -364,7 +364,7 @@ At 20 ps every delay kept within 0.5 ps, but the transitions moved by up to 1.9 
 Build time
 ^^^^^^^^^^
 
-The grid and the split of the decks were chosen once, from a projection of the whole ``make test`` of the first release on two cores, which must stay within 45 minutes. ``benches/budget/two_core.sh`` times each step of ``make test`` from a clean build on cores 0 and 1 and writes doc/results/two_core.txt. ``make budget`` then times ngspice decks of inv_1, hs_1 and fa_1 at both corners, each run alone with one thread, and projects every step from those times and from the transient counts that the characteriser's own procedures give for each cell of the plan, into doc/results/budget.txt. The projection is a report and gates nothing, and no build picks its grid from a time that it measures.
+The grid and the split of the decks were chosen once, from a projection of the whole ``make test`` of the first release on two cores, which must stay within 45 minutes. ``benches/budget/two_core.sh``, run from the project's root on an otherwise idle machine, times each step of ``make test`` from a clean build on cores 0 and 1 and prints the times in the form that ``make budget`` reads, kept in doc/results/two_core.txt. ``make budget`` then times ngspice decks of inv_1, hs_1 and fa_1 at both corners, each run alone with one thread, and projects every step from those times and from the transient counts that the characteriser's own procedures give for each cell of the plan, into doc/results/budget.txt. The projection is a report and gates nothing, and no build picks its grid from a time that it measures.
 
 .. list-table:: Measured times, median of three trials (doc/results/budget.txt, make budget on f0f9559)
    :header-rows: 1

@@ -1,7 +1,4 @@
 #!/bin/sh
-# Run from the project's root on an otherwise idle machine. Each step of
-# make test runs from a clean build on cores 0 and 1, and its time goes to
-# standard output in the form that benches/budget/project.tcl reads.
 set -eu
 make clean >/dev/null
 mkdir -p build
