@@ -29,6 +29,18 @@ proc decks::source {name node events} {
     return "V$name $node 0 PWL([join $points])"
 }
 
+# a source for each input, from its events where it has any
+proc decks::sources {inputs events} {
+    return [lmap input $inputs {
+        source $input [string tolower $input] [expr {[dict exists $events $input] ? [dict get $events $input] : {}}]
+    }]
+}
+
+# the reference load of 6 fF on each net
+proc decks::loads {nets} {
+    return [lmap net $nets {string cat "C$net $net 0 6f"}]
+}
+
 # a level as a fraction of VDD, or in volts where it ends in V
 proc decks::level {value} {
     if {[string index $value 0] eq "\{"} {
@@ -120,9 +132,6 @@ proc decks::codes {} {
     }]
     lappend lines [instance fa {}]
     set events [dict create]
-    foreach input {A A_N B B_N CIN CIN_N EN} {
-        dict set events $input {}
-    }
     for {set code 0} {$code < 8} {incr code} {
         set start [expr {$code * $period}]
         dict lappend events EN [list [expr {$start + 1.0}] 1] [list [expr {$start + 5.0}] 0]
@@ -146,9 +155,7 @@ proc decks::codes {} {
             }
         }
     }
-    foreach input {A A_N B B_N CIN CIN_N EN} {
-        lappend lines [source $input [string tolower $input] [dict get $events $input]]
-    }
+    lappend lines {*}[sources {A A_N B B_N CIN CIN_N EN} $events]
     foreach rail [dict keys $rails] {
         lappend lines "C[string tolower $rail] [string tolower $rail] 0 6f"
     }
@@ -173,9 +180,6 @@ proc decks::keeper {} {
     }]
     lappend lines [instance fa {}]
     set events [dict create]
-    foreach input {A A_N B B_N CIN CIN_N EN} {
-        dict set events $input {}
-    }
     set index 0
     dict for {rail item} [rails fa] {
         set output [string tolower $rail]
@@ -192,9 +196,7 @@ proc decks::keeper {} {
             incr index
         }
     }
-    foreach input {A A_N B B_N CIN CIN_N EN} {
-        lappend lines [source $input [string tolower $input] [dict get $events $input]]
-    }
+    lappend lines {*}[sources {A A_N B B_N CIN CIN_N EN} $events]
     lappend lines ".tran 10p [number [expr {$index * $period}]]n" ".end"
     return [join $lines \n]\n
 }
@@ -214,9 +216,6 @@ proc decks::retention {} {
     lappend lines [instance fa {}] [instance hs {RESET 0 AO ao}]
     set inputs {A A_N B B_N CIN CIN_N I I_N EN}
     set events [dict create]
-    foreach input $inputs {
-        dict set events $input {}
-    }
     set index 0
     foreach {name instance} {fa xfa hs xhs} {
         dict for {rail item} [rails $name] {
@@ -245,9 +244,7 @@ proc decks::retention {} {
             }
         }
     }
-    foreach input $inputs {
-        lappend lines [source $input [string tolower $input] [dict get $events $input]]
-    }
+    lappend lines {*}[sources $inputs $events]
     # a step of at most 1 us over the millisecond holds, with the edges
     # resolved by ngspice's own control at the breakpoints of the sources
     lappend lines ".tran 1n [number [expr {$index * $period}]]n 0 1u" ".end"
@@ -264,13 +261,8 @@ proc decks::hold {} {
         "lowest level over the hold is read."
     }]
     lappend lines [instance fa {}] [instance hs {I cin I_N cin_n RESET 0 AO ao}] "Cao ao 0 6f"
-    foreach output {sum sum_n cout cout_n} {
-        lappend lines "C$output $output 0 6f"
-    }
+    lappend lines {*}[loads {sum sum_n cout cout_n}]
     set events [dict create]
-    foreach input {A A_N B B_N CIN CIN_N EN} {
-        dict set events $input {}
-    }
     set index 0
     foreach code {{A B CIN} {A_N B_N CIN_N}} rails {{sum cout} {sum_n cout_n}} {
         set start [expr {$index * $period}]
@@ -285,9 +277,7 @@ proc decks::hold {} {
         }
         incr index
     }
-    foreach input {A A_N B B_N CIN CIN_N EN} {
-        lappend lines [source $input [string tolower $input] [dict get $events $input]]
-    }
+    lappend lines {*}[sources {A A_N B B_N CIN CIN_N EN} $events]
     lappend lines ".tran 1n [number [expr {$index * $period}]]n 0 1u" ".end"
     return [join $lines \n]\n
 }
@@ -309,13 +299,8 @@ proc decks::margin {edge} {
         set watch [string tolower $pair]
         lappend lines [instance hs [list I $watch I_N ${watch}_n RESET 0 AO ao_$watch] hs_$watch] "Cao_$watch ao_$watch 0 6f"
     }
-    foreach output {sum sum_n cout cout_n} {
-        lappend lines "C$output $output 0 6f"
-    }
+    lappend lines {*}[loads {sum sum_n cout cout_n}]
     set events [dict create]
-    foreach input {A A_N B B_N CIN CIN_N EN} {
-        dict set events $input {}
-    }
     set index 0
     set cases {}
     for {set code 0} {$code < 8} {incr code} {
@@ -369,9 +354,7 @@ proc decks::margin {edge} {
             incr index
         }
     }
-    foreach input {A A_N B B_N CIN CIN_N EN} {
-        lappend lines [source $input [string tolower $input] [dict get $events $input]]
-    }
+    lappend lines {*}[sources {A A_N B B_N CIN CIN_N EN} $events]
     lappend lines ".tran 10p [number [expr {$index * $period}]]n" ".end"
     return [join $lines \n]\n
 }
@@ -392,9 +375,7 @@ proc decks::start_up {} {
         "The outputs must be the spacer and AO high once RESET has fallen."
     }]
     lappend lines [instance fa {}] [instance hs {I cin I_N cin_n RESET reset AO ao}] "Cao ao 0 6f"
-    foreach output {sum sum_n cout cout_n} {
-        lappend lines "C$output $output 0 6f"
-    }
+    lappend lines {*}[loads {sum sum_n cout cout_n}]
     foreach input {a a_n b b_n cin cin_n en} {
         lappend lines "V$input $input 0 0"
     }
@@ -424,14 +405,9 @@ proc decks::noise {} {
         "500 ps in between."
     }]
     lappend lines ".param pulse=$pulse" [instance fa {}] [instance hs {RESET 0 AO ao}] "Cao ao 0 6f"
-    foreach output {sum sum_n cout cout_n} {
-        lappend lines "C$output $output 0 6f"
-    }
+    lappend lines {*}[loads {sum sum_n cout cout_n}]
     set inputs {A A_N B B_N CIN CIN_N I I_N EN}
     set events [dict create]
-    foreach input $inputs {
-        dict set events $input {}
-    }
     set index 0
     foreach {name instance} {fa xfa hs xhs} {
         dict for {rail item} [rails $name] {
@@ -456,9 +432,7 @@ proc decks::noise {} {
             }
         }
     }
-    foreach input $inputs {
-        lappend lines [source $input [string tolower $input] [dict get $events $input]]
-    }
+    lappend lines {*}[sources $inputs $events]
     lappend lines ".tran 10p [number [expr {$index * $period}]]n" ".end"
     return [join $lines \n]\n
 }
