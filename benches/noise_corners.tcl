@@ -14,7 +14,7 @@ foreach {corner process vdd temp} {ff_125C ff 1.95 125 ff_n40C ff 1.95 -40 ss_n4
     set deck [open [file join $run deck.sp] w]
     puts $deck [join $lines \n]
     close $deck
-    exec sh -c {cd "$1" && printf 'set num_threads=1\n' >.spiceinit && ngspice -b deck.sp >run.log 2>&1} sh $run
+    exec sh -c {cd "$1" && printf 'set num_threads=1\nset ngbehavior=hsa\n' >.spiceinit && ngspice -b deck.sp >run.log 2>&1} sh $run
     set result [exec env SIGNOFF_DIR=$run tclsh benches/worst.tcl node=min:16:n*_node_fraction output=max:16:n*_output_fraction]
     puts "$corner: [join [split $result \n] {, }]"
 }

@@ -12,6 +12,9 @@ namespace eval omdcvs::characterise {
     # ngspice runs at once, or as many as the processors when empty
     variable parallel {}
 
+    # .spiceinit of every run
+    variable spice_init "set num_threads=1\nset ngbehavior=hsa\n"
+
     # Timeline of every transient (ns): precharge, side inputs, measured
     # edge. hs_1 at ss_125C takes about a nanosecond from its input to AO,
     # so the measured edge waits two after the side inputs.
@@ -403,9 +406,9 @@ proc omdcvs::characterise::read_figures {text names where} {
 # pipe, and the pool refills as soon as any run ends.
 proc omdcvs::characterise::simulate_all {requests} {
     variable parallel
+    variable spice_init
     variable ended {}
     set size [expr {$parallel eq "" ? [processors] : $parallel}]
-    set init "set num_threads=1\nset ngbehavior=hsa\n"
     set waiting {}
     set index 0
     foreach request $requests {
@@ -424,7 +427,7 @@ proc omdcvs::characterise::simulate_all {requests} {
                 set waiting [lrange $waiting 1 end]
                 set run [file join $folder $name]
                 file mkdir $run
-                omdcvs::write_atomic [file join $run .spiceinit] $init
+                omdcvs::write_atomic [file join $run .spiceinit] $spice_init
                 omdcvs::write_atomic [file join $run deck.sp] $text
                 set channel [open [list |sh -c {cd "$1" && exec ngspice -b deck.sp >deck.log 2>&1} sh $run] r]
                 fconfigure $channel -blocking 0

@@ -263,8 +263,7 @@ proc omdcvs::library {args} {
     # cells not drawn yet
     foreach cellname $cellnames {
         if {![file isfile [file join $from $cellname.mag]] || ![file isfile [file join $from $cellname.cdl]]} {
-            lassign [omdcvs::topology::parse_name $cellname] name drive
-            cell $name {*}[expr {$drive eq "" ? {} : [list -drive $drive]}] -out $from
+            build_cell $cellname $from
         }
     }
 
@@ -316,7 +315,7 @@ proc omdcvs::library {args} {
     return [lsort [dict keys $texts]]
 }
 
-# entry point for make, run in its own Magic process
+# a cell drawn by its full name, for make and omdcvs::library
 proc omdcvs::build_cell {cellname outdir} {
     lassign [omdcvs::topology::parse_name $cellname] name drive
     if {$drive eq ""} {

@@ -393,7 +393,7 @@ proc budget::measure {netlists corners folder counts {trials 3}} {
                 }
                 set run [file join $folder [join $key .].$trial]
                 file mkdir $run
-                omdcvs::write_atomic [file join $run .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+                omdcvs::write_atomic [file join $run .spiceinit] $omdcvs::characterise::spice_init
                 omdcvs::write_atomic [file join $run deck.sp] [lindex $deck 0]
                 dict set running $key [open [list |sh -c {cd "$1" && start=$(date +%s%N) && ngspice -b deck.sp >deck.log 2>&1 &&
                     echo $(( ($(date +%s%N) - start) / 1000000 ))} sh $run] r]
