@@ -22,7 +22,7 @@ define magic_run
 		| $(MAGIC) >$(2).log 2>&1 || { tail -n 5 $(2).log; exit 1; }
 endef
 
-.PHONY: all cells views block test unit check signoff pending results sizing hand budget install release clean
+.PHONY: all cells views block ports test unit check signoff pending results sizing hand budget install release clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CELLS:%=build/checks/%.layers)
 
@@ -65,6 +65,10 @@ $(BLOCK)/omdcvs_adder4.odb: block/omdcvs_adder4.v block/flow.tcl $(RELEASE)/call
 $(BLOCK)/omdcvs_adder4.gds: $(BLOCK)/omdcvs_adder4.odb block/gds.tcl
 	printf '%s\n' 'if {[catch {source block/gds.tcl} message]} {puts stderr "ERROR: $$message"; exit 1}' 'quit -noprompt' \
 		| RELEASE=$(RELEASE) OUT=$(BLOCK) $(MAGIC) >$(BLOCK)/gds.log 2>&1 || { tail -n 5 $(BLOCK)/gds.log; exit 1; }
+
+# the block's port table, from the committed Liberty files
+ports:
+	tclsh block/ports.tcl doc/results/ports.txt 4 lib/omdcvs__tt_027C.lib lib/omdcvs__ss_125C.lib
 
 # the extracted netlists of the hand checks
 hand: $(RELEASE)/calls.log

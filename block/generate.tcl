@@ -1,23 +1,113 @@
 package require omdcvs
 
-# A pipelined dual-rail ripple adder of the first group of cells. Stage k
-# adds bit k of A and B to the carry of stage k-1 (CIN for stage 0) with
-# one fa_1. Its hs_1 watches the sum of stage k-1, which arrives last
-# (CIN for stage 0). A carry can rise on two of its three inputs, before
-# the stage's own sum, so a hs_1 that watched it would precharge the stage
-# before its sum was valid. AO of
-# stage k+1, through two inv_1, is EN of stage k, and ACK is EN of the
-# last stage. The reset tree is a chain of inv_1 pairs, so RESET falls at
-# stage 0 first and one pair later at each stage after it.
-proc adder {bits} {
-    set ports [list CIN CIN_N ACK RESET AO COUT COUT_N]
+# Until dbuf_1 is drawn, an fa_1 with its three inputs on one pair (its SUM
+# is X ^ X ^ X) is the buffer that carries each later operand bit and each
+# finished sum bit one stage on. Every operand then enters at stage 0, and
+# the producer and the consumer each see a single acknowledge.
+namespace eval adder {}
+
+# the two rails of a signal entering a stage; stage 0 reads the operand
+# ports and the stage after the last drives the result ports
+proc adder::rails {bits stage signal} {
+    if {$stage == 0} {
+        if {$signal eq "carry"} {
+            return {CIN CIN_N}
+        }
+        set port [string toupper $signal]
+        return [list $port ${port}_N]
+    }
+    if {$stage == $bits} {
+        set port [expr {$signal eq "carry" ? "COUT" : [string map {sum S} $signal]}]
+        return [list $port ${port}_N]
+    }
+    return [list stage${stage}_$signal stage${stage}_${signal}_n]
+}
+
+# the later operand bits and the finished sums that stage k passes on
+proc adder::carried {bits stage} {
+    set signals {}
+    for {set j 0} {$j < $stage} {incr j} {
+        lappend signals sum$j
+    }
+    for {set j [expr {$stage + 1}]} {$j < $bits} {incr j} {
+        lappend signals a$j b$j
+    }
+    return $signals
+}
+
+proc adder::pins {pairs} {
+    set connections {}
+    foreach {pin net} $pairs {
+        lappend connections ".$pin\($net\)"
+    }
+    return [join $connections {, }]
+}
+
+proc adder::netlist {bits} {
     set inputs [list CIN CIN_N ACK RESET]
     set outputs [list AO COUT COUT_N]
     for {set k 0} {$k < $bits} {incr k} {
         lappend inputs A$k A${k}_N B$k B${k}_N
         lappend outputs S$k S${k}_N
     }
-    set lines [list "module omdcvs_adder$bits ([join [concat $inputs $outputs {VPWR VGND}] {, }]);"]
+    set body {}
+    set wires [dict create]
+
+    for {set k 0} {$k < $bits} {incr k} {
+        set last [expr {$k == $bits - 1}]
+        set next [expr {$k + 1}]
+        lappend body "    // stage $k"
+
+        # Stage 0's hs_1 watches CIN, which the producer presents last.
+        # Every later hs_1 watches sum 0, which depends on CIN and reaches
+        # each stage no sooner than any other pair, because a carry can
+        # rise on two of its three inputs and run ahead of it.
+        lassign [rails $bits $k [expr {$k == 0 ? "carry" : "sum0"}]] watched watched_n
+        set enable [expr {$last ? "ACK" : "en$k"}]
+        set ao [expr {$k == 0 ? "AO" : "ao$k"}]
+        lassign [rails $bits $k a$k] a a_n
+        lassign [rails $bits $k b$k] b b_n
+        lassign [rails $bits $k carry] carry carry_n
+        lassign [rails $bits $next sum$k] sum sum_n
+        lassign [rails $bits $next carry] cout cout_n
+        lappend body "    omdcvs_fa_1 adder$k ([pins [list A $a A_N $a_n B $b B_N $b_n CIN $carry CIN_N $carry_n EN $enable]]," \
+            "        [pins [list SUM $sum SUM_N $sum_n COUT $cout COUT_N $cout_n]]);" \
+            "    omdcvs_hs_1 hs$k ([pins [list I $watched I_N $watched_n EN $enable RESET reset$k AO $ao]]);"
+        foreach net [list $sum $sum_n $cout $cout_n $enable $ao reset$k reset_n$k] {
+            dict set wires $net {}
+        }
+
+        # Every fa_1 has an inv_1 of its own on EN, because one fa_1's EN
+        # alone is near the top of the load grid.
+        set buffers {}
+        foreach signal [carried $bits $k] {
+            lassign [rails $bits $k $signal] x x_n
+            lassign [rails $bits $next $signal] y y_n
+            set buffer_enable [expr {$last ? "ACK" : "en${k}_$signal"}]
+            lappend body "    omdcvs_fa_1 buffer${k}_$signal ([pins [list A $x A_N $x_n B $x B_N $x_n CIN $x CIN_N $x_n EN $buffer_enable]]," \
+                "        [pins [list SUM $y SUM_N $y_n COUT {} COUT_N {}]]);"
+            lappend buffers $buffer_enable
+            foreach net [list $y $y_n $buffer_enable] {
+                dict set wires $net {}
+            }
+        }
+        if {!$last} {
+            lappend body "    omdcvs_inv_1 ao_inv$next ([pins [list A ao$next Y ao_n$next]]);"
+            dict set wires ao_n$next {}
+            foreach net [concat $enable $buffers] {
+                lappend body "    omdcvs_inv_1 [string map {en en_inv} $net] ([pins [list A ao_n$next Y $net]]);"
+            }
+        }
+
+        # The reset chain releases stage 0 first and each later stage one
+        # pair of inverters after the stage before it.
+        set from [expr {$k == 0 ? "RESET" : "reset[expr {$k - 1}]"}]
+        lappend body "    omdcvs_inv_1 reset_inv$k ([pins [list A $from Y reset_n$k]]);" \
+            "    omdcvs_inv_1 reset_buf$k ([pins [list A reset_n$k Y reset$k]]);" ""
+    }
+
+    set ports [concat $inputs $outputs]
+    set lines [list "module omdcvs_adder$bits ([join [concat $ports {VPWR VGND}] {, }]);"]
     foreach port $inputs {
         lappend lines "    input $port;"
     }
@@ -25,47 +115,14 @@ proc adder {bits} {
         lappend lines "    output $port;"
     }
     lappend lines "    inout VPWR;" "    inout VGND;"
-    # the last stage's EN is ACK, and stage 0's AO is the port AO
-    set en [dict create [expr {$bits - 1}] ACK]
-    set ao [dict create 0 AO]
-    for {set k 0} {$k < $bits} {incr k} {
-        set wires [list reset$k reset_n$k]
-        if {$k < $bits - 1} {
-            dict set en $k en$k
-            lappend wires en$k
+    foreach net [dict keys $wires] {
+        if {$net ni $ports} {
+            lappend lines "    wire $net;"
         }
-        if {$k > 0} {
-            dict set ao $k ao$k
-            lappend wires ao$k ao_n$k carry$k carry_n$k
-        }
-        lappend lines "    wire [join $wires {, }];"
     }
-    lappend lines ""
-
-    for {set k 0} {$k < $bits} {incr k} {
-        set carry [expr {$k == 0 ? "CIN" : "carry$k"}]
-        set carry_n [expr {$k == 0 ? "CIN_N" : "carry_n$k"}]
-        set cout [expr {$k == $bits - 1 ? "COUT" : "carry[expr {$k + 1}]"}]
-        set cout_n [expr {$k == $bits - 1 ? "COUT_N" : "carry_n[expr {$k + 1}]"}]
-        set enable [dict get $en $k]
-        set watch [expr {$k == 0 ? "CIN" : "S[expr {$k - 1}]"}]
-        set watch_n [expr {$k == 0 ? "CIN_N" : "S[expr {$k - 1}]_N"}]
-        lappend lines "    // stage $k" \
-            "    omdcvs_fa_1 fa$k (.A(A$k), .A_N(A${k}_N), .B(B$k), .B_N(B${k}_N), .CIN($carry), .CIN_N($carry_n), .EN($enable)," \
-            "        .SUM(S$k), .SUM_N(S${k}_N), .COUT($cout), .COUT_N($cout_n));" \
-            "    omdcvs_hs_1 hs$k (.I($watch), .I_N($watch_n), .EN($enable), .RESET(reset$k), .AO([dict get $ao $k]));"
-        if {$k < $bits - 1} {
-            set next [expr {$k + 1}]
-            lappend lines "    omdcvs_inv_1 ao_inv$next (.A(ao$next), .Y(ao_n$next));" \
-                "    omdcvs_inv_1 en_inv$k (.A(ao_n$next), .Y($enable));"
-        }
-        set from [expr {$k == 0 ? "RESET" : "reset[expr {$k - 1}]"}]
-        lappend lines "    omdcvs_inv_1 reset_inv$k (.A($from), .Y(reset_n$k));" \
-            "    omdcvs_inv_1 reset_buf$k (.A(reset_n$k), .Y(reset$k));" ""
-    }
-    lappend lines "endmodule"
+    lappend lines "" {*}$body "endmodule"
     return [join $lines \n]\n
 }
 
 set bits [expr {[llength $argv] > 1 ? [lindex $argv 1] : 4}]
-omdcvs::write_atomic [lindex $argv 0] "// written by tclsh block/generate.tcl\n[adder $bits]"
+omdcvs::write_atomic [lindex $argv 0] "// written by tclsh block/generate.tcl\n[adder::netlist $bits]"

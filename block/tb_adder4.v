@@ -2,15 +2,16 @@
 
 module tb_adder4;
 
-    // From the tt_027C datasheets, EN of stage 0 rises again 1.51 ns after
-    // AO falls, hs_1 takes 0.47 ns from its input to AO, and the last stage
-    // precharges within 0.52 ns (0.74 ns at ss_125C).
-    parameter integer SETS = 16;
+    // The producer and the consumer work at the limits of the port table,
+    // which the test passes in from doc/results/ports.txt. SKEW spreads
+    // the arrival of the operands before CIN, which comes last.
+    parameter integer SETS = 32;
     parameter integer SEED = 7;
-    parameter real SKEW = 1.0;
-    parameter real WITHDRAW = 1.3;
-    parameter real ACK_DELAY = 0.5;
-    parameter real ACK_LOW = 0.8;
+    parameter real SKEW = 0.5;
+    parameter real WITHDRAW = 0.0;
+    parameter real ACK_DELAY = 0.0;
+    parameter real ACK_LOW = 0.0;
+    parameter real RESET_TIME = 0.0;
     parameter real STALL = 40.0;
 
     reg [3:0] A, A_N, B, B_N;
@@ -25,10 +26,12 @@ module tb_adder4;
         .S2(S[2]), .S2_N(S_N[2]), .S3(S[3]), .S3_N(S_N[3]));
 
     reg [8:0] operands [0:SETS-1];
-    reg [4:0] results [0:SETS-1];
-    integer delivered [0:4];
-    integer seed, n, lane, failures;
+    integer seed, n, pair, step, next, elapsed, received, failures, skew;
+    reg [7:0] applied;
+    integer arrival [0:7];
     real progress;
+    wire [4:0] high = {COUT, S};
+    wire [4:0] low = {COUT_N, S_N};
 
     task fail(input [8*80-1:0] why);
         begin
@@ -37,24 +40,50 @@ module tb_adder4;
         end
     endtask
 
+    task check;
+        begin
+            if (RESET_TIME <= 0.0 || WITHDRAW <= 0.0 || ACK_LOW <= 0.0 || ACK_DELAY < 0.0) begin
+                $display("FAIL the port figures were not given");
+                $finish;
+            end
+        end
+    endtask
+
     // reset, then the producer
     initial begin
+        check;
         seed = SEED;
         failures = 0;
+        received = 0;
+        progress = 0;
+        skew = 1000 * SKEW;
         for (n = 0; n < SETS; n = n + 1)
             operands[n] = $random(seed);
-        for (lane = 0; lane < 5; lane = lane + 1)
-            delivered[lane] = 0;
         {A, A_N, B, B_N, CIN, CIN_N} = 0;
         ACK = 0;
         RESET = 1;
-        #10 RESET = 0;
-        #5 ACK = 1;
+        #(RESET_TIME) RESET = 0;
+        ACK = 1;
         for (n = 0; n < SETS; n = n + 1) begin
             wait (AO === 1'b1);
-            {A, B} = {operands[n][3:0], operands[n][7:4]};
-            {A_N, B_N} = ~{operands[n][3:0], operands[n][7:4]};
-            #(SKEW);
+
+            // one operand pair arrives with CIN, the others at random before it
+            for (pair = 0; pair < 8; pair = pair + 1)
+                arrival[pair] = {$random(seed)} % (skew + 1);
+            arrival[n % 8] = skew;
+            elapsed = 0;
+            applied = 0;
+            for (step = 0; step < 8; step = step + 1) begin
+                next = -1;
+                for (pair = 0; pair < 8; pair = pair + 1)
+                    if (!applied[pair] && (next < 0 || arrival[pair] < arrival[next]))
+                        next = pair;
+                #((arrival[next] - elapsed) / 1000.0);
+                elapsed = arrival[next];
+                applied[next] = 1'b1;
+                present(next);
+            end
+            #((skew - elapsed) / 1000.0);
             {CIN, CIN_N} = {operands[n][8], ~operands[n][8]};
             wait (AO === 1'b0);
             #(WITHDRAW);
@@ -62,31 +91,35 @@ module tb_adder4;
         end
     end
 
-    // results, bit by bit, and the consumer's acknowledge
-    task deliver(input integer index, input value);
+    task present(input integer which);
         begin
-            if (delivered[index] >= SETS)
-                fail("a result delivered twice");
-            else
-                results[delivered[index]][index] = value;
-            delivered[index] = delivered[index] + 1;
-            progress = $realtime;
+            if (which < 4) begin
+                A[which] = operands[n][which];
+                A_N[which] = ~operands[n][which];
+            end else begin
+                B[which - 4] = operands[n][which];
+                B_N[which - 4] = ~operands[n][which];
+            end
         end
     endtask
 
-    always @(posedge S[0]) deliver(0, 1'b1);
-    always @(posedge S_N[0]) deliver(0, 1'b0);
-    always @(posedge S[1]) deliver(1, 1'b1);
-    always @(posedge S_N[1]) deliver(1, 1'b0);
-    always @(posedge S[2]) deliver(2, 1'b1);
-    always @(posedge S_N[2]) deliver(2, 1'b0);
-    always @(posedge S[3]) deliver(3, 1'b1);
-    always @(posedge S_N[3]) deliver(3, 1'b0);
-    always @(posedge COUT) deliver(4, 1'b1);
-    always @(posedge COUT_N) deliver(4, 1'b0);
-
-    always @(delivered[3] or delivered[4]) begin
-        if (delivered[3] == delivered[4] && delivered[3] > 0 && ACK === 1'b1) begin
+    // The consumer takes a result once every pair is valid, drops ACK the
+    // stated time after the last rail, and raises it again the stated time
+    // later. A result that comes again after the set's ACK is the same sum
+    // delivered twice.
+    always @(high or low) begin
+        if (|(high & low))
+            fail("both rails of a result high");
+        if ((high | low) === 5'b11111 && ACK === 1'b1 && !RESET) begin
+            if (received >= SETS)
+                fail("a result delivered after the last set");
+            else if ({COUT, S} !== operands[received][3:0] + operands[received][7:4] + operands[received][8]) begin
+                $display("FAIL set %0d: %0d + %0d + %0d gave %0d", received, operands[received][3:0],
+                    operands[received][7:4], operands[received][8], {COUT, S});
+                failures = failures + 1;
+            end
+            received = received + 1;
+            progress = $realtime;
             #(ACK_DELAY) ACK = 0;
             #(ACK_LOW) ACK = 1;
         end
@@ -94,24 +127,15 @@ module tb_adder4;
 
     // the end: every set delivered once and right, or a stall
     initial begin
-        progress = 0;
         forever begin
             #1;
-            if (delivered[0] == SETS && delivered[1] == SETS && delivered[2] == SETS && delivered[3] == SETS
-                    && delivered[4] == SETS && $realtime > progress + 5) begin
-                for (n = 0; n < SETS; n = n + 1)
-                    if (results[n] !== operands[n][3:0] + operands[n][7:4] + operands[n][8]) begin
-                        $display("FAIL set %0d: %0d + %0d + %0d gave %0d", n, operands[n][3:0], operands[n][7:4],
-                            operands[n][8], results[n]);
-                        failures = failures + 1;
-                    end
+            if (received >= SETS && $realtime > progress + STALL) begin
                 if (failures == 0)
                     $display("PASS %0d sets", SETS);
                 $finish;
             end
-            if ($realtime > progress + STALL && $realtime > 20) begin
-                $display("FAIL stalled with %0d %0d %0d %0d %0d results delivered", delivered[0], delivered[1],
-                    delivered[2], delivered[3], delivered[4]);
+            if (received < SETS && $realtime > progress + STALL && $realtime > RESET_TIME + STALL) begin
+                $display("FAIL stalled after %0d of %0d sets", received, SETS);
                 $finish;
             end
         end

@@ -160,9 +160,12 @@ Findings
        and the data inputs to be the spacer while RESET is high. A
        transistor-level start-up bench starts every dynamic node at 0 V and
        requires the outputs at the spacer and AO high after reset.
-     - Partly built. The start-up bench (benches/start_up.sp) releases a
-       stage of fa_1 and hs_1 from RESET with every dynamic node at 0 V. The
-       port rule comes with the block (``library:block:adder``).
+     - Built for the first block. The start-up bench (benches/start_up.sp)
+       releases a stage of fa_1 and hs_1 from RESET with every dynamic node
+       at 0 V. The block's port table (reference manual, Routed block)
+       requires ACK low and the operands at the spacer while RESET is high,
+       and the block simulation starts from RESET under that rule. The block
+       of the plan takes the same rule (``library:block:adder``).
    * - 9
      - With one gencell per transistor and no shared diffusion, fa_1 was
        estimated at about 28 um wide and cmp42_1 at about 56 um. A tap outside
@@ -233,12 +236,15 @@ that rule when it is built.
        and the longest time from AO falling to all operands at the spacer.
        Both are derived over the corners, and the block is simulated at those
        limits.
-     - Not built yet. The rule is carried by
-       ``library:block:operand_timing``. The simulation of the first routed
-       block (block/tb_adder4.v) showed that a block whose later operand
-       bits enter the later stages directly cannot keep such a rule with one
-       acknowledge (reference manual, Routed block;
-       ``library:block:simulation``).
+     - Built for the first block at tt_027C. Its port table names CIN as
+       the pair that arrives last and gives the withdrawal time at tt_027C
+       and ss_125C. The simulation at the port limits (block/tb_adder4.v,
+       tests block-2.1 and block-2.2) skews the operands with one pair
+       arriving together with CIN, passes with the withdrawal at the table's
+       1.50 ns, and fails 10 ps later. A first version of the block, whose
+       later operand bits entered the later stages directly, could keep no
+       such rule with one acknowledge, so every operand now enters at stage 0.
+       The ff corners are carried by row 25.
    * - 12
      - When the consumer stalls and the pipeline fills, stage k waits
        precharged with valid inputs, and EN rising starts both its logic and
@@ -494,9 +500,11 @@ found. Row 29 was run with the PDK's models before its fix was written.
      - The limit is taken from the ff Liberty that ``make corners`` writes
        and names its corner, and the block simulation also runs with the ff
        delays.
-     - Not built yet. The block simulation in ``make corners``
-       (``library:block:operand_timing``, ``library:corner:ff_125C``,
-       ``library:corner:ff_n40C``).
+     - Not built yet. The port table gives the withdrawal time at tt_027C
+       and ss_125C, and the block simulation runs with the tt_027C delays.
+       The ff figures and the simulation with the ff delays come with
+       ``make corners`` (``library:block:operand_timing``,
+       ``library:corner:ff_125C``, ``library:corner:ff_n40C``).
    * - 26
      - A consumer that lowers ACK as soon as the result is valid precharges
        the last stage before its hs_1 fires, whose margin is about 14 ps at
@@ -506,12 +514,13 @@ found. Row 29 was run with the PDK's models before its fix was written.
      - The port table gives ACK a least delay after the last result rail is
        valid and a least low time, and the simulation's consumer
        acknowledges at that limit.
-     - Not built yet. The block simulation
-       (``library:block:consumer_timing``, ``library:block:simulation``).
-       In the simulation of the first routed block the last hs_1 watches
-       the sum of the stage before, which can be valid as late as the last
-       result, so ACK must wait a whole hs_1 delay (0.47 ns at tt_027C)
-       after the last result rail, not the difference of hs_1 and fa_1.
+     - Built for the first block at tt_027C and ss_125C. The port table
+       gives the ACK delay (0.17 ns at tt_027C, 0.40 ns at ss_125C) and the
+       ACK low time (0.71 ns, 0.99 ns). The simulation at the port limits
+       (block/tb_adder4.v, tests block-2.1 and block-2.3) passes with its
+       consumer at those figures, and a consumer that drops ACK 10 ps sooner
+       receives set 0 a second time. The figures at the three further
+       corners come with ``make corners`` (``library:block:consumer_timing``).
    * - 27
      - Guarded by hs_1 alone, dbuf_1 must take at most about 1.05 adder
        levels (hs_1 at 1.21 over 1.15). As the first guard level of cmp42_1

@@ -540,6 +540,8 @@ Build
      - views, checks, the block, tcltest cases, ``signoff run`` and the pending list
    * - ``make release``
      - copies build/release/lib, without its GDS, into the committed lib/
+   * - ``make ports``
+     - the block's port figures from the Liberty files in lib/, into doc/results/ports.txt
    * - ``make hand``
      - the extracted netlists in build/extracted that the hand checks and the budget use
    * - ``make budget``
@@ -765,29 +767,119 @@ Each kind of bench figure was compared once with a second simulation, each deck 
 Routed block
 ------------
 
-block/omdcvs_adder4.v is a pipelined dual-rail ripple adder of four stages, written by ``tclsh block/generate.tcl block/omdcvs_adder4.v`` from the first group of cells. Stage k adds bit k of A and B to the carry of stage k-1, or to CIN for stage 0, with one fa_1. Its hs_1 watches the sum of stage k-1, or CIN for stage 0, so that a stage is precharged only once the stage before it has its sum. A carry rises on two of its three inputs, before the sum of its stage, and a hs_1 that watched the carry precharged stage 0 before CIN had arrived in the simulation below. AO of stage k+1, through two inv_1, is EN of stage k, ACK is EN of the last stage, and AO of stage 0 is the port AO. The reset tree is a chain of inv_1 pairs, so RESET falls at stage 0 first and one pair of inverters later at each stage after it.
+block/omdcvs_adder4.v is a pipelined dual-rail ripple adder of four stages, written by ``tclsh block/generate.tcl block/omdcvs_adder4.v`` from the first group of cells. Every operand enters the block at stage 0 and every result leaves it from the last stage, so the producer and the consumer each see a single acknowledge. Stage k adds bit k of A and B to the carry with one fa_1, the adder of the stage. The later operand bits and the finished sum bits move one stage on at each stage through fa_1 buffers. A buffer is an fa_1 with its three inputs on one pair, whose SUM is X xor X xor X, which is X, and whose COUT is left open. The buffers give way to dbuf_1 once it is drawn.
 
-``make block`` places and routes the netlist with OpenROAD (block/flow.tcl), reading the PDK's technology LEF (sky130_fd_sc_hd__nom.tlef), the release's site LEF, cell LEF, tracks file and tt_027C Liberty. It makes the floorplan on omdcvs_site at 35 % utilisation, places omdcvs_tap every 14 um, builds the power grid on the met1 rails with met4 straps and pins, places, routes the signals on met1 to met4, and fills the rows with omdcvs_fill. Magic then reads the DEF over the cells' layouts and writes the GDS (block/gds.tcl). No step of the flow takes a seed, and two runs wrote the same DEF. Signals do not route on li1, because a route on li1 across a row boundary shorted to the li1 rails of the fillers that OpenROAD places after routing, which the routed check of ``signoff`` found as a short of two reset nets to the supplies.
+Each stage has one hs_1. The hs_1 of stage 0 watches CIN, which the producer presents last, and every later hs_1 watches sum bit 0 as it enters its stage. Sum bit 0 depends on CIN and passes one fa_1 at every stage, so no pair reaches a stage after it. A carry rises on two of its three inputs and can run ahead of the sums, so a hs_1 that watched a carry would precharge the stage before it while that stage still waits for its last input.
 
-.. list-table:: The block, from make block on 56ced28
+AO of stage k+1 passes one inv_1 and then one inv_1 for each fa_1 of stage k, whose output is the EN of that fa_1 alone, because the EN of one fa_1 (12.3 fF) is already near the top of the load grid (18 fF). The hs_1 of stage k shares the EN of its adder. ACK is the EN of the last stage without a buffer, and AO of stage 0 is the port AO. The reset tree is a chain of inv_1 pairs, so RESET falls at stage 0 first and one pair of inverters later at each stage after it.
+
+``make block`` places and routes the netlist with OpenROAD (block/flow.tcl), reading the PDK's technology LEF (sky130_fd_sc_hd__nom.tlef), the release's site LEF, cell LEF, tracks file and tt_027C Liberty. It makes the floorplan on omdcvs_site at 35 % utilisation, places omdcvs_tap, builds the power grid on the met1 rails with met4 straps and pins, places, routes the signals on met1 to met4, and fills the rows with omdcvs_fill. The taps stand 62 sites (28.52 um) apart in a row, so that fa_1, 60 sites wide, fits between two of them, and every point of a row lies within 14.3 um of a tap in its own row, inside the PDK's latch-up distance of 15 um. At a tapcell distance of 14 um the taps stood 60 sites apart, and only the gaps at the ends of the rows could take an fa_1, too few for the 22 of this block. Magic then reads the DEF over the cells' layouts and writes the GDS (block/gds.tcl). No step of the flow takes a seed. Signals do not route on li1, because a route on li1 across a row boundary shorted to the li1 rails of the fillers that OpenROAD places after routing, which the routed check of ``signoff`` found as a short of two reset nets to the supplies.
+
+.. list-table:: The block, from make block on the commit that brought the port table
    :header-rows: 1
 
    * - item
      - value
    * - cells
-     - 4 omdcvs_fa_1, 4 omdcvs_hs_1, 14 omdcvs_inv_1, 16 omdcvs_tap, 465 omdcvs_fill
+     - 22 omdcvs_fa_1 (4 adders, 18 buffers), 4 omdcvs_hs_1, 29 omdcvs_inv_1, 66 omdcvs_tap, 2245 omdcvs_fill
    * - die
-     - 53.0 um by 53.0 um
+     - 98.4 um by 98.4 um
    * - area of the cells other than fill, and utilisation of the core
-     - 732 um², 46 %
+     - 3031 um², 42 %
    * - detailed routing violations
      - 0
    * - run time of make block
-     - 40 s on one core
+     - 84 s on one core
 
 ``signoff run`` judges the block's DRC, LVS and taps under its routed check, which passes.
 
-block/tb_adder4.v simulates the block's netlist in Icarus with the cells' Verilog models and their specify delays. Its producer presents A and B, then CIN, withdraws every operand a stated time after AO falls, and presents the next set once AO is high again, and its consumer records each result bit as its rail rises and drops ACK a stated time after the last result rail of a set. The simulation fails, and tcltest case block-2.1 is a listed miss. When A and B of bit k-1 are equal, the carry into stage k rises without waiting for the carry into stage k-1, so stage k completes, and with it the later stages, before stage 0 has its CIN. Those stages then precharge and enable again. The operands of those stages, which the producer withdraws on AO of stage 0, are still present when they enable again, and the stages deliver their results twice. With a single acknowledge for the producer, every operand must enter the block at stage 0 and travel on through dbuf_1 stages, as in the plan's block, or each stage must give the producer an acknowledge of its own. The port table waits for a block whose simulation passes, and signoff/pending lists it.
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - rule
+   * - A0 to A3, B0 to B3 and their _N rails
+     - in
+     - at the spacer while RESET is high, valid no later than CIN, back at the spacer within the withdrawal time after AO falls, and valid again only once AO has risen
+   * - CIN, CIN_N
+     - in
+     - the pair that arrives last, otherwise as the operands
+   * - AO
+     - out
+     - the acknowledge to the producer, low once stage 0 has taken the operands and high again once it has precharged
+   * - S0 to S3, COUT and their _N rails
+     - out
+     - the result, valid together from the last stage
+   * - ACK
+     - in
+     - the consumer's acknowledge and the EN of the last stage, low while RESET is high, falling no sooner than the ACK delay after the last result rail is valid, and low for at least the ACK low time
+   * - RESET
+     - in
+     - high for at least the reset time once the supply is up
+
+block/ports.tcl derives the figures from the Liberty files, at the point of the tables from which the models take their specify delays (input slew 0.1 ns, load 6 fF), and rounds each to 10 ps on the safe side. ``make ports`` writes them to doc/results/ports.txt, from which this table is taken.
+
+.. list-table:: Port figures, from make ports on the commit that brought the port table
+   :header-rows: 1
+
+   * - figure
+     - tt_027C
+     - ss_125C
+     - binding corner of these two
+   * - withdrawal time, at most
+     - 1.50 ns
+     - 2.09 ns
+     - tt_027C
+   * - ACK delay, at least
+     - 0.17 ns
+     - 0.40 ns
+     - ss_125C
+   * - ACK low time, at least
+     - 0.71 ns
+     - 0.99 ns
+     - ss_125C
+   * - reset time, at least
+     - 1.56 ns
+     - 2.11 ns
+     - ss_125C
+   * - capacitance of ACK
+     - 50.9 fF
+     - 50.3 fF
+     -
+
+The withdrawal time runs from AO falling to the moment EN of stage 0 rises again. In between, sum 0 reaches the hs_1 of stage 2 through the adder of stage 0 and a buffer, AO of stage 2 falls, EN of stage 1 falls through two inverters, the hs_1 of stage 1 releases AO, and EN of stage 0 rises through two more. The figure takes the fastest sum of each fa_1 and the difference of hs_1's delays from I and from I_N. An operand still valid when EN of stage 0 rises is added a second time. The last hs_1 fires one hs_1 delay after sum 0 enters the last stage, and the result rail of sum 0 follows one buffer delay after it, so ACK must wait for the difference. Falling sooner clears the last hs_1 before it fires, stage 2 never precharges, and the last stage delivers its result again. The inputs of the last stage return to the spacer two inverters and a precharge after the last hs_1 fires, and ACK must stay low until then. The reset time covers the chain of inverters to the last stage, AO falling, two inverters and a precharge.
+
+The window of the producer shrinks with the stage delay, so the ff corners bind it, and they come with ``make corners`` (``library:block:operand_timing``). The consumer's figures grow with the delays and are taken at the two corners that CI characterises until then (``library:block:consumer_timing``). The figures use the delays at the tables' reference point, while in the block a buffer's rail drives three inputs of the next fa_1, about 14 fF and its wiring, where the delays are longer.
+
+Simulation at the port limits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+block/tb_adder4.v simulates the block's netlist in Icarus with the cells' Verilog models and their specify delays, which are the tt_027C delays at the reference point. The tests of tests/block.test pass it the figures of doc/results/ports.txt. From RESET, its producer draws 32 operand sets from seed 7. For each set it presents one operand pair together with CIN and the others at random times up to 0.5 ns before it, withdraws every operand exactly the withdrawal time after AO falls, and presents the next set as soon as AO is high. Its consumer takes a result once every result pair is valid, drops ACK exactly the ACK delay after the last result rail, and raises it exactly the ACK low time later. A wrong sum, a result delivered after the last set, both rails of a result high or 40 ns without a result fails the run.
+
+.. list-table:: Runs of tests/block.test at tt_027C
+   :header-rows: 1
+
+   * - case
+     - producer and consumer
+     - result
+   * - block-2.1
+     - at the table's figures
+     - passes, 32 sets
+   * - block-2.2
+     - withdrawal 10 ps later than the table allows
+     - fails, stage 0 adds set 0 a second time, and set 1 reads its sum
+   * - block-2.3
+     - ACK 10 ps sooner than the table allows
+     - fails, the last stage delivers set 0 a second time, and set 1 reads its sum
+   * - block-2.4
+     - no figures given
+     - fails
+
+In further runs of the testbench at other figures, on the same netlist, the withdrawal failed at 1.51 ns and passed at 1.50 ns, and the ACK delay failed at 0.16 ns and passed at 0.17 ns. The ACK low time passed down to 0.65 ns and failed at 0.64 ns, because a carry alone completes no cell of the last stage while the table also waits for the carry's precharge. The models start from unknown values and the run passed with RESET high for only 0.1 ns, so the simulation does not bind the reset time, which rests on the delays alone and on the start-up bench at transistor level.
 
 Results
 -------

@@ -17,11 +17,27 @@ test block-1.1 {the committed netlist of the block is the one that block/generat
     expr {[read_text [file join $scratch adder4.v]] eq [read_text [file join $root block omdcvs_adder4.v]]}
 } -result 1
 
-test block-1.2 {each stage has one fa_1 and one hs_1, and the inverters buffer AO to EN and form the reset chain} -body {
+test block-1.2 {each stage adds with one fa_1 under one hs_1, fa_1 buffers carry the other bits, and inv_1 drive EN and the reset chain} -body {
     set text [read_text [file join $root block omdcvs_adder4.v]]
-    list [regexp -all {omdcvs_fa_1 } $text] [regexp -all {omdcvs_hs_1 } $text] [regexp -all {omdcvs_inv_1 (ao|en)_inv} $text] \
-        [regexp -all {omdcvs_inv_1 reset_(inv|buf)} $text]
-} -result {4 4 6 8}
+    list [regexp -all {omdcvs_fa_1 adder} $text] [regexp -all {omdcvs_fa_1 buffer} $text] [regexp -all {omdcvs_hs_1 } $text] \
+        [regexp -all {omdcvs_inv_1 ao_inv} $text] [regexp -all {omdcvs_inv_1 en_inv} $text] [regexp -all {omdcvs_inv_1 reset_(inv|buf)} $text]
+} -result {4 18 4 3 18 8}
+
+test block-1.4 {a buffer's three inputs are one pair, and its COUT is left open} -body {
+    set text [read_text [file join $root block omdcvs_adder4.v]]
+    set wrong {}
+    foreach {line x x_n} [regexp -all -inline {omdcvs_fa_1 buffer\S+ \(\.A\((\w+)\), \.A_N\((\w+)\)[^;]*;} $text] {
+        if {![string match "*.B($x), .B_N($x_n), .CIN($x), .CIN_N($x_n),*" $line] || ![string match {*.COUT(), .COUT_N()*} $line]} {
+            lappend wrong $line
+        }
+    }
+    list [regexp -all {omdcvs_fa_1 buffer} $text] $wrong
+} -result {18 {}}
+
+test block-1.5 {every later hs_1 watches sum 0 as it enters its stage, and hs 0 watches CIN} -body {
+    set text [read_text [file join $root block omdcvs_adder4.v]]
+    regexp -all -inline {omdcvs_hs_1 hs\d \(\.I\(\w+\)} $text
+} -result {{omdcvs_hs_1 hs0 (.I(CIN)} {omdcvs_hs_1 hs1 (.I(stage1_sum0)} {omdcvs_hs_1 hs2 (.I(stage2_sum0)} {omdcvs_hs_1 hs3 (.I(stage3_sum0)}}
 
 test block-1.3 {the routed block uses every row cell} -body {
     set def [file join $root build block omdcvs_adder4.def]
@@ -34,18 +50,56 @@ test block-1.3 {the routed block uses every row cell} -body {
     }
 } -result {}
 
-# the testbench with its defaults, on the cells' Verilog models with
-# their specify delays
-proc simulate {} {
+test block-1.6 {the committed port table is the one that block/ports.tcl writes from the committed Liberty files} -body {
+    exec tclsh [file join $root block ports.tcl] [file join $scratch ports.txt] 4 \
+        [file join $root lib omdcvs__tt_027C.lib] [file join $root lib omdcvs__ss_125C.lib]
+    expr {[read_text [file join $scratch ports.txt]] eq [read_text [file join $root doc results ports.txt]]}
+} -result 1
+
+# the tt_027C figures of the port table
+proc port_figures {} {
+    global root
+    set figures [dict create]
+    foreach line [split [read_text [file join $root doc results ports.txt]] \n] {
+        if {[regexp {^(withdraw|ack_delay|ack_low|reset) +ns +([0-9.]+) } $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    if {[dict size $figures] != 4} {
+        error "doc/results/ports.txt gives [dict size $figures] of the four figures"
+    }
+    return $figures
+}
+
+# The testbench on the cells' Verilog models and their specify delays, at
+# the port table's figures with some of them moved.
+proc simulate {args} {
     global root scratch
-    exec iverilog -g2012 -gspecify -o [file join $scratch tb.vvp] [file join $root block tb_adder4.v] \
+    set figures [dict merge [port_figures] $args]
+    set options [list -P tb_adder4.WITHDRAW=[dict get $figures withdraw] -P tb_adder4.ACK_DELAY=[dict get $figures ack_delay] \
+        -P tb_adder4.ACK_LOW=[dict get $figures ack_low] -P tb_adder4.RESET_TIME=[dict get $figures reset]]
+    exec iverilog -g2012 -gspecify {*}$options -o [file join $scratch tb.vvp] [file join $root block tb_adder4.v] \
         [file join $root lib verilog omdcvs.v] [file join $root block omdcvs_adder4.v]
     return [lindex [split [exec vvp -n [file join $scratch tb.vvp]] \n] 0]
 }
 
-test block-2.1 {sixteen operand sets pass through the block from reset, each sum delivered once and right} -constraints listedMiss -body {
+test block-2.1 {32 operand sets pass through the block from reset at the port table's limits, each sum delivered once and right} -body {
     simulate
-} -result {PASS 16 sets}
+} -result {PASS 32 sets}
+
+test block-2.2 {a producer that withdraws 10 ps later than the table allows fails the simulation} -body {
+    string range [simulate withdraw [expr {[dict get [port_figures] withdraw] + 0.01}]] 0 3
+} -result FAIL
+
+test block-2.3 {a consumer that drops ACK 10 ps sooner than the table allows fails the simulation} -body {
+    string range [simulate ack_delay [expr {[dict get [port_figures] ack_delay] - 0.01}]] 0 3
+} -result FAIL
+
+test block-2.4 {the testbench given no port figures fails} -body {
+    exec iverilog -g2012 -gspecify -o [file join $scratch bare.vvp] [file join $root block tb_adder4.v] \
+        [file join $root lib verilog omdcvs.v] [file join $root block omdcvs_adder4.v]
+    lindex [split [exec vvp -n [file join $scratch bare.vvp]] \n] 0
+} -result {FAIL the port figures were not given}
 
 file delete -force $scratch
 cleanupTests

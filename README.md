@@ -2,7 +2,7 @@
 
 omdcvs is a Tcl package for Magic that generates a SKY130 standard-cell library of dual-rail DCVSL domino logic and the handshake cell that times each stage of a self-timed pipeline. It draws every transistor as a `magic::gencell` instance of a sky130_fd_pr device, wires the cells on li1 and met1, and writes each cell's layout, CDL, LEF, and the site and tracks files that OpenROAD needs for its rows. The CDL comes from the sizing table and the topology, never from the layout.
 
-This release holds the dual-rail full adder omdcvs_fa_1, the handshake cell omdcvs_hs_1, omdcvs_inv_1, omdcvs_tap and omdcvs_fill on the library's 4.08 um template, with their Liberty files at tt_027C and ss_125C, Verilog models and datasheets in lib/. block/ holds a first routed block of these cells, a four-stage pipelined adder placed and routed by OpenROAD. The other cells, the block of the plan and the block's port table are still to come, and signoff/pending lists each of them. The reference manual is doc/omdcvs.rst.
+This release holds the dual-rail full adder omdcvs_fa_1, the handshake cell omdcvs_hs_1, omdcvs_inv_1, omdcvs_tap and omdcvs_fill on the library's 4.08 um template, with their Liberty files at tt_027C and ss_125C, Verilog models and datasheets in lib/. block/ holds a first routed block of these cells, a four-stage pipelined adder placed and routed by OpenROAD, with its port table and a simulation at its port limits. The other cells and the block of the plan are still to come, and signoff/pending lists each of them. The reference manual is doc/omdcvs.rst.
 
 ## Set-up
 
@@ -10,6 +10,7 @@ This release holds the dual-rail full adder omdcvs_fa_1, the handshake cell omdc
 |---|---|
 | `make` | runs the user's calls of examples/library.tcl in the empty folder build/release, which draw every cell, characterise the cells with logic in ngspice and write the release into build/release/lib |
 | `make test` | builds everything and the routed block, runs the project's checks and tcltest cases, and runs `signoff` on the library |
+| `make ports` | writes the block's port figures from the Liberty files in lib/ into doc/results/ports.txt |
 
 `make release` copies the built LEF, site, tracks file, CDL, Verilog models, Liberty files and datasheets into lib/, which is committed without the GDS. `make install` links tcl/ into /usr/local/share/tcltk (set `INSTALL_DIR` for another folder on Magic's auto_path), so that `package require omdcvs` works without TCLLIBPATH.
 
