@@ -775,7 +775,7 @@ AO of stage k+1 passes one inv_1 and then one inv_1 for each fa_1 of stage k, wh
 
 ``make block`` places and routes the netlist with OpenROAD (block/flow.tcl), reading the PDK's technology LEF (sky130_fd_sc_hd__nom.tlef), the release's site LEF, cell LEF, tracks file and tt_027C Liberty. It makes the floorplan on omdcvs_site at 35 % utilisation, places omdcvs_tap, builds the power grid on the met1 rails with met4 straps and pins, places, routes the signals on met1 to met4, and fills the rows with omdcvs_fill. The taps stand 62 sites (28.52 um) apart in a row, so that fa_1, 60 sites wide, fits between two of them, and every point of a row lies within 14.3 um of a tap in its own row, inside the PDK's latch-up distance of 15 um. At a tapcell distance of 14 um the taps stood 60 sites apart, and only the gaps at the ends of the rows could take an fa_1, too few for the 22 of this block. Magic then reads the DEF over the cells' layouts and writes the GDS (block/gds.tcl). No step of the flow takes a seed. Signals do not route on li1, because a route on li1 across a row boundary shorted to the li1 rails of the fillers that OpenROAD places after routing, which the routed check of ``signoff`` found as a short of two reset nets to the supplies.
 
-.. list-table:: The block, from make block on the commit that brought the port table
+.. list-table:: The block, from make block on 07118de
    :header-rows: 1
 
    * - item
@@ -823,7 +823,7 @@ Ports
 
 block/ports.tcl derives the figures from the Liberty files, at the point of the tables from which the models take their specify delays (input slew 0.1 ns, load 6 fF), and rounds each to 10 ps on the safe side. ``make ports`` writes them to doc/results/ports.txt, from which this table is taken.
 
-.. list-table:: Port figures, from make ports on the commit that brought the port table
+.. list-table:: Port figures, from make ports on 07118de
    :header-rows: 1
 
    * - figure
@@ -879,7 +879,7 @@ block/tb_adder4.v simulates the block's netlist in Icarus with the cells' Verilo
      - no figures given
      - fails
 
-In further runs of the testbench at other figures, on the same netlist, the withdrawal failed at 1.51 ns and passed at 1.50 ns, and the ACK delay failed at 0.16 ns and passed at 0.17 ns. The ACK low time passed down to 0.65 ns and failed at 0.64 ns, because a carry alone completes no cell of the last stage while the table also waits for the carry's precharge. The models start from unknown values and the run passed with RESET high for only 0.1 ns, so the simulation does not bind the reset time, which rests on the delays alone and on the start-up bench at transistor level.
+In further runs of the testbench at other figures on 07118de, the withdrawal failed at 1.51 ns and passed at 1.50 ns, and the ACK delay failed at 0.16 ns and passed at 0.17 ns. The ACK low time passed down to 0.65 ns and failed at 0.64 ns, because a carry alone completes no cell of the last stage while the table also waits for the carry's precharge. The models start from unknown values and the run passed with RESET high for only 0.1 ns, so the simulation does not bind the reset time, which rests on the delays alone and on the start-up bench at transistor level.
 
 Results
 -------
