@@ -59,9 +59,9 @@ proc adder::netlist {bits} {
         lappend body "    // stage $k"
 
         # Stage 0's hs_1 watches CIN, which the producer presents last.
-        # Every later hs_1 watches sum 0, which depends on CIN and reaches
-        # each stage no sooner than any other pair, because a carry can
-        # rise on two of its three inputs and run ahead of it.
+        # Every later hs_1 watches sum 0, which waits for CIN at stage 0 and
+        # passes one fa_1 at every stage after it. A carry can rise on two
+        # of its three inputs and run ahead, so it is never watched.
         lassign [rails $bits $k [expr {$k == 0 ? "carry" : "sum0"}]] watched watched_n
         set enable [expr {$last ? "ACK" : "en$k"}]
         set ao [expr {$k == 0 ? "AO" : "ao$k"}]

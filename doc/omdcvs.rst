@@ -769,7 +769,7 @@ Routed block
 
 block/omdcvs_adder4.v is a pipelined dual-rail ripple adder of four stages, written by ``tclsh block/generate.tcl block/omdcvs_adder4.v`` from the first group of cells. Every operand enters the block at stage 0 and every result leaves it from the last stage, so the producer and the consumer each see a single acknowledge. Stage k adds bit k of A and B to the carry with one fa_1, the adder of the stage. The later operand bits and the finished sum bits move one stage on at each stage through fa_1 buffers. A buffer is an fa_1 with its three inputs on one pair, whose SUM is X xor X xor X, which is X, and whose COUT is left open. The buffers give way to dbuf_1 once it is drawn.
 
-Each stage has one hs_1. The hs_1 of stage 0 watches CIN, which the producer presents last, and every later hs_1 watches sum bit 0 as it enters its stage. Sum bit 0 depends on CIN and passes one fa_1 at every stage, so no pair reaches a stage after it. A carry rises on two of its three inputs and can run ahead of the sums, so a hs_1 that watched a carry would precharge the stage before it while that stage still waits for its last input.
+Each stage has one hs_1. The hs_1 of stage 0 watches CIN, which the producer presents last, and every later hs_1 watches sum bit 0 as it enters its stage. Sum bit 0 waits for CIN at stage 0 and passes one fa_1 at every stage after it. Every other pair that enters a stage has passed as many fa_1 since CIN or since its own earlier arrival, so it comes at most the spread of the fa_1 delays after sum 0, about 20 ps at tt_027C by the specify delays of the models. The stage before precharges only a hs_1 delay, two inverters and a precharge after sum 0 arrives, which covers that spread many times over. A carry rises on two of its three inputs and can run ahead of the sums, so a hs_1 that watched a carry would precharge the stage before it while that stage still waits for its last input.
 
 AO of stage k+1 passes one inv_1 and then one inv_1 for each fa_1 of stage k, whose output is the EN of that fa_1 alone, because the EN of one fa_1 (12.3 fF) is already near the top of the load grid (18 fF). The hs_1 of stage k shares the EN of its adder. ACK is the EN of the last stage without a buffer, and AO of stage 0 is the port AO. The reset tree is a chain of inv_1 pairs, so RESET falls at stage 0 first and one pair of inverters later at each stage after it.
 

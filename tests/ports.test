@@ -71,7 +71,7 @@ proc case_figures {arcs} {
 
 # withdraw 0.30 + 0.30 + 0.45 - 0.47 + 2 (0.11 + 0.08) + 0.52, ack_delay
 # 0.47 - 0.30, ack_low 0.19 + 0.50, reset 4 (0.19) + 0.10 + 0.19 + 0.52
-test ports-1.1 {the figures of a case by hand} -body {
+test ports-1.1 {the figures of a case, as the sums above give them} -body {
     case_figures $arcs
 } -result {withdraw 1.48 ack_delay 0.17 ack_low 0.69 reset 1.57 ack_load 50.0}
 
