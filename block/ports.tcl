@@ -1,14 +1,9 @@
+package require omdcvs
+
 namespace eval ports {
     # the point of the tables that the Verilog models' specify delays use
     variable slew 0.1
     variable load 0.006
-}
-
-proc ports::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc ports::number {text where} {
@@ -41,7 +36,7 @@ proc ports::read_liberty {path} {
     set table {}
     set collecting 0
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [omdcvs::read_file $path] \n] {
         incr number
         set where "$path line $number"
         if {$collecting} {
@@ -74,12 +69,17 @@ proc ports::read_liberty {path} {
         } elseif {[regexp {^\s*related_pin : "([^"]+)";} $line -> related]} {
         } elseif {[regexp {^\s*(cell_rise|cell_fall) \(} $line -> kind]} {
             set table [expr {$kind eq "cell_rise" ? "rise" : "fall"}]
+            set index_1 {}
+            set index_2 {}
         } elseif {$table ne "" && [regexp {^\s*index_1\("([^"]*)"\);} $line -> text]} {
             set index_1 [lmap value [split $text ,] {number $value $where}]
         } elseif {$table ne "" && [regexp {^\s*index_2\("([^"]*)"\);} $line -> text]} {
             set index_2 [lmap value [split $text ,] {number $value $where}]
         } elseif {$table ne "" && [regexp {^\s*values\((.*)$} $line -> values]} {
             set collecting 1
+            if {[llength $index_1] == 0 || [llength $index_2] == 0} {
+                error "$where: a table without both of its indices"
+            }
             if {[string match {*);*} $line]} {
                 error "$where: a table on one line, which the characteriser does not write"
             }
@@ -205,7 +205,5 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     set text "# written by tclsh block/ports.tcl from [join [lmap path [dict values $corners] {file tail $path}] {, }]\n"
     append text [ports::table $corners $bits]
-    set channel [open $out w]
-    puts -nonewline $channel $text
-    close $channel
+    omdcvs::write_atomic $out $text
 }

@@ -51,7 +51,7 @@ test block-1.3 {the routed block uses every row cell} -body {
 } -result {}
 
 test block-1.6 {the committed port table is the one that block/ports.tcl writes from the committed Liberty files} -body {
-    exec tclsh [file join $root block ports.tcl] [file join $scratch ports.txt] 4 \
+    exec env TCLLIBPATH=[file join $root tcl] tclsh [file join $root block ports.tcl] [file join $scratch ports.txt] 4 \
         [file join $root lib omdcvs__tt_027C.lib] [file join $root lib omdcvs__ss_125C.lib]
     expr {[read_text [file join $scratch ports.txt]] eq [read_text [file join $root doc results ports.txt]]}
 } -result 1

@@ -144,8 +144,12 @@ test ports-2.8 {fewer than three stages fail} -body {
 } -returnCodes error -result {the port figures need at least three stages, not 2}
 
 test ports-2.9 {a Liberty file that does not name its corner fails} -body {
-    exec tclsh [file join $root block ports.tcl] [file join $scratch out.txt] 4 [write_case plain.lib [liberty $arcs $capacitances]]
+    exec env TCLLIBPATH=[file join $root tcl] tclsh [file join $root block ports.tcl] [file join $scratch out.txt] 4 [write_case plain.lib [liberty $arcs $capacitances]]
 } -returnCodes error -match glob -result {*does not name its corner*}
+
+test ports-2.10 {a table without its slew index fails} -body {
+    ports::read_liberty [write_case bare.lib [regsub -all {\n *index_1\([^\n]*} [liberty $arcs $capacitances] {}]]
+} -returnCodes error -match glob -result {*a table without both of its indices}
 
 file delete -force $scratch
 cleanupTests
