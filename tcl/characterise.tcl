@@ -15,6 +15,10 @@ namespace eval omdcvs::characterise {
     # .spiceinit of every run
     variable spice_init "set num_threads=1\nset ngbehavior=hsa\n"
 
+    # the channel of the progress lines, and their interval in ms
+    variable report stdout
+    variable report_every 30000
+
     # Timeline of every transient (ns): precharge, side inputs, measured
     # edge. hs_1 at ss_125C takes about a nanosecond from its input to AO,
     # so the measured edge waits two after the side inputs.
@@ -226,10 +230,10 @@ proc omdcvs::characterise::deck {cellname topology netlist corner runs} {
     set outputs [lmap pin [dict keys [dict get $topology ports]] {
         expr {[dict get $topology ports $pin] eq "output" ? $pin : [continue]}
     }]
-    set ports [dict keys [dict get $topology ports]]
+    set ports [subcircuit_ports $netlist $cellname [dict keys [dict get $topology ports]]]
 
     set lines [list "$cellname characterisation at [dict get $corner name]" \
-        ".lib $library [dict get $corner process]" ".include $netlist" ".temp [dict get $corner temp]" \
+        ".lib $library [dict get $corner process]" ".include \"$netlist\"" ".temp [dict get $corner temp]" \
         ".option reltol=1e-4"]
     lappend lines "VPWR VPWR 0 $vdd" "VGND VGND 0 0" "VPB VPB 0 $vdd" "VNB VNB 0 0"
     foreach pin $inputs {
@@ -259,11 +263,41 @@ proc omdcvs::characterise::deck {cellname topology netlist corner runs} {
             }
             # ngspice keeps every run's vectors, and a deck of a few hundred
             # runs slows down by a sixth unless each is dropped once printed
-            lappend lines "print [join $names]" "destroy all"
+            lappend lines "print [join $names]" "destroy all" "echo done >> progress"
         }
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# The ports of a subcircuit in the order of its .subckt line, which may
+# run on over continuation lines. A port that the cell lacks or one that
+# it does not have stops the run with its name.
+proc omdcvs::characterise::subcircuit_ports {netlist cellname expected} {
+    set text [string map {"\n+" " "} [omdcvs::read_file $netlist]]
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cellname} {
+            set found [lmap word [lrange $words 2 end] {expr {[string match *=* $word] ? [break] : $word}}]
+            break
+        }
+    }
+    if {[llength $found] == 0} {
+        error "$netlist holds no .subckt $cellname"
+    }
+    set missing [lmap port $expected {expr {$port in $found ? [continue] : $port}}]
+    set extra [lmap port $found {expr {$port in $expected ? [continue] : $port}}]
+    if {[llength $missing] > 0} {
+        error "$netlist: .subckt $cellname lacks the port[expr {[llength $missing] > 1 ? "s" : ""}] [join $missing {, }]"
+    }
+    if {[llength $extra] > 0} {
+        error "$netlist: .subckt $cellname has the port[expr {[llength $extra] > 1 ? "s" : ""}] [join $extra {, }], which the cell does not"
+    }
+    if {[llength [lsort -unique $found]] != [llength $found]} {
+        error "$netlist: .subckt $cellname names a port twice"
+    }
+    return $found
 }
 
 proc omdcvs::characterise::pdk_root {} {
@@ -354,6 +388,10 @@ proc omdcvs::characterise::run {index topology corner transient slew load} {
     lappend measures "meas tran t${index}_q integ i(VPWR) from=${from}n to=${stop}n" \
         "meas tran t${index}_b avg i(VPWR) from=[number [expr {$edge_at - 0.3}]]n to=[number [expr {$edge_at - 0.1}]]n"
     lappend names t${index}_q t${index}_b
+    if {$pin ne ""} {
+        lappend measures "meas tran t${index}_c integ i(V$pin) from=${from}n to=${stop}n"
+        lappend names t${index}_c
+    }
     return [dict create parameters $parameters measures $measures names $names stop $stop]
 }
 
@@ -403,11 +441,16 @@ proc omdcvs::characterise::read_figures {text names where} {
 # processes, each in a folder of its own with one thread, and give each
 # request's logs. A request is a folder and its decks of name and text.
 # ngspice writes its log to a file, so that a run never waits on a full
-# pipe, and the pool refills as soon as any run ends.
+# pipe, and the shell around it holds the pipe open until it ends and
+# then prints its exit status, so that the pool refills as soon as any
+# run ends.
 proc omdcvs::characterise::simulate_all {requests} {
     variable parallel
     variable spice_init
+    variable report_every
     variable ended {}
+    variable running [dict create]
+    variable printed [dict create]
     set size [expr {$parallel eq "" ? [processors] : $parallel}]
     set waiting {}
     set index 0
@@ -419,7 +462,9 @@ proc omdcvs::characterise::simulate_all {requests} {
         incr index
     }
     set logs [lrepeat [llength $requests] [dict create]]
-    set running [dict create]
+    set count [llength $waiting]
+    set started 0
+    set timer [after $report_every [namespace current]::report_running]
     try {
         while {[llength $waiting] > 0 || [dict size $running] > 0} {
             while {[llength $waiting] > 0 && [dict size $running] < $size} {
@@ -427,42 +472,90 @@ proc omdcvs::characterise::simulate_all {requests} {
                 set waiting [lrange $waiting 1 end]
                 set run [file join $folder $name]
                 file mkdir $run
+                file delete [file join $run progress]
                 omdcvs::write_atomic [file join $run .spiceinit] $spice_init
                 omdcvs::write_atomic [file join $run deck.sp] $text
-                set channel [open [list |sh -c {cd "$1" && exec ngspice -b deck.sp >deck.log 2>&1} sh $run] r]
+                set channel [open [list |sh -c {cd "$1" && ngspice -b deck.sp >deck.log 2>&1; echo "exit $?"} sh $run] r]
                 fconfigure $channel -blocking 0
+                dict set printed $channel ""
                 fileevent $channel readable [list [namespace current]::ended $channel]
-                dict set running $channel [list $index $folder $name]
+                set total [regexp -all -line {^echo done >> progress$} $text]
+                dict set running $channel [list $index $folder $name $total [::tcl::clock::seconds]]
+                say "[label $folder $name]: deck [incr started] of $count, $total transients"
             }
             if {[llength $ended] == 0} {
                 vwait [namespace current]::ended
             }
             set channel [lindex $ended 0]
             set ended [lrange $ended 1 end]
-            lassign [dict get $running $channel] index folder name
+            lassign [dict get $running $channel] index folder name total begun
             dict unset running $channel
-            read $channel
+            set status [string trim [dict get $printed $channel]]
             fconfigure $channel -blocking 1
-            if {[catch {close $channel} message]} {
-                error "ngspice stopped on [file join $folder $name deck.sp]: $message"
+            if {[catch {close $channel} message] || $status ne "exit 0"} {
+                error "ngspice stopped on [file join $folder $name deck.sp]: [expr {$status eq "" ? $message : $status}]"
             }
+            say "[label $folder $name]: [done $folder $name] of $total transients in [expr {[::tcl::clock::seconds] - $begun}] s"
             set found [lindex $logs $index]
             dict set found $name [omdcvs::read_file [file join $folder $name deck.log]]
             lset logs $index $found
         }
     } finally {
+        after cancel $timer
+        after cancel [namespace current]::report_running
         dict for {channel item} $running {
-            catch {exec kill {*}[pid $channel]}
+            foreach process [pid $channel] {
+                catch {exec pkill -P $process}
+                catch {exec kill $process}
+            }
             catch {close $channel}
         }
+        set running [dict create]
+        set printed [dict create]
     }
     return $logs
 }
 
+proc omdcvs::characterise::say {line} {
+    variable report
+    if {$report ne ""} {
+        puts $report $line
+        flush $report
+    }
+}
+
+# cell, corner and stage of a deck
+proc omdcvs::characterise::label {folder name} {
+    return "omdcvs::characterise: [file tail $folder] [string map {. " "} $name]"
+}
+
+# the transients that a running deck has finished
+proc omdcvs::characterise::done {folder name} {
+    set path [file join $folder $name progress]
+    if {![file isfile $path]} {
+        return 0
+    }
+    return [regexp -all -line {^done$} [omdcvs::read_file $path]]
+}
+
+proc omdcvs::characterise::report_running {} {
+    variable running
+    variable report_every
+    dict for {channel item} $running {
+        lassign $item index folder name total
+        say "[label $folder $name]: [done $folder $name] of $total transients"
+    }
+    after $report_every [namespace current]::report_running
+}
+
 proc omdcvs::characterise::ended {channel} {
     variable ended
-    fileevent $channel readable {}
-    lappend ended $channel
+    variable printed
+    dict append printed $channel [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        lappend ended $channel
+    }
 }
 
 proc omdcvs::characterise::simulate {folder decks} {
@@ -479,15 +572,13 @@ proc omdcvs::characterise::processors {} {
 
 # A run that moves nothing, for leakage, solved at DC with every input at
 # its level where that state is unique, because a keeper restores a node
-# that shared its charge only over microseconds; or a run that moves one
-# input, for its capacitance.
-proc omdcvs::characterise::quiet_run {index topology corner held pin} {
+# that shared its charge only over microseconds.
+proc omdcvs::characterise::quiet_run {index topology corner held} {
     variable edge_at
-    variable window
-    set run [run $index $topology $corner [list $pin rise $held {}] 0.1 0.002]
+    set run [run $index $topology $corner [list "" rise $held {}] 0.1 0.002]
     set names {}
     set measures {}
-    if {$pin eq "" && ![held_dynamic $topology $held]} {
+    if {![held_dynamic $topology $held]} {
         # every input held at its level from the start, solved at DC
         set vdd [dict get $corner vdd]
         set parameters {}
@@ -501,16 +592,11 @@ proc omdcvs::characterise::quiet_run {index topology corner held pin} {
             lappend measures "let t${index}_leak_$supply = i($supply)"
             lappend names t${index}_leak_$supply
         }
-    } elseif {$pin eq ""} {
+    } else {
         foreach supply {VPWR VPB} {
             lappend measures "meas tran t${index}_leak_$supply avg i($supply) from=[number [expr {$edge_at + 1.5}]]n to=[number [expr {$edge_at + 3.5}]]n"
             lappend names t${index}_leak_$supply
         }
-    } else {
-        set from [number [expr {$edge_at - 0.05}]]
-        set to [number [expr {$edge_at + 0.5}]]
-        lappend measures "meas tran t${index}_charge integ i(V$pin) from=${from}n to=${to}n"
-        lappend names t${index}_charge
     }
     dict set run measures $measures
     dict set run names $names
@@ -554,28 +640,17 @@ proc omdcvs::characterise::cell {name drive netlist corner folder} {
         }
     }
 
-    # leakage in three states, and the capacitance of each input
+    # leakage in three states
     set states [leakage_states $topology]
     foreach state $states {
-        lappend runs [quiet_run [incr index] $topology $corner $state ""]
+        lappend runs [quiet_run [incr index] $topology $corner $state]
         dict set places [list leak $state] $index
-    }
-    set inputs [lmap pin [dict keys [dict get $topology ports]] {
-        expr {[dict get $topology ports $pin] eq "input" ? $pin : [continue]}
-    }]
-    foreach pin $inputs {
-        set held [dict create]
-        foreach other $inputs {
-            dict set held $other [expr {$other eq "EN"}]
-        }
-        dict unset held $pin
-        lappend runs [quiet_run [incr index] $topology $corner $held $pin]
-        dict set places [list cap $pin] $index
     }
     set sweep [figures $folder $cellname $netlist sweep $topology $corner $runs]
 
     # tables
     set result [no_arcs]
+    dict set result capacitance [capacitance $topology $transients $search $vdd]
     dict for {key arc} $arcs {
         lassign $key pin edge output direction
         set transient [dict get $arc transient]
@@ -605,9 +680,35 @@ proc omdcvs::characterise::cell {name drive netlist corner folder} {
         set current [expr {[dict get $sweep t${k}_leak_VPWR] + [dict get $sweep t${k}_leak_VPB]}]
         dict lappend result leakage [list $state [expr {-$current * $vdd * 1e9}]]
     }
-    foreach pin $inputs {
-        set k [dict get $places [list cap $pin]]
-        dict set result capacitance $pin [expr {abs([dict get $sweep t${k}_charge]) / $vdd * 1e12}]
+    return $result
+}
+
+# The capacitance of each input in pF: the greatest charge that its own
+# edge draws over the transients at the reference point, each of which
+# switches an output. A side state in which the pin switches nothing
+# leaves out the Miller charge of the devices that it turns, and reads low.
+proc omdcvs::characterise::capacitance {topology transients search vdd} {
+    set result [dict create]
+    dict for {pin direction} [dict get $topology ports] {
+        if {$direction ne "input"} {
+            continue
+        }
+        set greatest ""
+        set index 0
+        foreach transient $transients {
+            incr index
+            if {[lindex $transient 0] ne $pin} {
+                continue
+            }
+            set value [expr {abs([dict get $search t${index}_c]) / $vdd * 1e12}]
+            if {$greatest eq "" || $value > $greatest} {
+                set greatest $value
+            }
+        }
+        if {$greatest eq ""} {
+            error "no edge of the input $pin switches an output, so its capacitance cannot be taken"
+        }
+        dict set result $pin $greatest
     }
     return $result
 }
@@ -865,11 +966,11 @@ proc omdcvs::characterise::cell_group {text cellname} {
     return [string range $text [expr {$first + 1}] [expr {$last + 5}]]
 }
 
-# a whole library of one corner
-proc omdcvs::characterise::liberty {corner cells} {
+# a whole library of one corner, named prefix__CORNER
+proc omdcvs::characterise::liberty {prefix corner cells} {
     variable slews
     variable loads
-    set name omdcvs__[dict get $corner name]
+    set name ${prefix}__[dict get $corner name]
     set lines [list "library (\"$name\") \{" \
         "    technology (\"cmos\");" "    delay_model : \"table_lookup\";" \
         "    time_unit : \"1ns\";" "    voltage_unit : \"1V\";" "    current_unit : \"1mA\";" \

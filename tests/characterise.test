@@ -128,7 +128,7 @@ test characterise-8.2 {an output that moves both ways on one input edge stops th
 } -returnCodes error -result {omdcvs_inv_1: A to Y is neither positive nor negative unate}
 
 test characterise-8.3 {the library states the thresholds of the PDK's libraries} -body {
-    set text [omdcvs::characterise::liberty {name tt_027C vdd 1.80 temp 27} {}]
+    set text [omdcvs::characterise::liberty omdcvs {name tt_027C vdd 1.80 temp 27} {}]
     regexp -all -inline {(?:input|output|slew_lower|slew_upper)_threshold_pct_rise : [0-9]+} $text
 } -result {{input_threshold_pct_rise : 50} {output_threshold_pct_rise : 50} {slew_lower_threshold_pct_rise : 20} {slew_upper_threshold_pct_rise : 80}}
 
@@ -155,8 +155,112 @@ test characterise-10.2 {a job whose deck fails stops every job and leaves none b
     set code [catch {omdcvs::characterise::cells [list [list inv 1 $missing $corner [file join $folder inv]] \
         [list hs 1 $missing $corner [file join $folder hs]]]} message]
     file delete -force $folder
-    list $code [string match "ngspice stopped on */tt_027C.search/deck.sp: *" $message] \
+    list $code [string match "couldn't open \"*/nokit.spice\": *" $message] \
         [info commands ::omdcvs::characterise::job*]
 } -result {1 1 {}}
+
+# a deck that waits in ngspice's shell and marks its one transient done
+proc sleeping {seconds} {
+    return "sleeping deck\nV1 a 0 1\nR1 a 0 1\n.control\nop\nshell sleep $seconds\necho done >> progress\n.endc\n.end\n"
+}
+
+test characterise-10.3 {the pool starts a waiting deck as soon as any run ends, not the first started} -body {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] omdcvs-pool-test-[pid]]
+    set channel [file tempfile path]
+    set omdcvs::characterise::report $channel
+    set omdcvs::characterise::parallel 2
+    try {
+        omdcvs::characterise::simulate $folder [list [list long [sleeping 3]] [list short [sleeping 0.3]] [list next [sleeping 0.3]]]
+    } finally {
+        set omdcvs::characterise::report stdout
+        set omdcvs::characterise::parallel {}
+        close $channel
+        file delete -force $folder
+    }
+    set lines [lmap line [split [string trim [omdcvs::read_file $path]] \n] {regsub { in [0-9]+ s$} $line {}}]
+    file delete $path
+    set lines
+} -result {{omdcvs::characterise: omdcvs-pool-test-* long: deck 1 of 3, 1 transients} {omdcvs::characterise: omdcvs-pool-test-* short: deck 2 of 3, 1 transients} {omdcvs::characterise: omdcvs-pool-test-* short: 1 of 1 transients} {omdcvs::characterise: omdcvs-pool-test-* next: deck 3 of 3, 1 transients} {omdcvs::characterise: omdcvs-pool-test-* next: 1 of 1 transients} {omdcvs::characterise: omdcvs-pool-test-* long: 1 of 1 transients}} -match glob
+
+test characterise-10.4 {a deck on which ngspice stops fails the run with its exit status} -body {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] omdcvs-stop-test-[pid]]
+    set omdcvs::characterise::report ""
+    try {
+        omdcvs::characterise::simulate $folder [list [list garbled "garbled deck\n.include nokit.spice\n.end\n"]]
+    } finally {
+        set omdcvs::characterise::report stdout
+        file delete -force $folder
+    }
+} -returnCodes error -match glob -result {ngspice stopped on */garbled/deck.sp: exit 1}
+
+set netlists [file join $root tests cases netlists]
+
+test characterise-11.1 {the ports come in the order of the .subckt line, over its continuation} -body {
+    omdcvs::characterise::subcircuit_ports [file join $netlists nand2.spice] omdcvs_nand2_1 {A B Y VPWR VGND VPB VNB}
+} -result {Y B VGND VNB A VPWR VPB}
+
+test characterise-11.2 {a port that the netlist lacks stops the run with its name} -body {
+    omdcvs::characterise::subcircuit_ports [file join $netlists missing_port.spice] omdcvs_nand2_1 {A B Y VPWR VGND VPB VNB}
+} -returnCodes error -match glob -result {*missing_port.spice: .subckt omdcvs_nand2_1 lacks the port VNB}
+
+test characterise-11.3 {a port that the cell does not have stops the run with its name} -body {
+    omdcvs::characterise::subcircuit_ports [file join $netlists extra_port.spice] omdcvs_nand2_1 {A B Y VPWR VGND VPB VNB}
+} -returnCodes error -match glob -result {*extra_port.spice: .subckt omdcvs_nand2_1 has the port TEST, which the cell does not}
+
+test characterise-11.4 {a netlist without the cell stops the run} -body {
+    omdcvs::characterise::subcircuit_ports [file join $netlists other_cell.spice] omdcvs_nand2_1 {A B Y VPWR VGND VPB VNB}
+} -returnCodes error -match glob -result {*other_cell.spice holds no .subckt omdcvs_nand2_1}
+
+test characterise-11.5 {a missing netlist stops the run} -body {
+    omdcvs::characterise::subcircuit_ports [file join $netlists nokit.spice] omdcvs_nand2_1 {A}
+} -returnCodes error -match glob -result {couldn't open*nokit.spice*}
+
+set transients {{A rise {B 1} {Y fall}} {B rise {A 1} {Y fall}} {A fall {B 1} {Y rise}}}
+set topology {ports {A input B input Y output}}
+
+# 3.6 fC from 1.8 V is 2 fF
+test characterise-12.1 {an input's capacitance is the greatest charge of its own edges, in either order} -body {
+    list [omdcvs::characterise::capacitance $topology $transients {t1_c -3.6e-15 t2_c -1e-15 t3_c 2.7e-15} 1.8] \
+        [omdcvs::characterise::capacitance $topology $transients {t1_c -2.7e-15 t2_c -1e-15 t3_c 3.6e-15} 1.8]
+} -result {{A 0.002 B 0.0005555555555555556} {A 0.002 B 0.0005555555555555556}}
+
+test characterise-12.2 {an input whose edges switch nothing stops the run} -body {
+    omdcvs::characterise::capacitance {ports {A input B input C input Y output}} $transients {t1_c 1e-15 t2_c 1e-15 t3_c 1e-15} 1.8
+} -returnCodes error -result {no edge of the input C switches an output, so its capacitance cannot be taken}
+
+test characterise-12.3 {a charge missing from the figures stops the run} -body {
+    omdcvs::characterise::capacitance $topology $transients {t1_c 1e-15 t3_c 1e-15} 1.8
+} -returnCodes error -match glob -result {*t2_c*}
+
+# A two-input NAND whose netlist lists its ports in another order. A
+# rising with B low turns its nfet on without switching Y, so the Miller
+# charge of the output is missing and the figure reads low.
+omdcvs::topology::define nand2 {
+    drives {1}
+    ports {A input B input Y output VPWR power VGND ground VPB power VNB ground}
+    logic {Y {!(A & B)}}
+    devices {}
+}
+
+test characterise-13.1 {A of a NAND takes the greater charge of its two edges with B high, where A switches Y} -body {
+    set omdcvs::characterise::report ""
+    set corner [dict get [omdcvs::characterise::corners [omdcvs::characterise::limits_file]] tt_027C]
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] omdcvs-capacitance-test-[pid]]
+    set netlist [file join $netlists nand2.spice]
+    set nand [omdcvs::topology::cell nand2]
+    try {
+        set result [omdcvs::characterise::cell nand2 1 $netlist $corner $folder]
+        set runs [list [omdcvs::characterise::run 1 $nand $corner {A rise {B 1} {Y fall}} 0.1 0.006] \
+            [omdcvs::characterise::run 2 $nand $corner {A rise {B 0} {}} 0.1 0.006] \
+            [omdcvs::characterise::run 3 $nand $corner {A fall {B 1} {Y rise}} 0.1 0.006]]
+        set apart [omdcvs::characterise::figures $folder omdcvs_nand2_1 $netlist apart $nand $corner $runs]
+    } finally {
+        file delete -force $folder
+        set omdcvs::characterise::report stdout
+    }
+    set switching [expr {max(abs([dict get $apart t1_c]), abs([dict get $apart t3_c])) / 1.8 * 1e12}]
+    set quiet [expr {abs([dict get $apart t2_c]) / 1.8 * 1e12}]
+    list [expr {abs([dict get $result capacitance A] / $switching - 1) < 0.001}] [expr {$switching > 1.2 * $quiet}]
+} -result {1 1}
 
 cleanupTests
