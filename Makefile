@@ -17,9 +17,11 @@ CHECKS := $(foreach cell,$(CELLS),build/checks/$(cell).ok)
 
 # Magic reads its commands from standard input and leaves with the exit
 # code of the first error, because it ignores errors in a script file.
+# Its progress lines are shown and everything goes to the log.
+SHELL := /bin/bash
 define magic_run
-	printf '%s\n' 'if {[catch {package require omdcvs; $(1)} message]} {puts stderr "ERROR: $$message"; exit 1}' 'quit -noprompt' \
-		| $(MAGIC) >$(2).log 2>&1 || { tail -n 5 $(2).log; exit 1; }
+	set -o pipefail; printf '%s\n' 'if {[catch {package require omdcvs; $(1)} message]} {puts stderr "ERROR: $$message"; exit 1}' 'quit -noprompt' \
+		| $(MAGIC) 2>&1 | tee $(2).log | { grep --line-buffered '^omdcvs::' || true; } || { tail -n 5 $(2).log; exit 1; }
 endef
 
 .PHONY: all cells views block ports test unit check signoff pending results sizing hand budget install release clean

@@ -323,9 +323,9 @@ Every transient moves one input while the others are held. A dynamic cell first 
    * - ngspice runs at once
      - as many as the processors that ``nproc`` counts, one thread each, for every cell and corner of a command together
 
-The energy of a transient is what VPWR supplies from 50 ps before the edge to the end of the window, less the current before the edge over the same time and the C·V² of every load that rises, shared among the outputs that the edge switches. Pin capacitance is the charge that a rising input draws from its source over VDD, with EN high and every other input low. Leakage is taken in three states: every input low, EN alone high, and EN high with the first rail of each pair. A state in which a node holds only by its keeper is reached by a transient from precharge; the others are solved at DC, because a keeper restores a node that shared its charge with the tree only over microseconds.
+The energy of a transient is what VPWR supplies from 50 ps before the edge to the end of the window, less the current before the edge over the same time and the C·V² of every load that rises, shared among the outputs that the edge switches. Pin capacitance is the greatest charge that an input's own edge draws from its source, over VDD, among the transients of the side-state search, each of which switches an output. The charge is taken from 50 ps before the edge to the end of the window, so it holds the Miller charge of the devices that the edge turns while their drains move. A side state in which the pin switches nothing reads low: a test NAND of the PDK's devices (tests/cases/netlists/nand2.spice, case characterise-13.1) draws 1.50 fF on A with B low and 2.14 fF with B high at tt_027C. An earlier rule, with EN high and every other input low, gave the data inputs of fa_1 the first of these kinds of figure. Leakage is taken in three states: every input low, EN alone high, and EN high with the first rail of each pair. A state in which a node holds only by its keeper is reached by a transient from precharge; the others are solved at DC, because a keeper restores a node that shared its charge with the tree only over microseconds.
 
-Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid, the decks and the time step are fixed in tcl/characterise.tcl, the grid and the decks from the projection under Build time below. The time step was set by ``tclsh benches/hand/time_step.tcl CELL CORNER STEP``, which runs every side state at the reference point with the step and with half of it (2 arcs of inv_1, 14 of hs_1 and 92 of fa_1) and prints the largest move of a delay and of a transition.
+The deck connects the cell by the port names of the netlist's ``.subckt`` line, in its order, and a port that the netlist lacks or one that the cell does not have stops the build with its name. Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid, the decks and the time step are fixed in tcl/characterise.tcl, the grid and the decks from the projection under Build time below. The time step was set by ``tclsh benches/hand/time_step.tcl CELL CORNER STEP``, which runs every side state at the reference point with the step and with half of it (2 arcs of inv_1, 14 of hs_1 and 92 of fa_1) and prints the largest move of a delay and of a transition.
 
 .. list-table:: Largest move when the step is halved, delay and transition
    :header-rows: 1
@@ -488,11 +488,13 @@ Package
    * - ``omdcvs::library -out DIR ?-from DIR?``
      - the release in DIR: lef/omdcvs.lef, lef/omdcvs_site.lef, omdcvs.tracks, cdl/omdcvs.cdl, verilog/omdcvs.v, omdcvs__CORNER.lib for each corner, datasheets/CELL.rst and gds/CELL.gds
 
-The folder is the current one unless ``-out`` names another, which is created if needed. An unknown cell, a drive that the cell does not have, an option that the command does not take, or an ``-out`` that is a file or cannot be created stops the command with an error that names it. The layout is written into a staging folder and renamed into place, and the CDL is written to a temporary name and renamed, so a failing call leaves the files already in place untouched.
+The folder is the current one unless ``-out`` names another, which is created if needed. An unknown cell, a drive that the cell does not have, an option that the command does not take or that is given twice, or an ``-out`` that is a file or cannot be created stops the command with an error that names it and the command. ``omdcvs::views`` and ``omdcvs::library`` take cells by their full names and list the release's cells in such an error. The layout is written into a staging folder and renamed into place, and the CDL is written to a temporary name and renamed, so a failing call leaves the files already in place untouched.
 
-``omdcvs::views`` writes the views of a cell that ``omdcvs::cell`` has drawn in the same folder. It writes the abstract, extracts the cell with ``signoff extract`` in a run folder beside the layout, characterises it at each corner named in ``-corners`` (by default every corner of signoff/omdcvs.limits.toml), and writes a Liberty library of the one cell per corner, its Verilog model and its datasheet. The views are the ones that ``make`` builds into the release, and the tests compare the tt_027C Liberty group and the abstract of omdcvs_inv_1 from the user's calls with those in lib/. A corner that the limits file does not hold, a missing layout or CDL, or a failing extraction stops the command with an error that names it, and the views are moved into the folder only once all of them are written.
+``omdcvs::views`` writes the views of a cell that ``omdcvs::cell`` has drawn in the same folder. It writes the abstract, extracts the cell with ``signoff extract`` in a run folder beside the layout, characterises it at each corner named in ``-corners`` (by default every corner of signoff/omdcvs.limits.toml), and writes a Liberty library of the one cell per corner, its Verilog model and its datasheet. The views are the ones that ``make`` builds into the release, and the tests compare the tt_027C Liberty group and the abstract of omdcvs_inv_1 from the user's calls with those in lib/. A corner that the limits file does not hold, an empty ``-corners``, a missing layout or CDL, or a failing extraction stops the command with an error that names it. The abstract is written into the run folder, and the views are moved into the folder only once all of them are written, so a call that fails leaves the folder's own views as they were. Each Liberty file of one cell is a library named after the cell and corner (omdcvs_inv_1__tt_027C), so that a tool can read the files of several cells together. The model's specify lines come from the first corner named, and the model says which in a comment line above them.
 
-``omdcvs::library`` assembles the release from the cells and views in the ``-from`` folder, by default the current one. It first draws every cell of the release that the folder lacks and writes the views of every cell whose views are missing, older than its layout, short of a corner of the limits file, or in a Liberty form that the package would not write as it stands, so a user's own sequence of calls ends with a complete library. The cells whose views are made together are characterised in one pool of ngspice runs. Every file's text is built before the first is written, and the GDS of each cell is written last. The release of the repository is this command's output, built by ``make views`` from the calls in examples/library.tcl.
+``omdcvs::library`` assembles the release from the cells and views in the ``-from`` folder, by default the current one, which must exist. It first draws every cell of the release that the folder lacks and writes the views of every cell whose views are missing, older than its layout, short of a corner of the limits file, in a Liberty form that the package would not write as it stands, or whose model or datasheet comes from other corners than the limits file's, so a user's own sequence of calls ends with a complete library. A folder that holds every cell and view is only read, and one that lacks some and cannot be written stops the command with the names of the cells. The cells whose views are made together are characterised in one pool of ngspice runs. Every file's text and the GDS of every cell are made before the first file of the release is written, so a failure leaves the release folder as it was.
+
+Both commands print a line for each cell and step, and the characteriser prints a line when each deck starts and ends, with its count of transients, and every 30 s the count that each running deck has finished, which ngspice appends to a file in the deck's folder after each transient. The release of the repository is this command's output, built by ``make views`` from the calls in examples/library.tcl.
 
 .. code-block:: tcl
 
@@ -506,7 +508,7 @@ make runs these calls in an empty folder, build/release, each on its own as a us
 Session
 ~~~~~~~
 
-Every command leaves the user's Magic session as it found it. It draws in internal units and snap, and when it returns, whether it succeeds or stops with an error, it restores the current folder, the units and snap, the loaded cell, the edit cell, the view, the box and the selection. The units are changed before the snap, because Magic prints a deprecation warning when a change of snap also changes the default units. Magic names the edit cell only by its definition, in the window caption, so where that definition has several instances below the loaded cell the command picks the one in whose coordinates the box reads as it did before. The selection is saved with ``select save`` and selected again by area on each layer and by instance name, so a selected label comes back together with the paint of its layer under the label. The PDK's device generator prints one diagnostic line for each device that it draws, and the package prints nothing of its own.
+Every command leaves the user's Magic session as it found it. It draws in internal units and snap, and when it returns, whether it succeeds or stops with an error, it restores the current folder, the units and snap, the loaded cell, the edit cell, the view, the box and the selection. The units are changed before the snap, because Magic prints a deprecation warning when a change of snap also changes the default units. Magic names the edit cell only by its definition, in the window caption, so where that definition has several instances below the loaded cell the command picks the one in whose coordinates the box reads as it did before. The selection is saved with ``select save`` and selected again by area on each layer and by instance name, so a selected label comes back together with the paint of its layer under the label. The PDK's device generator prints one diagnostic line for each device that it draws. The package's own lines all begin with the name of the command or namespace that prints them (``omdcvs::views:``).
 
 The cells that a command writes stay loaded in the session, with their mask hints, so a GDS written from the session right after the call has the same layers as one written from the saved files.
 

@@ -31,18 +31,20 @@ proc omdcvs::lef::tracks {} {
 # Magic writes every li1 shape of a port's net as its pin and the other
 # shapes as they are under OBS, so the block's router reaches a pin wherever
 # the cell's met1 leaves room. The cell is loaded and written from inside
-# its folder under bare names, because Magic splits paths at spaces.
-proc omdcvs::lef::write_cell {cellname outdir} {
-    set outdir [file normalize $outdir]
+# its folder under bare names, because Magic splits paths at spaces, and
+# the abstract goes to the target path, never over the folder's own.
+proc omdcvs::lef::write_cell {cellname celldir target} {
+    set celldir [file normalize $celldir]
+    set target [file normalize $target]
     set staging .$cellname.lef.[pid]
     set here [pwd]
-    cd $outdir
+    cd $celldir
     file delete -force $staging
     file mkdir $staging
     try {
         load $cellname
         lef write [file join $staging $cellname.lef]
-        file rename -force [file join $staging $cellname.lef] $cellname.lef
+        file rename -force [file join $staging $cellname.lef] $target
     } finally {
         file delete -force $staging
         cd $here

@@ -36,9 +36,40 @@ proc omdcvs::parse_options {command arguments allowed} {
         if {[string index $key 0] ne "-" || [string range $key 1 end] ni $allowed} {
             error "$command: unknown option \"$key\", expected one of -[join $allowed {, -}]"
         }
+        if {[dict exists $options [string range $key 1 end]]} {
+            error "$command: $key is given twice"
+        }
         dict set options [string range $key 1 end] $value
     }
     return $options
+}
+
+# A cell of the release by its full name, as name and drive.
+proc omdcvs::release_cell {command cellname} {
+    set cellnames [release_cells]
+    if {$cellname ni $cellnames} {
+        error "$command: unknown cell \"$cellname\", expected one of [join $cellnames {, }]"
+    }
+    return [omdcvs::topology::parse_name $cellname]
+}
+
+# A folder that is read and, where something is missing, written.
+proc omdcvs::input_folder {command option path} {
+    set path [file normalize $path]
+    if {![file exists $path]} {
+        error "$command: the $option folder \"$path\" does not exist"
+    }
+    if {![file isdirectory $path]} {
+        error "$command: $option \"$path\" is a file, not a folder"
+    }
+    if {![file readable $path] || ![file executable $path]} {
+        error "$command: cannot read the $option folder \"$path\""
+    }
+    return $path
+}
+
+proc omdcvs::say {command line} {
+    omdcvs::characterise::say "$command: $line"
 }
 
 proc omdcvs::output_folder {command path} {
@@ -59,6 +90,9 @@ proc omdcvs::output_folder {command path} {
 
 proc omdcvs::cell {name args} {
     set options [parse_options omdcvs::cell $args {drive out}]
+    if {$name ni [omdcvs::topology::names]} {
+        error "omdcvs::cell: unknown cell \"$name\", expected one of [join [omdcvs::topology::names] {, }]"
+    }
     set topology [omdcvs::topology::cell $name]
     set drives [dict get $topology drives]
     set drive [expr {[dict exists $options drive] ? [dict get $options drive] : ""}]
@@ -85,7 +119,7 @@ proc omdcvs::cell {name args} {
 
 proc omdcvs::views {cellname args} {
     set options [parse_options omdcvs::views $args {corners out}]
-    omdcvs::topology::parse_name $cellname
+    release_cell omdcvs::views $cellname
     set outdir [output_folder omdcvs::views [expr {[dict exists $options out] ? [dict get $options out] : [pwd]}]]
     foreach suffix {mag cdl} {
         if {![file isfile [file join $outdir $cellname.$suffix]]} {
@@ -94,6 +128,9 @@ proc omdcvs::views {cellname args} {
     }
     set known [omdcvs::characterise::corners [omdcvs::characterise::limits_file]]
     set asked [expr {[dict exists $options corners] ? [dict get $options corners] : [dict keys $known]}]
+    if {[llength $asked] == 0} {
+        error "omdcvs::views: -corners names no corner, expected some of [join [dict keys $known] {, }]"
+    }
     foreach corner $asked {
         if {![dict exists $known $corner]} {
             error "omdcvs::views: unknown corner \"$corner\", expected one of [join [dict keys $known] {, }]"
@@ -118,11 +155,13 @@ proc omdcvs::write_views {command cellnames corners outdir} {
         # abstracts
         set areas [dict create]
         set logic {}
+        set count [llength $cellnames]
+        set number 0
         foreach cellname $cellnames {
+            say $command "$cellname: cell [incr number] of $count, abstract"
             session::keep {
-                omdcvs::lef::write_cell $cellname $outdir
+                omdcvs::lef::write_cell $cellname $outdir [file join $run $cellname.lef]
             }
-            file rename -force [file join $outdir $cellname.lef] [file join $run $cellname.lef]
             dict set areas $cellname [omdcvs::lef::area [file join $run $cellname.lef]]
             if {[omdcvs::characterise::has_logic [lindex [omdcvs::topology::parse_name $cellname] 0]]} {
                 lappend logic $cellname
@@ -136,6 +175,7 @@ proc omdcvs::write_views {command cellnames corners outdir} {
                 "layout = \"[file join $outdir {{cell}.mag}]\"" "mag_path = \[\"$outdir\"\]" \
                 "schematic = \"[file join $outdir {{cell}.cdl}]\""]
             write_atomic [file join $run extract.toml] [join $lines \n]\n
+            say $command "[join $logic {, }]: extraction"
             if {[catch {exec sh -c {cd "$1" && shift && exec signoff extract extract.toml "$@"} sh $run {*}$logic 2>@1} message]} {
                 error "$command: signoff extract of [join $logic {, }] failed: $message"
             }
@@ -154,6 +194,9 @@ proc omdcvs::write_views {command cellnames corners outdir} {
             }
         }
         set results [dict create]
+        if {[llength $jobs] > 0} {
+            say $command "characterisation of [llength $logic] cells at [llength $corners] corners"
+        }
         foreach job $jobs result [omdcvs::characterise::cells $jobs] {
             lassign $job name drive netlist corner
             dict set results [omdcvs::topology::cell_name $name $drive] [dict get $corner name] $result
@@ -170,15 +213,18 @@ proc omdcvs::write_views {command cellnames corners outdir} {
                     set result [dict get $results $cellname [dict get $corner name]]
                 }
                 write_atomic [file join $run ${cellname}__[dict get $corner name].lib] \
-                    [omdcvs::characterise::liberty $corner [list [omdcvs::characterise::liberty_cell $name $drive $area $result]]]
+                    [omdcvs::characterise::liberty $cellname $corner [list [omdcvs::characterise::liberty_cell $name $drive $area $result]]]
             }
+            set first ""
             if {$cellname in $logic} {
-                set specify [omdcvs::characterise::specify [dict get $results $cellname [dict get [lindex $corners 0] name]]]
+                set first [dict get [lindex $corners 0] name]
+                set specify [omdcvs::characterise::specify [dict get $results $cellname $first]]
                 write_atomic [file join $run $cellname.rst] \
                     [omdcvs::datasheet::cell $name $drive $area [dict get $results $cellname] "omdcvs::views $cellname"]\n
             }
-            write_atomic [file join $run $cellname.v] [omdcvs::verilog::model $name $drive $specify]
+            write_atomic [file join $run $cellname.v] [omdcvs::verilog::model $name $drive $specify $first]
         }
+        say $command "[join $cellnames {, }]: views written"
 
         # into place only once every view is written
         set written {}
@@ -219,7 +265,10 @@ proc omdcvs::view_files {cellname corners} {
 }
 
 # The cells whose views are missing in the folder, or older than their
-# layout, or whose Liberty this package would not write as it stands.
+# layout, or whose Liberty this package would not write as it stands, or
+# whose model and datasheet come from other corners than the library's:
+# the model takes its delays from the first corner, and the datasheet has
+# a section for each.
 proc omdcvs::stale_views {folder cellnames corners} {
     set stale {}
     foreach cellname $cellnames {
@@ -234,10 +283,25 @@ proc omdcvs::stale_views {folder cellnames corners} {
         if {$cellname in $stale} {
             continue
         }
+        if {[omdcvs::characterise::has_logic [lindex [omdcvs::topology::parse_name $cellname] 0]]} {
+            set model [read_file [file join $folder $cellname.v]]
+            set sheet [read_file [file join $folder $cellname.rst]]
+            set first [lindex [dict keys $corners] 0]
+            set whole [string match "*\n    // delays of the $first tables\n*" $model]
+            foreach corner [dict keys $corners] {
+                if {![regexp "\n$corner\n-+\n" $sheet]} {
+                    set whole 0
+                }
+            }
+            if {!$whole} {
+                lappend stale $cellname
+                continue
+            }
+        }
         dict for {corner values} $corners {
             set text [read_file [file join $folder ${cellname}__$corner.lib]]
             set group [omdcvs::characterise::cell_group $text $cellname]
-            if {$group eq "" || [omdcvs::characterise::liberty $values [list $group]] ne $text} {
+            if {$group eq "" || [omdcvs::characterise::liberty $cellname $values [list $group]] ne $text} {
                 lappend stale $cellname
                 break
             }
@@ -255,21 +319,31 @@ proc omdcvs::library {args} {
     if {![dict exists $options out]} {
         error "omdcvs::library: give the release folder with -out DIR"
     }
-    set from [output_folder omdcvs::library [expr {[dict exists $options from] ? [dict get $options from] : [pwd]}]]
+    set from [input_folder omdcvs::library -from [expr {[dict exists $options from] ? [dict get $options from] : [pwd]}]]
     set out [output_folder omdcvs::library [dict get $options out]]
     set corners [omdcvs::characterise::corners [omdcvs::characterise::limits_file]]
     set cellnames [release_cells]
 
     # cells not drawn yet
-    foreach cellname $cellnames {
-        if {![file isfile [file join $from $cellname.mag]] || ![file isfile [file join $from $cellname.cdl]]} {
-            build_cell $cellname $from
-        }
+    set missing [lmap cellname $cellnames {
+        expr {[file isfile [file join $from $cellname.mag]] && [file isfile [file join $from $cellname.cdl]] ? [continue] : $cellname}
+    }]
+    if {[llength $missing] > 0 && ![file writable $from]} {
+        error "omdcvs::library: the -from folder \"$from\" lacks [join $missing {, }] and cannot be written"
+    }
+    set number 0
+    foreach cellname $missing {
+        say omdcvs::library "$cellname: cell [incr number] of [llength $missing] not drawn in the -from folder, drawing"
+        build_cell $cellname $from
     }
 
     # views missing or stale
     set stale [stale_views $from $cellnames $corners]
+    if {[llength $stale] > 0 && ![file writable $from]} {
+        error "omdcvs::library: the views of [join $stale {, }] in the -from folder \"$from\" are missing or stale, and it cannot be written"
+    }
     if {[llength $stale] > 0} {
+        say omdcvs::library "views of [join $stale {, }] missing or stale, writing"
         write_views omdcvs::library $stale [dict values $corners] $from
     }
 
@@ -296,7 +370,7 @@ proc omdcvs::library {args} {
             }
             set group
         }]
-        dict set texts omdcvs__$corner.lib [omdcvs::characterise::liberty $values $groups]
+        dict set texts omdcvs__$corner.lib [omdcvs::characterise::liberty omdcvs $values $groups]
     }
     foreach cellname $cellnames {
         if {[file isfile [file join $from $cellname.rst]]} {
@@ -304,14 +378,28 @@ proc omdcvs::library {args} {
         }
     }
 
-    dict for {file text} $texts {
-        file mkdir [file dirname [file join $out $file]]
-        write_atomic [file join $out $file] $text
+    # the GDS into a staging folder, then every file into place
+    set staging [file join $out .gds.[pid]]
+    file delete -force $staging
+    try {
+        set number 0
+        foreach cellname $cellnames {
+            say omdcvs::library "$cellname: cell [incr number] of [llength $cellnames], GDS"
+            write_gds $cellname $from $staging
+        }
+        dict for {file text} $texts {
+            file mkdir [file dirname [file join $out $file]]
+            write_atomic [file join $out $file] $text
+        }
+        file mkdir [file join $out gds]
+        foreach cellname $cellnames {
+            file rename -force [file join $staging $cellname.gds] [file join $out gds $cellname.gds]
+            dict set texts gds/$cellname.gds {}
+        }
+    } finally {
+        file delete -force $staging
     }
-    foreach cellname $cellnames {
-        write_gds $cellname $from [file join $out gds]
-        dict set texts gds/$cellname.gds {}
-    }
+    say omdcvs::library "[dict size $texts] files written into $out"
     return [lsort [dict keys $texts]]
 }
 
@@ -325,21 +413,20 @@ proc omdcvs::build_cell {cellname outdir} {
     }
 }
 
-# Magic splits paths at spaces, so it is handed bare names from inside the
-# cell folder, and the GDS is moved to its folder afterwards.
+# The cell is loaded from inside its folder under its bare name, because
+# Magic's load splits a path at spaces, and the GDS is written under a
+# temporary name in its own folder, so that the cell folder is only read.
 proc omdcvs::write_gds {cellname celldir gdsdir} {
     set celldir [file normalize $celldir]
     set gdsdir [file normalize $gdsdir]
     file mkdir $gdsdir
+    set staging [file join $gdsdir .$cellname.[pid].gds]
     session::keep {
-        set staging .$cellname.gds.[pid]
         cd $celldir
-        file delete -force $staging
-        file mkdir $staging
         try {
             load $cellname
-            gds write [file join $staging $cellname.gds]
-            file rename -force [file join $staging $cellname.gds] [file join $gdsdir $cellname.gds]
+            gds write $staging
+            file rename -force $staging [file join $gdsdir $cellname.gds]
         } finally {
             file delete -force $staging
         }

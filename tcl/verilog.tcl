@@ -3,7 +3,7 @@ namespace eval omdcvs::verilog {}
 # A behavioural model that keeps state as the circuit does: a rail that
 # has risen stays high until EN falls, even when its inputs return to the
 # spacer. Its specify lines come from the Liberty tables.
-proc omdcvs::verilog::model {name drive {specify {}}} {
+proc omdcvs::verilog::model {name drive {specify {}} {corner {}}} {
     set topology [omdcvs::topology::cell $name]
     set cellname [omdcvs::topology::cell_name $name $drive]
     set inputs {}
@@ -43,7 +43,7 @@ proc omdcvs::verilog::model {name drive {specify {}}} {
         lappend lines "    assign $output = [verilog_expression $expression];"
     }
     if {[llength $specify] > 0} {
-        lappend lines "" "    specify" {*}$specify "    endspecify"
+        lappend lines "" "    // delays of the $corner tables" "    specify" {*}$specify "    endspecify"
     }
     lappend lines "endmodule"
     return [join $lines \n]\n

@@ -9,7 +9,7 @@ source [file join $root tests magic.tcl]
 
 test cell-1.1 {an unknown cell stops with its name} -body {
     magic_run {omdcvs::cell nand -drive 1 -out build/unused}
-} -match glob -result {1 {ERROR: unknown cell "nand"*}}
+} -result {1 {ERROR: omdcvs::cell: unknown cell "nand", expected one of fa, fill, hs, inv, tap}}
 
 test cell-1.2 {an unknown drive stops with its value} -body {
     magic_run {omdcvs::cell inv -drive 3 -out build/unused}
@@ -103,7 +103,7 @@ test cell-2.8 {a call that fails into a folder with a space leaves no file behin
 
 test cell-2.9 {the LEF and GDS of a cell in a folder with a space} -body {
     set folder [fresh space-abstract]
-    set result [magic_run {omdcvs::cell inv -drive 1 -out "cells here"; omdcvs::lef::write_cell omdcvs_inv_1 "cells here"; omdcvs::write_gds omdcvs_inv_1 "cells here" "gds here"} $folder]
+    set result [magic_run {omdcvs::cell inv -drive 1 -out "cells here"; omdcvs::lef::write_cell omdcvs_inv_1 "cells here" "cells here/omdcvs_inv_1.lef"; omdcvs::write_gds omdcvs_inv_1 "cells here" "gds here"} $folder]
     list $result [files_below $folder]
 } -result {{0 {}} {{cells here} {cells here/omdcvs_inv_1.cdl} {cells here/omdcvs_inv_1.lef} {cells here/omdcvs_inv_1.mag} {cells here/sky130_fd_pr__nfet_01v8_KFA2UZ.mag} {cells here/sky130_fd_pr__pfet_01v8_W5MEK3.mag} {gds here} {gds here/omdcvs_inv_1.gds}}}
 

@@ -50,8 +50,8 @@ test library-1.1 {every call of the user's sequence in the release folder succee
 test library-1.2 {the sequence's calls were run in its order, and the cells not drawn yet fail with their names} -body {
     lmap call [calls] {list [lindex $call 0] [lindex $call 1] [expr {[lindex $call 0] eq "error" ? [lindex $call 2] : ""}]}
 } -result [list {error {omdcvs::cell fa -drive 2} {omdcvs::cell: unknown drive "2" for cell "fa", expected one of 1}} \
-    {error {omdcvs::cell cmp42 -drive 1} {unknown cell "cmp42": known cells are fa fill hs inv tap}} \
-    [list error {omdcvs::views omdcvs_fa_2 -corners {tt_027C ss_125C}} "omdcvs::views: no omdcvs_fa_2.mag in $release: draw the cell with omdcvs::cell first"] \
+    {error {omdcvs::cell cmp42 -drive 1} {omdcvs::cell: unknown cell "cmp42", expected one of fa, fill, hs, inv, tap}} \
+    {error {omdcvs::views omdcvs_fa_2 -corners {tt_027C ss_125C}} {omdcvs::views: unknown cell "omdcvs_fa_2", expected one of omdcvs_fa_1, omdcvs_fill, omdcvs_hs_1, omdcvs_inv_1, omdcvs_tap}} \
     {ok {omdcvs::library -out lib/} {}}]
 
 test library-1.3 {omdcvs::library wrote the whole release of the cells that exist, and said so} -body {
@@ -83,6 +83,55 @@ test library-2.3 {an -out that is a file stops and names it} -body {
     magic_run {omdcvs::library -out lib} $folder
 } -match glob -result {1 {ERROR: omdcvs::library: -out "*/out_file/lib" is a file, not a folder}}
 
+test library-1.5 {make's build printed each cell and step of the library, and each deck's transients} -body {
+    set log [omdcvs::read_file [file join $root build logs release.log]]
+    list [regexp -all -line {^omdcvs::library: omdcvs_[a-z0-9_]+: cell [1-5] of 5, GDS$} $log] \
+        [regexp -all -line {^omdcvs::views: omdcvs_[a-z0-9_]+: cell [1-5] of 5, abstract$} $log] \
+        [regexp -all -line {^omdcvs::characterise: omdcvs_fa_1 (?:tt_027C|ss_125C) sweep: [0-9]+ of [0-9]+ transients in [0-9]+ s$} $log]
+} -result {5 5 2}
+
+test library-2.4 {a -from folder that does not exist stops, and is not made} -body {
+    set folder [fresh from_missing]
+    list [magic_run {omdcvs::library -out lib -from nokit} $folder] [files_below $folder]
+} -match glob -result {{1 {ERROR: omdcvs::library: the -from folder "*/from_missing/nokit" does not exist}} {}}
+
+test library-2.5 {a -from that is a file stops and names it} -body {
+    set folder [fresh from_file]
+    close [open [file join $folder cells] w]
+    magic_run {omdcvs::library -out lib -from cells} $folder
+} -match glob -result {1 {ERROR: omdcvs::library: -from "*/from_file/cells" is a file, not a folder}}
+
+# A folder that not even root can write: the immutable attribute of ext4.
+proc immutable {folder on} {
+    exec chattr [expr {$on ? "+i" : "-i"}] $folder
+}
+
+test library-2.6 {a -from folder that lacks cells and cannot be written stops and names them} -body {
+    set folder [fresh from_empty]
+    file mkdir [file join $folder cells]
+    immutable [file join $folder cells] 1
+    try {
+        magic_run {omdcvs::library -out lib -from cells} $folder
+    } finally {
+        immutable [file join $folder cells] 0
+    }
+} -match glob -result {1 {ERROR: omdcvs::library: the -from folder "*/from_empty/cells" lacks omdcvs_fa_1, omdcvs_fill, omdcvs_hs_1, omdcvs_inv_1, omdcvs_tap and cannot be written}}
+
+test library-2.7 {a complete -from folder that cannot be written gives the release, and is left as it was} -body {
+    set folder [fresh from_complete]
+    set cells [file join $folder cells]
+    file mkdir $cells
+    exec cp -a {*}[glob -directory $release *.mag *.cdl *.lef *.lib *.v *.rst] $cells
+    set before [files_below $cells]
+    immutable $cells 1
+    try {
+        set result [magic_run {omdcvs::library -out lib -from cells} $folder]
+    } finally {
+        immutable $cells 0
+    }
+    list $result [expr {[files_below $cells] eq $before}] [files_below [file join $folder lib]]
+} -result {{0 {}} 1 {cdl cdl/omdcvs.cdl datasheets datasheets/omdcvs_fa_1.rst datasheets/omdcvs_hs_1.rst datasheets/omdcvs_inv_1.rst gds gds/omdcvs_fa_1.gds gds/omdcvs_fill.gds gds/omdcvs_hs_1.gds gds/omdcvs_inv_1.gds gds/omdcvs_tap.gds lef lef/omdcvs.lef lef/omdcvs_site.lef omdcvs.tracks omdcvs__ss_125C.lib omdcvs__tt_027C.lib verilog verilog/omdcvs.v}}
+
 test library-3.1 {a failed call is logged and the sequence goes on} -body {
     run_sequence [file join $cases failing_call.tcl]
 } -result [list 0 {} "[list error {omdcvs::topology::cell nokit} {unknown cell "nokit": known cells are fa fill hs inv tap}]\n[list ok {set reached 1} 1]\n"]
@@ -105,7 +154,7 @@ proc views_folder {name corners} {
     }
     dict for {corner values} $corners {
         omdcvs::write_atomic [file join $folder omdcvs_tap__$corner.lib] \
-            [omdcvs::characterise::liberty $values [list "    cell (\"omdcvs_tap\") \{\n        area : 1.0000;\n    \}"]]
+            [omdcvs::characterise::liberty omdcvs_tap $values [list "    cell (\"omdcvs_tap\") \{\n        area : 1.0000;\n    \}"]]
     }
     return $folder
 }
@@ -157,6 +206,35 @@ test library-4.6 {a cell with logic needs its datasheet} -body {
     file mtime [file join $folder omdcvs_inv_1.mag] [expr {[clock seconds] - 10}]
     list [omdcvs::view_files omdcvs_inv_1 {tt_027C}] [omdcvs::stale_views $folder {omdcvs_inv_1} $corners]
 } -result {{omdcvs_inv_1.lef omdcvs_inv_1.v omdcvs_inv_1__tt_027C.lib omdcvs_inv_1.rst} omdcvs_inv_1}
+
+# A logic cell's views whose Liberty is whole at every corner, with a
+# model whose delays come from the corner given and a datasheet with a
+# section for each corner given.
+proc logic_views {name corners model sections} {
+    set folder [fresh $name]
+    omdcvs::write_atomic [file join $folder omdcvs_inv_1.mag] "layout\n"
+    file mtime [file join $folder omdcvs_inv_1.mag] [expr {[clock seconds] - 10}]
+    omdcvs::write_atomic [file join $folder omdcvs_inv_1.lef] "abstract\n"
+    omdcvs::write_atomic [file join $folder omdcvs_inv_1.v] "module omdcvs_inv_1 (A, Y);\n\n    // delays of the $model tables\n    specify\n"
+    omdcvs::write_atomic [file join $folder omdcvs_inv_1.rst] [join [lmap corner $sections {string cat "\n$corner\n-------\n"}] ""]
+    dict for {corner values} $corners {
+        omdcvs::write_atomic [file join $folder omdcvs_inv_1__$corner.lib] \
+            [omdcvs::characterise::liberty omdcvs_inv_1 $values [list "    cell (\"omdcvs_inv_1\") \{\n        area : 5.6304;\n    \}"]]
+    }
+    return $folder
+}
+
+test library-4.7 {a logic cell's views from every corner of the library are kept} -body {
+    omdcvs::stale_views [logic_views whole $corners tt_027C {tt_027C ss_125C}] {omdcvs_inv_1} $corners
+} -result {}
+
+test library-4.8 {a model whose delays come from another corner than the library's first is made again} -body {
+    omdcvs::stale_views [logic_views model $corners ss_125C {tt_027C ss_125C}] {omdcvs_inv_1} $corners
+} -result {omdcvs_inv_1}
+
+test library-4.9 {a datasheet that lacks a corner of the library is made again} -body {
+    omdcvs::stale_views [logic_views sheet $corners tt_027C {ss_125C}] {omdcvs_inv_1} $corners
+} -result {omdcvs_inv_1}
 
 file delete -force $scratch
 cleanupTests

@@ -18,6 +18,8 @@ The tools are Magic with the sky130A PDK under `PDK_ROOT` (default /opt/pdk), KL
 
 ## Use in Magic
 
+Magic finds the package through TCLLIBPATH, which must name the clone's tcl/ folder (`export TCLLIBPATH=/path/to/omdcvs/tcl`; the Makefile sets it for its own runs). `make install` links the clone's tcl/ into the system's Tcl package folder instead, so that every Magic session finds the package without TCLLIBPATH. The link points into the clone, which must therefore stay where it is.
+
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
     package require omdcvs
     omdcvs::cell fa -drive 1
@@ -26,7 +28,13 @@ The tools are Magic with the sky130A PDK under `PDK_ROOT` (default /opt/pdk), KL
     omdcvs::cell tap
     omdcvs::cell fill
 
-Each call writes CELL.mag, the gencell subcells it uses, and CELL.cdl into the current folder, or into the folder given with `-out DIR`. `omdcvs::views omdcvs_fa_1` then writes the cell's LEF, Verilog model, one Liberty file per corner and datasheet beside it, and `omdcvs::library -out lib/` writes the whole release into lib/, drawing and characterising first every cell that the folder lacks. An unknown cell, an unknown drive or an `-out` folder that cannot be written stops the call with an error that names it, and a file already in place is never replaced by a partial one. The call leaves the session's units, snap, loaded and edit cell, box and selection as they were, and the folder may have spaces in its name.
+Each call writes CELL.mag, the gencell subcells it uses, and CELL.cdl into the current folder, or into the folder given with `-out DIR`. `omdcvs::views omdcvs_fa_1` then writes the cell's LEF, Verilog model, one Liberty file per corner and datasheet beside it, and `omdcvs::library -out lib/` writes the whole release into lib/ from the cells and views in the current folder, or in the existing folder given with `-from DIR`, drawing and characterising first every cell whose layout or views are missing there. A model and datasheet written from fewer corners than the library's are made again before they enter a release.
+
+The cells of this release are fa, hs and inv at drive 1 (omdcvs_fa_1, omdcvs_hs_1, omdcvs_inv_1) and tap and fill, which take no `-drive`. The other cells and drives of the plan are not drawn yet, so of the four calls that `make` runs from examples/library.tcl (`omdcvs::cell fa -drive 2`, `omdcvs::cell cmp42 -drive 1`, `omdcvs::views omdcvs_fa_2`, `omdcvs::library -out lib/`) the first three fail with an error that names the cell, and the release holds the five cells above.
+
+`omdcvs::views` and `omdcvs::library` extract each cell with `signoff extract` and simulate it with ngspice, so both must be on PATH. They run one single-threaded ngspice process on every core that `nproc` reports. Each prints a line for every cell and step, and every 30 s the count of transients that each running deck has finished. Characterising the five cells at both corners takes about five minutes on eight cores.
+
+An unknown cell, drive, corner or option, an option given twice, an empty `-corners`, an `-out` folder that cannot be written or a `-from` folder that does not exist stops the call with an error that names it and the command. A file already in place is never replaced by a partial one, also when the call fails late, and the `-from` folder is only read when it holds every cell and view. The call leaves the session's units, snap, loaded and edit cell, box and selection as they were, and the folders may have spaces in their names.
 
 ## Sign-off
 
