@@ -282,6 +282,79 @@ proc decks::hold {} {
     return [join $lines \n]\n
 }
 
+# The paths of fa_1 that a valid code leaves one device short on the
+# node that does not evaluate: for every code, each rail that the code
+# leaves low and each of its terms that lacks exactly one literal of the
+# code. A term that lacks two literals keeps a device at 0 V in series
+# with the one at 0.4 V.
+proc decks::hold_present_windows {} {
+    set windows {}
+    for {set code 0} {$code < 8} {incr code} {
+        set state [dict create]
+        set held {}
+        foreach input {A B CIN} shift {2 1 0} {
+            set value [expr {($code >> $shift) & 1}]
+            dict set state $input $value
+            dict set state ${input}_N [expr {!$value}]
+            lappend held [expr {$value ? $input : "${input}_N"}]
+        }
+        dict for {rail item} [rails fa] {
+            if {[omdcvs::characterise::evaluate [dict get $item function] $state]} {
+                continue
+            }
+            foreach term [terms [dict get $item function]] {
+                set missing [lmap literal $term {expr {[dict get $state $literal] ? [continue] : $literal}}]
+                if {[llength $missing] != 1} {
+                    continue
+                }
+                lappend windows [dict create code $held rail $rail node [dict get $item node] \
+                    path [path_order fa [dict get $item node] $term] missing [lindex $missing 0]]
+            }
+        }
+    }
+    return $windows
+}
+
+# Each window of hold_present_windows: fa_1 evaluates with the code held
+# and EN high, and 2.5 ns later the input that the path lacks rises to
+# 0.4 V for a millisecond while its complementary rail stays high. The
+# node that did not evaluate has only its keeper, gated by its own
+# output, to hold it.
+proc decks::hold_present {} {
+    set period 1001000.0
+    set hold 1000000.0
+    set lines [header "hold with the operands present: a path of omdcvs_fa_1 one device short beside an evaluated rail, held 1 ms" {
+        "The code rises 0.5 ns after EN and stays. Over the hold the node that"
+        "did not evaluate sees one path of its tree short of the one input that"
+        "the code lacks, whose gate sits at 0.4 V. The node's lowest level is"
+        "read over the hold. omdcvs_hs_1 has a single dynamic node and no"
+        "complementary node, so it has no such case."
+    }]
+    lappend lines [instance fa {}]
+    lappend lines {*}[loads {sum sum_n cout cout_n}]
+    set events [dict create]
+    set index 0
+    foreach window [hold_present_windows] {
+        set start [expr {$index * $period}]
+        set begin [expr {$start + 4.0}]
+        set end [expr {$begin + $hold}]
+        dict lappend events EN [list [expr {$start + 1.0}] 1] [list [expr {$end + 1.0}] 0]
+        foreach input [dict get $window code] {
+            dict lappend events $input [list [expr {$start + 1.5}] 1] [list [expr {$end + 0.5}] 0]
+        }
+        dict lappend events [dict get $window missing] [list $begin 0.4V] [list $end 0]
+        set node [string tolower [dict get $window node]]
+        lappend lines "* q$index: [dict get $window node], code [join [dict get $window code]],\
+                path [join [dict get $window path] { & }] short of [dict get $window missing]" \
+            ".meas tran q${index}_node min v(xfa.$node) from=[number $begin]n to=[number $end]n" \
+            ".meas tran q${index}_node_fraction param='q${index}_node / vdd'"
+        incr index
+    }
+    lappend lines {*}[sources {A A_N B B_N CIN CIN_N EN} $events]
+    lappend lines ".tran 1n [number [expr {$index * $period}]]n 0 1u" ".end"
+    return [join $lines \n]\n
+}
+
 # fa_1 against hs_1, each at the reference load of 6 fF, for every code
 # with each pair in turn arriving last. Three hs_1 watch the A, B and CIN
 # pairs. From the input edge, the edge of the pair that arrives last
@@ -445,7 +518,7 @@ proc decks::write {path text} {
 
 if {[info exists argv0] && [file tail $argv0] eq "decks.tcl"} {
     set folder [file dirname [info script]]
-    foreach bench {codes keeper retention hold margin_input margin_enable start_up noise} {
+    foreach bench {codes keeper retention hold hold_present margin_input margin_enable start_up noise} {
         decks::write [file join $folder $bench.sp] [decks::$bench]
     }
 }

@@ -69,7 +69,7 @@ test worst-1.9 {no rule fails} -body {
 } -result {1 {no rule given}}
 
 test decks-1.1 {every committed bench deck is the one that benches/decks.tcl writes} -body {
-    lmap bench {codes keeper retention hold margin_input margin_enable start_up noise} {
+    lmap bench {codes keeper retention hold hold_present margin_input margin_enable start_up noise} {
         set lines [split [decks::$bench] \n]
         set expected [join [linsert $lines 1 "* written by tclsh benches/decks.tcl"] \n]
         expr {[omdcvs::read_file [file join $root benches $bench.sp]] eq $expected ? [continue] : $bench}
@@ -88,6 +88,37 @@ test decks-2.2 {a term that no path of the tree carries stops} -body {
 test decks-2.3 {the terms of a rail's function} -body {
     decks::terms {(A & B) | (A & CIN) | (B & CIN)}
 } -result {{A B} {A CIN} {B CIN}}
+
+test decks-3.1 {hold with the operands present: three windows a code on the sum pair, two on the carry pair but for 000 and 111} -body {
+    set counts [dict create]
+    foreach window [decks::hold_present_windows] {
+        dict incr counts [dict get $window node]
+        dict incr counts [join [dict get $window code]]
+    }
+    list [llength [decks::hold_present_windows]] [dict get $counts NS] [dict get $counts NSN] [dict get $counts NC] \
+        [dict get $counts NCN] [dict get $counts {A_N B_N CIN_N}] [dict get $counts {A_N B_N CIN}] [dict get $counts {A B CIN}]
+} -result {36 12 12 6 6 3 5 3}
+
+test decks-3.2 {each window's input at 0.4 V is the one literal of its path that the code lacks, on a node that the code leaves high} -body {
+    set rails [decks::rails fa]
+    lmap window [decks::hold_present_windows] {
+        set code [dict get $window code]
+        set state [dict create]
+        foreach literal {A A_N B B_N CIN CIN_N} {
+            dict set state $literal [expr {$literal in $code}]
+        }
+        set lacking [lmap literal [dict get $window path] {expr {$literal in $code ? [continue] : $literal}}]
+        set evaluated [omdcvs::characterise::evaluate [dict get $rails [dict get $window rail] function] $state]
+        expr {$lacking eq [list [dict get $window missing]] && !$evaluated ? [continue] : $window}
+    }
+} -result {}
+
+test decks-3.3 {the input at 0.4 V rises after the code and falls before it, and the node is read over the hold between} -body {
+    set deck [decks::hold_present]
+    list [regexp {\nVA a 0 PWL\(0 0 4n 0 4\.1n 0\.4 1000004n 0\.4 1000004\.1n 0 } $deck] \
+        [regexp {\nVA_N a_n 0 PWL\(0 0 1\.5n 0 1\.6n \{vdd\} 1000004\.5n \{vdd\} } $deck] \
+        [regexp {\n\.meas tran q0_node min v\(xfa\.ns\) from=4n to=1000004n\n} $deck]
+} -result {1 1 1}
 
 file delete -force $scratch
 cleanupTests
