@@ -663,3 +663,36 @@ in its own method, by the arcs check of ``signoff run``.
      - The measured edge comes 2.1 ns after the held inputs, with 3.5 ns
        to settle.
      - The strict reading of every figure, and the arcs check at ss_125C.
+
+Found by a run of random mutants
+--------------------------------
+
+A run of random mutants over the topology of fa_1 found one fault that
+every bench row passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 12 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - With the keeper of NS gated by SUM_N instead of SUM, the keeper is
+       off once SUM_N has evaluated. With the code held and EN high, one
+       input of a path of NS at 0.4 V pulled NS below half of VDD within
+       0.28 us at ss_125C and 1.96 us at tt_027C and on to 0 V, and SUM
+       rose beside SUM_N. The retention and noise benches disturb a path
+       while neither rail of its pair has evaluated, and the hold bench
+       returns the inputs to the spacer, so no bench held a node beside an
+       evaluated rail with the operands present.
+     - Leaves a broken keeper unseen. The intact cell keeps its nodes
+       above 0.987 of VDD in that case.
+     - The hold_present bench holds each of the 8 codes with EN high once
+       the pairs have evaluated, and puts the missing input of each path
+       of the node that did not evaluate that is one device short at
+       0.4 V for 1 ms, 36 windows in all.
+     - The row hold_present_node at tt_027C and ss_125C, and the fault
+       keeper_gated_by_other_rail, which it catches.

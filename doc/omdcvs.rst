@@ -655,11 +655,13 @@ The benches of fa_1 and hs_1 are ngspice decks written by ``tclsh benches/decks.
      - 0.000 and 1.000
      - 0.000 and 1.000
 
-The limits have these reasons. A wrong rail below 10 % of VDD and a right rail above 90 % leave the next stage's trees and hs_1 a full noise margin. A keeper that holds a node above 20 % of VDD against a single path would slow or stop the evaluation. The retention and hold rows ask for 90 % of VDD after the longest stall that the pipeline may see, a millisecond. The margin of 1.15 is the plan's, so that hs_1 never acknowledges before the logic it guards has evaluated. The noise row's 80 % on the node keeps the output inverter well below its switching point, and its 10 % on the output is the codes row's limit.
+The limits have these reasons. A wrong rail below 10 % of VDD and a right rail above 90 % leave the next stage's trees and hs_1 a full noise margin. A keeper that holds a node above 20 % of VDD against a single path would slow or stop the evaluation. The retention, hold and hold_present rows ask for 90 % of VDD after the longest stall that the pipeline may see, a millisecond. The margin of 1.15 is the plan's, so that hs_1 never acknowledges before the logic it guards has evaluated. The noise row's 80 % on the node keeps the output inverter well below its switching point, and its 10 % on the output is the codes row's limit.
 
 The retention bench reads the node over two windows. Over the hold, from 0.5 ns after the last input on, the keeper holds every node above 0.946 of VDD. Over the whole disturbance, when the upper inputs of a path rise, the node shares its charge with the tree's inner nets, which the first evaluation left at 0 V, and falls to 0.861 of VDD at ss_125C (NSN, path A_N & B_N & CIN_N) for about a nanosecond before the keeper restores it. That fails retention_sharing, which signoff/pending lists. The codes row shows the same sharing leaving the wrong rail below 0.015 of VDD.
 
 hs_1 has no keeper row, because its keeper's gate is its inner net HB, which a bench cannot hold at 0 V from outside the cell.
+
+The hold_present bench (benches/hold_present.sp) covers the hold phase with the operands still present, a case of normal operation that the retention and hold benches leave out. For each of the 8 codes, fa_1 evaluates with the code held and EN high. The node of each pair that did not evaluate then has only its keeper to hold it, and each path of that node that lacks exactly one literal of the code is disturbed in turn. That input rises to 0.4 V for 1 ms while its complementary rail stays high, and the bench prints the node's lowest level over the hold. The sum pair has three such paths for every code and the carry pair two for every code but 000 and 111, 36 windows in all. hs_1 has a single dynamic node and no complementary node, so it has no such case. The row hold_present_node asks for at least 0.90 of VDD. In ``signoff run signoff/omdcvs.toml --only spec -v -j 3`` on 230cbab the lowest node was 0.997 of VDD at tt_027C and 0.987 at ss_125C, both on NS with the code A, B_N, CIN and CIN_N at 0.4 V. The deck simulates 36 ms with a step of at most 1 us, and in that run ngspice took 14.0 s for it at tt_027C and 13.5 s at ss_125C, against 7.8 s and 9.4 s for the retention deck.
 
 The noise pulse was chosen from runs of the noise bench on the intact fa_1 and on fa_1 with every keeper's gate tied to VPWR, the layout of the fault keeper_gate_disconnected. The pulse of 0.75 V is the one at which the node without its keeper fails the row and the intact node passes at both corners of CI.
 
@@ -739,6 +741,8 @@ The further corners of the plan are not in signoff's configuration, so ``tclsh b
      - 0.675
 
 The faults keeper_gate_disconnected and hs_completion_tree_shortened are caught. With every keeper of fa_1 off, retention_node read -0.005 of VDD at ss_125C and -0.0003 at tt_027C, the node fully discharged. With hs_1's completion tree cut to I and I_N over the footer, the margin fell to 1.01 from the input edge and 0.98 from the enable edge at tt_027C.
+
+The fault keeper_gated_by_other_rail gates the keeper of NS by SUM_N instead of SUM, so that the keeper is off once SUM_N has evaluated. In ``signoff run signoff/omdcvs.toml --only faults -v -j 4`` on 230cbab, hold_present_node read -0.006 of VDD at ss_125C and -0.0007 at tt_027C. In ``signoff sim signoff/omdcvs.toml hold_present`` on a copy of 230cbab with the patch applied, NS fell to 0 V in all 12 of its windows at both corners, while the other 24 windows stayed above 0.985 of VDD. In ngspice runs of that copy's deck with added measures, NS crossed half of VDD between 0.07 us and 0.28 us after its input began to rise to 0.4 V at ss_125C, and between 0.55 us and 1.96 us at tt_027C, and SUM rose beside SUM_N. In ``signoff run signoff/omdcvs.toml --only spec -v -j 4`` on the same copy, every other spec row passed at both corners but retention_sharing, which fails on the intact cell too. The retention and noise benches disturb a path while neither rail of its pair has evaluated, so that every keeper is on, and the hold bench returns the inputs to the spacer.
 
 Hand checks of the benches
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
