@@ -86,7 +86,7 @@ test library-2.3 {an -out that is a file stops and names it} -body {
 test library-1.5 {make's build printed each cell and step of the library, and each deck's transients} -body {
     set log [omdcvs::read_file [file join $root build logs release.log]]
     list [regexp -all -line {^omdcvs::library: omdcvs_[a-z0-9_]+: cell [1-5] of 5, GDS$} $log] \
-        [regexp -all -line {^omdcvs::views: omdcvs_[a-z0-9_]+: cell [1-5] of 5, abstract$} $log] \
+        [regexp -all -line {^omdcvs::library: omdcvs_[a-z0-9_]+: cell [1-5] of 5, abstract$} $log] \
         [regexp -all -line {^omdcvs::characterise: omdcvs_fa_1 (?:tt_027C|ss_125C) sweep: [0-9]+ of [0-9]+ transients in [0-9]+ s$} $log]
 } -result {5 5 2}
 
