@@ -664,11 +664,14 @@ in its own method, by the arcs check of ``signoff run``.
        to settle.
      - The strict reading of every figure, and the arcs check at ss_125C.
 
-Found by a run of random mutants
---------------------------------
+Found by measurements of the landed library
+-------------------------------------------
 
-A run of random mutants over the topology of fa_1 found one fault that
-every bench row passed.
+Measurements of the first landed library found the faults below. Row 37
+came from a run of random mutants over the topology of fa_1, which found
+one fault that every bench row passed, and row 39 from a comparison of the
+characteriser with a second bench on the PDK's own inverter and NAND. The
+numbers follow the plan's review.
 
 .. list-table::
    :header-rows: 1
@@ -679,7 +682,7 @@ every bench row passed.
      - Severity
      - Fix
      - Covered by
-   * - 36
+   * - 37
      - With the keeper of NS gated by SUM_N instead of SUM, the keeper is
        off once SUM_N has evaluated. With the code held and EN high, one
        input of a path of NS at 0.4 V pulled NS below half of VDD within

@@ -769,6 +769,9 @@ Each kind of bench figure was compared once with a second simulation, each deck 
    * - noise: NS with A and B_N high and the pulse on CIN_N, tt_027C
      - lowest node 0.921 of VDD
      - 0.897 on the schematic, whose node is lighter by its missing wiring (benches/hand/noise.sp)
+   * - hold with the operands present: NS with the code A, B_N, CIN held and CIN_N at 0.4 V, ss_125C
+     - lowest node 0.987 of VDD over the hold
+     - 0.993 on the schematic with the extracted wiring of NS, SX0 and SC0 added as capacitors to ground, over 20 us (benches/hand/hold_present.sp)
 
 Routed block
 ------------
