@@ -6,7 +6,7 @@ namespace eval omdcvs::characterise {
     # the grid point of the side-state search, the datasheet and the models
     variable reference {1 1}
 
-    # largest time step
+    # largest time step from just before the measured edge to the end
     variable max_step 1e-11
 
     # ngspice runs at once, or as many as the processors when empty
@@ -222,6 +222,7 @@ proc omdcvs::characterise::transients {name} {
 # turn and prints every figure by name.
 proc omdcvs::characterise::deck {cellname topology netlist corner runs} {
     variable max_step
+    variable edge_at
     set vdd [dict get $corner vdd]
     set library [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice]
     set inputs [lmap pin [dict keys [dict get $topology ports]] {
@@ -232,9 +233,13 @@ proc omdcvs::characterise::deck {cellname topology netlist corner runs} {
     }]
     set ports [subcircuit_ports $netlist $cellname [dict keys [dict get $topology ports]]]
 
+    # The default chgtol of 1e-14 C is larger than any charge in these cells,
+    # so the truncation error never shortens a step and every edge is
+    # sampled at the largest step. With 1e-16 C and trtol 1 the steps
+    # shorten along each edge.
     set lines [list "$cellname characterisation at [dict get $corner name]" \
         ".lib $library [dict get $corner process]" ".include \"$netlist\"" ".temp [dict get $corner temp]" \
-        ".option reltol=1e-4"]
+        ".option reltol=1e-4 chgtol=1e-16 trtol=1"]
     lappend lines "VPWR VPWR 0 $vdd" "VGND VGND 0 0" "VPB VPB 0 $vdd" "VNB VNB 0 0"
     foreach pin $inputs {
         set p p_$pin
@@ -246,6 +251,12 @@ proc omdcvs::characterise::deck {cellname topology netlist corner runs} {
         lappend lines ".param p_${pin}_c=1f" "C$pin $pin 0 {p_${pin}_c}"
     }
     lappend lines "X1 [join $ports] $cellname" ".control"
+
+    # Up to 0.4 ns before the measured edge, ahead of the baseline window, a
+    # step may grow to a fiftieth of the run, and from there on max_step
+    # bounds it. ngspice reads nostepsizelimit again on resume, and delete
+    # all clears the stop for the next run.
+    set settled [number [expr {$edge_at - 0.4}]]
     foreach run $runs {
         dict with run {
             foreach {key value} $parameters {
@@ -256,7 +267,8 @@ proc omdcvs::characterise::deck {cellname topology netlist corner runs} {
                 lappend lines $analysis
                 unset analysis
             } else {
-                lappend lines "tran [format %g $max_step] ${stop}n"
+                lappend lines "set nostepsizelimit" "stop when time = ${settled}n" \
+                    "tran [format %g $max_step] ${stop}n" "unset nostepsizelimit" resume "delete all"
             }
             foreach line $measures {
                 lappend lines $line

@@ -1,4 +1,3 @@
-# tclsh benches/hand/time_step.tcl CELL CORNER ?STEP? from the project's root, after make hand
 package require omdcvs
 
 lassign $argv cellname corner_name step
@@ -9,12 +8,12 @@ set netlist [file normalize build/extracted/$cellname.spice]
 if {$step eq ""} {
     set step $omdcvs::characterise::max_step
 }
+set omdcvs::characterise::report ""
 
-# every side state at the grid's reference point, at the step and at half of it
-lassign $omdcvs::characterise::reference si li
-set slew [lindex $omdcvs::characterise::slews $si]
-set load [lindex $omdcvs::characterise::loads $li]
-set delays {}
+# every side state at the fastest point of the grid, at the step and at half of it
+set slew [lindex $omdcvs::characterise::slews 0]
+set load [lindex $omdcvs::characterise::loads 0]
+set figures {}
 foreach trial [list $step [expr {$step / 2.0}]] {
     set omdcvs::characterise::max_step $trial
     set runs {}
@@ -22,21 +21,24 @@ foreach trial [list $step [expr {$step / 2.0}]] {
     foreach transient [omdcvs::characterise::transients $name] {
         lappend runs [omdcvs::characterise::run [incr index] $topology $corner $transient $slew $load]
     }
-    set folder [file normalize build/time_step/$cellname.$trial]
+    set folder [file normalize build/time_step/$cellname.$corner_name.$trial]
     file mkdir $folder
-    lappend delays [omdcvs::characterise::figures $folder $cellname $netlist search $topology $corner $runs]
+    lappend figures [omdcvs::characterise::figures $folder $cellname $netlist fastest $topology $corner $runs]
 }
 
-lassign $delays coarse fine
+lassign $figures coarse fine
 foreach {kind pattern} {delays *_d_* transitions *_s_*} {
     set largest 0
+    set relative 0
     set count 0
     dict for {key value} $coarse {
         if {[string match $pattern $key]} {
             incr count
-            set largest [expr {max($largest, abs($value - [dict get $fine $key]))}]
+            set move [expr {abs($value - [dict get $fine $key])}]
+            set largest [expr {max($largest, $move)}]
+            set relative [expr {max($relative, $move / abs([dict get $fine $key]))}]
         }
     }
-    puts [format "%s at %s: %d %s, halving the step from %g s moves none by more than %.3f ps" \
-        $cellname $corner_name $count $kind $step [expr {$largest * 1e12}]]
+    puts [format "%s at %s, %g ns and %g pF: %d %s, halving the step from %g s moves none by more than %.3f ps or %.2f %%" \
+        $cellname $corner_name $slew $load $count $kind $step [expr {$largest * 1e12}] [expr {$relative * 100}]]
 }
