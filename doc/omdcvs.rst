@@ -316,8 +316,8 @@ Every transient moves one input while the others are held. A dynamic cell first 
      - 0.002, 0.006, 0.018, on every output at once
    * - delay and transition
      - 50 % of VDD, and 20 % to 80 % of VDD
-   * - largest time step
-     - 10 ps
+   * - time step
+     - at most 10 ps from 0.4 ns before the measured edge, with ``chgtol=1e-16`` and ``trtol=1``
    * - decks
      - one for the side-state search and one for the grid of each cell and corner
    * - ngspice runs at once
@@ -325,68 +325,56 @@ Every transient moves one input while the others are held. A dynamic cell first 
 
 The energy of a transient is what VPWR supplies from 50 ps before the edge to the end of the window, less the current before the edge over the same time and the C·V² of every load that rises, shared among the outputs that the edge switches. Pin capacitance is the greatest charge that an input's own edge draws from its source, over VDD, among the transients of the side-state search, each of which switches an output. The charge is taken from 50 ps before the edge to the end of the window, so it holds the Miller charge of the devices that the edge turns while their drains move. A side state in which the pin switches nothing reads low: a test NAND of the PDK's devices (tests/cases/netlists/nand2.spice, case characterise-13.1) draws 1.50 fF on A with B low and 2.14 fF with B high at tt_027C. An earlier rule, with EN high and every other input low, gave the data inputs of fa_1 the first of these kinds of figure. Leakage is taken in three states: every input low, EN alone high, and EN high with the first rail of each pair. A state in which a node holds only by its keeper is reached by a transient from precharge; the others are solved at DC, because a keeper restores a node that shared its charge with the tree only over microseconds.
 
-The deck connects the cell by the port names of the netlist's ``.subckt`` line, in its order, and a port that the netlist lacks or one that the cell does not have stops the build with its name. Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid, the decks and the time step are fixed in tcl/characterise.tcl, the grid and the decks from the projection under Build time below. The time step was set by ``tclsh benches/hand/time_step.tcl CELL CORNER STEP``, which runs every side state at the reference point with the step and with half of it (2 arcs of inv_1, 14 of hs_1 and 92 of fa_1) and prints the largest move of a delay and of a transition.
+The deck connects the cell by the port names of the netlist's ``.subckt`` line, in its order, and a port that the netlist lacks or one that the cell does not have stops the build with its name. Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid and the decks are fixed in tcl/characterise.tcl from the projection under Build time below.
 
-.. list-table:: Largest move when the step is halved, delay and transition
+The time step follows the edges. ngspice's default ``chgtol`` of 1e-14 C is larger than any charge in these cells, so its truncation-error control never shortens a step, and with a plain largest step of 10 ps every edge was sampled 10 ps apart. The 20 % and 80 % points of a fast output lie where the edge bends, and ``meas`` interpolates linearly between the samples, so the fastest transitions came out up to 2.8 % slow (inv_1's fall transition at 0.02 ns and 2 fF at tt_027C, 22.13 ps against 21.53 ps at a step of 0.1 ps). Each deck now sets ``chgtol=1e-16`` and ``trtol=1``, which shorten the steps along every edge to 1 ps to 2.5 ps for an inverter's output. Each transient runs in two parts: up to 0.4 ns before the measured edge ngspice's step limit is lifted (``set nostepsizelimit``, which lets a step grow to a fiftieth of the run), and from there on 10 ps bounds it. The split lies before the 0.3 ns window that the quiescent current is averaged over. The coarse settling pays for the finer edges, and the characterisation takes the same time as with a plain 10 ps step. Lifting the limit on ``resume`` depends on ngspice's own transient set-up and was run on ngspice 45 only.
+
+``tclsh benches/hand/time_step.tcl CELL CORNER`` runs every side state at the fastest point of the grid (0.02 ns, 2 fF) with the largest step of 10 ps and with 5 ps, and prints the largest move of a delay and of a transition. In its run on 3d933c4 no transition moved by more than 0.27 % and no delay by more than 0.07 ps.
+
+.. list-table:: Largest move when the largest step is halved at the fastest point, delay and transition (3d933c4)
    :header-rows: 1
 
-   * - step
+   * - corner
      - inv_1
      - hs_1
      - fa_1
-   * - 2 ps, both corners
-     - 0.003 ps, not printed
-     - 0.003 ps, not printed
-     - 0.003 ps, not printed
-   * - 10 ps, tt_027C
-     - 0.097 ps, 0.454 ps
-     - 0.055 ps, 0.542 ps
-     - 0.081 ps, 0.314 ps
-   * - 10 ps, ss_125C
-     - 0.054 ps, 0.388 ps
-     - 0.076 ps, 0.263 ps
-     - 0.060 ps, 0.153 ps
-   * - 20 ps, tt_027C
-     - 0.315 ps, not printed
-     - 0.269 ps, 1.920 ps
-     - 0.247 ps, not printed
-   * - 20 ps, ss_125C
-     - 0.222 ps, not printed
-     - 0.301 ps, not printed
-     - 0.255 ps, not printed
-   * - 40 ps, ss_125C
-     - not run
-     - 1.562 ps, not printed
-     - 1.654 ps, not printed
+   * - tt_027C
+     - 0.024 ps, 0.08 %
+     - 0.056 ps, 0.11 %
+     - 0.045 ps, 0.19 %
+   * - ss_125C
+     - 0.065 ps, 0.05 %
+     - 0.063 ps, 0.27 %
+     - 0.041 ps, 0.14 %
 
-At 20 ps every delay kept within 0.5 ps, but the transitions moved by up to 1.9 ps, and a library built with that step failed the arcs check of ``signoff run`` on one transition of hs_1 (I_N to AO falling at 2 fF, 53.27 ps in the table against 50.23 ps, 6.0 %). The step is therefore 10 ps, at which halving moves no delay by more than 0.1 ps and no transition by more than 0.6 ps.
+The same method agrees with runs at a plain 1 ps step within 0.61 % in every transition and 0.13 ps in every delay over the whole grid of the three cells at both corners. A study of other methods found that ``chgtol`` alone left 1.4 % in the transitions, ``trtol`` alone 0.7 ps in the delays, both options without the split cost 27 % more Newton iterations, and a fixed step of 2.5 ps after the split 2.2 times the time points.
 
 Build time
 ^^^^^^^^^^
 
 The grid and the split of the decks were chosen once, from a projection of the whole ``make test`` of the first release on two cores, which must stay within 45 minutes. ``benches/budget/two_core.sh``, run from the project's root on an otherwise idle machine, times each step of ``make test`` from a clean build on cores 0 and 1 and prints the times in the form that ``make budget`` reads, kept in doc/results/two_core.txt. ``make budget`` then times ngspice decks of inv_1, hs_1 and fa_1 at both corners, each run alone with one thread, and projects every step from those times and from the transient counts that the characteriser's own procedures give for each cell of the plan, into doc/results/budget.txt. The projection is a report and gates nothing, and no build picks its grid from a time that it measures.
 
-.. list-table:: Measured times, median of three trials (doc/results/budget.txt, make budget on f0f9559)
+.. list-table:: Measured times, median of three trials (doc/results/budget.txt, make budget on 3d933c4)
    :header-rows: 1
 
    * - cell
      - loading the models and netlist, tt_027C and ss_125C
      - time per transient, tt_027C and ss_125C
    * - omdcvs_inv_1
-     - 7.39 s and 6.93 s
-     - 0.040 s and 0.039 s
+     - 8.38 s and 7.47 s
+     - 0.049 s and 0.045 s
    * - omdcvs_hs_1
-     - 7.07 s and 6.61 s
-     - 0.132 s and 0.155 s
+     - 7.18 s and 7.44 s
+     - 0.165 s and 0.161 s
    * - omdcvs_fa_1
-     - 7.43 s and 6.09 s
-     - 0.412 s and 0.483 s
+     - 7.96 s and 8.66 s
+     - 0.543 s and 0.512 s
 
 The two-core run of f0f9559 (doc/results/two_core.txt) took 190 s to build the release, 9 s for the project's checks, 83 s for the tcltest cases and 123 s for ``signoff run``, 405 s in all, while other simulations ran on the other cores. The same run of 4a119c0, with decks of 40 transients, took 409 s. The model of the projection gives 245 s for the characterisation of the f0f9559 run, against the 190 s of a step that also draws and extracts the cells, so it errs on the slow side.
 
 The cells that are not drawn yet take their transient counts from their functions in the plan, and their time per transient from fa_1 (from inv_1 for inv_4 and buf_2) in proportion to their devices: 44 for fa_2 and fa_4, 34 for ha_1, 88 for cmp42_1, 14 for dbuf_1 and 18 for gbuf_1. Each arc counts as a transient of its own on the grid, which bounds the sweep from above. Drawing, extraction and the drawn checks of ``signoff run`` scale with the devices, abutment with the square of the number of cells, logic and arcs with the characterisation, and the faults with their number, seven against three. The block flow is the plan's estimate of 5 minutes, because nothing of it is measured yet. The benches are in the measured ``signoff run`` of the first group only.
 
-.. list-table:: Projected make test of the first release on two cores, in seconds (make budget on f0f9559)
+.. list-table:: Projected make test of the first release on two cores, in seconds (make budget on 3d933c4)
    :header-rows: 1
 
    * - grid
@@ -397,35 +385,35 @@ The cells that are not drawn yet take their transient counts from their function
    * - 4 by 4
      - 40 transients each
      - all
-     - 3024
-     - 4237
+     - 3593
+     - 4810
    * - 4 by 4
      - one for each stage of a cell and corner
      - complete codes only
-     - 1975
-     - 3024
+     - 2330
+     - 3380
    * - 3 by 3
      - 40 transients each
      - all
-     - 2182
-     - 3263
+     - 2592
+     - 3676
    * - 3 by 3
      - one for each input pin
      - all
-     - 2317
-     - 3420
+     - 2756
+     - 3863
    * - 3 by 3
      - one for each stage of a cell and corner
      - all
-     - 1793
-     - 2814
+     - 2112
+     - 3133
    * - 3 by 3
      - one for each stage of a cell and corner
      - complete codes only
-     - 1325
-     - 2273
+     - 1562
+     - 2510
 
-doc/results/budget.txt holds all twelve combinations. The largest grid that fits within 2700 s is 3 by 3, with one deck for each stage of a cell and corner, and tcl/characterise.tcl fixes both. The earlier projection, made on 4a119c0 when the machine measured faster (loading 4.6 s to 6.0 s), gave 2532 s for that choice with every side state of cmp42_1. This one gives 2814 s, and fits only when cmp42_1's side states are cut to those in which every other pair holds a valid code, 224 a corner instead of 748. That cut comes with cmp42_1, and signoff/pending carries it. One deck for each stage loads the models least often, but runs fewer decks side by side. Each run in a deck drops its vectors once it has printed its figures, without which a deck of 240 runs of fa_1 took 126 s against 106 s. The build of the release on eight cores took 2 min 9 s.
+doc/results/budget.txt holds all twelve combinations. The largest grid that fits within 2700 s is 3 by 3, with one deck for each stage of a cell and corner, and tcl/characterise.tcl fixes both. The projection made on 4a119c0, when the machine measured faster (loading 4.6 s to 6.0 s), gave 2532 s for that choice with every side state of cmp42_1, and the one on f0f9559 gave 2814 s. The one on 3d933c4, with the time step that follows the edges, gives 3133 s, and fits only when cmp42_1's side states are cut to those in which every other pair holds a valid code, 224 a corner instead of 748, which gives 2510 s. That cut comes with cmp42_1, and signoff/pending carries it. A run of the same code a few minutes earlier measured fa_1's transients 13 % faster and projected 2300 s, so the times of this machine move by that much between runs. The projection still takes the times of ``signoff run`` from the two-core run of f0f9559, which had neither the bench of the hold with the operands present nor its fault, about 14 s and 40 s more on eight cores. One deck for each stage loads the models least often, but runs fewer decks side by side. Each run in a deck drops its vectors once it has printed its figures, without which a deck of 240 runs of fa_1 took 126 s against 106 s. The build of the release on eight cores took 2 min 9 s.
 
 Hand checks
 ^^^^^^^^^^^
@@ -439,16 +427,29 @@ benches/hand/inv_1.sp simulates omdcvs_inv_1 once more at tt_027C in a deck of i
      - Liberty (tt_027C)
      - second simulation
    * - A rise to Y fall
-     - 79.67 ps
+     - 79.70 ps
      - 79.79 ps
    * - A fall to Y rise
-     - 107.88 ps
+     - 108.01 ps
      - 107.92 ps
    * - internal energy of Y rising
-     - 6.09 fJ
+     - 6.10 fJ
      - 6.11 fJ (25.55 fJ from VPWR less 19.44 fJ for the load)
 
-The second simulation takes a step of 1 ps against the characterisation's 10 ps.
+The second simulation takes a step of 1 ps against the characterisation's 10 ps. benches/hand/inv_1_fast.sp does the same at the fastest point of the grid (0.02 ns, 2 fF) with a fixed step of 0.1 ps, where the transitions are shortest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at 0.02 ns and 2 fF, tt_027C
+     - Liberty
+     - second simulation
+   * - A rise to Y fall, delay and transition
+     - 29.01 ps, 21.58 ps
+     - 28.99 ps, 21.53 ps
+   * - A fall to Y rise, delay and transition
+     - 41.47 ps, 40.79 ps
+     - 41.44 ps, 40.78 ps
 
 The energy also agrees with a C·V² estimate: the 6 fF load and the 0.49 fF of extracted wiring on Y take (6 + 0.49) fF × (1.8 V)² = 21.0 fJ, against the 25.55 fJ that VPWR supplies; the remainder is the drains' junctions and the current through both devices during the edge. A factor of 2 in either figure, or a swapped edge, would show.
 
@@ -780,7 +781,7 @@ block/omdcvs_adder4.v is a pipelined dual-rail ripple adder of four stages, writ
 
 Each stage has one hs_1. The hs_1 of stage 0 watches CIN, which the producer presents last, and every later hs_1 watches sum bit 0 as it enters its stage. Sum bit 0 waits for CIN at stage 0 and passes one fa_1 at every stage after it. Every other pair that enters a stage has passed as many fa_1 since CIN or since its own earlier arrival, so it comes at most the spread of the fa_1 delays after sum 0, about 20 ps at tt_027C by the specify delays of the models. The stage before precharges only a hs_1 delay, two inverters and a precharge after sum 0 arrives, which covers that spread many times over. A carry rises on two of its three inputs and can run ahead of the sums, so a hs_1 that watched a carry would precharge the stage before it while that stage still waits for its last input.
 
-AO of stage k+1 passes one inv_1 and then one inv_1 for each fa_1 of stage k, whose output is the EN of that fa_1 alone, because the EN of one fa_1 (12.3 fF) is already near the top of the load grid (18 fF). The hs_1 of stage k shares the EN of its adder. ACK is the EN of the last stage without a buffer, and AO of stage 0 is the port AO. The reset tree is a chain of inv_1 pairs, so RESET falls at stage 0 first and one pair of inverters later at each stage after it.
+AO of stage k+1 passes one inv_1 and then one inv_1 for each fa_1 of stage k, whose output is the EN of that fa_1 alone, because the EN of one fa_1 (13.8 fF) is already near the top of the load grid (18 fF). The hs_1 of stage k shares the EN of its adder. ACK is the EN of the last stage without a buffer, and AO of stage 0 is the port AO. The reset tree is a chain of inv_1 pairs, so RESET falls at stage 0 first and one pair of inverters later at each stage after it.
 
 ``make block`` places and routes the netlist with OpenROAD (block/flow.tcl), reading the PDK's technology LEF (sky130_fd_sc_hd__nom.tlef), the release's site LEF, cell LEF, tracks file and tt_027C Liberty. It makes the floorplan on omdcvs_site at 35 % utilisation, places omdcvs_tap, builds the power grid on the met1 rails with met4 straps and pins, places, routes the signals on met1 to met4, and fills the rows with omdcvs_fill. The taps stand 62 sites (28.52 um) apart in a row, so that fa_1, 60 sites wide, fits between two of them, and every point of a row lies within 14.3 um of a tap in its own row, inside the PDK's latch-up distance of 15 um. At a tapcell distance of 14 um the taps stood 60 sites apart, and only the gaps at the ends of the rows could take an fa_1, too few for the 22 of this block. Magic then reads the DEF over the cells' layouts and writes the GDS (block/gds.tcl). No step of the flow takes a seed. Signals do not route on li1, because a route on li1 across a row boundary shorted to the li1 rails of the fillers that OpenROAD places after routing, which the routed check of ``signoff`` found as a short of two reset nets to the supplies.
 
@@ -856,8 +857,8 @@ block/ports.tcl derives the figures from the Liberty files, at the point of the 
      - 2.11 ns
      - ss_125C
    * - capacitance of ACK
-     - 50.9 fF
-     - 50.3 fF
+     - 57.0 fF
+     - 56.4 fF
      -
 
 The withdrawal time runs from AO falling to the moment EN of stage 0 rises again. In between, sum 0 reaches the hs_1 of stage 2 through the adder of stage 0 and a buffer, AO of stage 2 falls, EN of stage 1 falls through two inverters, the hs_1 of stage 1 releases AO, and EN of stage 0 rises through two more. The figure takes the fastest sum of each fa_1 and the difference of hs_1's delays from I and from I_N. An operand still valid when EN of stage 0 rises is added a second time. The last hs_1 fires one hs_1 delay after sum 0 enters the last stage, and the result rail of sum 0 follows one buffer delay after it, so ACK must wait for the difference. Falling sooner clears the last hs_1 before it fires, stage 2 never precharges, and the last stage delivers its result again. The inputs of the last stage return to the spacer two inverters and a precharge after the last hs_1 fires, and ACK must stay low until then. The reset time covers the chain of inverters to the last stage, AO falling, two inverters and a precharge.

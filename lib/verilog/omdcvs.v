@@ -51,6 +51,7 @@ module omdcvs_fa_1 (A, A_N, B, B_N, CIN, CIN_N, EN, SUM, SUM_N, COUT, COUT_N);
     end
 
 
+    // delays of the tt_027C tables
     specify
         (A => COUT) = 0.288;
         (A => SUM) = 0.306;
@@ -61,7 +62,7 @@ module omdcvs_fa_1 (A, A_N, B, B_N, CIN, CIN_N, EN, SUM, SUM_N, COUT, COUT_N);
         (B => COUT) = 0.293;
         (B => SUM) = 0.324;
         (B => SUM_N) = 0.320;
-        (B_N => COUT_N) = 0.282;
+        (B_N => COUT_N) = 0.281;
         (B_N => SUM_N) = 0.319;
         (B_N => SUM) = 0.323;
         (CIN => COUT) = 0.287;
@@ -72,7 +73,7 @@ module omdcvs_fa_1 (A, A_N, B, B_N, CIN, CIN_N, EN, SUM, SUM_N, COUT, COUT_N);
         (CIN_N => SUM) = 0.332;
         (EN => COUT_N) = (0.308, 0.511);
         (EN => COUT) = (0.316, 0.515);
-        (EN => SUM_N) = (0.341, 0.454);
+        (EN => SUM_N) = (0.341, 0.453);
         (EN => SUM) = (0.345, 0.458);
     endspecify
 endmodule
@@ -108,6 +109,7 @@ module omdcvs_hs_1 (I, I_N, EN, RESET, AO);
 
     assign AO = ~(HB | RESET);
 
+    // delays of the tt_027C tables
     specify
         (I => AO) = 0.471;
         (I_N => AO) = 0.470;
@@ -127,6 +129,7 @@ module omdcvs_inv_1 (A, Y);
 
     assign Y = ~A;
 
+    // delays of the tt_027C tables
     specify
         (A => Y) = (0.108, 0.080);
     endspecify
