@@ -699,3 +699,25 @@ numbers follow the plan's review.
        0.4 V for 1 ms, 36 windows in all.
      - The row hold_present_node at tt_027C and ss_125C, and the fault
        keeper_gated_by_other_rail, which it catches.
+   * - 39
+     - The characteriser took an input's capacitance with EN high and every
+       other input low, a state in which a data input of fa_1 switches
+       nothing, so the Miller charge of the devices that it turns was
+       missing (a NAND of the PDK's devices draws 1.50 fF on A with B low
+       and 2.14 fF with B high). A plain largest step of 10 ps sampled every
+       edge 10 ps apart, because ngspice's default chgtol never shortened a
+       step, and made the fastest transitions up to 2.8 % slow. The deck
+       also connected the cell in the port order of the topology, so a
+       netlist with its ports in another order stopped the run on a
+       missing figure.
+     - The tables stay within signoff's tolerances, which pass all three,
+       but the pin capacitances read low and every block load taken from
+       them is light.
+     - Capacitance is the greatest charge of a pin's own edges over the
+       side states of the search, each of which switches an output. The
+       decks set chgtol 1e-16 and trtol 1 and lift the step limit until
+       0.4 ns before the measured edge. The deck reads the ports from the
+       netlist's .subckt line and stops on a missing or extra one.
+     - characterise-11.1 to 13.1, benches/hand/time_step.tcl at the
+       fastest grid point, and the hand check of inv_1 at that point
+       against a second simulation at 0.1 ps.
