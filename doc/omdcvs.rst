@@ -413,7 +413,7 @@ The cells that are not drawn yet take their transient counts from their function
      - 1562
      - 2510
 
-doc/results/budget.txt holds all twelve combinations. The largest grid that fits within 2700 s is 3 by 3, with one deck for each stage of a cell and corner, and tcl/characterise.tcl fixes both. The projection made on 4a119c0, when the machine measured faster (loading 4.6 s to 6.0 s), gave 2532 s for that choice with every side state of cmp42_1, and the one on f0f9559 gave 2814 s. The one on 3d933c4, with the time step that follows the edges, gives 3133 s, and fits only when cmp42_1's side states are cut to those in which every other pair holds a valid code, 224 a corner instead of 748, which gives 2510 s. That cut comes with cmp42_1, and signoff/pending carries it. A run of the same code a few minutes earlier measured fa_1's transients 13 % faster and projected 2300 s, so the times of this machine move by that much between runs. The projection still takes the times of ``signoff run`` from the two-core run of f0f9559, which had neither the bench of the hold with the operands present nor its fault, about 14 s and 40 s more on eight cores. One deck for each stage loads the models least often, but runs fewer decks side by side. Each run in a deck drops its vectors once it has printed its figures, without which a deck of 240 runs of fa_1 took 126 s against 106 s. The build of the release on eight cores took 2 min 9 s.
+doc/results/budget.txt holds all twelve combinations. The largest grid that fits within 2700 s is 3 by 3, with one deck for each stage of a cell and corner, and tcl/characterise.tcl fixes both. The projection made on 4a119c0, when the machine measured faster (loading 4.6 s to 6.0 s), gave 2532 s for that choice with every side state of cmp42_1, and the one on f0f9559 gave 2814 s. The one on 3d933c4, with the time step that follows the edges, gives 3133 s, and fits only when cmp42_1's side states are cut to those in which every other pair holds a valid code, 224 a corner instead of 748, which gives 2510 s. That cut comes with cmp42_1, and signoff/pending carries it. A run of the same code a few minutes earlier measured fa_1's transients 13 % faster and projected 2300 s, so the times of this machine move by that much between runs. The projection still takes the times of ``signoff run`` from the two-core run of f0f9559, which had neither the bench of the hold with the operands present nor its fault, about 14 s and 40 s more on eight cores. One deck for each stage loads the models least often, but runs fewer decks side by side. Each run in a deck drops its vectors once it has printed its figures, without which a deck of 240 runs of fa_1 took 126 s against 106 s. The build of the release on eight cores (``make views``) took 4 min 18 s on 634a7d1, most of it in fa_1's two sweep decks of 237 transients, which ran for about 110 s each.
 
 Hand checks
 ^^^^^^^^^^^

@@ -333,7 +333,7 @@ proc omdcvs::library {args} {
     }
     set number 0
     foreach cellname $missing {
-        say omdcvs::library "$cellname: cell [incr number] of [llength $missing] not drawn in the -from folder, drawing"
+        say omdcvs::library "$cellname: cell [incr number] of [llength $missing] not drawn yet, drawing"
         build_cell $cellname $from
     }
 

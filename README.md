@@ -32,7 +32,7 @@ Each call writes CELL.mag, the gencell subcells it uses, and CELL.cdl into the c
 
 The cells of this release are fa, hs and inv at drive 1 (omdcvs_fa_1, omdcvs_hs_1, omdcvs_inv_1) and tap and fill, which take no `-drive`. The other cells and drives of the plan are not drawn yet, so of the four calls that `make` runs from examples/library.tcl (`omdcvs::cell fa -drive 2`, `omdcvs::cell cmp42 -drive 1`, `omdcvs::views omdcvs_fa_2`, `omdcvs::library -out lib/`) the first three fail with an error that names the cell, and the release holds the five cells above.
 
-`omdcvs::views` and `omdcvs::library` extract each cell with `signoff extract` and simulate it with ngspice, so both must be on PATH. They run one single-threaded ngspice process on every core that `nproc` reports. Each prints a line for every cell and step, and every 30 s the count of transients that each running deck has finished. Characterising the five cells at both corners takes about five minutes on eight cores.
+`omdcvs::views` and `omdcvs::library` extract each cell with `signoff extract` and simulate it with ngspice, so both must be on PATH. They run one single-threaded ngspice process on every core that `nproc` reports. Each prints a line for every cell and step, and every 30 s the count of transients that each running deck has finished. `make views`, which draws the five cells and characterises three of them at both corners, took 4 min 18 s on eight cores.
 
 An unknown cell, drive, corner or option, an option given twice, an empty `-corners`, an `-out` folder that cannot be written or a `-from` folder that does not exist stops the call with an error that names it and the command. A file already in place is never replaced by a partial one, also when the call fails late, and the `-from` folder is only read when it holds every cell and view. The call leaves the session's units, snap, loaded and edit cell, box and selection as they were, and the folders may have spaces in their names.
 
