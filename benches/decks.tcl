@@ -58,6 +58,17 @@ proc decks::level {value} {
     return "{[number $value]*vdd}"
 }
 
+# the level of every rail of fa's inputs under a code, A its top bit
+proc decks::code_state {code} {
+    set state [dict create]
+    foreach input {A B CIN} shift {2 1 0} {
+        set value [expr {($code >> $shift) & 1}]
+        dict set state $input $value
+        dict set state ${input}_N [expr {!$value}]
+    }
+    return $state
+}
+
 # the product terms of a rail's function, each a list of inputs
 proc decks::terms {function} {
     return [lmap term [split [string map {( "" ) ""} $function] |] {
@@ -140,11 +151,7 @@ proc decks::codes {} {
             set rail [expr {[dict get $values $input] ? $input : "${input}_N"}]
             dict lappend events $rail [list [expr {$start + $at}] 1] [list [expr {$start + 4.5}] 0]
         }
-        set state [dict create]
-        dict for {input value} $values {
-            dict set state $input $value
-            dict set state ${input}_N [expr {!$value}]
-        }
+        set state [code_state $code]
         dict for {rail item} $rails {
             set on [omdcvs::characterise::evaluate [dict get $item function] $state]
             set node [string tolower $rail]
@@ -290,14 +297,8 @@ proc decks::hold {} {
 proc decks::hold_present_windows {} {
     set windows {}
     for {set code 0} {$code < 8} {incr code} {
-        set state [dict create]
-        set held {}
-        foreach input {A B CIN} shift {2 1 0} {
-            set value [expr {($code >> $shift) & 1}]
-            dict set state $input $value
-            dict set state ${input}_N [expr {!$value}]
-            lappend held [expr {$value ? $input : "${input}_N"}]
-        }
+        set state [code_state $code]
+        set held [lmap input {A B CIN} {expr {[dict get $state $input] ? $input : "${input}_N"}}]
         dict for {rail item} [rails fa] {
             if {[omdcvs::characterise::evaluate [dict get $item function] $state]} {
                 continue
@@ -378,11 +379,7 @@ proc decks::margin {edge} {
     set cases {}
     for {set code 0} {$code < 8} {incr code} {
         set values [dict create A [expr {($code >> 2) & 1}] B [expr {($code >> 1) & 1}] CIN [expr {$code & 1}]]
-        set state [dict create]
-        dict for {input value} $values {
-            dict set state $input $value
-            dict set state ${input}_N [expr {!$value}]
-        }
+        set state [code_state $code]
         set rising {}
         dict for {rail item} [rails fa] {
             if {[omdcvs::characterise::evaluate [dict get $item function] $state]} {
