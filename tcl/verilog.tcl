@@ -43,7 +43,11 @@ proc omdcvs::verilog::model {name drive {specify {}} {corner {}}} {
         lappend lines "    assign $output = [verilog_expression $expression];"
     }
     if {[llength $specify] > 0} {
-        lappend lines "" "    // delays of the $corner tables" "    specify" {*}$specify "    endspecify"
+        lappend lines ""
+        if {$corner ne ""} {
+            lappend lines "    // delays of the $corner tables"
+        }
+        lappend lines "    specify" {*}$specify "    endspecify"
     }
     lappend lines "endmodule"
     return [join $lines \n]\n
