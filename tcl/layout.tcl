@@ -262,11 +262,11 @@ proc omdcvs::layout::draw_placed {name drive} {
 
     # shared gate columns
     foreach column [dict get $plan poly] {
-        lassign $column x track low high
+        lassign $column x track low high length
         set y [omdcvs::template::track_y $track]
         set bottom [expr {$low eq "" ? $y : $low}]
         set top [expr {$high eq "" ? $y : $high}]
-        rect poly [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top
+        rect poly [expr {$x - $length / 2.0}] $bottom [expr {$x + $length / 2.0}] $top
         rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
         rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
         rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]

@@ -15,7 +15,7 @@ namespace eval omdcvs::place {
 
     # columns from the last contact of a diffusion to the first of the
     # next: two contact enclosures and the diffusion spacing, rounded up
-    variable break_columns 4
+    variable break_columns 3
 
     # li1 steps that a pin may stand from its routed net
     variable stub_reach 4
@@ -159,11 +159,15 @@ proc omdcvs::place::snap_up {x} {
     return [expr {int(ceil($x / $column_pitch - 1e-6))}]
 }
 
-# Distance from a gate's centre to its contacts' centres. The contacted
-# pitch of the PDK's device generator is L + 0.29 um, so a gate of L 0.17 um
-# has its contacts one column from its centre.
-proc omdcvs::place::contact_offset {l} {
-    return [expr {$l / 2.0 + 0.145}]
+# Columns from a gate's centre to its contacts' centres. The device
+# generator puts a contact at least 0.145 um from the gate's edge, and is
+# told the larger distance that brings the contact onto a column.
+proc omdcvs::place::contact_columns {l} {
+    return [snap_up [expr {$l / 2.0 + 0.145}]]
+}
+
+proc omdcvs::place::gate_to_diffcont {l} {
+    return [format %.3f [expr {[x [contact_columns $l]] - $l / 2.0}]]
 }
 
 proc omdcvs::place::pad_width {l} {
@@ -351,13 +355,7 @@ proc omdcvs::place::threshold_clearance {sizes a b} {
 }
 
 proc omdcvs::place::offset_of {sizes device} {
-    variable column_pitch
-    set l [dict get $sizes $device l]
-    set offset [grid [contact_offset $l]]
-    if {abs([contact_offset $l] - $offset * $column_pitch) > 1e-6} {
-        error "device $device: L $l um puts its contacts off the routing grid"
-    }
-    return $offset
+    return [contact_columns [dict get $sizes $device l]]
 }
 
 proc omdcvs::place::x {column} {
@@ -425,6 +423,7 @@ proc omdcvs::place::plan {name drive} {
         } else {
             set pad_args {topc 0 botc 0}
         }
+        lappend pad_args gate_to_diffcont [gate_to_diffcont [dict get $size l]]
         dict set shapes $device [list x [x [dict get $where gate]] y $bottom w $w l [dict get $size l] \
             args $pad_args row $row]
         foreach side {left right} {
@@ -474,6 +473,7 @@ proc omdcvs::place::plan {name drive} {
         lassign $column gate track net
         set low {}
         set high {}
+        set lengths {}
         dict for {device where} $placed {
             if {[dict get $where gate] != $gate || [dict get $where own_pad]} {
                 continue
@@ -484,8 +484,9 @@ proc omdcvs::place::plan {name drive} {
             } else {
                 set high [dict get $shape y]
             }
+            lappend lengths [dict get $shape l]
         }
-        lappend poly [list [x $gate] $track $low $high]
+        lappend poly [list [x $gate] $track $low $high [tcl::mathfunc::min {*}$lengths]]
     }
 
     set trunks [expr {[dict exists $topology trunks] ? [dict get $topology trunks] : {}}]

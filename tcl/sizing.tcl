@@ -28,68 +28,68 @@ namespace eval omdcvs::sizing {
     variable table {
         fa {
             1 {
-                MSF1 {model nfet w 0.64 l 0.17 nf 1}
-                MSF2 {model nfet w 0.64 l 0.17 nf 1}
-                MSP1 {model pfet w 0.42 l 0.17 nf 1}
-                MSP2 {model pfet w 0.42 l 0.17 nf 1}
+                MSF1 {model nfet w 0.64 l 0.15 nf 1}
+                MSF2 {model nfet w 0.64 l 0.15 nf 1}
+                MSP1 {model pfet w 0.42 l 0.15 nf 1}
+                MSP2 {model pfet w 0.42 l 0.15 nf 1}
                 MSK1 {model pfet_hvt w 0.42 l 1.09 nf 1}
                 MSK2 {model pfet_hvt w 0.42 l 1.09 nf 1}
-                MSH1 {model nfet w 0.42 l 0.17 nf 1}
-                MSH2 {model nfet w 0.42 l 0.17 nf 1}
-                MSVN1 {model nfet w 0.42 l 0.17 nf 1}
-                MSVN2 {model nfet w 0.42 l 0.17 nf 1}
-                MSVP1 {model pfet w 0.63 l 0.17 nf 1}
-                MSVP2 {model pfet w 0.63 l 0.17 nf 1}
-                MSA1 {model nfet w 0.64 l 0.17 nf 1}
-                MSA2 {model nfet w 0.64 l 0.17 nf 1}
-                MSA3 {model nfet w 0.64 l 0.17 nf 1}
-                MSA4 {model nfet w 0.64 l 0.17 nf 1}
-                MSB1 {model nfet w 0.64 l 0.17 nf 1}
-                MSB2 {model nfet w 0.64 l 0.17 nf 1}
-                MSB3 {model nfet w 0.64 l 0.17 nf 1}
-                MSB4 {model nfet w 0.64 l 0.17 nf 1}
-                MSC1 {model nfet w 0.64 l 0.17 nf 1}
-                MSC2 {model nfet w 0.64 l 0.17 nf 1}
-                MCF1 {model nfet w 0.64 l 0.17 nf 1}
-                MCF2 {model nfet w 0.64 l 0.17 nf 1}
-                MCP1 {model pfet w 0.42 l 0.17 nf 1}
-                MCP2 {model pfet w 0.42 l 0.17 nf 1}
+                MSH1 {model nfet w 0.42 l 0.15 nf 1}
+                MSH2 {model nfet w 0.42 l 0.15 nf 1}
+                MSVN1 {model nfet w 0.42 l 0.15 nf 1}
+                MSVN2 {model nfet w 0.42 l 0.15 nf 1}
+                MSVP1 {model pfet w 0.63 l 0.15 nf 1}
+                MSVP2 {model pfet w 0.63 l 0.15 nf 1}
+                MSA1 {model nfet w 0.64 l 0.15 nf 1}
+                MSA2 {model nfet w 0.64 l 0.15 nf 1}
+                MSA3 {model nfet w 0.64 l 0.15 nf 1}
+                MSA4 {model nfet w 0.64 l 0.15 nf 1}
+                MSB1 {model nfet w 0.64 l 0.15 nf 1}
+                MSB2 {model nfet w 0.64 l 0.15 nf 1}
+                MSB3 {model nfet w 0.64 l 0.15 nf 1}
+                MSB4 {model nfet w 0.64 l 0.15 nf 1}
+                MSC1 {model nfet w 0.64 l 0.15 nf 1}
+                MSC2 {model nfet w 0.64 l 0.15 nf 1}
+                MCF1 {model nfet w 0.64 l 0.15 nf 1}
+                MCF2 {model nfet w 0.64 l 0.15 nf 1}
+                MCP1 {model pfet w 0.42 l 0.15 nf 1}
+                MCP2 {model pfet w 0.42 l 0.15 nf 1}
                 MCK1 {model pfet_hvt w 0.42 l 1.09 nf 1}
                 MCK2 {model pfet_hvt w 0.42 l 1.09 nf 1}
-                MCH1 {model nfet w 0.42 l 0.17 nf 1}
-                MCH2 {model nfet w 0.42 l 0.17 nf 1}
-                MCVN1 {model nfet w 0.42 l 0.17 nf 1}
-                MCVN2 {model nfet w 0.42 l 0.17 nf 1}
-                MCVP1 {model pfet w 0.63 l 0.17 nf 1}
-                MCVP2 {model pfet w 0.63 l 0.17 nf 1}
-                MCA1 {model nfet w 0.64 l 0.17 nf 1}
-                MCA2 {model nfet w 0.64 l 0.17 nf 1}
-                MCB1 {model nfet w 0.64 l 0.17 nf 1}
-                MCB2 {model nfet w 0.64 l 0.17 nf 1}
-                MCB3 {model nfet w 0.64 l 0.17 nf 1}
-                MCB4 {model nfet w 0.64 l 0.17 nf 1}
-                MCC1 {model nfet w 0.64 l 0.17 nf 1}
-                MCC2 {model nfet w 0.64 l 0.17 nf 1}
-                MCC3 {model nfet w 0.64 l 0.17 nf 1}
-                MCC4 {model nfet w 0.64 l 0.17 nf 1}
+                MCH1 {model nfet w 0.42 l 0.15 nf 1}
+                MCH2 {model nfet w 0.42 l 0.15 nf 1}
+                MCVN1 {model nfet w 0.42 l 0.15 nf 1}
+                MCVN2 {model nfet w 0.42 l 0.15 nf 1}
+                MCVP1 {model pfet w 0.63 l 0.15 nf 1}
+                MCVP2 {model pfet w 0.63 l 0.15 nf 1}
+                MCA1 {model nfet w 0.64 l 0.15 nf 1}
+                MCA2 {model nfet w 0.64 l 0.15 nf 1}
+                MCB1 {model nfet w 0.64 l 0.15 nf 1}
+                MCB2 {model nfet w 0.64 l 0.15 nf 1}
+                MCB3 {model nfet w 0.64 l 0.15 nf 1}
+                MCB4 {model nfet w 0.64 l 0.15 nf 1}
+                MCC1 {model nfet w 0.64 l 0.15 nf 1}
+                MCC2 {model nfet w 0.64 l 0.15 nf 1}
+                MCC3 {model nfet w 0.64 l 0.15 nf 1}
+                MCC4 {model nfet w 0.64 l 0.15 nf 1}
             }
         }
         hs {
             1 {
-                MI {model nfet w 0.42 l 0.17 nf 1}
-                MIN {model nfet w 0.42 l 0.17 nf 1}
-                MA1 {model nfet w 0.42 l 0.17 nf 1}
-                MA2 {model nfet w 0.42 l 0.17 nf 1}
-                MF {model nfet w 0.42 l 0.17 nf 1}
-                MP {model pfet w 0.42 l 0.17 nf 1}
+                MI {model nfet w 0.42 l 0.15 nf 1}
+                MIN {model nfet w 0.42 l 0.15 nf 1}
+                MA1 {model nfet w 0.42 l 0.15 nf 1}
+                MA2 {model nfet w 0.42 l 0.15 nf 1}
+                MF {model nfet w 0.42 l 0.15 nf 1}
+                MP {model pfet w 0.42 l 0.15 nf 1}
                 MK {model pfet_hvt w 0.42 l 1.09 nf 1}
-                MH {model nfet w 0.42 l 0.17 nf 1}
-                MVN {model nfet w 0.42 l 0.17 nf 1}
-                MVP {model pfet w 0.63 l 0.17 nf 1}
-                MRN1 {model nfet w 0.42 l 0.17 nf 1}
-                MRN2 {model nfet w 0.42 l 0.17 nf 1}
-                MRP1 {model pfet w 0.63 l 0.17 nf 1}
-                MRP2 {model pfet w 0.63 l 0.17 nf 1}
+                MH {model nfet w 0.42 l 0.15 nf 1}
+                MVN {model nfet w 0.42 l 0.15 nf 1}
+                MVP {model pfet w 0.63 l 0.15 nf 1}
+                MRN1 {model nfet w 0.42 l 0.15 nf 1}
+                MRN2 {model nfet w 0.42 l 0.15 nf 1}
+                MRP1 {model pfet w 0.63 l 0.15 nf 1}
+                MRP2 {model pfet w 0.63 l 0.15 nf 1}
             }
         }
         inv {

@@ -100,12 +100,12 @@ proc omdcvs::topology::dcvsl_gate {prefix footer nodes tree} {
     return $devices
 }
 
-# The gate's columns: each inverter, each footer finger under its
-# precharge pfet, then both holds under their keepers, which keeps the hvt
-# keepers together and apart from the other pfets.
+# The gate's columns: each node's inverter, footer finger under its
+# precharge pfet and hold under its keeper, mirrored about the middle. The
+# hvt keepers stand together, and each diffusion changes net once.
 proc omdcvs::topology::dcvsl_columns {prefix} {
-    return [list [list ${prefix}VN1 ${prefix}VP1] [list ${prefix}F1 ${prefix}P1] [list ${prefix}F2 ${prefix}P2] \
-        [list ${prefix}VN2 ${prefix}VP2] [list ${prefix}H1 ${prefix}K1] [list ${prefix}H2 ${prefix}K2]]
+    return [list [list ${prefix}VN1 ${prefix}VP1] [list ${prefix}F1 ${prefix}P1] [list ${prefix}H1 ${prefix}K1] \
+        [list ${prefix}H2 ${prefix}K2] [list ${prefix}F2 ${prefix}P2] [list ${prefix}VN2 ${prefix}VP2]]
 }
 
 # The sum pair shares one XOR3 tree. Each carry rail is a majority of

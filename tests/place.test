@@ -71,13 +71,15 @@ test place-2.2 {an hvt keeper keeps six columns from another pfet, in either ord
         [omdcvs::place::threshold_clearance $sizes k42 k42b] [omdcvs::place::threshold_clearance $sizes n42 p42]
 } -result {6 6 0 0}
 
-test place-2.3 {contacts lie one column from a gate of L 0.17 um and three from one of L 1.09 um} -body {
-    list [omdcvs::place::offset_of $sizes n42] [omdcvs::place::offset_of $sizes k42]
-} -result {1 3}
+test place-2.3 {contacts lie one column from a gate of L 0.15 or 0.17 um and three from one of L 1.09 um} -body {
+    list [omdcvs::place::offset_of $sizes short] [omdcvs::place::offset_of $sizes n42] [omdcvs::place::offset_of $sizes k42]
+} -result {1 1 3}
 
-test place-2.4 {an L that puts the contacts off the grid stops with the device} -body {
-    omdcvs::place::offset_of $sizes short
-} -returnCodes error -result {device short: L 0.15 um puts its contacts off the routing grid}
+# L 0.15 um needs 0.155 um to its contacts and L 0.65 um 0.365 um, where the
+# device generator's least distance, 0.145 um, would put them off the grid.
+test place-2.4 {the generator is told the distance that puts each contact on a column} -body {
+    lmap l {0.15 0.17 0.65 1.09} {omdcvs::place::gate_to_diffcont $l}
+} -result {0.155 0.145 0.365 0.145}
 
 proc plan_with {placement} {
     set saved [dict get $omdcvs::topology::cells hs]
