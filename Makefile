@@ -24,7 +24,7 @@ define magic_run
 		| $(MAGIC) 2>&1 | tee $(2).log | { grep --line-buffered '^omdcvs::' || true; } || { tail -n 5 $(2).log; exit 1; }
 endef
 
-.PHONY: all cells views block ports test unit check signoff pending results sizing hand budget install release clean
+.PHONY: all cells views block ports test unit check signoff pending results sizing hand budget kit install release clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CELLS:%=build/checks/%.layers)
 
@@ -92,6 +92,17 @@ budget: hand
 	@mkdir -p doc/results build/budget
 	tclsh benches/budget/project.tcl doc/results/two_core.txt build/budget/runs >build/budget/report.txt
 	{ echo "# written by make budget from tclsh benches/budget/project.tcl on $$(git rev-parse --short HEAD)"; cat build/budget/report.txt; } >doc/results/budget.txt
+
+# omdcvs_fa_1 against the kit's full adder, from the netlist given
+FA_NETLIST ?= build/extracted/omdcvs_fa_1.spice
+KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+
+kit:
+	@mkdir -p doc/results build/kit
+	$(SIGNOFF) extract signoff/omdcvs.toml sky130_fd_sc_hd__fa_1 >build/kit/extract.log 2>&1 || { tail -n 5 build/kit/extract.log; exit 1; }
+	tclsh benches/kit/kit.tcl -netlist $(FA_NETLIST) -kit-netlist build/extracted/sky130_fd_sc_hd__fa_1.spice \
+		-lef $(RELEASE)/omdcvs_fa_1.lef -kit-lef $(KIT_LEF) -liberty lib/omdcvs__tt_027C.lib -folder build/kit/runs >build/kit/report.txt
+	{ echo "# written by make kit from tclsh benches/kit/kit.tcl on $$(git describe --always --dirty)"; cat build/kit/report.txt; } >doc/results/kit.txt
 
 unit:
 	python3 -m unittest discover -s benches/sizing -q
