@@ -659,11 +659,15 @@ proc kit::hand_count {netlist} {
     set result [dict map {part values} $parts {mean $values}]
     dict set result capacitance [expr {[dict get $result nodes] + [dict get $result rails] + [dict get $result inner]}]
     dict set result energy [expr {[dict get $result capacitance] * $vdd * $vdd}]
-    set gates 0.0
-    foreach net {EN A B CIN} {
-        set gates [expr {$gates + [net_total $capacitances $net]}]
+    set gates {}
+    foreach {code nets} [charged_nets $netlist] {
+        set sum [net_total $capacitances EN]
+        foreach rail [dict values [code_rails $code]] {
+            set sum [expr {$sum + [net_total $capacitances [string toupper $rail]]}]
+        }
+        lappend gates $sum
     }
-    dict set result gates $gates
+    dict set result gates [mean $gates]
     return $result
 }
 
