@@ -44,11 +44,49 @@ proc omdcvs::lef::write_cell {cellname celldir target} {
     try {
         load $cellname
         lef write [file join $staging $cellname.lef]
-        file rename -force [file join $staging $cellname.lef] $target
+        set path [file join $staging $cellname.lef]
+        omdcvs::write_atomic $path [contact_obstructions [omdcvs::read_file $path] $cellname \
+            [omdcvs::read_file $cellname.mag]]
+        file rename -force $path $target
     } finally {
         file delete -force $staging
         cd $here
     }
+}
+
+# Magic writes no cut layer into an abstract, so the block's router could
+# drop its own mcon on a pin's li1 beside one of the cell's and break
+# mcon.2. Every mcon of the cell away from the rails goes under OBS.
+proc omdcvs::lef::contact_obstructions {lef cellname mag} {
+    set rects {}
+    set inside 0
+    foreach line [split $mag \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            set inside [expr {$layer eq "viali"}]
+        } elseif {$inside && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            set y [expr {($y1 + $y2) / 400.0}]
+            if {$y > $::omdcvs::template::rail_li_width && $y < $::omdcvs::template::height - $::omdcvs::template::rail_li_width} {
+                lappend rects [format "        RECT %.3f %.3f %.3f %.3f ;" \
+                    [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+            }
+        }
+    }
+    if {![regexp {\nmagscale 1 2\n} $mag]} {
+        error "layout of $cellname is not at magscale 1 2"
+    }
+    if {[llength $rects] == 0} {
+        return $lef
+    }
+    set block [join [concat [list "      LAYER mcon ;"] $rects] \n]
+    if {[regexp {\n  OBS\n} $lef]} {
+        set count [regsub {\n  OBS\n} $lef "\n  OBS\n[string map {\\ \\\\ & \\&} $block]\n" lef]
+    } else {
+        set count [regsub "\nEND $cellname\n" $lef "\n  OBS\n[string map {\\ \\\\ & \\&} $block]\n  END\nEND $cellname\n" lef]
+    }
+    if {$count != 1} {
+        error "abstract of $cellname has no place for its mcon obstructions"
+    }
+    return $lef
 }
 
 proc omdcvs::lef::area {path} {

@@ -132,4 +132,43 @@ test place-4.3 {a diagonal gap narrower than the spacing is filled at the corner
     omdcvs::place::close_gaps {{0 0 1 1} {1.1 1.1 2 2}} 0.14
 } -result {{1 1 1.1 1.1}}
 
+source [file join $root tests cases two_row.tcl]
+
+test place-5.1 {fa_1 in two nfet rows places every device, one net to a contact, 36 sites wide} -body {
+    set plan [two_row::plan fa [two_row::fa_blocks]]
+    list [llength [dict keys [dict get $plan placed]]] [dict get $plan width] [two_row::cut_density $plan]
+} -result {44 16.56 11}
+
+test place-5.2 {a floorplan whose contacts of two nets meet stops with the column} -body {
+    two_row::plan fa [list low strips {MSA1 MSA2 MSA3 MSA4 MSB1 MSB2 MSB3 MSB4 MSC1 MSC2} 2 \
+        low strips {MCA1 MCA2 MCB1 MCB2 MCB3 MCB4 MCC1 MCC2 MCC3 MCC4} 2 \
+        high columns [omdcvs::topology::dcvsl_columns MS] 2]
+} -returnCodes error -result {the floorplan leaves out MCF1}
+
+test place-5.3 {the cut density counts a net once across every cut between its ends} -body {
+    set plan {columns 6 contacts {1,low {column 1 net X} 4,low {column 4 net X} 2,low {column 2 net Y} 3,low {column 3 net VGND} 0,low {column 0 net VGND}} pads {{3 1 Y 0.33}}}
+    two_row::cut_density $plan
+} -result 2
+
+# Three passes of the router and its rip-up attempts take about 40 s. The
+# four schedules of the placer, 40 to 100 passes each, left 148 to 182
+# crowded places on this floorplan.
+test place-5.4 {the router does not complete fa_1 in two nfet rows on li1 and met1} -body {
+    set plan [two_row::plan fa [two_row::fa_blocks]]
+    set saved $omdcvs::place::schedules
+    set omdcvs::place::schedules {{3 1 0.3 1.2 2}}
+    try {
+        catch {omdcvs::place::route $plan [omdcvs::topology::signal_ports fa]} message
+    } finally {
+        set omdcvs::place::schedules $saved
+    }
+    string match "routing left * crowded places after 3 passes*" $message
+} -result 1
+
+source [file join $root tests cases estimate cmp42.tcl]
+
+test place-6.1 {cmp42_1 as two fa_1 levels in the drawn floorplan is 109 sites wide} -body {
+    format %.2f [cmp42_estimate]
+} -result 50.14
+
 cleanupTests
