@@ -24,7 +24,7 @@ define magic_run
 		| $(MAGIC) 2>&1 | tee $(2).log | { grep --line-buffered '^omdcvs::' || true; } || { tail -n 5 $(2).log; exit 1; }
 endef
 
-.PHONY: all cells views block ports test unit check signoff pending results sizing hand budget kit install release clean
+.PHONY: all cells views block ports test unit check signoff pending results sizing hand budget kit width install release clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CELLS:%=build/checks/%.layers)
 
@@ -103,6 +103,10 @@ kit:
 	tclsh benches/kit/kit.tcl -netlist $(FA_NETLIST) -kit-netlist build/extracted/sky130_fd_sc_hd__fa_1.spice \
 		-lef $(RELEASE)/omdcvs_fa_1.lef -kit-lef $(KIT_LEF) -liberty lib/omdcvs__tt_027C.lib -folder build/kit/runs >build/kit/report.txt
 	{ echo "# written by make kit from tclsh benches/kit/kit.tcl on $$(git describe --always --dirty)"; cat build/kit/report.txt; } >doc/results/kit.txt
+
+# the placed width of fa_1 and hs_1 by cause
+width:
+	tclsh benches/width.tcl
 
 unit:
 	python3 -m unittest discover -s benches/sizing -q

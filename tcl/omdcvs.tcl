@@ -18,7 +18,7 @@ proc omdcvs::write_atomic {path text} {
     file rename -force $temporary $path
 }
 
-foreach part {template sizing topology cdl lef check route place verilog characterise datasheet} {
+foreach part {template sizing topology cdl lef check route place width verilog characterise datasheet} {
     source [file join $omdcvs::home $part.tcl]
 }
 unset part

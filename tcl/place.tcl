@@ -364,8 +364,9 @@ proc omdcvs::place::x {column} {
 }
 
 # The whole floorplan of a cell: the blocks in order, the cell's width,
-# each device's place and pad, the contacts, the diffusion joining
-# contacts of one net, and the shared gate columns.
+# each device's place, pad and placement block (its index in the
+# placement), the contacts, the diffusion joining contacts of one net, and
+# the shared gate columns.
 proc omdcvs::place::plan {name drive} {
     variable n_bottom
     variable p_bottom
@@ -382,6 +383,7 @@ proc omdcvs::place::plan {name drive} {
     set placed [dict create]
     set columns {}
     set cursor 2
+    set index 0
     foreach {kind content} [dict get $topology placement] {
         if {$kind ni {stack columns}} {
             error "placement of $name has a block \"$kind\", not stack or columns"
@@ -391,7 +393,9 @@ proc omdcvs::place::plan {name drive} {
             if {[dict exists $placed $device]} {
                 error "placement of $name places $device twice"
             }
+            dict set block_placed $device block $index
         }
+        incr index
         set placed [dict merge $placed $block_placed]
         lappend columns {*}$block_columns
     }
@@ -425,7 +429,7 @@ proc omdcvs::place::plan {name drive} {
         }
         lappend pad_args gate_to_diffcont [gate_to_diffcont [dict get $size l]]
         dict set shapes $device [list x [x [dict get $where gate]] y $bottom w $w l [dict get $size l] \
-            args $pad_args row $row]
+            args $pad_args row $row block [dict get $where block]]
         foreach side {left right} {
             set column [dict get $where $side]
             set net [dict get $where ${side}_net]

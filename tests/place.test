@@ -119,6 +119,11 @@ test place-3.5 {the plan of hs_1 places every device inside its width} -body {
     list [lsort [dict keys [dict get $plan shapes]]] $outside
 } -result {{MA1 MA2 MF MH MI MIN MK MP MRN1 MRN2 MRP1 MRP2 MVN MVP} {}}
 
+test place-3.6 {each device of hs_1 carries the index of its placement block} -body {
+    set plan [omdcvs::place::plan hs 1]
+    lmap device {MVN MK MA1 MIN MRN2 MRP1} {dict get $plan shapes $device block}
+} -result {0 0 1 1 2 2}
+
 test place-4.1 {a gap narrower than the spacing is filled, in either order} -body {
     list [omdcvs::place::close_gaps {{0 0 1 1} {1.1 0.2 2 0.8}} 0.14] \
         [omdcvs::place::close_gaps {{1.1 0.2 2 0.8} {0 0 1 1}} 0.14]
