@@ -263,7 +263,6 @@ proc omdcvs::width::measure {plan} {
             set before {}
             set after {}
             dict for {device where} $devices {
-                set row [dict get $where row]
                 set right [dict get $where right]
                 set left [dict get $where left]
                 if {$right <= $column && ($before eq "" || $right > [lindex $before 0])} {
