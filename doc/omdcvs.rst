@@ -464,6 +464,63 @@ The router ends with an error naming the net or the crowded places when a cell c
 
 omdcvs_tap and omdcvs_fill have the ports VPWR, VGND, VPB and VNB. The tap has a p tie of 0.41 um by 0.47 um over the substrate and an n tie of 0.41 um by 0.35 um in the nwell, each with one contact and li1 to its rail. Each tie lies inside its inverted implant with the implant's 0.125 um enclosure. It is two sites wide, because a tie with its contact enclosure does not fit in one site with diffusion 0.135 um inside the sides. The filler draws the rails, the nwell and the implants.
 
+Width by cause
+~~~~~~~~~~~~~~
+
+``omdcvs::width::measure`` takes a plan from ``omdcvs::place::plan`` and gives every column step of the cell, 0.23 um each, counted from its left edge, to one cause. A device's contacts lie as many columns either side of its gate as ``omdcvs::place::contact_columns`` gives for its L, and each device of the plan carries the index of its placement block, counted from 0 at the left, which tells a break inside a block from one between blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause
+     - columns it takes
+   * - contacted pitch
+     - the column either side of each gate column, 0.46 um for a gate column however many devices share it
+   * - long gates
+     - the columns that a device with its contacts more than one column from its gate spans beyond the column either side of the gate, which are the keepers' columns
+   * - bridges
+     - the columns under a bridge of diffusion between two contacts of one net
+   * - breaks inside a block
+     - the columns from the last contact of one diffusion to the first contact of the next in one row, where the devices on either side belong to one block, which are the gap columns and the half contact column at each end that the contacted pitch leaves out
+   * - breaks between blocks
+     - the same where the devices on either side belong to different blocks
+   * - edges
+     - the columns before the first contact of either row and after the last, up to the width
+
+A column that several causes explain goes to the one that comes first in the table. A keeper's column under a device of the other row whose contacts lie one column from its gate is therefore contacted pitch, a bridge under a keeper's long gate in the other row gives those columns to the long gate, and a column where one row holds diffusion and the other a gap goes to the diffusion. Where both rows leave a gap, the shorter gap gives the cause, because it is the one that sets the spacing, and of two gaps of one length the one inside a block does. Where the rows do not overlap, the gap runs from the last contact of one row to the first of the other. The measurement stops with an error when the causes do not add up to the plan's width, and with an error that names the fault when the plan lacks its width, shapes or contacts, a device lacks its row or block, a contact belongs to no device, two devices overlap in a row, or two gate columns stand one column apart.
+
+``make width`` runs benches/width.tcl, which writes the split of fa_1 and hs_1 to doc/results/width.txt with the count of the columns that had a second cause.
+
+.. list-table:: Width by cause (make width on cdfb4a9)
+   :header-rows: 1
+
+   * - cause
+     - fa_1
+     - hs_1
+   * - contacted pitch
+     - 64 columns, 14.72 um
+     - 18 columns, 4.14 um
+   * - long gates
+     - 16 columns, 3.68 um
+     - 4 columns, 0.92 um
+   * - bridges
+     - 16 columns, 3.68 um
+     - 4 columns, 0.92 um
+   * - breaks inside a block
+     - none
+     - none
+   * - breaks between blocks
+     - 9 columns, 2.07 um
+     - 6 columns, 1.38 um
+   * - edges
+     - 5 columns, 1.15 um
+     - 4 columns, 0.92 um
+   * - width
+     - 110 columns, 25.30 um
+     - 36 columns, 8.28 um
+
+Neither cell has a break inside a block, because each stack block is one strip and the gaps between the nfets of a column block lie under the keepers' long gates. In fa_1 these are 8 columns, and a further 8 columns of bridges between nfets lie under the keepers and count as long gates.
+
 Package
 -------
 
@@ -553,6 +610,8 @@ Build
      - the schematic sizing study of fa_1 and hs_1, into doc/results/sizing.txt
    * - ``make kit``
      - omdcvs_fa_1 against sky130_fd_sc_hd__fa_1 at tt_027C, area, delays and energy per operation with a hand check of the energy and a check of two delays against lib/omdcvs__tt_027C.lib, into doc/results/kit.txt. It simulates the netlist that ``FA_NETLIST`` names (build/extracted/omdcvs_fa_1.spice unless set, which ``make hand`` writes) and the kit cell's netlist from ``signoff extract``
+   * - ``make width``
+     - the placed width of fa_1 and hs_1 split by cause, into doc/results/width.txt
    * - ``make install``
      - links tcl/ into a folder on Magic's auto_path
 
