@@ -552,7 +552,7 @@ Build
    * - ``make sizing``
      - the schematic sizing study of fa_1 and hs_1, into doc/results/sizing.txt
    * - ``make kit``
-     - omdcvs_fa_1 against sky130_fd_sc_hd__fa_1 at tt_027C, area, delays and energy per operation with a hand check of the energy and a check of two delays against lib/omdcvs__tt_027C.lib, into doc/results/kit.txt. It simulates the netlist that ``FA_NETLIST`` names (build/extracted/omdcvs_fa_1.spice unless set, which ``make hand`` writes) and the kit cell's netlist from ``signoff extract``
+     - omdcvs_fa_1 against sky130_fd_sc_hd__fa_1 at tt_027C, area, delays, energy per operation with the drivers of the inputs and EN counted as CMOS gates, a hand check of the energy and a check of two delays against lib/omdcvs__tt_027C.lib, into doc/results/kit.txt. It simulates the netlist that ``FA_NETLIST`` names (build/extracted/omdcvs_fa_1.spice unless set, which ``make hand`` writes) and the kit cell's netlist from ``signoff extract``
    * - ``make install``
      - links tcl/ into a folder on Magic's auto_path
 

@@ -54,13 +54,20 @@ test kit-2.6 {a measure printed twice fails} -body {
     kit::read_figures [case_text twice.log] $enable_names twice.log
 } -returnCodes error -result {twice.log line 7: enable_c0_cout_n is printed twice}
 
-test kit-2.7 {each window's energy is the sum of its sources, with its quiescent part apart} -body {
-    set windows {{label p0 from 2.9 to 5.9} {label p1 from 5.9 to 8.9}}
-    set result [kit::window_energies [case_text energy.log] energy.log energy $windows {vpwr a}]
-    lmap window $result total {21.0 39.0} quiet {3.0 0.0} {
+test kit-2.7 {each window's energy is VPWR's and that of the drivers rising in it, with its quiescent part apart} -body {
+    set windows {{label p0 from 2.9 to 5.9 drives {}} {label p1 from 5.9 to 8.9 drives {a {6.0 12.0} cin {6.0 9.0}}}}
+    set result [kit::window_energies [case_text energy.log] energy.log $windows]
+    list {*}[lmap window $result total {20.0 60.0} quiet {3.0 0.0} {
         list [close_to [dict get $window total] $total] [close_to [dict get $window quiet] $quiet]
+    }] [close_to [kit::mean_energy $result {a cin}] 10.0] [close_to [kit::mean_energy $result cin] 2.5]
+} -result {{1 1} {1 1} 1 1}
+
+test kit-2.8 {a driver's measure that is absent, garbled or negative fails with its name} -body {
+    set windows {{label p0 from 2.9 to 5.9 drives {}} {label p1 from 5.9 to 8.9 drives {a {6.0 12.0} cin {6.0 9.0}}}}
+    lmap name {energy_absent.log energy_garbled.log energy_negative.log} {
+        list [catch {kit::window_energies [case_text $name] $name $windows} message] $message
     }
-} -result {{1 1} {1 1}}
+} -result {{1 {energy_absent.log: no value for drive_p1_cin}} {1 {energy_garbled.log line 8: "drive_p1_cin           5.000000e-15 from=  6.000000e-09 to=  9.000000e-09" gives no value for drive_p1_cin}} {1 {energy_negative.log: drive_p1_cin is -0.02 fJ, where a rising edge must draw charge}}}
 
 test kit-3.1 {a missing netlist fails with its path} -body {
     kit::read_netlist [file join $cases nonexistent.spice] omdcvs_fa_1
@@ -135,6 +142,28 @@ test kit-6.4 {every committed deck is the one that benches/kit/decks.tcl writes}
 test kit-6.5 {the ramp of a 0.1 ns slew from 20 % to 80 %} -body {
     format %.4f [kit::ramp]
 } -result 0.1667
+
+test kit-6.6 {each span from a rising edge to the next falling edge goes to the window it rises in, or none before the first} -body {
+    set windows {{label w0 from 0.5 to 3.0} {label w1 from 3.0 to 6.0}}
+    set events {a {{1.0 1} {2.0 0} {4.0 1} {5.0 0}} b {{0.5 0} {3.5 1} {5.5 0}} c {{0.2 1} {0.4 0}}}
+    lmap window [kit::drive_windows $windows {a b c} {a 0 b 1 c 0} $events] {dict get $window drives}
+} -result {{a {1.0 2.0}} {a {4.0 5.0} b {3.5 5.5}}}
+
+test kit-6.7 {a source that rises and does not fall again fails} -body {
+    kit::drive_windows {{label w0 from 0.0 to 3.0}} a {a 0} {a {{1.0 1} {2.0 0} {2.5 1}}}
+} -returnCodes error -result {A rises at 2.5 ns and does not fall again}
+
+test kit-6.8 {the driven spans of both energy decks} -body {
+    set rises [dict create]
+    foreach window [kit::kit_windows] {
+        foreach driver [dict keys [dict get $window drives]] {
+            dict incr rises $driver
+        }
+    }
+    list [lmap window [lrange [kit::cycle_windows] 0 1] {
+        list [dict get $window label] [lsort [dict keys [dict get $window drives]]] [dict get $window drives en]
+    }] [llength [kit::cycle_windows]] [lsort -stride 2 $rises]
+} -result {{{c0 {a_n b_n cin_n en} {7.0 11.0}} {c1 {a_n b_n cin en} {13.0 17.0}}} 8 {a 16 b 16 cin 16}}
 
 test kit-7.1 {a net's capacitance is its wiring and its devices' gates and junctions} -body {
     set capacitances [kit::net_capacitance [kit::read_netlist [file join $cases reordered.spice] sky130_fd_sc_hd__fa_1]]

@@ -23,8 +23,8 @@ namespace eval kit {
     # cycle follows another cycle
     variable cycle_codes {7 0 1 2 3 4 5 6 7}
 
-    variable omdcvs_sources {vpwr a a_n b b_n cin cin_n en}
-    variable kit_sources {vpwr a b cin}
+    variable omdcvs_drivers {a a_n b b_n cin cin_n en}
+    variable kit_drivers {a b cin}
 }
 
 proc kit::number {value} {
@@ -106,27 +106,81 @@ proc kit::delay_measure {name input edge from output direction to} {
         targ v($output) val=$half $direction=1 td=[number $to]n"
 }
 
-# The power that each source delivers, and all of them, as the voltage of
-# a node of its own. ngspice stops a deck after 99 par() expressions, so
-# the measures read these nodes instead.
-proc kit::power_sources {sources} {
-    set lines {}
-    set terms {}
-    foreach source $sources {
-        lappend lines "Bpower_$source power_$source 0 V=-v($source)*i(v$source)"
-        lappend terms v(power_$source)
+# The power drawn from VPWR, the current of each driver times VDD, and
+# the power of all the sources, each as the voltage of a node of its own.
+# ngspice stops a deck after 99 par() expressions, so the measures read
+# these nodes instead. While a source is flat, its V*I is what its driver
+# draws, VDD times its current when high and nothing when low.
+proc kit::power_sources {drivers} {
+    variable vdd
+    set lines [list "Bpower_vpwr power_vpwr 0 V=-v(vpwr)*i(vvpwr)"]
+    set terms [list v(power_vpwr)]
+    foreach driver $drivers {
+        lappend lines "Bdrive_$driver drive_$driver 0 V=-$vdd*i(v$driver)"
+        lappend terms "-v($driver)*i(v$driver)"
     }
-    lappend lines "Bpower power 0 V=[join $terms +]"
+    lappend lines "Bpower power 0 V=[join $terms {}]"
     return $lines
 }
 
-proc kit::energy_measures {prefix sources from to quiet} {
-    set lines {}
-    foreach source $sources {
-        lappend lines ".meas tran ${prefix}_$source integ v(power_$source) from=[number $from]n to=[number $to]n"
+# The spans over which each driver's pull-up conducts, from the start of
+# each rising edge to the start of the next falling edge, each given to
+# the window in which its edge rises. Spans that begin before the first
+# window are dropped with the cycle they belong to.
+proc kit::drive_windows {windows drivers initial events} {
+    set spans {}
+    foreach driver $drivers {
+        set level [dict get $initial $driver]
+        set rise ""
+        foreach event [lsort -real -index 0 [dict get $events $driver]] {
+            lassign $event time next
+            if {$next == $level} {
+                continue
+            }
+            if {$next} {
+                set rise $time
+            } else {
+                if {$rise ne ""} {
+                    lappend spans [list $driver $rise $time]
+                }
+                set rise ""
+            }
+            set level $next
+        }
+        if {$rise ne ""} {
+            error "[string toupper $driver] rises at [number $rise] ns and does not fall again"
+        }
     }
-    lappend lines ".meas tran [string map {energy quiet} $prefix] avg v(power)\
-        from=[number [expr {$to - $quiet}]]n to=[number $to]n"
+    set result {}
+    foreach window $windows {
+        set drives [dict create]
+        foreach span $spans {
+            lassign $span driver from to
+            if {$from < [dict get $window from] || $from >= [dict get $window to]} {
+                continue
+            }
+            if {[dict exists $drives $driver]} {
+                error "[string toupper $driver] rises twice in the window from [number [dict get $window from]] ns"
+            }
+            dict set drives $driver [list $from $to]
+        }
+        lappend result [dict set window drives $drives]
+    }
+    return $result
+}
+
+# The current of a driver is integrated with its sign. The trapezoidal
+# rule leaves a ringing of about 1 uA on a source for nanoseconds after
+# an edge, which a rectified current would count as energy.
+proc kit::energy_measures {label window quiet} {
+    set from [dict get $window from]
+    set to [dict get $window to]
+    set lines [list ".meas tran energy_${label}_vpwr integ v(power_vpwr) from=[number $from]n to=[number $to]n"]
+    dict for {driver span} [dict get $window drives] {
+        lassign $span start end
+        lappend lines ".meas tran drive_${label}_$driver integ v(drive_$driver) from=[number $start]n to=[number $end]n"
+    }
+    lappend lines ".meas tran quiet_$label avg v(power) from=[number [expr {$to - $quiet}]]n to=[number $to]n"
     return $lines
 }
 
@@ -211,29 +265,26 @@ proc kit::omdcvs_enable {} {
 proc kit::cycle_windows {} {
     variable cycle_codes
     variable cycle_period
+    variable omdcvs_drivers
     set windows {}
     set index 0
     foreach code $cycle_codes {
         if {$index > 0} {
             set start [expr {$index * $cycle_period}]
-            lappend windows [dict create code $code from [expr {$start + 0.9}] to [expr {$start + $cycle_period + 0.9}]]
+            lappend windows [dict create label c$code code $code from [expr {$start + 0.9}] to [expr {$start + $cycle_period + 0.9}]]
         }
         incr index
     }
-    return $windows
+    set initial [dict create]
+    foreach driver $omdcvs_drivers {
+        dict set initial $driver 0
+    }
+    return [drive_windows $windows $omdcvs_drivers $initial [cycle_events]]
 }
 
-proc kit::omdcvs_energy {} {
+proc kit::cycle_events {} {
     variable cycle_codes
     variable cycle_period
-    variable omdcvs_sources
-    set lines [header "omdcvs_fa_1 energy of a precharge and evaluate cycle, every code" {
-        "EN rises, the code arrives 0.5 ns later, the inputs return to the"
-        "spacer 3 ns after that and EN falls 0.5 ns later. Each source's"
-        "energy is integrated over one cycle, and the power of all the"
-        "sources is averaged over the last 0.5 ns of it."
-    }]
-    lappend lines {*}[loads {sum sum_n cout cout_n}] {*}[power_sources $omdcvs_sources]
     set events [dict create]
     set index 0
     foreach code $cycle_codes {
@@ -244,15 +295,28 @@ proc kit::omdcvs_energy {} {
         }
         incr index
     }
-    foreach window [cycle_windows] {
-        lappend lines {*}[energy_measures energy_c[dict get $window code] $omdcvs_sources \
-            [dict get $window from] [dict get $window to] 0.5]
+    return $events
+}
+
+proc kit::omdcvs_energy {} {
+    variable omdcvs_drivers
+    set lines [header "omdcvs_fa_1 energy of a precharge and evaluate cycle, every code" {
+        "EN rises, the code arrives 0.5 ns later, the inputs return to the"
+        "spacer 3 ns after that and EN falls 0.5 ns later. The energy from"
+        "VPWR is integrated over one cycle, each driver's current from each"
+        "rising edge to the next falling edge, and the power of all the"
+        "sources is averaged over the last 0.5 ns of the cycle."
+    }]
+    lappend lines {*}[loads {sum sum_n cout cout_n}] {*}[power_sources $omdcvs_drivers]
+    set windows [cycle_windows]
+    foreach window $windows {
+        lappend lines {*}[energy_measures [dict get $window label] $window 0.5]
     }
-    foreach node {a a_n b b_n cin cin_n en} {
-        lappend lines [source $node 0 [expr {[dict exists $events $node] ? [dict get $events $node] : {}}]]
+    set events [cycle_events]
+    foreach node $omdcvs_drivers {
+        lappend lines [source $node 0 [dict get $events $node]]
     }
-    set stop [dict get [lindex [cycle_windows] end] to]
-    lappend lines ".tran $::kit::step [number [expr {$stop + 0.1}]]n" ".end"
+    lappend lines ".tran $::kit::step [number [expr {[dict get [lindex $windows end] to] + 0.1}]]n" ".end"
     return [join $lines \n]\n
 }
 
@@ -343,38 +407,47 @@ proc kit::de_bruijn {t p wordName sequenceName} {
 
 proc kit::kit_windows {} {
     variable kit_energy_period
+    variable kit_drivers
     set sequence [code_sequence]
     set windows {}
     for {set index 1} {$index < [llength $sequence]} {incr index} {
         set edge [expr {$index * $kit_energy_period}]
-        lappend windows [dict create before [lindex $sequence $index-1] after [lindex $sequence $index] \
-            edge $edge from [expr {$edge - 0.1}] to [expr {$edge + $kit_energy_period - 0.1}]]
+        lappend windows [dict create label p[expr {$index - 1}] before [lindex $sequence $index-1] \
+            after [lindex $sequence $index] edge $edge from [expr {$edge - 0.1}] to [expr {$edge + $kit_energy_period - 0.1}]]
     }
-    return $windows
+    set initial [bits [dict get [lindex $windows 0] before]]
+    return [drive_windows $windows $kit_drivers $initial [step_events $windows]]
 }
 
-proc kit::kit_energy {} {
-    variable kit_sources
-    set lines [header "sky130_fd_sc_hd__fa_1 energy of every ordered pair of codes" {
-        "The codes follow a de Bruijn sequence, so that its 64 steps take"
-        "every ordered pair once. The inputs that differ change together."
-        "Each source's energy is integrated over one step, and the power of"
-        "all the sources is averaged over the last 0.5 ns of it."
-    }]
-    lappend lines {*}[loads {sum cout}] {*}[power_sources $kit_sources]
-    set windows [kit_windows]
+proc kit::step_events {windows} {
     set events [dict create]
-    set index 0
     foreach window $windows {
         dict for {name value} [bits [dict get $window after]] {
             dict lappend events $name [list [dict get $window edge] $value]
         }
-        lappend lines "* p$index: [format %03b [dict get $window before]] to [format %03b [dict get $window after]]"
-        lappend lines {*}[energy_measures energy_p$index $kit_sources [dict get $window from] [dict get $window to] 0.5]
-        incr index
+    }
+    return $events
+}
+
+proc kit::kit_energy {} {
+    variable kit_drivers
+    set lines [header "sky130_fd_sc_hd__fa_1 energy of every ordered pair of codes" {
+        "The codes follow a de Bruijn sequence, so that its 64 steps take"
+        "every ordered pair once. The inputs that differ change together."
+        "The energy from VPWR is integrated over one step, each driver's"
+        "current from each rising edge to the next falling edge, and the"
+        "power of all the sources is averaged over the last 0.5 ns of the step."
+    }]
+    lappend lines {*}[loads {sum cout}] {*}[power_sources $kit_drivers]
+    set windows [kit_windows]
+    foreach window $windows {
+        set label [dict get $window label]
+        lappend lines "* $label: [format %03b [dict get $window before]] to [format %03b [dict get $window after]]"
+        lappend lines {*}[energy_measures $label $window 0.5]
     }
     set initial [bits [dict get [lindex $windows 0] before]]
-    foreach node {a b cin} {
+    set events [step_events $windows]
+    foreach node $kit_drivers {
         lappend lines [source $node [dict get $initial $node] [dict get $events $node]]
     }
     lappend lines ".tran $::kit::step [number [expr {[dict get [lindex $windows end] to] + 0.1}]]n" ".end"

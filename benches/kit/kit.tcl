@@ -522,14 +522,17 @@ proc kit::group_of {groups net} {
     return $net
 }
 
-# The energy of each window (fJ): each source's, their sum, and the
-# quiescent part, the power of the window's last 0.5 ns over its length.
-proc kit::window_energies {log where prefix windows sources} {
+# The energy of each window (fJ): that from VPWR, that of each driver
+# whose edge rises in it, their sum, and the quiescent part, the power of
+# the window's last 0.5 ns over its length. A driver whose span draws no
+# net charge fails, since each span holds a rising edge.
+proc kit::window_energies {log where windows} {
     set names {}
     foreach window $windows {
         set label [dict get $window label]
-        foreach source $sources {
-            lappend names ${prefix}_${label}_$source
+        lappend names energy_${label}_vpwr
+        foreach driver [dict keys [dict get $window drives]] {
+            lappend names drive_${label}_$driver
         }
         lappend names quiet_$label
     }
@@ -537,9 +540,13 @@ proc kit::window_energies {log where prefix windows sources} {
     set result {}
     foreach window $windows {
         set label [dict get $window label]
-        set energy [dict create]
-        foreach source $sources {
-            dict set energy $source [expr {[dict get $figures ${prefix}_${label}_$source] * 1e15}]
+        set energy [dict create vpwr [expr {[dict get $figures energy_${label}_vpwr] * 1e15}]]
+        foreach driver [dict keys [dict get $window drives]] {
+            set value [expr {[dict get $figures drive_${label}_$driver] * 1e15}]
+            if {$value <= 0} {
+                error "$where: drive_${label}_$driver is [format %.3g $value] fJ, where a rising edge must draw charge"
+            }
+            dict set energy $driver $value
         }
         set total [tcl::mathop::+ {*}[dict values $energy]]
         set quiet [expr {[dict get $figures quiet_$label] * ([dict get $window to] - [dict get $window from]) * 1e-9 * 1e15}]
@@ -548,20 +555,21 @@ proc kit::window_energies {log where prefix windows sources} {
     return $result
 }
 
-# the mean over windows of the dynamic energy of the sources named
+# the mean over windows of the energy of the sources named, a driver
+# whose edge does not rise in a window counting nothing there
 proc kit::mean_energy {windows sources} {
     return [mean [lmap window $windows {
         set sum 0.0
         foreach source $sources {
-            set sum [expr {$sum + [dict get $window sources $source]}]
+            if {[dict exists $window sources $source]} {
+                set sum [expr {$sum + [dict get $window sources $source]}]
+            }
         }
         set sum
     }]]
 }
 
 proc kit::figures {logs} {
-    variable omdcvs_sources
-    variable kit_sources
     set result [dict create]
 
     # omdcvs_fa_1 from the last input pair
@@ -594,13 +602,8 @@ proc kit::figures {logs} {
     dict set result kit_delay [worst [read_figures [dict get $logs kit_delay] $names kit_delay]]
 
     # energies
-    set windows [lmap window [cycle_windows] {dict set window label c[dict get $window code]}]
-    dict set result cycles [window_energies [dict get $logs omdcvs_energy] omdcvs_energy energy $windows $omdcvs_sources]
-    set windows {}
-    foreach window [kit_windows] {
-        lappend windows [dict set window label p[llength $windows]]
-    }
-    dict set result steps [window_energies [dict get $logs kit_energy] kit_energy energy $windows $kit_sources]
+    dict set result cycles [window_energies [dict get $logs omdcvs_energy] omdcvs_energy [cycle_windows]]
+    dict set result steps [window_energies [dict get $logs kit_energy] kit_energy [kit_windows]]
     return $result
 }
 
@@ -634,15 +637,17 @@ proc kit::transition_case {name} {
         [string map {rise rising fall falling} [dict get $transition outputs $output]]"
 }
 
-# the hand count of omdcvs_fa_1's energy from VPWR, averaged over the cycles
+# The hand count of omdcvs_fa_1's energy from VPWR and from the drivers,
+# averaged over the cycles. The drivers charge EN and the input rails that
+# rise in each cycle.
 proc kit::hand_count {netlist} {
     variable vdd
     variable load
     set capacitances [net_capacitance $netlist]
     set nodes [dynamic_nodes $netlist]
-    set parts [dict create nodes {} rails {} inner {}]
+    set parts [dict create nodes {} rails {} inner {} gates {}]
     foreach {code nets} [charged_nets $netlist] {
-        set sums [dict create nodes 0.0 rails 0.0 inner 0.0]
+        set sums [dict create nodes 0.0 rails 0.0 inner 0.0 gates 0.0]
         foreach net $nets {
             if {$net in {SUM SUM_N COUT COUT_N}} {
                 dict set sums rails [expr {[dict get $sums rails] + [net_total $capacitances $net] + $load}]
@@ -652,22 +657,16 @@ proc kit::hand_count {netlist} {
                 dict set sums inner [expr {[dict get $sums inner] + [net_total $capacitances $net]}]
             }
         }
+        foreach net [list EN {*}[lmap rail [dict values [code_rails $code]] {string toupper $rail}]] {
+            dict set sums gates [expr {[dict get $sums gates] + [net_total $capacitances $net]}]
+        }
         dict for {part value} $sums {
             dict lappend parts $part $value
         }
     }
     set result [dict map {part values} $parts {mean $values}]
-    dict set result capacitance [expr {[dict get $result nodes] + [dict get $result rails] + [dict get $result inner]}]
+    dict set result capacitance [tcl::mathop::+ {*}[dict values $result]]
     dict set result energy [expr {[dict get $result capacitance] * $vdd * $vdd}]
-    set gates {}
-    foreach {code nets} [charged_nets $netlist] {
-        set sum [net_total $capacitances EN]
-        foreach rail [dict values [code_rails $code]] {
-            set sum [expr {$sum + [net_total $capacitances [string toupper $rail]]}]
-        }
-        lappend gates $sum
-    }
-    dict set result gates [mean $gates]
     return $result
 }
 
@@ -714,8 +713,8 @@ proc kit::report {inputs figures hand liberty} {
     lappend lines [line [list "worst delay from EN rising (ns)" [format %.3f [expr {$enable_delay * 1e9}]] none] $widths]
     lappend lines [line [list "energy per operation (fJ)" [format %.1f $cycle_total] [format %.1f $step_total]] $widths]
     lappend lines [line [list "  drawn from VPWR (fJ)" [format %.1f [mean_energy $cycles vpwr]] [format %.1f [mean_energy $steps vpwr]]] $widths]
-    lappend lines [line [list "  net of the input sources (fJ)" [format %.2f [mean_energy $cycles {a a_n b b_n cin cin_n}]] [format %.2f [mean_energy $steps {a b cin}]]] $widths]
-    lappend lines [line [list "  net of the EN source (fJ)" [format %.2f [mean_energy $cycles en]] none] $widths]
+    lappend lines [line [list "  drivers of the inputs (fJ)" [format %.1f [mean_energy $cycles {a a_n b b_n cin cin_n}]] [format %.1f [mean_energy $steps {a b cin}]]] $widths]
+    lappend lines [line [list "  driver of EN (fJ)" [format %.1f [mean_energy $cycles en]] none] $widths]
     lappend lines [line [list "quiescent part, subtracted (fJ)" [format %.4f $cycle_quiet] [format %.4f $step_quiet]] $widths]
     lappend lines ""
     lappend lines "The areas are the SIZE of each cell's LEF, $omdcvs_lef and $kit_lef."
@@ -727,41 +726,50 @@ proc kit::report {inputs figures hand liberty} {
         The delay of $kit_cell is the worst over all 24 single-input transitions, both edges, to SUM and to COUT where it changes,\
         here [transition_case $kit_name]."
     lappend lines ""
-    lappend lines "The energy of $omdcvs_cell is that of one precharge and evaluate cycle, averaged over the 8 codes: EN rises,\
+    lappend lines "The energy of $omdcvs_cell is that of one precharge and evaluate cycle, averaged over the 8 codes. EN rises,\
         the code arrives 0.5 ns later, the inputs return to the spacer 3 ns after that, and EN falls 0.5 ns later, so that\
         the inputs are at the spacer over the whole precharge.\
         The cycles run in the order 7, 0, 1 to 7, and the first is not counted. The energy of $kit_cell is that of applying\
         a new code, averaged over all 64 ordered pairs of codes, the expectation for uniformly random operands, with the\
-        inputs that differ changing together. Each figure is the integral of V*I of every voltage source, VPWR, the input\
-        sources and EN's, over a window of [number $::kit::cycle_period] ns a cycle or [number $::kit::kit_energy_period] ns a step,\
-        less the quiescent part, the average power over the window's last 0.5 ns times its length. An ideal source takes back\
-        at its falling edge most of the energy that it gave its gates at the rising edge, so the input and EN sources add\
-        little net energy."
+        inputs that differ changing together. A cycle's window is [number $::kit::cycle_period] ns and a step's\
+        [number $::kit::kit_energy_period] ns."
+    lappend lines ""
+    lappend lines "Each figure is the sum of the energy drawn from VPWR, the integral of V*I of its source over the window,\
+        and the energy that the drivers of the inputs and of EN would draw from their own supplies. An ideal source takes back at\
+        its falling edge most of the charge that it gave the cell at its rising edge, which a CMOS driver does not, since\
+        its pull-down returns that charge to ground. Each input and EN is therefore charged VDD times the net charge that\
+        its source sends into the cell from the start of each rising edge to the start of the next falling edge, which is\
+        what the driver's pull-up would draw from its supply, and this energy is given to the cycle or step in which the\
+        edge rises. Both cells are counted alike. The quiescent part, the average power of VPWR and of the drivers whose\
+        sources are high over the window's last 0.5 ns, times the window's length, is subtracted from the sum."
     lappend lines ""
 
     set error [expr {[dict get $hand energy] / $cycle_total - 1}]
+    set hand_vpwr [expr {([dict get $hand nodes] + [dict get $hand rails] + [dict get $hand inner]) * $vdd * $vdd}]
+    set hand_drivers [expr {[dict get $hand gates] * $vdd * $vdd}]
     lappend lines "Hand check of the energy of $omdcvs_cell"
     lappend lines ""
-    lappend lines "The nets that VPWR charges in a cycle were counted by switches over the same sequence of codes: the two\
-        dynamic nodes that fall and are recharged, the two rails that rise, and the inner tree nets that the evaluation joins\
-        to a node that stays high while they are low. Each net's capacitance is its wiring in the extracted netlist, with\
-        each coupling capacitance counted in full, and the gates and junctions of its devices from the tt model cards at\
-        zero bias."
+    lappend lines "The nets charged in a cycle were counted by switches over the same sequence of codes. VPWR charges the\
+        two dynamic nodes that fall and are recharged, the two rails that rise, and the inner tree nets that the evaluation\
+        joins to a node that stays high while they are low. The drivers charge EN and the three input rails that rise.\
+        Each net's capacitance is its wiring in the extracted netlist, with each coupling capacitance counted in full, and\
+        the gates and junctions of its devices from the tt model cards at zero bias."
     lappend lines ""
     set widths {52 12}
     lappend lines [line [list "dynamic nodes, mean over the codes (fF)" [format %.1f [dict get $hand nodes]]] $widths]
     lappend lines [line [list "rails with their loads (fF)" [format %.1f [dict get $hand rails]]] $widths]
     lappend lines [line [list "inner tree nets (fF)" [format %.1f [dict get $hand inner]]] $widths]
+    lappend lines [line [list "EN and the rising input rails (fF)" [format %.1f [dict get $hand gates]]] $widths]
     lappend lines [line [list "sum times VDD squared (fJ)" [format %.1f [dict get $hand energy]]] $widths]
     lappend lines [line [list "simulated energy per operation (fJ)" [format %.1f $cycle_total]] $widths]
     lappend lines [line [list "hand count against simulation" [format "%+.1f %%" [expr {$error * 100}]]] $widths]
     lappend lines ""
     lappend lines "The check demands agreement within [format %.0f [expr {$hand_limit * 100}]] %, and the hand count\
-        [expr {abs($error) <= $hand_limit ? "meets it" : "fails it"}]. It leaves out the current that flows through the\
-        rail inverters and between each keeper and its tree while the edges pass, the lower swing of inner nets charged\
-        through an nfet, and the gates of EN and of the rising input rails, [format %.1f [dict get $hand gates]] fF\
-        whose C*V^2 of [format %.1f [expr {[dict get $hand gates] * $vdd * $vdd}]] fJ a CMOS driver would draw but the ideal\
-        sources mostly take back."
+        [expr {abs($error) <= $hand_limit ? "meets it" : "fails it"}]. Taken apart, the nets that VPWR charges count\
+        [format %.1f $hand_vpwr] fJ against [format %.1f [mean_energy $cycles vpwr]] fJ simulated, and EN with the\
+        input rails [format %.1f $hand_drivers] fJ against [format %.1f [mean_energy $cycles {a a_n b b_n cin cin_n en}]] fJ\
+        drawn by the drivers. The count leaves out the current that flows through the rail inverters and between each\
+        keeper and its tree while the edges pass, and the lower swing of inner nets charged through an nfet."
     lappend lines ""
 
     lappend lines "Delay cross-check against the Liberty file"
