@@ -181,9 +181,10 @@ Findings
        in tcl/template.tcl), and its tests in tests/check.test try widths
        just past and just within the limit. The trees of fa_1 and the
        stack of hs_1 share diffusion, and both cells pass drc, lvs and
-       abutment in ``signoff run``. fa_1 came out 27.60 um wide, with one
-       nfet row and routing channels, against the sketch's 9 um (rows 30
-       to 32).
+       abutment in ``signoff run``. fa_1 is drawn 25.30 um wide, in one
+       nfet row, against the sketch's 9 um (rows 30, 32 and 40). A trial of
+       the sketch's two nfet rows did not route on li1 and met1, so the
+       width is on the pending list (``library:floorplan:fa_1_width``).
    * - 10
      - The plan put the tap's inverted implants at the y of the nwell edge and
        stopped every cell's implants at the cell edge. In the first
@@ -612,9 +613,12 @@ check.
        has two adder levels, and at this density it would be about 50 um
        wide, over the 29 um that a tap outside the cell reaches.
      - Blocks cmp42_1 and degrades area.
-     - None yet. cmp42_1 needs the two nfet rows of the sketch, or a denser
-       drawing of the DCVSL gate, before it is drawn.
-     - ``library:cell:omdcvs_cmp42_1`` carries the limit.
+     - Redrawn with L = 0.15 um, breaks of three columns and each node's
+       devices side by side, fa_1 is 25.30 um wide and hs_1 8.28 um. The
+       two nfet rows of the sketch were tried first and did not route on
+       li1 and met1 (row 40). The placer's estimate of cmp42_1 is 50.14 um.
+     - ``library:floorplan:fa_1_width`` and ``library:cell:omdcvs_cmp42_1``
+       carry the limit, and test place-6.1 the estimate.
    * - 33
      - The carry tree of eight nfets shared its inner nodes between COUT and
        COUT_N and reached COUT through A and B, or through CIN and one of A
@@ -669,9 +673,10 @@ Found by measurements of the landed library
 
 Measurements of the first landed library found the faults below. Row 37
 came from a run of random mutants over the topology of fa_1, which found
-one fault that every bench row passed, and row 39 from a comparison of the
-characteriser with a second bench on the PDK's own inverter and NAND. The
-numbers follow the plan's review.
+one fault that every bench row passed, row 39 from a comparison of the
+characteriser with a second bench on the PDK's own inverter and NAND, and
+row 40 from a split of fa_1's width by cause. The numbers follow the
+plan's review.
 
 .. list-table::
    :header-rows: 1
@@ -718,6 +723,58 @@ numbers follow the plan's review.
        decks set chgtol 1e-16 and trtol 1 and lift the step limit until
        0.4 ns before the measured edge. The deck reads the ports from the
        netlist's .subckt line and stops on a missing or extra one.
+   * - 40
+     - The placer's grid was taken to force L = 0.17 um and drew one nfet
+       row with 42 % of the pfet row empty, so fa_1 was 27.60 um wide
+       against the sketch's 9 um, with 48 fF of wiring.
+     - Blocks cmp42_1 and degrades area, delay and energy.
+     - The generator is told the contact distance that puts each contact
+       on a column, so every device but the keepers has L = 0.15 um.
+       Breaks are three columns, and each node's inverter, footer finger
+       and hold stand side by side under their pfets. A trial of fa_1 in
+       two nfet rows, 16.56 um wide with a cut density of 11 nets, left
+       at least 128 crowded places on li1 and met1 after every pass of
+       the router's four settings, so the cells stay in one row, fa_1 at
+       25.30 um and hs_1 at 8.28 um.
+     - Tests place-2.3, place-2.4 and place-5.1 to place-5.4, the width
+       measurement of ``make width``, and ``library:floorplan:fa_1_width``.
+
      - characterise-11.1 to 13.1, benches/hand/time_step.tcl at the
        fastest grid point, and the hand check of inv_1 at that point
        against a second simulation at 0.1 ps.
+
+Found while redrawing fa_1 and hs_1
+-----------------------------------
+
+The redraw at L = 0.15 um found two more faults, by the drc and routed
+checks of ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 12 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The poly column that joins an nfet's gate to the pfet's above it
+       was drawn 0.17 um wide whatever the devices' L. Over gates of
+       L = 0.15 um it ran 0.01 um past each gate's edge where it met the
+       diffusion, and Magic's DRC found 136 poly.4 errors in fa_1 and 50
+       in hs_1.
+     - Blocks every cell with shared gate columns.
+     - The column is as wide as the shortest L of its devices.
+     - The drc and abutment checks of ``signoff run``.
+   * - 44
+     - Magic writes no cut layer into a cell's abstract, so the block's
+       router could drop its own mcon on a pin's li1 0.23 um from one of
+       the cell's mcons. After the redraw it did so at four fa_1 cells of
+       the block, and the routed check found mcon.2 (12 errors in Magic's
+       rules, 6 in the KLayout deck).
+     - Blocks the routed block.
+     - Every mcon of a cell away from its rails is an obstruction of layer
+       mcon in the cell's abstract.
+     - The routed check of ``signoff run`` and tests lef-1.1 to lef-1.5.
+

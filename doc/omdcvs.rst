@@ -130,13 +130,13 @@ Cells
    * - omdcvs_fa_1
      - dual-rail full adder
      - 44
-     - 27.60
-     - 112.61
+     - 25.30
+     - 103.22
    * - omdcvs_hs_1
      - handshake cell, AO = !RESET & !(EN & (I | I_N))
      - 14
-     - 8.74
-     - 35.66
+     - 8.28
+     - 33.78
    * - omdcvs_inv_1
      - Y = !A
      - 2
@@ -153,7 +153,7 @@ Cells
      - 0.46
      - 1.88
 
-The areas are those of ``signoff run signoff/omdcvs.toml``, recorded in doc/results/signoff.txt. omdcvs_inv_1 is as wide as sky130_fd_sc_hd__inv_1 (1.38 um by 2.72 um, 3.75 um²) and 1.5 times its area, which is the ratio of the heights. omdcvs_fa_1 takes 5.6 times the area of sky130_fd_sc_hd__fa_1 (7.36 um by 2.72 um, 20.02 um²), for 44 devices against the kit cell's 28 and a static circuit; most of its width goes to the routing channels of the drawing method below and to the spacing that the hvt keepers need.
+The areas are those of ``signoff run signoff/omdcvs.toml``, recorded in doc/results/signoff.txt. omdcvs_inv_1 is as wide as sky130_fd_sc_hd__inv_1 (1.38 um by 2.72 um, 3.75 um²) and 1.5 times its area, which is the ratio of the heights. omdcvs_fa_1 takes 5.2 times the area of sky130_fd_sc_hd__fa_1 (7.36 um by 2.72 um, 20.02 um²), for 44 devices against the kit cell's 28 and a static circuit. Its width by cause and the trial of a denser floorplan are under Drawing from a placement, and the comparison of delay and energy with the kit cell is under Comparison with the kit's full adder.
 
 .. list-table:: Ports of omdcvs_inv_1
    :header-rows: 1
@@ -271,25 +271,25 @@ Sizing of the central cells
    * - evaluate trees of fa_1, footer fingers
      - nfet_01v8
      - 0.64
-     - 0.17
+     - 0.15
    * - hold nfets, inverter nfets, all nfets of hs_1
      - nfet_01v8
      - 0.42
-     - 0.17
+     - 0.15
    * - precharge pfets
      - pfet_01v8
      - 0.42
-     - 0.17
+     - 0.15
    * - inverter pfets, NOR pfets of hs_1
      - pfet_01v8
      - 0.63
-     - 0.17
+     - 0.15
    * - keepers
      - pfet_01v8_hvt
      - 0.42
      - 1.09
 
-Every device has one finger. The lengths follow from the drawing grid. The PDK's device generator puts a contact L/2 + 0.145 um from the centre of its gate, so L = 0.17 um puts the contacts of neighbouring devices one routing column (0.23 um) either side of the gate, and devices that share a contact stand 0.46 um apart. The keeper's L of 1.09 um is the next length that keeps its contacts on the grid and is at least the 0.65 um that the sizing check requires of every keeper. The longer keeper is weaker, which the keeper must be, and it still holds a node against leakage.
+Every device has one finger and the PDK's least L of 0.15 um, except the keepers. The PDK's device generator puts a contact at least 0.145 um from the edge of its gate, and the placer tells it the larger distance that brings the contact onto a routing column (``gate_to_diffcont``), 0.155 um at L = 0.15 um. The contacts of a device therefore lie one column (0.23 um) either side of its gate, and devices that share a contact stand 0.46 um apart. The keepers keep the L of 1.09 um that was first chosen for the contact grid, at least the 0.65 um that the sizing check requires of every keeper, until the keeper bench at all five corners sets it. At 1.09 um the keeper bench puts the node at 0.028 of VDD at ss_125C, against a limit of 0.20. A keeper's contacts lie three columns from its gate at any L from 0.65 um to 1.09 um. The cells were first drawn at L = 0.17 um, in the belief that the generator's contact grid forced it. At L = 0.15 um the cells leak more, fa_1 0.78 nW against 0.15 nW at tt_027C and 14.3 nW against 5.0 nW at ss_125C in the committed Liberty files.
 
 The margin of the handshake comes from the widths. The completion stack of hs_1 is 0.42 um wide against the 0.64 um of the trees, and hs_1 adds the NOR after its inverter. The order of its stack was chosen from three that a schematic study compared at all five corners, with the earlier carry tree of eight nfets: I next to NH under always-on devices gated by EN, the EN-gated devices above I, and the always-on devices above I with their gates tied to VPWR. The first order fell under the margin's limit of 1.15 at ff_n40C when A, then next to the footer in the carry tree, arrived last, and the second kept the least headroom in the enable-edge run. With the present carry tree the binding path is the sum's, with CIN arriving last, and the worst ratio is 1.41 at ff_n40C. ``make sizing`` reruns the study on the present schematics, and doc/results/sizing.txt holds its figures per corner. It simulates the schematics that the CDL emitter writes, with 5 fF on every output and 1 fF on every internal node, so its delays are rough and the margin after extraction is the margin bench's to show. The extracted wiring of fa_1 is 48 fF in all (the pex check), far more than the study's allowance.
 
@@ -520,6 +520,45 @@ A column that several causes explain goes to the one that comes first in the tab
      - 36 columns, 8.28 um
 
 Neither cell has a break inside a block, because each stack block is one strip and the gaps between the nfets of a column block lie under the keepers' long gates. In fa_1 these are 8 columns, and a further 8 columns of bridges between nfets lie under the keepers and count as long gates.
+
+Two nfet rows
+~~~~~~~~~~~~~
+
+The floorplan sketch (Choice of the nwell edge) puts a second row of nfets in the p region. Before any layout changed, a trial placed fa_1 in two nfet rows and ran the package's own router on li1 and met1 over it. tests/cases/two_row.tcl builds the floorplan for the router from the placer's own strips, contact distances, breaks and hvt clearance, and tests place-5.1 to place-5.4 keep it. The trial models the rows for the router only. It was not drawn, and no DRC was run on it.
+
+.. list-table:: Floorplan of the trial
+   :header-rows: 1
+
+   * - row
+     - diffusion from y (um)
+     - contacts on tracks
+     - gate contacts
+     - devices, left to right
+   * - lower nfet row
+     - 0.785
+     - 2 to 4
+     - track 1, below the row
+     - the XOR3 tree's strip, then the carry trees' strip
+   * - upper nfet row
+     - 1.895
+     - 5 to 7
+     - track 8, shared with the pfet above
+     - VN1, F1, H1, H2, F2 and VN2 of the sum gate, then of the carry gate
+   * - pfet row
+     - 3.165
+     - 9 and 10
+     - track 8
+     - VP1, P1, K1, K2, P2 and VP2 above them
+
+Each row of gate contacts has one track, and pads 0.46 um apart break poly.2, so the gates of a row stand at least three columns apart. Neighbours in a tree share one contact, which lies one and two columns from their gates in turn. The pfets start at 3.165 um, so that the gate contacts on track 8 keep 0.19 um from the pdiff.
+
+fa_1 so placed is 36 sites (16.56 um) wide. Its cut density, the most nets other than the rails with terminals on both sides of one cut between columns, is 11. met1 has nine free tracks over the cell, 1 to 9, with EN's trunk on track 10. li1 has almost none, because contacts fill tracks 2 to 7, 9 and 10, and gate contacts stand on tracks 1 and 8 at every third column. Every net of the upper rows that reaches a tree or the VGND rail must also cross the lower row on met1. With the placer's four router settings, 40 to 100 passes each, no pass left fewer than 128 crowded places, and the last setting ended with 131.
+
+A second floorplan kept the column blocks in one nfet row, as the placer draws them, and put each tree in two rows of its own between them, the first half of each strip low and the rest above it (``two_row::beside_plan``). It is 49 sites (22.54 um) wide with a cut density of 11, and FSECOND.
+
+Neither floorplan routes on li1 and met1 in the template's 12 tracks. fa_1 and hs_1 are therefore drawn in one nfet row, the densest floorplan that routes, with L = 0.15 um, breaks of three columns and each node's devices side by side. fa_1 is 25.30 um wide, over the 14.72 um (32 sites) that cmp42_1 needs, and the width stays on the pending list as an unmet figure (``library:floorplan:fa_1_width``). A template with more tracks, or a router that joins both trees' devices of one input on one vertical poly, are the remedies left.
+
+The placer's estimate of cmp42_1 places two fa_1 levels side by side, each with its own devices and nets (tests/cases/estimate/cmp42.tcl, test place-6.1). It comes to 109 sites (50.14 um), over the 28.52 um (62 sites) between the block's taps and over the width limit of 29 um. cmp42_1 is not drawn at this density (``library:cell:omdcvs_cmp42_1``).
 
 Package
 -------
@@ -894,7 +933,7 @@ Ports
 
 block/ports.tcl derives the figures from the Liberty files, at the point of the tables from which the models take their specify delays (input slew 0.1 ns, load 6 fF), and rounds each to 10 ps on the safe side. ``make ports`` writes them to doc/results/ports.txt, from which this table is taken.
 
-.. list-table:: Port figures, from make ports on 07118de
+.. list-table:: Port figures, from make ports on COMMIT
    :header-rows: 1
 
    * - figure
@@ -902,24 +941,24 @@ block/ports.tcl derives the figures from the Liberty files, at the point of the 
      - ss_125C
      - binding corner of these two
    * - withdrawal time, at most
-     - 1.50 ns
-     - 2.09 ns
+     - 1.32 ns
+     - 1.85 ns
      - tt_027C
    * - ACK delay, at least
-     - 0.17 ns
-     - 0.40 ns
+     - 0.16 ns
+     - 0.33 ns
      - ss_125C
    * - ACK low time, at least
-     - 0.71 ns
-     - 0.99 ns
+     - 0.62 ns
+     - 0.86 ns
      - ss_125C
    * - reset time, at least
-     - 1.56 ns
-     - 2.11 ns
+     - 1.48 ns
+     - 1.98 ns
      - ss_125C
    * - capacitance of ACK
-     - 57.0 fF
-     - 56.4 fF
+     - 51.6 fF
+     - 51.0 fF
      -
 
 The withdrawal time runs from AO falling to the moment EN of stage 0 rises again. In between, sum 0 reaches the hs_1 of stage 2 through the adder of stage 0 and a buffer, AO of stage 2 falls, EN of stage 1 falls through two inverters, the hs_1 of stage 1 releases AO, and EN of stage 0 rises through two more. The figure takes the fastest sum of each fa_1 and the difference of hs_1's delays from I and from I_N. An operand still valid when EN of stage 0 rises is added a second time. The last hs_1 fires one hs_1 delay after sum 0 enters the last stage, and the result rail of sum 0 follows one buffer delay after it, so ACK must wait for the difference. Falling sooner clears the last hs_1 before it fires, stage 2 never precharges, and the last stage delivers its result again. The inputs of the last stage return to the spacer two inverters and a precharge after the last hs_1 fires, and ACK must stay low until then. The reset time covers the chain of inverters to the last stage, AO falling, two inverters and a precharge.
@@ -950,7 +989,7 @@ block/tb_adder4.v simulates the block's netlist in Icarus with the cells' Verilo
      - no figures given
      - fails
 
-In further runs of the testbench at other figures on 07118de, the withdrawal failed at 1.51 ns and passed at 1.50 ns, and the ACK delay failed at 0.16 ns and passed at 0.17 ns. The ACK low time passed down to 0.65 ns and failed at 0.64 ns, because a carry alone completes no cell of the last stage while the table also waits for the carry's precharge. The models start from unknown values and the run passed with RESET high for only 0.1 ns, so the simulation does not bind the reset time, which rests on the delays alone and on the start-up bench at transistor level.
+In further runs of the testbench at other figures on 07118de, with the cells drawn at L = 0.17 um and a table of 1.50 ns, 0.17 ns and 0.71 ns, the withdrawal failed at 1.51 ns and passed at 1.50 ns, and the ACK delay failed at 0.16 ns and passed at 0.17 ns. The ACK low time passed down to 0.65 ns and failed at 0.64 ns, because a carry alone completes no cell of the last stage while the table also waits for the carry's precharge. The models start from unknown values and the run passed with RESET high for only 0.1 ns, so the simulation does not bind the reset time, which rests on the delays alone and on the start-up bench at transistor level.
 
 Results
 -------

@@ -53,28 +53,28 @@ module omdcvs_fa_1 (A, A_N, B, B_N, CIN, CIN_N, EN, SUM, SUM_N, COUT, COUT_N);
 
     // delays of the tt_027C tables
     specify
-        (A => COUT) = 0.288;
-        (A => SUM) = 0.306;
-        (A => SUM_N) = 0.300;
-        (A_N => COUT_N) = 0.277;
-        (A_N => SUM_N) = 0.302;
-        (A_N => SUM) = 0.306;
-        (B => COUT) = 0.293;
-        (B => SUM) = 0.324;
-        (B => SUM_N) = 0.320;
-        (B_N => COUT_N) = 0.281;
-        (B_N => SUM_N) = 0.319;
-        (B_N => SUM) = 0.323;
-        (CIN => COUT) = 0.287;
-        (CIN => SUM) = 0.331;
-        (CIN => SUM_N) = 0.326;
-        (CIN_N => COUT_N) = 0.276;
-        (CIN_N => SUM_N) = 0.327;
-        (CIN_N => SUM) = 0.332;
-        (EN => COUT_N) = (0.308, 0.511);
-        (EN => COUT) = (0.316, 0.515);
-        (EN => SUM_N) = (0.341, 0.453);
-        (EN => SUM) = (0.345, 0.458);
+        (A => COUT) = 0.235;
+        (A => SUM) = 0.253;
+        (A => SUM_N) = 0.254;
+        (A_N => COUT_N) = 0.232;
+        (A_N => SUM_N) = 0.253;
+        (A_N => SUM) = 0.254;
+        (B => COUT) = 0.242;
+        (B => SUM) = 0.272;
+        (B => SUM_N) = 0.271;
+        (B_N => COUT_N) = 0.237;
+        (B_N => SUM_N) = 0.271;
+        (B_N => SUM) = 0.272;
+        (CIN => COUT) = 0.239;
+        (CIN => SUM) = 0.278;
+        (CIN => SUM_N) = 0.277;
+        (CIN_N => COUT_N) = 0.232;
+        (CIN_N => SUM_N) = 0.277;
+        (CIN_N => SUM) = 0.276;
+        (EN => COUT_N) = (0.254, 0.415);
+        (EN => COUT) = (0.260, 0.426);
+        (EN => SUM_N) = (0.286, 0.376);
+        (EN => SUM) = (0.286, 0.376);
     endspecify
 endmodule
 
@@ -111,10 +111,10 @@ module omdcvs_hs_1 (I, I_N, EN, RESET, AO);
 
     // delays of the tt_027C tables
     specify
-        (I => AO) = 0.471;
-        (I_N => AO) = 0.470;
-        (EN => AO) = (0.523, 0.479);
-        (RESET => AO) = (0.236, 0.093);
+        (I => AO) = 0.404;
+        (I_N => AO) = 0.403;
+        (EN => AO) = (0.447, 0.410);
+        (RESET => AO) = (0.199, 0.088);
     endspecify
 endmodule
 

@@ -173,3 +173,68 @@ proc two_row::fa_blocks {} {
         high columns [omdcvs::topology::dcvsl_columns MS] 2 \
         high columns [omdcvs::topology::dcvsl_columns MC] 2]
 }
+
+# Each tree in two rows of its own, the first half of each strip low and
+# the rest above it, beside column blocks of one nfet row as the placer
+# draws them: contacts of those on tracks 2 to 4 and 8 to 10.
+proc two_row::beside_plan {name} {
+    set topology [omdcvs::topology::cell $name]
+    set devices [dict get $topology devices]
+    set sizes [omdcvs::sizing::devices $name 1]
+    set row_tracks {low {2 3 4} high {5 6 7} n {2 3 4} p {8 9 10}}
+    set placed {}
+    set shared {}
+    set cursor 2
+    foreach {kind content} [list \
+            columns [omdcvs::topology::dcvsl_columns MS] \
+            tree {MSA1 MSA2 MSA3 MSA4 MSB1 MSB2 MSB3 MSB4 MSC1 MSC2} \
+            tree {MCA1 MCA2 MCB1 MCB2 MCB3 MCB4 MCC1 MCC2 MCC3 MCC4} \
+            columns [omdcvs::topology::dcvsl_columns MC]] {
+        if {$kind eq "columns"} {
+            lassign [omdcvs::place::block columns $content $devices $sizes $cursor] block columns cursor
+            set placed [dict merge $placed $block]
+            lappend shared {*}$columns
+            continue
+        }
+        foreach whole [omdcvs::place::strips $devices $content] {
+            set half [expr {([llength $whole] + 1) / 2}]
+            lassign [strip [lrange $whole 0 [expr {$half - 1}]] $cursor] low low_end
+            lassign [strip [lrange $whole $half end] $cursor] high high_end
+            dict for {device where} $low {
+                dict set placed $device [dict merge $where {row low own_pad 1 pad 1}]
+            }
+            dict for {device where} $high {
+                dict set placed $device [dict merge $where {row high own_pad 1 pad 8}]
+            }
+            set cursor [expr {max($low_end, $high_end) + $omdcvs::place::break_columns}]
+        }
+    }
+
+    set end 0
+    set contacts {}
+    set pads {}
+    dict for {device where} $placed {
+        set row [dict get $where row]
+        set end [expr {max($end, [dict get $where right])}]
+        foreach side {left right} {
+            set column [dict get $where $side]
+            set net [dict get $where ${side}_net]
+            if {[dict exists $contacts $column,$row] && [dict get $contacts $column,$row net] ne $net} {
+                error "contact at column $column of row $row holds [dict get $contacts $column,$row net] and $net"
+            }
+            dict set contacts $column,$row [list column $column net $net row $row tracks [dict get $row_tracks $row]]
+        }
+        if {[dict get $where own_pad]} {
+            lappend pads [list [dict get $where gate] [dict get $where pad] [dict get $devices $device g] 0.33]
+        }
+    }
+    foreach column $shared {
+        lassign $column gate track net
+        lappend pads [list $gate $track $net 0.33]
+    }
+    set sites [expr {int(ceil(([omdcvs::place::x $end] + $omdcvs::place::contact_enclosure + $::omdcvs::template::diff_inset)
+        / $::omdcvs::template::site_width - 1e-6))}]
+    return [dict create width [format %.2f [expr {$sites * $::omdcvs::template::site_width}]] columns [expr {$end + 3}] \
+        rows $::omdcvs::template::track_count contacts $contacts pads $pads bridges {} trunks [dict get $topology trunks] \
+        placed $placed]
+}
