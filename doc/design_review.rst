@@ -746,8 +746,8 @@ plan's review.
 Found while redrawing fa_1 and hs_1
 -----------------------------------
 
-The redraw at L = 0.15 um found two more faults, by the drc and routed
-checks of ``signoff run``.
+The redraw at L = 0.15 um found two more faults, by the drc, faults and
+routed checks of ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -765,8 +765,15 @@ checks of ``signoff run``.
        diffusion, and Magic's DRC found 136 poly.4 errors in fa_1 and 50
        in hs_1.
      - Blocks every cell with shared gate columns.
-     - The column is as wide as the shortest L of its devices.
-     - The drc and abutment checks of ``signoff run``.
+     - The column is drawn at the least L of 0.15 um. A first fix drew it
+       as wide as the shortest L of its devices, which made a keeper that
+       stands alone in its column, as in the layout of the fault
+       keeper_gate_disconnected, draw a column 1.09 um wide. It reached
+       the gate contact of the hold nfet beside it and joined SUM_N and
+       COUT_N to VPWR, which DRC cannot see and the extraction of the
+       faults check found.
+     - The drc and abutment checks of ``signoff run``, and the faults
+       check on keeper_gate_disconnected.
    * - 44
      - Magic writes no cut layer into a cell's abstract, so the block's
        router could drop its own mcon on a pin's li1 0.23 um from one of

@@ -262,11 +262,16 @@ proc omdcvs::layout::draw_placed {name drive} {
 
     # shared gate columns
     foreach column [dict get $plan poly] {
-        lassign $column x track low high length
+        lassign $column x track low high
         set y [omdcvs::template::track_y $track]
         set bottom [expr {$low eq "" ? $y : $low}]
         set top [expr {$high eq "" ? $y : $high}]
-        rect poly [expr {$x - $length / 2.0}] $bottom [expr {$x + $length / 2.0}] $top
+
+        # The column is as narrow as the shortest gate, whatever the L of
+        # its devices: as wide as a keeper's gate it would reach the gate
+        # contacts of the columns beside it.
+        set half [expr {$omdcvs::sizing::l_min / 2.0}]
+        rect poly [expr {$x - $half}] $bottom [expr {$x + $half}] $top
         rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
         rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
         rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]

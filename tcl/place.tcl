@@ -477,7 +477,6 @@ proc omdcvs::place::plan {name drive} {
         lassign $column gate track net
         set low {}
         set high {}
-        set lengths {}
         dict for {device where} $placed {
             if {[dict get $where gate] != $gate || [dict get $where own_pad]} {
                 continue
@@ -488,9 +487,8 @@ proc omdcvs::place::plan {name drive} {
             } else {
                 set high [dict get $shape y]
             }
-            lappend lengths [dict get $shape l]
         }
-        lappend poly [list [x $gate] $track $low $high [tcl::mathfunc::min {*}$lengths]]
+        lappend poly [list [x $gate] $track $low $high]
     }
 
     set trunks [expr {[dict exists $topology trunks] ? [dict get $topology trunks] : {}}]

@@ -155,9 +155,9 @@ test place-5.3 {the cut density counts a net once across every cut between its e
     two_row::cut_density $plan
 } -result 2
 
-# Three passes of the router and its rip-up attempts take about 40 s. The
-# four schedules of the placer, 40 to 100 passes each, left 148 to 182
-# crowded places on this floorplan.
+# Three passes of the router and its rip-up attempts take about 40 s. With
+# the placer's four schedules, 40 to 100 passes each, no pass left fewer
+# than 128 crowded places on this floorplan.
 test place-5.4 {the router does not complete fa_1 in two nfet rows on li1 and met1} -body {
     set plan [two_row::plan fa [two_row::fa_blocks]]
     set saved $omdcvs::place::schedules

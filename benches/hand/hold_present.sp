@@ -22,9 +22,9 @@ Csum sum 0 6f
 Csum_n sum_n 0 6f
 Ccout cout 0 6f
 Ccout_n cout_n 0 6f
-CNS xfa.ns 0 3.33f
-CSX0 xfa.sx0 0 0.72f
-CSC0 xfa.sc0 0 1.20f
+CNS xfa.ns 0 2.64f
+CSX0 xfa.sx0 0 0.81f
+CSC0 xfa.sc0 0 1.19f
 
 .control
 tran 1n 20u 0 100n

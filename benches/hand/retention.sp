@@ -17,9 +17,9 @@ VA_N a_n 0 0
 VB b 0 0
 VCIN cin 0 0
 Xfa a a_n b b_n cin cin_n en sum sum_n cout cout_n vpwr 0 vpwr 0 omdcvs_fa_1
-CNS xfa.ns 0 3.33f
-CSX0 xfa.sx0 0 0.72f
-CSC0 xfa.sc0 0 1.20f
+CNS xfa.ns 0 2.64f
+CSX0 xfa.sx0 0 0.81f
+CSC0 xfa.sc0 0 1.19f
 
 .control
 tran 1n 20u 0 100n
