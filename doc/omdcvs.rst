@@ -69,7 +69,7 @@ The sketches count the devices of the DCVSL cells that the architecture describe
      - 24
      - about 17 um (37 sites)
 
-The sketches put the nfets in two rows. The lower row holds the evaluate trees, whose stacks share diffusion at the contacted pitch of 0.44 um with their gate contacts alternating below and above the diffusion. The upper row holds the nfets whose gates are also the gates of pfets (output inverter, hold nfet with keeper, footer with precharge pfet), so each such gate runs up as one poly column to a single contact in the band between the upper row and the pfets. With 0.44 um per tree device and about 0.6 um per poly column, fa_1 comes to about 9 um and cmp42_1 to about 17 um. In one row, the 56 nfets of cmp42_1 alone would need about 27 um, which leaves no room under the 29 um limit.
+The sketches put the nfets in two rows. The lower row holds the evaluate trees, whose stacks share diffusion at the contacted pitch of 0.44 um with their gate contacts alternating below and above the diffusion. The upper row holds the nfets whose gates are also the gates of pfets (output inverter, hold nfet with keeper, footer with precharge pfet), so each such gate runs up as one poly column to a single contact in the band between the upper row and the pfets. With 0.44 um per tree device and about 0.6 um per poly column, fa_1 comes to about 9 um and cmp42_1 to about 17 um. In one row, the 56 nfets of cmp42_1 alone would need about 27 um, which leaves no room under the 29 um limit. The sketch counts devices and pitches only. A routing trial of fa_1 in two nfet rows did not complete on li1 and met1, and the cells are drawn in one nfet row (Two nfet rows, under Drawing from a placement).
 
 gencell draws a gate contact pad 0.33 um wide, 0.275 um from the gate by default. At the 0.44 um pitch such a pad lies 0.20 um from its neighbour's poly end cap, under the 0.21 um of poly.2, so the trees place their gate contacts 0.36 um from the gate (gencell's gate_to_polycont). The vertical budget follows from that geometry and the PDK's spacing rules.
 
@@ -291,7 +291,46 @@ Sizing of the central cells
 
 Every device has one finger and the PDK's least L of 0.15 um, except the keepers. The PDK's device generator puts a contact at least 0.145 um from the edge of its gate, and the placer tells it the larger distance that brings the contact onto a routing column (``gate_to_diffcont``), 0.155 um at L = 0.15 um. The contacts of a device therefore lie one column (0.23 um) either side of its gate, and devices that share a contact stand 0.46 um apart. The keepers keep the L of 1.09 um that was first chosen for the contact grid, at least the 0.65 um that the sizing check requires of every keeper, until the keeper bench at all five corners sets it. At 1.09 um the keeper bench puts the node at 0.028 of VDD at ss_125C, against a limit of 0.20. A keeper's contacts lie three columns from its gate at any L from 0.65 um to 1.09 um. The cells were first drawn at L = 0.17 um, in the belief that the generator's contact grid forced it. At L = 0.15 um the cells leak more, fa_1 0.78 nW against 0.15 nW at tt_027C and 14.3 nW against 5.0 nW at ss_125C in the committed Liberty files.
 
-The margin of the handshake comes from the widths. The completion stack of hs_1 is 0.42 um wide against the 0.64 um of the trees, and hs_1 adds the NOR after its inverter. The order of its stack was chosen from three that a schematic study compared at all five corners, with the earlier carry tree of eight nfets: I next to NH under always-on devices gated by EN, the EN-gated devices above I, and the always-on devices above I with their gates tied to VPWR. The first order fell under the margin's limit of 1.15 at ff_n40C when A, then next to the footer in the carry tree, arrived last, and the second kept the least headroom in the enable-edge run. With the present carry tree the binding path is the sum's, with CIN arriving last, and the worst ratio is 1.41 at ff_n40C. ``make sizing`` reruns the study on the present schematics, and doc/results/sizing.txt holds its figures per corner. It simulates the schematics that the CDL emitter writes, with 5 fF on every output and 1 fF on every internal node, so its delays are rough and the margin after extraction is the margin bench's to show. The extracted wiring of fa_1 is 48 fF in all (the pex check), far more than the study's allowance.
+The margin of the handshake comes from the widths. The completion stack of hs_1 is 0.42 um wide against the 0.64 um of the trees, and hs_1 adds the NOR after its inverter. The order of its stack was chosen from three that a schematic study compared at all five corners, with the earlier carry tree of eight nfets: I next to NH under always-on devices gated by EN, the EN-gated devices above I, and the always-on devices above I with their gates tied to VPWR. The first order fell under the margin's limit of 1.15 at ff_n40C when A, then next to the footer in the carry tree, arrived last, and the second kept the least headroom in the enable-edge run. With the present carry tree the binding path is the sum's, with CIN arriving last, and the worst ratio is 1.42 at ff_n40C in the study on c4b4c21. ``make sizing`` reruns the study on the present schematics, and doc/results/sizing.txt holds its figures per corner. It simulates the schematics that the CDL emitter writes, with 5 fF on every output and 1 fF on every internal node, so its delays are rough and the margin after extraction is the margin bench's to show. The extracted wiring of fa_1 is 44 fF in all (the pex check), far more than the study's allowance.
+
+Comparison with the kit's full adder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make kit`` simulates omdcvs_fa_1 and sky130_fd_sc_hd__fa_1, each from the netlist that ``signoff extract`` writes, at tt_027C with every input edge a ramp of 0.1 ns (20 % to 80 %) and 6 fF on every output, and writes doc/results/kit.txt.
+
+.. list-table:: omdcvs_fa_1 against sky130_fd_sc_hd__fa_1 (make kit on KITRUN)
+   :header-rows: 1
+
+   * - figure
+     - omdcvs_fa_1
+     - sky130_fd_sc_hd__fa_1
+   * - area
+     - 103.22 um² (25.30 um by 4.08 um)
+     - 20.02 um² (7.36 um by 2.72 um)
+   * - worst delay from an input edge
+     - 0.275 ns
+     - 0.624 ns
+   * - worst delay from EN rising
+     - 0.292 ns
+     - none
+   * - energy per operation
+     - 237.4 fJ
+     - 41.3 fJ
+   * - of which from VPWR
+     - 151.8 fJ
+     - 26.3 fJ
+   * - of which by the drivers of the inputs
+     - 45.6 fJ
+     - 15.0 fJ
+   * - of which by the driver of EN
+     - 40.0 fJ
+     - none
+
+The delay of omdcvs_fa_1 from an input edge is the worst over the 8 codes and over which pair arrives last, with EN high and the other pairs present, to the rail that rises. The delay from EN is the worst over the codes with the operands present while EN is low. The kit cell's delay is the worst over its 24 single-input transitions, both edges, to SUM and COUT. An operation of omdcvs_fa_1 is one precharge and evaluate cycle, averaged over the 8 codes, and an operation of the kit cell is a new code, averaged over all 64 ordered pairs of codes. Each input and EN is charged as a CMOS driver would be, VDD times the charge that its source sends into the cell while it is high, because an ideal source takes back at its falling edge the charge that a driver's pull-down would return to ground.
+
+omdcvs_fa_1 is about 2.3 times as fast as the kit cell from its last input, because its outputs are precharged and only the evaluation remains, and it takes 5.2 times the area and 5.7 times the energy of an operation. Its energy is that of every DCVSL gate: each cycle precharges two dynamic nodes and one rail of each pair rises and falls whatever the code, and EN and the input rails carry 32.5 fF of gates and wiring.
+
+As a hand check, the capacitance of the nets that one cycle charges, from the extracted wiring and the model cards' gate and junction capacitance at zero bias, times VDD², comes to 237.3 fJ against the 237.4 fJ simulated. The close total comes partly from two errors of opposite sign: the nets that VPWR charges count 131.8 fJ against 151.8 fJ drawn from VPWR, which leaves out the current through the rail inverters and between each keeper and its tree while the edges pass, and EN with the input rails count 105.5 fJ against 85.6 fJ drawn by the drivers, a difference whose cause was not traced. The two delays of omdcvs_fa_1 agree with the tt_027C Liberty file within 2 %, at 0.278 ns and 0.286 ns.
 
 Behavioural models
 ~~~~~~~~~~~~~~~~~~
@@ -554,7 +593,7 @@ Each row of gate contacts has one track, and pads 0.46 um apart break poly.2, so
 
 fa_1 so placed is 36 sites (16.56 um) wide. Its cut density, the most nets other than the rails with terminals on both sides of one cut between columns, is 11. met1 has nine free tracks over the cell, 1 to 9, with EN's trunk on track 10. li1 has almost none, because contacts fill tracks 2 to 7, 9 and 10, and gate contacts stand on tracks 1 and 8 at every third column. Every net of the upper rows that reaches a tree or the VGND rail must also cross the lower row on met1. With the placer's four router settings, 40 to 100 passes each, no pass left fewer than 128 crowded places, and the last setting ended with 131.
 
-A second floorplan kept the column blocks in one nfet row, as the placer draws them, and put each tree in two rows of its own between them, the first half of each strip low and the rest above it (``two_row::beside_plan``). It is 49 sites (22.54 um) wide with a cut density of 11, and FSECOND.
+A second floorplan kept the column blocks in one nfet row, as the placer draws them, and put each tree in two rows of its own between them, the first half of each strip low and the rest above it (``two_row::beside_plan``). It is 49 sites (22.54 um) wide with a cut density of 11. No pass of the four settings left fewer than 33 crowded places, and the last ended with 45. This run is not kept as a test, because it takes about 20 minutes.
 
 Neither floorplan routes on li1 and met1 in the template's 12 tracks. fa_1 and hs_1 are therefore drawn in one nfet row, the densest floorplan that routes, with L = 0.15 um, breaks of three columns and each node's devices side by side. fa_1 is 25.30 um wide, over the 14.72 um (32 sites) that cmp42_1 needs, and the width stays on the pending list as an unmet figure (``library:floorplan:fa_1_width``). A template with more tracks, or a router that joins both trees' devices of one input on one vertical poly, are the remedies left.
 
@@ -721,17 +760,17 @@ The benches of fa_1 and hs_1 are ngspice decks written by ``tclsh benches/decks.
      - fa_1 through all 8 codes in one run, each a precharge and evaluate cycle with A, B and CIN arriving 0.5 ns apart from the top of the trees down; the highest wrong rail over each cycle and the right rail before the inputs return to the spacer
      - wrong rail at most 0.10 VDD, right rail at least 0.90 VDD
      - 0.009 and 1.000
-     - 0.015 and 1.000
+     - 0.013 and 1.000
    * - keeper_node
      - each of the 14 paths of fa_1 alone, with EN high and the outputs held at 0 V so that each keeper stays fully on; the node where the path and the keeper balance
      - at most 0.20 VDD
-     - 0.027
-     - 0.030
+     - 0.025
+     - 0.028
    * - retention_node, retention_sharing
      - each of the 16 paths of fa_1 and hs_1 evaluates once, precharges, then takes its inputs from the top down but the last, whose gate stays at 0.4 V for 1 ms; the lowest node over the hold, and over the whole disturbance
      - at least 0.90 VDD
-     - 0.983 and 0.889
-     - 0.946 and 0.861
+     - 0.986 and 0.867
+     - 0.951 and 0.857
    * - hold_output
      - fa_1 with both codes 111 and 000, and hs_1 watching CIN, evaluate and hold 1 ms with the inputs back at the spacer; the lowest evaluated rail, HB for hs_1
      - at least 0.90 VDD
@@ -740,18 +779,18 @@ The benches of fa_1 and hs_1 are ngspice decks written by ``tclsh benches/decks.
    * - margin_input_edge
      - fa_1 and three hs_1 watching A, B and CIN; for each of the 8 codes and each pair arriving last, the delay to AO falling over the delay to the later rising rail of fa_1, both from the last pair's edge
      - at least 1.15
-     - 1.43
-     - 1.73
+     - 1.47
+     - 1.69
    * - margin_enable_edge
      - the same cells with every pair valid during precharge and EN rising as the common edge, for each code and watched pair
      - at least 1.15
-     - 1.37
-     - 1.61
+     - 1.41
+     - 1.57
    * - noise_node, noise_output
      - each of the 16 paths with its other inputs high, and a pulse of 0.75 V, flat for 500 ps, on its last input with EN high; the lowest node and the highest output
      - node at least 0.80 VDD, output at most 0.10 VDD
-     - 0.909 and 0.001
-     - 0.862 and 0.002
+     - 0.913 and 0.001
+     - 0.872 and 0.002
    * - start_up_outputs, start_up_ao
      - a stage of fa_1 and hs_1 with every dynamic node at 0 V, RESET high, EN low and the inputs at the spacer, 3 ns after RESET falls
      - outputs at most 0.10 VDD, AO at least 0.90 VDD
@@ -760,13 +799,13 @@ The benches of fa_1 and hs_1 are ngspice decks written by ``tclsh benches/decks.
 
 The limits have these reasons. A wrong rail below 10 % of VDD and a right rail above 90 % leave the next stage's trees and hs_1 a full noise margin. A keeper that holds a node above 20 % of VDD against a single path would slow or stop the evaluation. The retention, hold and hold_present rows ask for 90 % of VDD after the longest stall that the pipeline may see, a millisecond. The margin of 1.15 is the plan's, so that hs_1 never acknowledges before the logic it guards has evaluated. The noise row's 80 % on the node keeps the output inverter well below its switching point, and its 10 % on the output is the codes row's limit.
 
-The retention bench reads the node over two windows. Over the hold, from 0.5 ns after the last input on, the keeper holds every node above 0.946 of VDD. Over the whole disturbance, when the upper inputs of a path rise, the node shares its charge with the tree's inner nets, which the first evaluation left at 0 V, and falls to 0.861 of VDD at ss_125C (NSN, path A_N & B_N & CIN_N) for about a nanosecond before the keeper restores it. That fails retention_sharing, which signoff/pending lists. The codes row shows the same sharing leaving the wrong rail below 0.015 of VDD.
+The retention bench reads the node over two windows. Over the hold, from 0.5 ns after the last input on, the keeper holds every node above 0.951 of VDD. Over the whole disturbance, when the upper inputs of a path rise, the node shares its charge with the tree's inner nets, which the first evaluation left at 0 V, and falls to 0.857 of VDD at ss_125C (NS, path A_N & B_N & CIN) for about a nanosecond before the keeper restores it. That fails retention_sharing, which signoff/pending lists. The codes row shows the same sharing leaving the wrong rail below 0.014 of VDD.
 
 hs_1 has no keeper row, because its keeper's gate is its inner net HB, which a bench cannot hold at 0 V from outside the cell.
 
-The hold_present bench (benches/hold_present.sp) covers the hold phase with the operands still present, a case of normal operation that the retention and hold benches leave out. For each of the 8 codes, fa_1 evaluates with the code held and EN high. The node of each pair that did not evaluate then has only its keeper to hold it, and each path of that node that lacks exactly one literal of the code is disturbed in turn. That input rises to 0.4 V for 1 ms while its complementary rail stays high, and the bench prints the node's lowest level over the hold. The sum pair has three such paths for every code and the carry pair two for every code but 000 and 111, 36 windows in all. hs_1 has a single dynamic node and no complementary node, so it has no such case. The row hold_present_node asks for at least 0.90 of VDD. In ``signoff run signoff/omdcvs.toml --only spec -v -j 3`` on 230cbab the lowest node was 0.997 of VDD at tt_027C and 0.987 at ss_125C, both on NS with the code A, B_N, CIN and CIN_N at 0.4 V. The deck simulates 36 ms with a step of at most 1 us, and in that run ngspice took 14.0 s for it at tt_027C and 13.5 s at ss_125C, against 7.8 s and 9.4 s for the retention deck.
+The hold_present bench (benches/hold_present.sp) covers the hold phase with the operands still present, a case of normal operation that the retention and hold benches leave out. For each of the 8 codes, fa_1 evaluates with the code held and EN high. The node of each pair that did not evaluate then has only its keeper to hold it, and each path of that node that lacks exactly one literal of the code is disturbed in turn. That input rises to 0.4 V for 1 ms while its complementary rail stays high, and the bench prints the node's lowest level over the hold. The sum pair has three such paths for every code and the carry pair two for every code but 000 and 111, 36 windows in all. hs_1 has a single dynamic node and no complementary node, so it has no such case. The row hold_present_node asks for at least 0.90 of VDD. In the run of doc/results/signoff.txt the lowest node was 0.998 of VDD at tt_027C and 0.989 at ss_125C, at ss_125C on NSN with the code A, B, CIN and CIN_N at 0.4 V. On the cells drawn at L = 0.17 um, in ``signoff run signoff/omdcvs.toml --only spec -v -j 3`` on 230cbab, it was 0.997 and 0.987. The deck simulates 36 ms with a step of at most 1 us, and in that run ngspice took 14.0 s for it at tt_027C and 13.5 s at ss_125C, against 7.8 s and 9.4 s for the retention deck.
 
-The noise pulse was chosen from runs of the noise bench on the intact fa_1 and on fa_1 with every keeper's gate tied to VPWR, the layout of the fault keeper_gate_disconnected. The pulse of 0.75 V is the one at which the node without its keeper fails the row and the intact node passes at both corners of CI.
+The noise pulse was chosen from runs of the noise bench on the intact fa_1 and on fa_1 with every keeper's gate tied to VPWR, the layout of the fault keeper_gate_disconnected. The pulse of 0.75 V is the one at which the node without its keeper fails the row and the intact node passes at both corners of CI. The table was run on the cells drawn at L = 0.17 um. At 0.75 V the redrawn intact cell gives 0.913 and 0.872, the bench rows above, and the faults check still catches the cell without its keepers.
 
 .. list-table:: Lowest node of the noise bench against the pulse height (runs of ``signoff sim signoff/omdcvs.toml noise``)
    :header-rows: 1
@@ -803,6 +842,8 @@ The noise pulse was chosen from runs of the noise bench on the intact fa_1 and o
      - 0.000
 
 The further corners of the plan are not in signoff's configuration, so ``tclsh benches/noise_corners.tcl build/extracted`` runs the same deck on the extracted netlists at ff_125C, ff_n40C and ss_n40C, once for the intact cells and once in a copy of the project with the patch of keeper_gate_disconnected applied. No height separates the two at all five corners. The intact node fails at ff_125C above about 0.73 V, and the node without its keepers passes at ss_n40C below about 0.81 V, so the row at 0.75 V, stated from tt_027C and ss_125C, does not hold at ff_125C and cannot tell a missing keeper at ss_n40C. signoff/pending lists this, and a stronger keeper is the likely remedy.
+
+The table below was run on the cells drawn at L = 0.17 um. On the redrawn cells the run at 0.75 V gave the intact node 0.773 of VDD at ff_125C, 0.923 at ff_n40C and 0.928 at ss_n40C, and the cells without their keepers were not run again.
 
 .. list-table:: Lowest node of the noise bench at the further corners (benches/noise_corners.tcl)
    :header-rows: 1
@@ -843,14 +884,14 @@ The further corners of the plan are not in signoff's configuration, so ``tclsh b
      - 0.000
      - 0.675
 
-The faults keeper_gate_disconnected and hs_completion_tree_shortened are caught. With every keeper of fa_1 off, retention_node read -0.005 of VDD at ss_125C and -0.0003 at tt_027C, the node fully discharged. With hs_1's completion tree cut to I and I_N over the footer, the margin fell to 1.01 from the input edge and 0.98 from the enable edge at tt_027C.
+The faults keeper_gate_disconnected and hs_completion_tree_shortened are caught. In the run of doc/results/signoff.txt, with every keeper of fa_1 off, retention_node read -0.004 of VDD at both corners, the node fully discharged. With hs_1's completion tree cut to I and I_N over the footer, the margin from the input edge fell to 1.05 at tt_027C and 1.12 at ss_125C.
 
-The fault keeper_gated_by_other_rail gates the keeper of NS by SUM_N instead of SUM, so that the keeper is off once SUM_N has evaluated. In ``signoff run signoff/omdcvs.toml --only faults -v -j 4`` on 230cbab, hold_present_node read -0.006 of VDD at ss_125C and -0.0007 at tt_027C. In ``signoff sim signoff/omdcvs.toml hold_present`` on a copy of 230cbab with the patch applied, NS fell to 0 V in all 12 of its windows at both corners, while the other 24 windows stayed above 0.985 of VDD. In ngspice runs of that copy's deck with added measures, NS crossed half of VDD between 0.07 us and 0.28 us after its input began to rise to 0.4 V at ss_125C, and between 0.55 us and 1.96 us at tt_027C, and SUM rose beside SUM_N. In ``signoff run signoff/omdcvs.toml --only spec -v -j 4`` on the same copy, every other spec row passed at both corners but retention_sharing, which fails on the intact cell too. The retention and noise benches disturb a path while neither rail of its pair has evaluated, so that every keeper is on, and the hold bench returns the inputs to the spacer.
+The fault keeper_gated_by_other_rail gates the keeper of NS by SUM_N instead of SUM, so that the keeper is off once SUM_N has evaluated. In the run of doc/results/signoff.txt, hold_present_node read -0.031 of VDD at tt_027C and -0.030 at ss_125C. On the cells drawn at L = 0.17 um, in ``signoff run signoff/omdcvs.toml --only faults -v -j 4`` on 230cbab, it read -0.006 at ss_125C and -0.0007 at tt_027C. In ``signoff sim signoff/omdcvs.toml hold_present`` on a copy of 230cbab with the patch applied, NS fell to 0 V in all 12 of its windows at both corners, while the other 24 windows stayed above 0.985 of VDD. In ngspice runs of that copy's deck with added measures, NS crossed half of VDD between 0.07 us and 0.28 us after its input began to rise to 0.4 V at ss_125C, and between 0.55 us and 1.96 us at tt_027C, and SUM rose beside SUM_N. In ``signoff run signoff/omdcvs.toml --only spec -v -j 4`` on the same copy, every other spec row passed at both corners but retention_sharing, which fails on the intact cell too. The retention and noise benches disturb a path while neither rail of its pair has evaluated, so that every keeper is on, and the hold bench returns the inputs to the spacer.
 
 Hand checks of the benches
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Each kind of bench figure was compared once with a second simulation, each deck under benches/hand and run with ``ngspice -b`` from the project's root after ``make hand``.
+Each kind of bench figure was compared once with a second simulation, each deck under benches/hand and run with ``ngspice -b`` from the project's root after ``make hand``. The figures below are from the cells drawn at L = 0.15 um, the bench's from the run of doc/results/signoff.txt.
 
 .. list-table::
    :header-rows: 1
@@ -859,20 +900,20 @@ Each kind of bench figure was compared once with a second simulation, each deck 
      - bench
      - second simulation
    * - keeper: NS against the path A & B & CIN, tt_027C
-     - 0.0269 of VDD
-     - 0.0270 of VDD, the DC point of the schematic (benches/hand/keeper.sp)
+     - 0.0250 of VDD
+     - 0.0251 of VDD, the DC point of the schematic (benches/hand/keeper.sp)
    * - margin from the input edge, tt_027C and ss_125C
-     - least ratio over every case 1.43 and 1.73
-     - 1.42 and 1.69, hs_1's I to AO delay over fa_1's slowest CIN to SUM delay in the Liberty tables at 0.1 ns and 6 fF
+     - least ratio over every case 1.47 and 1.69
+     - 1.45 and 1.64, hs_1's I to AO delay over fa_1's slowest delay from CIN or CIN_N in the Liberty tables at 0.1 ns and 6 fF
    * - retention: NS with A and B_N open and CIN_N at 0.4 V, ss_125C
-     - lowest node 0.863 of VDD over the disturbance
-     - 0.853 on the schematic with the extracted wiring of NS, SX0 and SC0 added as capacitors to ground (benches/hand/retention.sp), and 0.892 without them
+     - lowest node 0.871 of VDD over the disturbance
+     - 0.842 on the schematic with the extracted wiring of NS, SX0 and SC0 added as capacitors to ground (benches/hand/retention.sp)
    * - noise: NS with A and B_N high and the pulse on CIN_N, tt_027C
-     - lowest node 0.921 of VDD
-     - 0.897 on the schematic, whose node is lighter by its missing wiring (benches/hand/noise.sp)
+     - lowest node 0.928 of VDD
+     - 0.911 on the schematic, whose node is lighter by its missing wiring (benches/hand/noise.sp)
    * - hold with the operands present: NS with the code A, B_N, CIN held and CIN_N at 0.4 V, ss_125C
-     - lowest node 0.987 of VDD over the hold
-     - 0.993 on the schematic with the extracted wiring of NS, SX0 and SC0 added as capacitors to ground, over 20 us (benches/hand/hold_present.sp)
+     - lowest node 0.990 of VDD over the hold
+     - 0.994 on the schematic with the extracted wiring of NS, SX0 and SC0 added as capacitors to ground, over 20 us (benches/hand/hold_present.sp)
 
 Routed block
 ------------
@@ -994,4 +1035,4 @@ In further runs of the testbench at other figures on 07118de, with the cells dra
 Results
 -------
 
-doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results`` on b9229e6. In that run lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults passed for the five cells. The logic, liberty and arcs checks passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners. Every spec row passed at both corners but retention_sharing, and all six faults were caught: fa_rails_swapped by the logic check, the two tap faults by the tap's row, keeper_gate_disconnected by the retention row, keeper_gated_by_other_rail by the row of the hold with the operands present, and hs_completion_tree_shortened by the margin row from the input edge. The routed check passed for the block of the first group. The open item, retention_sharing, is listed in signoff/pending.
+doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results`` on c4b4c21. In that run lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults passed for the five cells. The logic, liberty and arcs checks passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners. Every spec row passed at both corners but retention_sharing, and all six faults were caught: fa_rails_swapped by the logic check, the two tap faults by the tap's row, keeper_gate_disconnected by the retention row, keeper_gated_by_other_rail by the row of the hold with the operands present, and hs_completion_tree_shortened by the margin row from the input edge. The routed check passed for the block of the first group. The open item, retention_sharing, is listed in signoff/pending.
