@@ -102,7 +102,8 @@ kit:
 	$(SIGNOFF) extract signoff/omdcvs.toml sky130_fd_sc_hd__fa_1 >build/kit/extract.log 2>&1 || { tail -n 5 build/kit/extract.log; exit 1; }
 	tclsh benches/kit/kit.tcl -netlist $(FA_NETLIST) -kit-netlist build/extracted/sky130_fd_sc_hd__fa_1.spice \
 		-lef $(RELEASE)/omdcvs_fa_1.lef -kit-lef $(KIT_LEF) -liberty lib/omdcvs__tt_027C.lib -folder build/kit/runs >build/kit/report.txt
-	{ echo "# written by make kit from tclsh benches/kit/kit.tcl on $$(git describe --always --dirty)"; cat build/kit/report.txt; } >doc/results/kit.txt
+	{ echo "# written by make kit from tclsh benches/kit/kit.tcl on $$(git describe --always --dirty)"; cat build/kit/report.txt; } >build/kit/kit.txt
+	mv build/kit/kit.txt doc/results/kit.txt
 
 # the placed width of fa_1 and hs_1 by cause
 width:
