@@ -298,7 +298,7 @@ Comparison with the kit's full adder
 
 ``make kit`` simulates omdcvs_fa_1 and sky130_fd_sc_hd__fa_1, each from the netlist that ``signoff extract`` writes, at tt_027C with every input edge a ramp of 0.1 ns (20 % to 80 %) and 6 fF on every output, and writes doc/results/kit.txt.
 
-.. list-table:: omdcvs_fa_1 against sky130_fd_sc_hd__fa_1 (make kit on KITRUN)
+.. list-table:: omdcvs_fa_1 against sky130_fd_sc_hd__fa_1 (make kit on 73751a0)
    :header-rows: 1
 
    * - figure
@@ -530,7 +530,7 @@ A column that several causes explain goes to the one that comes first in the tab
 
 ``make width`` runs benches/width.tcl, which writes the split of fa_1 and hs_1 to doc/results/width.txt with the count of the columns that had a second cause.
 
-.. list-table:: Width by cause (make width on cdfb4a9)
+.. list-table:: Width by cause (make width on 73751a0)
    :header-rows: 1
 
    * - cause
@@ -974,7 +974,7 @@ Ports
 
 block/ports.tcl derives the figures from the Liberty files, at the point of the tables from which the models take their specify delays (input slew 0.1 ns, load 6 fF), and rounds each to 10 ps on the safe side. ``make ports`` writes them to doc/results/ports.txt, from which this table is taken.
 
-.. list-table:: Port figures, from make ports on COMMIT
+.. list-table:: Port figures, from make ports on dafacd1
    :header-rows: 1
 
    * - figure
