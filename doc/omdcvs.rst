@@ -595,7 +595,7 @@ fa_1 so placed is 36 sites (16.56 um) wide. Its cut density, the most nets other
 
 A second floorplan kept the column blocks in one nfet row, as the placer draws them, and put each tree in two rows of its own between them, the first half of each strip low and the rest above it (``two_row::beside_plan``). It is 49 sites (22.54 um) wide with a cut density of 11. No pass of the four settings left fewer than 33 crowded places, and the last ended with 45. This run is not kept as a test, because it takes about 20 minutes.
 
-Neither floorplan routes on li1 and met1 in the template's 12 tracks. fa_1 and hs_1 are therefore drawn in one nfet row, the densest floorplan that routes, with L = 0.15 um, breaks of three columns and each node's devices side by side. fa_1 is 25.30 um wide, over the 14.72 um (32 sites) that cmp42_1 needs, and the width stays on the pending list as an unmet figure (``library:floorplan:fa_1_width``). A template with more tracks, or a router that joins both trees' devices of one input on one vertical poly, are the remedies left.
+Neither floorplan routes on li1 and met1 in the template's 12 tracks. fa_1 and hs_1 are therefore drawn in one nfet row, the densest floorplan that routes, with L = 0.15 um, breaks of three columns and each node's devices side by side. fa_1 is 25.30 um wide, over the 14.72 um (32 sites) that cmp42_1 needs, and the width stays on the pending list as an unmet figure (``library:floorplan:fa_1_width``). A template with more tracks, or a router that joins both trees' devices of one input on one vertical poly, are the remedies left. The drawn floorplan has no spare room for a stronger output inverter. Its pfet is already the template's widest, 0.63 um, so a stronger inverter takes a second finger, a further gate column of 0.46 um for each of fa_1's four rails, and the placer draws one finger a device so far.
 
 The placer's estimate of cmp42_1 places two fa_1 levels side by side, each with its own devices and nets (tests/cases/estimate/cmp42.tcl, test place-6.1). It comes to 109 sites (50.14 um), over the 28.52 um (62 sites) between the block's taps and over the width limit of 29 um. cmp42_1 is not drawn at this density (``library:cell:omdcvs_cmp42_1``).
 

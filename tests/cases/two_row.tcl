@@ -75,6 +75,30 @@ proc two_row::columns {devices sizes pairs cursor} {
     return $placed
 }
 
+# the contacts of placed devices, one net to a contact
+proc two_row::contacts {placed tracks} {
+    set contacts {}
+    dict for {device where} $placed {
+        set row [dict get $where row]
+        foreach side {left right} {
+            set column [dict get $where $side]
+            set net [dict get $where ${side}_net]
+            if {[dict exists $contacts $column,$row] && [dict get $contacts $column,$row net] ne $net} {
+                error "contact at column $column of row $row holds [dict get $contacts $column,$row net] and $net"
+            }
+            dict set contacts $column,$row [list column $column net $net row $row tracks [dict get $tracks $row]]
+        }
+    }
+    return $contacts
+}
+
+# the width in whole sites past the last contact column
+proc two_row::width {end} {
+    set sites [expr {int(ceil(([omdcvs::place::x $end] + $omdcvs::place::contact_enclosure + $::omdcvs::template::diff_inset)
+        / $::omdcvs::template::site_width - 1e-6))}]
+    return [format %.2f [expr {$sites * $::omdcvs::template::site_width}]]
+}
+
 # Blocks are {row kind content start}: strips of a tree in one nfet row,
 # or gate columns of the upper nfet row under the pfets.
 proc two_row::plan {name blocks} {
@@ -110,22 +134,13 @@ proc two_row::plan {name blocks} {
         }
     }
 
+    set contacts [contacts $placed $tracks]
     set end 0
-    set contacts {}
     set pads {}
     set shared {}
     dict for {device where} $placed {
         set row [dict get $where row]
         set end [expr {max($end, [dict get $where right])}]
-        foreach side {left right} {
-            set column [dict get $where $side]
-            set net [dict get $where ${side}_net]
-            set key $column,$row
-            if {[dict exists $contacts $key] && [dict get $contacts $key net] ne $net} {
-                error "contact at column $column of row $row holds [dict get $contacts $key net] and $net"
-            }
-            dict set contacts $key [list column $column net $net row $row tracks [dict get $tracks $row]]
-        }
         set gate [dict get $where gate]
         set net [dict get $devices $device g]
         if {$row eq "low"} {
@@ -137,9 +152,7 @@ proc two_row::plan {name blocks} {
             error "gate column $gate joins [dict get $shared $gate] and $net"
         }
     }
-    set sites [expr {int(ceil(([omdcvs::place::x $end] + $omdcvs::place::contact_enclosure + $::omdcvs::template::diff_inset)
-        / $::omdcvs::template::site_width - 1e-6))}]
-    return [dict create width [format %.2f [expr {$sites * $::omdcvs::template::site_width}]] columns [expr {$end + 3}] rows $::omdcvs::template::track_count contacts $contacts \
+    return [dict create width [width $end] columns [expr {$end + 3}] rows $::omdcvs::template::track_count contacts $contacts \
         pads $pads bridges {} trunks [dict get $topology trunks] placed $placed]
 }
 
@@ -210,20 +223,11 @@ proc two_row::beside_plan {name} {
         }
     }
 
+    set contacts [contacts $placed $row_tracks]
     set end 0
-    set contacts {}
     set pads {}
     dict for {device where} $placed {
-        set row [dict get $where row]
         set end [expr {max($end, [dict get $where right])}]
-        foreach side {left right} {
-            set column [dict get $where $side]
-            set net [dict get $where ${side}_net]
-            if {[dict exists $contacts $column,$row] && [dict get $contacts $column,$row net] ne $net} {
-                error "contact at column $column of row $row holds [dict get $contacts $column,$row net] and $net"
-            }
-            dict set contacts $column,$row [list column $column net $net row $row tracks [dict get $row_tracks $row]]
-        }
         if {[dict get $where own_pad]} {
             lappend pads [list [dict get $where gate] [dict get $where pad] [dict get $devices $device g] 0.33]
         }
@@ -232,9 +236,7 @@ proc two_row::beside_plan {name} {
         lassign $column gate track net
         lappend pads [list $gate $track $net 0.33]
     }
-    set sites [expr {int(ceil(([omdcvs::place::x $end] + $omdcvs::place::contact_enclosure + $::omdcvs::template::diff_inset)
-        / $::omdcvs::template::site_width - 1e-6))}]
-    return [dict create width [format %.2f [expr {$sites * $::omdcvs::template::site_width}]] columns [expr {$end + 3}] \
+    return [dict create width [width $end] columns [expr {$end + 3}] \
         rows $::omdcvs::template::track_count contacts $contacts pads $pads bridges {} trunks [dict get $topology trunks] \
         placed $placed]
 }
