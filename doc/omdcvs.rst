@@ -495,7 +495,7 @@ The energy also agrees with a C·V² estimate: the 6 fF load and the 0.49 fF of 
 Drawing from a placement
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The DCVSL cells are drawn from their topology, their sizing and a placement, all data in tcl/topology.tcl and tcl/sizing.tcl. The placement lists blocks from left to right. A stack block lays its nfets in strips of shared diffusion, found as the fewest trails that cover the block's devices (each device an edge between its drain and source nets), with their gate contacts high above the diffusion on tracks 7 and 9 in turn. A column block puts an nfet under a pfet on one gate, drawn as one poly column with its contact between the rows on tracks 5 and 7 in turn. Neighbours share a contact where their widths and thresholds agree, and otherwise keep their own contacts with the diffusion running on between them. An hvt keeper stands at least six columns (1.38 um) from another pfet, because the hvt marker reaches 0.18 um past its gate and keeps 0.36 um from other pfet gates.
+The DCVSL cells are drawn from their topology, their sizing and a placement, all data in tcl/topology.tcl and tcl/sizing.tcl. The placement lists blocks from left to right. A stack block lays its nfets in strips of shared diffusion, found as the fewest trails that cover the block's devices (each device an edge between its drain and source nets), with their gate contacts high above the diffusion on tracks 7 and 9 in turn. A column block puts an nfet under a pfet on one gate, drawn as one poly column with its contact between the rows on tracks 5 and 7 in turn. Neighbours share a contact where their widths and thresholds agree, and otherwise keep their own contacts with the diffusion running on between them. A contact shared between unequal widths would put the wider diffusion, which ends 0.145 um past the contact's centre, 0.01 um from the narrower gate's end cap, under the 0.075 um of poly.4, so the 0.46 um pitch leaves no room for it. An hvt keeper stands at least six columns (1.38 um) from another pfet, because the hvt marker reaches 0.18 um past its gate and keeps 0.36 um from other pfet gates.
 
 The wiring is routed on a grid of li1 and met1 with a node at every column (0.23 um) of every track (0.34 um), and an mcon may join the two layers at any node. The grid keeps the spacing rules as three conditions: no net takes a node beside another net's node on the same layer and track, no two mcons lie within one node of each other, and drawn geometry (contacts carried onto tracks 2 to 4 and 8 to 10, gate contacts, rails) keeps other nets a column away. The router connects each net's terminals in turn and negotiates the places where nets crowd each other, raising their cost pass by pass, and finishes by routing the last crowded nets again around the others in orders drawn from a fixed seed. tcl/place.tcl holds the router settings that it tries in turn, so every build draws the same cell. EN of fa_1 runs on a met1 trunk along track 10. Each signal pin is then placed on li1 of its routed net at a crossing of the track grid with no met1 over it or beside it, reached where needed by a short li1 stub, so that the block's router can drop its own mcon there. Where no such place exists the label goes on the net's li1 at a crossing all the same. The abstract gives all of a port's li1 as its pin and every other shape as it is, so the block's router can reach a pin wherever the cell's met1 leaves room. Shapes of one net that would stand closer than the spacing rule are joined.
 
