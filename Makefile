@@ -24,7 +24,7 @@ define magic_run
 		| $(MAGIC) 2>&1 | tee $(2).log | { grep --line-buffered '^omdcvs::' || true; } || { tail -n 5 $(2).log; exit 1; }
 endef
 
-.PHONY: all cells views block ports test unit check signoff pending results sizing hand budget kit width install release clean
+.PHONY: all cells views block ports test unit check signoff pending results sizing hand budget kit width install release corners corners_release clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CELLS:%=build/checks/%.layers)
 
@@ -85,6 +85,24 @@ release: views
 	cp $(RELEASE)/lib/verilog/omdcvs.v lib/verilog/
 	cp $(RELEASE)/lib/omdcvs__*.lib lib/
 	cp $(RELEASE)/lib/datasheets/*.rst lib/datasheets/
+
+# The release's cells at all five corners, in a folder of their own, and
+# signoff on them. Not part of make test.
+CORNERS := build/corners
+
+corners: $(CORNERS)/lib/omdcvs__ss_n40C.lib block
+	$(SIGNOFF) run signoff/omdcvs-corners.toml
+
+$(CORNERS)/lib/omdcvs__ss_n40C.lib: $(RELEASE)/calls.log signoff/omdcvs-corners.toml
+	rm -rf $(CORNERS)
+	@mkdir -p $(CORNERS) build/logs
+	cp $(RELEASE)/*.mag $(RELEASE)/*.cdl $(CORNERS)/
+	cd $(CORNERS) && $(call magic_run,omdcvs::library -out lib -config $(CURDIR)/signoff/omdcvs-corners.toml,$(CURDIR)/build/logs/corners)
+
+corners_release: $(CORNERS)/lib/omdcvs__ss_n40C.lib
+	mkdir -p lib/corners/datasheets
+	cp $(CORNERS)/lib/omdcvs__ff_125C.lib $(CORNERS)/lib/omdcvs__ff_n40C.lib $(CORNERS)/lib/omdcvs__ss_n40C.lib lib/corners/
+	cp $(CORNERS)/lib/datasheets/*.rst lib/corners/datasheets/
 
 # Run on an otherwise idle machine after benches/budget/two_core.sh has
 # written doc/results/two_core.txt, because it times ngspice runs.

@@ -9,6 +9,9 @@ namespace eval omdcvs::characterise {
     # largest time step from just before the measured edge to the end
     variable max_step 1e-11
 
+    # length of a transient that reaches a leakage state, ns
+    variable leakage_stop 2000
+
     # ngspice runs at once, or as many as the processors when empty
     variable parallel {}
 
@@ -43,11 +46,51 @@ proc omdcvs::characterise::no_arcs {} {
     return [dict create arcs {} leakage {} capacitance {}]
 }
 
-# The corners of the specification's limits file: name, process, vdd and
-# temperature of each [[corner]].
+# The corners of a configuration: name, process, vdd and temperature of
+# each [[corner]], with the corners of the files that it includes first.
+# Included paths are relative to the project's root, the folder above the
+# configuration's own. Blocks of one name add up, and may not disagree.
 proc omdcvs::characterise::corners {path} {
+    set result [dict create]
+    foreach corner [corner_blocks [file normalize $path] {}] {
+        set name [dict get $corner name]
+        if {[dict exists $result $name]} {
+            dict for {key value} $corner {
+                if {[dict exists $result $name $key] && [dict get $result $name $key] ne $value} {
+                    error "$path: corner $name has two values of $key, [dict get $result $name $key] and $value"
+                }
+                dict set result $name $key $value
+            }
+        } else {
+            dict set result $name $corner
+        }
+    }
+    dict for {name corner} $result {
+        foreach key {process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "$path: a corner has no $key"
+            }
+        }
+        if {![string is double -strict [dict get $corner vdd]] || ![string is double -strict [dict get $corner temp]]} {
+            error "$path: corner $name has a vdd or temp that is no number"
+        }
+    }
+    if {[dict size $result] == 0} {
+        error "$path holds no corner"
+    }
+    return $result
+}
+
+proc omdcvs::characterise::corner_blocks {path reading} {
+    if {$path in $reading} {
+        error "$path includes itself"
+    }
+    lappend reading $path
+    set root [file dirname [file dirname $path]]
     set blocks {}
+    set own {}
     set inside 0
+    set top 1
     set number 0
     foreach line [split [omdcvs::read_file $path] \n] {
         incr number
@@ -56,39 +99,35 @@ proc omdcvs::characterise::corners {path} {
             continue
         }
         if {$line eq {[[corner]]}} {
-            lappend blocks [dict create]
+            lappend own [dict create]
             set inside 1
+            set top 0
             continue
         }
         if {[string match {\[*} $line]} {
             set inside 0
+            set top 0
             continue
         }
         if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
             error "$path line $number: \"$line\" is no key = value"
         }
-        if {$inside} {
-            set block [lindex $blocks end]
-            dict set block $key [string trim $value \"]
-            lset blocks end $block
-        }
-    }
-    set result [dict create]
-    foreach corner $blocks {
-        foreach key {name process vdd temp} {
-            if {![dict exists $corner $key]} {
-                error "$path: a corner has no $key"
+        if {$key eq "include" && $top} {
+            foreach included [regexp -all -inline {"[^"]*"} $value] {
+                lappend blocks {*}[corner_blocks [file join $root [string trim $included \"]] $reading]
             }
+        } elseif {$inside} {
+            set block [lindex $own end]
+            dict set block $key [string trim $value \"]
+            lset own end $block
         }
-        if {![string is double -strict [dict get $corner vdd]] || ![string is double -strict [dict get $corner temp]]} {
-            error "$path: corner [dict get $corner name] has a vdd or temp that is no number"
+    }
+    foreach block $own {
+        if {![dict exists $block name]} {
+            error "$path: a corner has no name"
         }
-        dict set result [dict get $corner name] $corner
     }
-    if {[dict size $result] == 0} {
-        error "$path holds no corner"
-    }
-    return $result
+    return [concat $blocks $own]
 }
 
 # the value of a function of the cell's signals
@@ -582,11 +621,11 @@ proc omdcvs::characterise::processors {} {
     return $count
 }
 
-# A run that moves nothing, for leakage, solved at DC with every input at
-# its level where that state is unique, because a keeper restores a node
-# that shared its charge only over microseconds.
+# A run that moves nothing, for leakage: solved at DC with every input at
+# its level where the state is unique, and otherwise reached by a
+# transient from precharge.
 proc omdcvs::characterise::quiet_run {index topology corner held} {
-    variable edge_at
+    variable leakage_stop
     set run [run $index $topology $corner [list "" rise $held {}] 0.1 0.002]
     set names {}
     set measures {}
@@ -605,8 +644,12 @@ proc omdcvs::characterise::quiet_run {index topology corner held} {
             lappend names t${index}_leak_$supply
         }
     } else {
+        # A keeper restores a node that shared its charge with the tree over
+        # a microsecond, and at ss_n40C the leakage is a few pA, so the
+        # current is averaged over the second microsecond.
+        dict set run analysis "tran 1n [number $leakage_stop]n"
         foreach supply {VPWR VPB} {
-            lappend measures "meas tran t${index}_leak_$supply avg i($supply) from=[number [expr {$edge_at + 1.5}]]n to=[number [expr {$edge_at + 3.5}]]n"
+            lappend measures "meas tran t${index}_leak_$supply avg i($supply) from=[number [expr {$leakage_stop / 2.0}]]n to=[number $leakage_stop]n"
             lappend names t${index}_leak_$supply
         }
     }
@@ -800,19 +843,19 @@ proc omdcvs::characterise::internal_energy {figures index switched vdd slew load
     return [expr {$internal / [dict size $switched] * 1e12}]
 }
 
-# A state in which a dynamic node holds only by its keeper, with EN high
-# and no rail's function true: at DC the node may settle either way, so
-# such a state is reached by a transient from precharge.
+# A state with EN high in which a rail's function is false leaves that
+# rail's node held by its keeper alone. Solved at DC, such a node may settle
+# either way, so the state is reached by a transient from precharge.
 proc omdcvs::characterise::held_dynamic {topology state} {
     if {![dict exists $topology rails] || ![dict exists $state EN] || ![dict get $state EN]} {
         return 0
     }
     dict for {rail function} [dict get $topology rails] {
-        if {[evaluate $function $state]} {
-            return 0
+        if {![evaluate $function $state]} {
+            return 1
         }
     }
-    return 1
+    return 0
 }
 
 # Three states for leakage: all inputs low, every input low but EN, and

@@ -118,7 +118,7 @@ proc omdcvs::cell {name args} {
 }
 
 proc omdcvs::views {cellname args} {
-    set options [parse_options omdcvs::views $args {corners out}]
+    set options [parse_options omdcvs::views $args {corners out config}]
     release_cell omdcvs::views $cellname
     set outdir [output_folder omdcvs::views [expr {[dict exists $options out] ? [dict get $options out] : [pwd]}]]
     foreach suffix {mag cdl} {
@@ -126,7 +126,7 @@ proc omdcvs::views {cellname args} {
             error "omdcvs::views: no $cellname.$suffix in $outdir: draw the cell with omdcvs::cell first"
         }
     }
-    set known [omdcvs::characterise::corners [omdcvs::characterise::limits_file]]
+    set known [omdcvs::characterise::corners [configuration omdcvs::views $options]]
     set asked [expr {[dict exists $options corners] ? [dict get $options corners] : [dict keys $known]}]
     if {[llength $asked] == 0} {
         error "omdcvs::views: -corners names no corner, expected some of [join [dict keys $known] {, }]"
@@ -314,14 +314,27 @@ proc omdcvs::stale_views {folder cellnames corners} {
 # one Liberty file per corner, datasheets and GDS, from the cells and
 # views in the -from folder. Cells and views that are missing there, or
 # stale, are made first, in that folder.
+# The signoff configuration whose corners a command serves, the
+# specification's limits file unless -config names another.
+proc omdcvs::configuration {command options} {
+    if {![dict exists $options config]} {
+        return [omdcvs::characterise::limits_file]
+    }
+    set path [file normalize [dict get $options config]]
+    if {![file isfile $path]} {
+        error "$command: -config \"[dict get $options config]\" is no file"
+    }
+    return $path
+}
+
 proc omdcvs::library {args} {
-    set options [parse_options omdcvs::library $args {out from}]
+    set options [parse_options omdcvs::library $args {out from config}]
     if {![dict exists $options out]} {
         error "omdcvs::library: give the release folder with -out DIR"
     }
     set from [input_folder omdcvs::library -from [expr {[dict exists $options from] ? [dict get $options from] : [pwd]}]]
     set out [output_folder omdcvs::library [dict get $options out]]
-    set corners [omdcvs::characterise::corners [omdcvs::characterise::limits_file]]
+    set corners [omdcvs::characterise::corners [configuration omdcvs::library $options]]
     set cellnames [release_cells]
 
     # cells not drawn yet

@@ -31,6 +31,27 @@ test characterise-1.6 {a missing file stops the read} -body {
     omdcvs::characterise::corners [file join $cases missing.toml]
 } -returnCodes error -match glob -result {couldn't open*}
 
+test characterise-1.7 {the corners of an included file come first, and blocks of one name add up} -body {
+    set corners [omdcvs::characterise::corners [file join $cases include.toml]]
+    list [dict keys $corners] [dict get $corners tt_027C vdd] [dict exists $corners tt_027C lib] [dict get $corners ff_125C process]
+} -result {{tt_027C ss_125C ff_125C} 1.80 1 ff}
+
+test characterise-1.8 {two values of one key of a corner stop the read} -body {
+    omdcvs::characterise::corners [file join $cases conflict.toml]
+} -returnCodes error -match glob -result {*conflict.toml: corner tt_027C has two values of vdd, 1.80 and 1.70}
+
+test characterise-1.9 {a file that includes itself stops the read} -body {
+    omdcvs::characterise::corners [file join $cases loop.toml]
+} -returnCodes error -match glob -result {*loop.toml includes itself}
+
+test characterise-1.10 {a missing included file stops the read} -body {
+    omdcvs::characterise::corners [file join $cases absent_include.toml]
+} -returnCodes error -match glob -result {couldn't open*absent.toml*}
+
+test characterise-1.11 {a corner without its name stops the read} -body {
+    omdcvs::characterise::corners [file join $cases nameless.toml]
+} -returnCodes error -match glob -result {*nameless.toml: a corner has no name}
+
 test characterise-2.1 {figures are read by name, whatever the case ngspice prints} -body {
     omdcvs::characterise::read_figures "t1_d_y = 1.5e-10\nother = 3\nt1_q = -2e-14\n" {t1_d_Y t1_q} deck
 } -result {t1_d_Y 1.5e-10 t1_q -2e-14}
@@ -262,5 +283,21 @@ test characterise-13.1 {A of a NAND takes the greater charge of its two edges wi
     set quiet [expr {abs([dict get $apart t2_c]) / 1.8 * 1e12}]
     list [expr {abs([dict get $result capacitance A] / $switching - 1) < 0.001}] [expr {$switching > 1.2 * $quiet}]
 } -result {1 1}
+
+test characterise-14.1 {a node is held by its keeper alone while EN is high and its rail's function is false} -body {
+    set fa [omdcvs::topology::cell fa]
+    set hs [omdcvs::topology::cell hs]
+    set first {A 1 A_N 0 B 1 B_N 0 CIN 1 CIN_N 0 EN 1}
+    list [omdcvs::characterise::held_dynamic $fa $first] \
+        [omdcvs::characterise::held_dynamic $fa [dict replace $first EN 0]] \
+        [omdcvs::characterise::held_dynamic $hs {I 1 I_N 0 EN 1 RESET 0}] \
+        [omdcvs::characterise::held_dynamic $hs {I 0 I_N 0 EN 1 RESET 0}]
+} -result {1 0 0 1}
+
+test characterise-14.2 {a state held by a keeper is reached by a transient and read over its second microsecond} -body {
+    set corner {name tt_027C process tt vdd 1.80 temp 27}
+    set run [omdcvs::characterise::quiet_run 7 [omdcvs::topology::cell fa] $corner {A 1 A_N 0 B 1 B_N 0 CIN 1 CIN_N 0 EN 1}]
+    list [dict get $run analysis] [lindex [dict get $run measures] 0]
+} -result {{tran 1n 2000n} {meas tran t7_leak_VPWR avg i(VPWR) from=1000n to=2000n}}
 
 cleanupTests

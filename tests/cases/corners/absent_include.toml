@@ -1,0 +1,1 @@
+include = "corners/absent.toml"

@@ -1,0 +1,5 @@
+include = "corners/good.toml"
+
+[[corner]]
+name = "tt_027C"
+vdd = 1.70
