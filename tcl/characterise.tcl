@@ -9,8 +9,12 @@ namespace eval omdcvs::characterise {
     # largest time step from just before the measured edge to the end
     variable max_step 1e-11
 
+    # truncation control of every deck
+    variable chgtol 1e-16
+    variable trtol 1
+
     # length of a transient that reaches a leakage state, ns
-    variable leakage_stop 2000
+    variable leakage_stop 200000
 
     # ngspice runs at once, or as many as the processors when empty
     variable parallel {}
@@ -262,6 +266,8 @@ proc omdcvs::characterise::transients {name} {
 proc omdcvs::characterise::deck {cellname topology netlist corner runs} {
     variable max_step
     variable edge_at
+    variable chgtol
+    variable trtol
     set vdd [dict get $corner vdd]
     set library [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice]
     set inputs [lmap pin [dict keys [dict get $topology ports]] {
@@ -278,7 +284,7 @@ proc omdcvs::characterise::deck {cellname topology netlist corner runs} {
     # shorten along each edge.
     set lines [list "$cellname characterisation at [dict get $corner name]" \
         ".lib $library [dict get $corner process]" ".include \"$netlist\"" ".temp [dict get $corner temp]" \
-        ".option reltol=1e-4 chgtol=1e-16 trtol=1"]
+        ".option reltol=1e-4 chgtol=$chgtol trtol=$trtol"]
     lappend lines "VPWR VPWR 0 $vdd" "VGND VGND 0 0" "VPB VPB 0 $vdd" "VNB VNB 0 0"
     foreach pin $inputs {
         set p p_$pin
@@ -626,6 +632,8 @@ proc omdcvs::characterise::processors {} {
 # transient from precharge.
 proc omdcvs::characterise::quiet_run {index topology corner held} {
     variable leakage_stop
+    variable chgtol
+    variable trtol
     set run [run $index $topology $corner [list "" rise $held {}] 0.1 0.002]
     set names {}
     set measures {}
@@ -644,10 +652,13 @@ proc omdcvs::characterise::quiet_run {index topology corner held} {
             lappend names t${index}_leak_$supply
         }
     } else {
-        # A keeper restores a node that shared its charge with the tree over
-        # a microsecond, and at ss_n40C the leakage is a few pA, so the
-        # current is averaged over the second microsecond.
-        dict set run analysis "tran 1n [number $leakage_stop]n"
+        # At -40 C a keeper restores a node that shared its charge with the
+        # tree over tens of microseconds, against a leakage of tens of pA, so
+        # the current is averaged over the second half of a long transient.
+        # Its steps are left to ngspice's default truncation control, and the
+        # deck's own is set again for the runs after it.
+        dict set run analysis [join [list "option chgtol=1e-14 trtol=7" "set nostepsizelimit" \
+            "tran 1n [number $leakage_stop]n" "unset nostepsizelimit" "option chgtol=$chgtol trtol=$trtol"] \n]
         foreach supply {VPWR VPB} {
             lappend measures "meas tran t${index}_leak_$supply avg i($supply) from=[number [expr {$leakage_stop / 2.0}]]n to=[number $leakage_stop]n"
             lappend names t${index}_leak_$supply

@@ -294,10 +294,11 @@ test characterise-14.1 {a node is held by its keeper alone while EN is high and 
         [omdcvs::characterise::held_dynamic $hs {I 0 I_N 0 EN 1 RESET 0}]
 } -result {1 0 0 1}
 
-test characterise-14.2 {a state held by a keeper is reached by a transient and read over its second microsecond} -body {
+test characterise-14.2 {a state held by a keeper is reached by a transient and read over its second half} -body {
     set corner {name tt_027C process tt vdd 1.80 temp 27}
     set run [omdcvs::characterise::quiet_run 7 [omdcvs::topology::cell fa] $corner {A 1 A_N 0 B 1 B_N 0 CIN 1 CIN_N 0 EN 1}]
-    list [dict get $run analysis] [lindex [dict get $run measures] 0]
-} -result {{tran 1n 2000n} {meas tran t7_leak_VPWR avg i(VPWR) from=1000n to=2000n}}
+    list [lsearch -inline [split [dict get $run analysis] \n] tran*] [lindex [dict get $run measures] 0] \
+        [lindex [split [dict get $run analysis] \n] end]
+} -result {{tran 1n 200000n} {meas tran t7_leak_VPWR avg i(VPWR) from=100000n to=200000n} {option chgtol=1e-16 trtol=1}}
 
 cleanupTests
