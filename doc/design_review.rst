@@ -671,12 +671,14 @@ in its own method, by the arcs check of ``signoff run``.
 Found by measurements of the landed library
 -------------------------------------------
 
-Measurements of the first landed library found the faults below. Row 37
-came from a run of random mutants over the topology of fa_1, which found
-one fault that every bench row passed, row 39 from a comparison of the
-characteriser with a second bench on the PDK's own inverter and NAND, and
-row 40 from a split of fa_1's width by cause. The numbers follow the
-plan's review.
+Measurements of the first landed library found the faults below, each by
+a bench or script written apart from the project's. Rows 36, 38 and 41
+came from runs of the extracted cells and the routed block at all five
+corners, row 37 from a run of random mutants over the topology of fa_1,
+which found one fault that every bench row passed, row 39 from a
+comparison of the characteriser with a second bench on the PDK's own
+inverter and NAND, and row 40 from a split of fa_1's width by cause. The
+numbers follow the plan's review.
 
 .. list-table::
    :header-rows: 1
@@ -687,6 +689,18 @@ plan's review.
      - Severity
      - Fix
      - Covered by
+   * - 36
+     - The margin bench loads fa_1's rails with 6 fF. With 12 fF, which a
+       sum rail of the first block exceeds before routing, fa_1 slowed from
+       339 to 429 ps at tt_027C while hs_1 stayed at 450 ps, and the margin
+       from the input edge fell to 1.05 at tt_027C and 0.96 at ff_n40C in
+       an independent run on the cells drawn at L = 0.17 um.
+     - Leaves the margin of a loaded stage unguarded.
+     - Planned: every output rail of a dynamic cell gets a rated load,
+       written as max_capacitance, the margin bench runs each guarded cell
+       at it, and the block keeps every rail within it. Not built yet.
+       ``make corners`` runs the margin rows at all five corners at 6 fF.
+     - ``library:bench:margin`` on the pending list.
    * - 37
      - With the keeper of NS gated by SUM_N instead of SUM, the keeper is
        off once SUM_N has evaluated. With the code held and EN high, one
@@ -704,6 +718,20 @@ plan's review.
        0.4 V for 1 ms, 36 windows in all.
      - The row hold_present_node at tt_027C and ss_125C, and the fault
        keeper_gated_by_other_rail, which it catches.
+   * - 38
+     - hs_1 with one always-on nfet of its stack removed passed every row at
+       tt_027C and ss_125C and failed the margin only at the ff corners, in
+       an independent run on the cells drawn at L = 0.17 um.
+     - Leaves a faster hs_1 unseen where CI does not run.
+     - The fault is planted as hs_always_on_nfet_removed, a fault of
+       signoff/omdcvs-corners.toml, and ``make corners`` runs it at all
+       five corners. On the cells drawn at L = 0.15 um, with the bench's
+       load of 6 fF, the faulted cell keeps a margin of 1.177 from the
+       enable edge at ff_n40C, so no row catches it until the bench runs
+       at the rated load (row 36).
+     - The faults check of ``signoff run signoff/omdcvs-corners.toml``,
+       where it is a listed miss
+       (``omdcvs-corners:faults:hs_always_on_nfet_removed``).
    * - 39
      - The characteriser took an input's capacitance with EN high and every
        other input low, a state in which a data input of fa_1 switches
@@ -738,6 +766,15 @@ plan's review.
        25.30 um and hs_1 at 8.28 um.
      - Tests place-2.3, place-2.4 and place-5.1 to place-5.4, the width
        measurement of ``make width``, and ``library:floorplan:fa_1_width``.
+   * - 41
+     - The routed first block ran at 72 % of the throughput of the same
+       netlist with ideal wires (3.53 against 2.55 ns a set at tt_027C) in
+       an independent transistor-level run, below the plan's 80 %.
+     - Degrades the throughput of every routed block.
+     - None in the plan itself. The redraw lowered fa_1's wiring from 48 fF
+       to 44 fF. The throughput was not measured again.
+     - Nothing in the project's flow runs the routed block at transistor
+       level.
 
      - characterise-11.1 to 13.1, benches/hand/time_step.tcl at the
        fastest grid point, and the hand check of inv_1 at that point
@@ -784,4 +821,36 @@ routed checks of ``signoff run``.
      - Every mcon of a cell away from its rails is an obstruction of layer
        mcon in the cell's abstract.
      - The routed check of ``signoff run`` and tests lef-1.1 to lef-1.5.
+
+Found at the further corners
+----------------------------
+
+The first run of ``make corners`` found one more fault, by the arcs check
+of ``signoff run signoff/omdcvs-corners.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 12 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - The characteriser solved a leakage state at DC whenever some rail's
+       function was true. With EN and the first rail of each pair high,
+       the complementary nodes are held by their keepers alone, and at
+       ff_125C the DC solution left them low: 212 nW in the Liberty file
+       against 307 nW in signoff's run. A state held by a keeper was read
+       2 ns after the edge, and at ss_n40C, where fa_1 leaks 43 pW, it read
+       -16 pW while the node still settled.
+     - Breaks the leakage of the Liberty files at the further corners.
+     - A state with EN high in which some rail's function is false is
+       reached by a transient of 200 us from precharge, and the current is
+       averaged over its second half. At ss_n40C the first fix, 2 us, read
+       154 pW where the cell settles to 50.7 pW, because a keeper restores
+       a shared node only over tens of microseconds at -40 C.
+     - The arcs check of ``signoff run signoff/omdcvs-corners.toml``, and
+       tests characterise-14.1 and characterise-14.2.
 

@@ -289,7 +289,7 @@ Sizing of the central cells
      - 0.42
      - 1.09
 
-Every device has one finger and the PDK's least L of 0.15 um, except the keepers. The PDK's device generator puts a contact at least 0.145 um from the edge of its gate, and the placer tells it the larger distance that brings the contact onto a routing column (``gate_to_diffcont``), 0.155 um at L = 0.15 um. The contacts of a device therefore lie one column (0.23 um) either side of its gate, and devices that share a contact stand 0.46 um apart. The keepers keep the L of 1.09 um that was first chosen for the contact grid, at least the 0.65 um that the sizing check requires of every keeper, until the keeper bench at all five corners sets it. At 1.09 um the keeper bench puts the node at 0.028 of VDD at ss_125C, against a limit of 0.20. A keeper's contacts lie three columns from its gate at any L from 0.65 um to 1.09 um. The cells were first drawn at L = 0.17 um, in the belief that the generator's contact grid forced it. At L = 0.15 um the cells leak more, fa_1 0.78 nW against 0.15 nW at tt_027C and 14.3 nW against 5.0 nW at ss_125C in the committed Liberty files.
+Every device has one finger and the PDK's least L of 0.15 um, except the keepers. The PDK's device generator puts a contact at least 0.145 um from the edge of its gate, and the placer tells it the larger distance that brings the contact onto a routing column (``gate_to_diffcont``), 0.155 um at L = 0.15 um. The contacts of a device therefore lie one column (0.23 um) either side of its gate, and devices that share a contact stand 0.46 um apart. The keepers keep the L of 1.09 um that was first chosen for the contact grid, at least the 0.65 um that the sizing check requires of every keeper, until the keeper bench at all five corners sets it. At 1.09 um the keeper bench puts the node at 0.028 of VDD at ss_125C, against a limit of 0.20. A keeper's contacts lie three columns from its gate at any L from 0.65 um to 1.09 um. The cells were first drawn at L = 0.17 um, in the belief that the generator's contact grid forced it. At L = 0.15 um the cells leak more, fa_1 0.82 nW against 0.15 nW at tt_027C and 14.4 nW against 5.0 nW at ss_125C in the committed Liberty files.
 
 The margin of the handshake comes from the widths. The completion stack of hs_1 is 0.42 um wide against the 0.64 um of the trees, and hs_1 adds the NOR after its inverter. The order of its stack was chosen from three that a schematic study compared at all five corners, with the earlier carry tree of eight nfets: I next to NH under always-on devices gated by EN, the EN-gated devices above I, and the always-on devices above I with their gates tied to VPWR. The first order fell under the margin's limit of 1.15 at ff_n40C when A, then next to the footer in the carry tree, arrived last, and the second kept the least headroom in the enable-edge run. With the present carry tree the binding path is the sum's, with CIN arriving last, and the worst ratio is 1.42 at ff_n40C in the study on c4b4c21. ``make sizing`` reruns the study on the present schematics, and doc/results/sizing.txt holds its figures per corner. It simulates the schematics that the CDL emitter writes, with 5 fF on every output and 1 fF on every internal node, so its delays are rough and the margin after extraction is the margin bench's to show. The extracted wiring of fa_1 is 44 fF in all (the pex check), far more than the study's allowance.
 
@@ -362,7 +362,7 @@ Every transient moves one input while the others are held. A dynamic cell first 
    * - ngspice runs at once
      - as many as the processors that ``nproc`` counts, one thread each, for every cell and corner of a command together
 
-The energy of a transient is what VPWR supplies from 50 ps before the edge to the end of the window, less the current before the edge over the same time and the C·V² of every load that rises, shared among the outputs that the edge switches. Pin capacitance is the greatest charge that an input's own edge draws from its source, over VDD, among the transients of the side-state search, each of which switches an output. The charge is taken from 50 ps before the edge to the end of the window, so it holds the Miller charge of the devices that the edge turns while their drains move. A side state in which the pin switches nothing reads low: a test NAND of the PDK's devices (tests/cases/netlists/nand2.spice, case characterise-13.1) draws 1.50 fF on A with B low and 2.14 fF with B high at tt_027C. An earlier rule, with EN high and every other input low, gave the data inputs of fa_1 the first of these kinds of figure. Leakage is taken in three states: every input low, EN alone high, and EN high with the first rail of each pair. A state in which a node holds only by its keeper is reached by a transient from precharge; the others are solved at DC, because a keeper restores a node that shared its charge with the tree only over microseconds.
+The energy of a transient is what VPWR supplies from 50 ps before the edge to the end of the window, less the current before the edge over the same time and the C·V² of every load that rises, shared among the outputs that the edge switches. Pin capacitance is the greatest charge that an input's own edge draws from its source, over VDD, among the transients of the side-state search, each of which switches an output. The charge is taken from 50 ps before the edge to the end of the window, so it holds the Miller charge of the devices that the edge turns while their drains move. A side state in which the pin switches nothing reads low: a test NAND of the PDK's devices (tests/cases/netlists/nand2.spice, case characterise-13.1) draws 1.50 fF on A with B low and 2.14 fF with B high at tt_027C. An earlier rule, with EN high and every other input low, gave the data inputs of fa_1 the first of these kinds of figure. Leakage is taken in three states: every input low, EN alone high, and EN high with the first rail of each pair. A state with EN high in which some rail's function is false leaves that rail's node held by its keeper alone, and such a node may settle either way at DC, so the state is reached by a transient of 200 us from precharge and the supply current is averaged over its second half. At -40 C a keeper restores a node that shared its charge with the tree only over tens of microseconds, against a leakage of tens of pA: in the state with the first rails high at ss_n40C, fa_1 read 154 pW after 2 us, 56.6 pW after 20 us and 50.7 pW after 200 us, which is the DC value of the same state. That transient runs under ngspice's default truncation control and takes a few seconds. The other states are solved at DC. An earlier rule solved the state with the first rails high at DC, where the complementary nodes may settle either way, and at ff_125C they settled low, 212 nW against the 307 nW of the cell as it is reached in operation. At ss_n40C a window of 2 ns after the edge read -16 pW, the node still settling, where the cell leaks 43 pW.
 
 The deck connects the cell by the port names of the netlist's ``.subckt`` line, in its order, and a port that the netlist lacks or one that the cell does not have stops the build with its name. Every figure is printed by name and read by name, and a figure that is missing, printed twice or no number stops the build with the deck that printed it. The grid and the decks are fixed in tcl/characterise.tcl from the projection under Build time below.
 
@@ -619,14 +619,16 @@ Package
      - omdcvs_tap.mag and omdcvs_tap.cdl
    * - ``omdcvs::cell fill ?-out DIR?``
      - omdcvs_fill.mag and omdcvs_fill.cdl
-   * - ``omdcvs::views CELL ?-corners LIST? ?-out DIR?``
+   * - ``omdcvs::views CELL ?-corners LIST? ?-config FILE? ?-out DIR?``
      - CELL.lef, CELL.v, CELL__CORNER.lib for each corner, and CELL.rst for a cell with logic
-   * - ``omdcvs::library -out DIR ?-from DIR?``
+   * - ``omdcvs::library -out DIR ?-from DIR? ?-config FILE?``
      - the release in DIR: lef/omdcvs.lef, lef/omdcvs_site.lef, omdcvs.tracks, cdl/omdcvs.cdl, verilog/omdcvs.v, omdcvs__CORNER.lib for each corner, datasheets/CELL.rst and gds/CELL.gds
 
 The folder is the current one unless ``-out`` names another, which is created if needed. An unknown cell, a drive that the cell does not have, an option that the command does not take or that is given twice, or an ``-out`` that is a file or cannot be created stops the command with an error that names it and the command. ``omdcvs::views`` and ``omdcvs::library`` take cells by their full names and list the release's cells in such an error. The layout is written into a staging folder and renamed into place, and the CDL is written to a temporary name and renamed, so a failing call leaves the files already in place untouched.
 
-``omdcvs::views`` writes the views of a cell that ``omdcvs::cell`` has drawn in the same folder. It writes the abstract, extracts the cell with ``signoff extract`` in a run folder beside the layout, characterises it at each corner named in ``-corners`` (by default every corner of signoff/omdcvs.limits.toml), and writes a Liberty library of the one cell per corner, its Verilog model and its datasheet. The views are the ones that ``make`` builds into the release, and the tests compare the tt_027C Liberty group and the abstract of omdcvs_inv_1 from the user's calls with those in lib/. A corner that the limits file does not hold, an empty ``-corners``, a missing layout or CDL, or a failing extraction stops the command with an error that names it. The abstract is written into the run folder, and the views are moved into the folder only once all of them are written, so a call that fails leaves the folder's own views as they were. Each Liberty file of one cell is a library named after the cell and corner (omdcvs_inv_1__tt_027C), so that a tool can read the files of several cells together. The model's specify lines come from the first corner named, and the model says which in a comment line above them.
+``omdcvs::views`` writes the views of a cell that ``omdcvs::cell`` has drawn in the same folder. It writes the abstract, extracts the cell with ``signoff extract`` in a run folder beside the layout, characterises it at each corner named in ``-corners`` (by default every corner of the configuration), and writes a Liberty library of the one cell per corner, its Verilog model and its datasheet. The views are the ones that ``make`` builds into the release, and the tests compare the tt_027C Liberty group and the abstract of omdcvs_inv_1 from the user's calls with those in lib/. A corner that the limits file does not hold, an empty ``-corners``, a missing layout or CDL, or a failing extraction stops the command with an error that names it. The abstract is written into the run folder, and the views are moved into the folder only once all of them are written, so a call that fails leaves the folder's own views as they were. Each Liberty file of one cell is a library named after the cell and corner (omdcvs_inv_1__tt_027C), so that a tool can read the files of several cells together. The model's specify lines come from the first corner named, and the model says which in a comment line above them.
+
+Both commands take their corners from a signoff configuration, signoff/omdcvs.limits.toml unless ``-config`` names another, with the corners of the files that it includes first and the blocks of one corner's name added together. A ``-config`` that is no file, a corner without its process, vdd or temperature, two values of one key, or a file that includes itself stops the command. ``omdcvs::library -config signoff/omdcvs-corners.toml`` writes a release at all five corners.
 
 ``omdcvs::library`` assembles the release from the cells and views in the ``-from`` folder, by default the current one, which must exist. It first draws every cell of the release that the folder lacks and writes the views of every cell whose views are missing, older than its layout, short of a corner of the limits file, in a Liberty form that the package would not write as it stands, or whose model or datasheet comes from other corners than the limits file's, so a user's own sequence of calls ends with a complete library. A folder that holds every cell and view is only read, and one that lacks some and cannot be written stops the command with the names of the cells. The cells whose views are made together are characterised in one pool of ngspice runs. Every file's text and the GDS of every cell are made before the first file of the release is written, so a failure leaves the release folder as it was.
 
@@ -690,6 +692,10 @@ Build
      - omdcvs_fa_1 against sky130_fd_sc_hd__fa_1 at tt_027C, area, delays, energy per operation with the drivers of the inputs and EN counted as CMOS gates, a hand check of the energy and a check of two delays against lib/omdcvs__tt_027C.lib, into doc/results/kit.txt. It simulates the netlist that ``FA_NETLIST`` names (build/extracted/omdcvs_fa_1.spice unless set, which ``make hand`` writes) and the kit cell's netlist from ``signoff extract``
    * - ``make width``
      - the placed width of fa_1 and hs_1 split by cause, into doc/results/width.txt
+   * - ``make corners``
+     - the release's cells at all five corners in build/corners, and ``signoff run signoff/omdcvs-corners.toml`` on them
+   * - ``make corners_release``
+     - copies the Liberty files of ff_125C, ff_n40C and ss_n40C and the datasheets of build/corners into lib/corners
    * - ``make install``
      - links tcl/ into a folder on Magic's auto_path
 
@@ -914,6 +920,73 @@ Each kind of bench figure was compared once with a second simulation, each deck 
    * - hold with the operands present: NS with the code A, B_N, CIN held and CIN_N at 0.4 V, ss_125C
      - lowest node 0.990 of VDD over the hold
      - 0.994 on the schematic with the extracted wiring of NS, SX0 and SC0 added as capacitors to ground, over 20 us (benches/hand/hold_present.sp)
+
+All five corners
+~~~~~~~~~~~~~~~~
+
+CI characterises and judges the cells at tt_027C and ss_125C, the corners of the specification's limits file. ``make corners`` adds ff_125C (ff, 1.95 V, 125 C, low resistance and capacitance), ff_n40C (ff, 1.95 V, -40 C, low) and ss_n40C (ss, 1.60 V, -40 C, high), which signoff/omdcvs-corners.toml declares over signoff/omdcvs.toml. It copies the release's cells into build/corners, writes a release there with ``omdcvs::library -config signoff/omdcvs-corners.toml``, and runs ``signoff run signoff/omdcvs-corners.toml``, which judges logic, the Liberty files, their arcs and every spec row at all five corners, and the faults of both configurations. The Liberty files of the three further corners and the datasheets of all five are committed in lib/corners, which ``make corners_release`` fills, and only signoff/omdcvs-corners.toml compares them with the build, so that CI's rebuilt check compares exactly what CI builds. ``make corners`` is not part of ``make test``. On this machine's 8 cores its release takes CORNERSBUILD and its signoff run CORNERSSIGNOFF.
+
+.. list-table:: Spec rows at the five corners (make corners on CORNERSRUN)
+   :header-rows: 1
+
+   * - row
+     - tt_027C
+     - ss_125C
+     - ff_125C
+     - ff_n40C
+     - ss_n40C
+   * - codes_wrong_rail
+     - 0.009
+     - 0.013
+     - 0.008
+     - 0.006
+     - 0.010
+   * - keeper_node
+     - 0.025
+     - 0.028
+     - 0.038
+     - 0.025
+     - 0.013
+   * - retention_node
+     - 0.986
+     - 0.951
+     - 0.990
+     - 0.997
+     - 0.967
+   * - retention_sharing
+     - 0.867
+     - 0.857
+     - 0.874
+     - 0.877
+     - 0.879
+   * - margin_input_edge
+     - 1.47
+     - 1.69
+     - 1.43
+     - 1.39
+     - 1.55
+   * - margin_enable_edge
+     - 1.41
+     - 1.57
+     - 1.38
+     - 1.35
+     - 1.48
+   * - noise_node
+     - 0.913
+     - 0.872
+     - 0.773
+     - 0.923
+     - 0.928
+   * - hold_present_node
+     - 0.998
+     - 0.989
+     - 0.995
+     - 0.999
+     - 0.993
+
+codes_right_rail, hold_output and start_up_ao are 1.000 of VDD and noise_output and start_up_outputs at most 0.008 of VDD at every corner. Two rows fail. noise_node fails at ff_125C, where the pulse of 0.75 V stated from tt_027C and ss_125C pulls the intact node to 0.773 of VDD, and retention_sharing fails at every corner, as at the two corners of CI. Both stand in signoff/pending. The margin holds at every corner, with the least at ff_n40C, but at the bench's 6 fF on each rail of fa_1 and not yet at a rated load.
+
+The fault hs_always_on_nfet_removed takes one of the two always-on nfets out of hs_1's completion stack (tests/faults/hs_always_on_nfet_removed.patch). On the cells drawn at L = 0.17 um an independent run found it failing the margin at the ff corners only. On the present cells it keeps 1.177 from the enable edge at ff_n40C, so the faults check does not catch it, and it is a listed miss in signoff/pending until the margin bench runs at the rated load.
 
 Routed block
 ------------
