@@ -24,7 +24,7 @@ define magic_run
 		| $(MAGIC) 2>&1 | tee $(2).log | { grep --line-buffered '^omdcvs::' || true; } || { tail -n 5 $(2).log; exit 1; }
 endef
 
-.PHONY: all cells views block ports test unit check signoff pending results sizing hand budget kit width install release clean
+.PHONY: all cells views block ports test unit check signoff pending results sizing rated hand budget kit width install release clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CELLS:%=build/checks/%.layers)
 
@@ -117,6 +117,12 @@ sizing:
 	@mkdir -p doc/results build/sizing
 	python3 benches/sizing/study.py build/sizing >build/sizing/report.txt
 	{ echo "# written by make sizing from python3 benches/sizing/study.py on $$(git rev-parse --short HEAD)"; cat build/sizing/report.txt; } >doc/results/sizing.txt
+
+# the sizing candidates for the rated load of fa_1's rails
+rated:
+	@mkdir -p doc/results build/rated
+	python3 benches/sizing/rated.py build/rated >build/rated/report.txt
+	{ echo "# written by make rated from python3 benches/sizing/rated.py on $$(git rev-parse --short HEAD)"; cat build/rated/report.txt; } >doc/results/rated_load.txt
 
 check: $(CHECKS)
 
