@@ -293,6 +293,75 @@ Every device has one finger and the PDK's least L of 0.15 um, except the keepers
 
 The margin of the handshake comes from the widths. The completion stack of hs_1 is 0.42 um wide against the 0.64 um of the trees, and hs_1 adds the NOR after its inverter. The order of its stack was chosen from three that a schematic study compared at all five corners, with the earlier carry tree of eight nfets: I next to NH under always-on devices gated by EN, the EN-gated devices above I, and the always-on devices above I with their gates tied to VPWR. The first order fell under the margin's limit of 1.15 at ff_n40C when A, then next to the footer in the carry tree, arrived last, and the second kept the least headroom in the enable-edge run. With the present carry tree the binding path is the sum's, with CIN arriving last, and the worst ratio is 1.42 at ff_n40C in the study on c4b4c21. ``make sizing`` reruns the study on the present schematics, and doc/results/sizing.txt holds its figures per corner. It simulates the schematics that the CDL emitter writes, with 5 fF on every output and 1 fF on every internal node, so its delays are rough and the margin after extraction is the margin bench's to show. The extracted wiring of fa_1 is 44 fF in all (the pex check), far more than the study's allowance.
 
+Margin at the rated load
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The library rates every output rail of a dynamic cell for a load, its max_capacitance. At drive 1 the rated load is 10 fF, the largest input pin of fa_1 (B_N, 6.8 fF in lib/omdcvs__tt_027C.lib) with hs_1's I and about 2 fF of wire. fa_1's logic delay grows with the load on its rails while hs_1's delay does not, so the margin has to hold at that load.
+
+``make rated`` runs benches/sizing/rated.py, which reuses the schematics and benches of the sizing study and writes doc/results/rated_load.txt. Every rail of the guarded fa_1 carries the rated load. In the input-edge run the guarded fa_1's last pair copies, through a voltage source, the rail of a driving fa_1 at the rated load, the rail that rose slowest in a slew run at the same corner. hs_1 watches the rail of a driving fa_1 that carries only hs_1's pin and 0.35 fF of wire, the lightest load the block gives it, on the rail that rose fastest at that load. Each delay runs from the 50 % point of its own input. In the enable-edge run the inputs are steady long before EN rises, so they come from ramps as in the sizing study. Each candidate edits the emitted schematic inside the study only, and the sizing table is not changed.
+
+.. list-table:: Candidates at the rated load, worst ratio over the five corners (run on fa7c597)
+   :header-rows: 1
+
+   * - candidate
+     - change
+     - input edge
+     - enable edge
+     - hs_1 from EN at tt_027C
+     - added devices
+   * - a
+     - today's cells
+     - 0.980 (ss_n40C)
+     - 1.136 (ff_n40C)
+     - 286 ps
+     - none
+   * - b1
+     - second pfet finger of W 0.63 um on each VP of fa_1
+     - 1.362 (ff_n40C)
+     - 1.525 (ff_n40C)
+     - 286 ps
+     - 4 pfets
+   * - b2
+     - b1, and each VN of fa_1 at W 0.64 um
+     - 1.331 (ff_n40C)
+     - 1.488 (ff_n40C)
+     - 286 ps
+     - 4 pfets
+   * - c1
+     - MA1, MA2, MI and MIN of hs_1 at L 0.18 um
+     - 1.004 (ss_n40C)
+     - 1.193 (ff_n40C)
+     - 305 ps
+     - none
+   * - c2
+     - MA1, MA2, MI and MIN of hs_1 at L 0.20 um
+     - 1.006 (ss_n40C)
+     - 1.214 (ff_n40C)
+     - 309 ps
+     - none
+   * - c3
+     - a third always-on nfet in hs_1's stack
+     - 1.144 (ss_n40C)
+     - 1.323 (ff_n40C)
+     - 337 ps
+     - 1 nfet
+   * - d1
+     - b1 and c1
+     - 1.407 (ss_n40C)
+     - 1.602 (ff_n40C)
+     - 305 ps
+     - 4 pfets
+   * - d2
+     - b1 and c3
+     - 1.597 (ff_n40C)
+     - 1.777 (ff_n40C)
+     - 337 ps
+     - 4 pfets, 1 nfet
+
+Today's cells fall under the margin's limit from the input edge at four corners and from the enable edge at ff_n40C. The worst code is 000 with CIN last at every corner for every candidate. Slowing hs_1 alone does not reach the limit. A longer L raises hs_1's delay by only 19 ps to 23 ps at tt_027C, and the third always-on nfet raises it by 51 ps and still leaves 1.144 at ss_n40C. Doubling fa_1's output pull-up holds the limit at every corner in both runs. It speeds the rail that the guarded fa_1 drives and also the rail that drives it, whose 20 % to 80 % rise at the rated load falls from 170 ps to 95 ps at tt_027C. Widening the pull-down as well makes the margin slightly worse, because the wider VN only loads the dynamic node and does not drive the rising rail.
+
+Candidate b1 is the recommendation. It costs four pfets in fa_1 and 0.77 fF more gate on each dynamic node (W*L*Cox), and it adds nothing to fa_1's input pins or to hs_1. A slower hs_1 would instead add its extra delay to the cycle of every stage of the pipeline. No keeper fight changes by more than 1.7 % of VDD for any candidate. The schematics carry no diffusion areas, so the drain of the second finger on the rail is not counted, and the study does not simulate the precharge of the heavier dynamic nodes or place the cell.
+
 Comparison with the kit's full adder
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -686,6 +755,8 @@ Build
      - the projection of the build time of the first release, into doc/results/budget.txt
    * - ``make sizing``
      - the schematic sizing study of fa_1 and hs_1, into doc/results/sizing.txt
+   * - ``make rated``
+     - the sizing candidates of fa_1 and hs_1 at the rated load of fa_1's rails, into doc/results/rated_load.txt
    * - ``make kit``
      - omdcvs_fa_1 against sky130_fd_sc_hd__fa_1 at tt_027C, area, delays, energy per operation with the drivers of the inputs and EN counted as CMOS gates, a hand check of the energy and a check of two delays against lib/omdcvs__tt_027C.lib, into doc/results/kit.txt. It simulates the netlist that ``FA_NETLIST`` names (build/extracted/omdcvs_fa_1.spice unless set, which ``make hand`` writes) and the kit cell's netlist from ``signoff extract``
    * - ``make width``
