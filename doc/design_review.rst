@@ -700,6 +700,10 @@ numbers follow the plan's review.
        written as max_capacitance, the margin bench runs each guarded cell
        at it, and the block keeps every rail within it. Not built yet.
        ``make corners`` runs the margin rows at all five corners at 6 fF.
+       A schematic study at the planned rated load of 10 fF (``make
+       rated``) puts today's cells at 0.980 from the input edge at
+       ss_n40C and holds 1.36 at every corner with a second pfet finger on
+       each output pull-up of fa_1, which is not drawn yet.
      - ``library:bench:margin`` on the pending list.
    * - 37
      - With the keeper of NS gated by SUM_N instead of SUM, the keeper is

@@ -296,7 +296,7 @@ The margin of the handshake comes from the widths. The completion stack of hs_1 
 Margin at the rated load
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The library rates every output rail of a dynamic cell for a load, its max_capacitance. At drive 1 the rated load is 10 fF, the largest input pin of fa_1 (B_N, 6.8 fF in lib/omdcvs__tt_027C.lib) with hs_1's I and about 2 fF of wire. fa_1's logic delay grows with the load on its rails while hs_1's delay does not, so the margin has to hold at that load.
+Every output rail of a dynamic cell is to be rated for a load, written as its max_capacitance. The Liberty files do not carry it yet, and the cells keep the sizes of the table above. At drive 1 the planned rated load is 10 fF, the largest input pin of fa_1 (B_N, 6.8 fF in lib/omdcvs__tt_027C.lib) with hs_1's I and about 2 fF of wire. fa_1's logic delay grows with the load on its rails while hs_1's delay does not, so the margin has to hold at that load.
 
 ``make rated`` runs benches/sizing/rated.py, which reuses the schematics and benches of the sizing study and writes doc/results/rated_load.txt. Every rail of the guarded fa_1 carries the rated load. In the input-edge run the guarded fa_1's last pair copies, through a voltage source, the rail of a driving fa_1 at the rated load, the rail that rose slowest in a slew run at the same corner. hs_1 watches the rail of a driving fa_1 that carries only hs_1's pin and 0.35 fF of wire, the lightest load the block gives it, on the rail that rose fastest at that load. Each delay runs from the 50 % point of its own input. In the enable-edge run the inputs are steady long before EN rises, so they come from ramps as in the sizing study. Each candidate edits the emitted schematic inside the study only, and the sizing table is not changed.
 
@@ -360,7 +360,7 @@ The library rates every output rail of a dynamic cell for a load, its max_capaci
 
 Today's cells fall under the margin's limit from the input edge at four corners and from the enable edge at ff_n40C. The worst code is 000 with CIN last at every corner for every candidate. Slowing hs_1 alone does not reach the limit. A longer L raises hs_1's delay by only 19 ps to 23 ps at tt_027C, and the third always-on nfet raises it by 51 ps and still leaves 1.144 at ss_n40C. Doubling fa_1's output pull-up holds the limit at every corner in both runs. It speeds the rail that the guarded fa_1 drives and also the rail that drives it, whose 20 % to 80 % rise at the rated load falls from 170 ps to 95 ps at tt_027C. Widening the pull-down as well makes the margin slightly worse, because the wider VN only loads the dynamic node and does not drive the rising rail.
 
-Candidate b1 is the recommendation. It costs four pfets in fa_1 and 0.77 fF more gate on each dynamic node (W*L*Cox), and it adds nothing to fa_1's input pins or to hs_1. A slower hs_1 would instead add its extra delay to the cycle of every stage of the pipeline. No keeper fight changes by more than 1.7 % of VDD for any candidate. The schematics carry no diffusion areas, so the drain of the second finger on the rail is not counted, and the study does not simulate the precharge of the heavier dynamic nodes or place the cell.
+Candidate b1 is the recommendation, and it is not yet drawn. It costs four pfets in fa_1 and 0.77 fF more gate on each dynamic node (W*L*Cox), and it adds nothing to fa_1's input pins or to hs_1. A slower hs_1 would instead add its extra delay to the cycle of every stage of the pipeline. No keeper fight changes by more than 1.7 % of VDD for any candidate. The schematics carry no diffusion areas, so the drain of the second finger on the rail is not counted, and the study does not simulate the precharge of the heavier dynamic nodes or place the cell.
 
 Comparison with the kit's full adder
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
