@@ -995,9 +995,9 @@ Each kind of bench figure was compared once with a second simulation, each deck 
 All five corners
 ~~~~~~~~~~~~~~~~
 
-CI characterises and judges the cells at tt_027C and ss_125C, the corners of the specification's limits file. ``make corners`` adds ff_125C (ff, 1.95 V, 125 C, low resistance and capacitance), ff_n40C (ff, 1.95 V, -40 C, low) and ss_n40C (ss, 1.60 V, -40 C, high), which signoff/omdcvs-corners.toml declares over signoff/omdcvs.toml. It copies the release's cells into build/corners, writes a release there with ``omdcvs::library -config signoff/omdcvs-corners.toml``, and runs ``signoff run signoff/omdcvs-corners.toml``, which judges logic, the Liberty files, their arcs and every spec row at all five corners, and the faults of both configurations. The Liberty files of the three further corners and the datasheets of all five are committed in lib/corners, which ``make corners_release`` fills, and only signoff/omdcvs-corners.toml compares them with the build, so that CI's rebuilt check compares exactly what CI builds. ``make corners`` is not part of ``make test``. On this machine's 8 cores its release takes CORNERSBUILD and its signoff run CORNERSSIGNOFF.
+CI characterises and judges the cells at tt_027C and ss_125C, the corners of the specification's limits file. ``make corners`` adds ff_125C (ff, 1.95 V, 125 C, low resistance and capacitance), ff_n40C (ff, 1.95 V, -40 C, low) and ss_n40C (ss, 1.60 V, -40 C, high), which signoff/omdcvs-corners.toml declares over signoff/omdcvs.toml. It copies the release's cells into build/corners, writes a release there with ``omdcvs::library -config signoff/omdcvs-corners.toml``, and runs ``signoff run signoff/omdcvs-corners.toml``, which judges logic, the Liberty files, their arcs and every spec row at all five corners, and the faults of both configurations. The Liberty files of the three further corners and the datasheets of all five are committed in lib/corners, which ``make corners_release`` fills, and only signoff/omdcvs-corners.toml compares them with the build, so that CI's rebuilt check compares exactly what CI builds. ``make corners`` is not part of ``make test``. On this machine's 8 cores, in the run on cb38848, its release took 3 min 7 s and its signoff run 5 min 47 s.
 
-.. list-table:: Spec rows at the five corners (make corners on CORNERSRUN)
+.. list-table:: Spec rows at the five corners (make corners on cb38848)
    :header-rows: 1
 
    * - row
