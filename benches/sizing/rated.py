@@ -2,7 +2,6 @@ import os
 import sys
 import time
 from collections import namedtuple
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 
 import study
 from study import CODES, CORNERS, NFET, PAIRS, PFET, StudyError
@@ -309,17 +308,7 @@ def holds(figure):
 # runs
 
 def run_decks(decks, workers=PARALLEL_RUNS):
-    texts = {}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(study.run_deck, folder, name, lines): (folder, name) for folder, name, lines in decks}
-        finished, pending = wait(futures, return_when=FIRST_EXCEPTION)
-        for future in pending:
-            future.cancel()
-        for future in finished:
-            if future.exception() is not None:
-                raise future.exception()
-            texts[futures[future]] = future.result()
-    return texts
+    return study.run_pool(decks, workers)
 
 
 def prepare(folder, fa, hs):

@@ -323,10 +323,10 @@ def run_deck(folder, name, lines):
     return text
 
 
-def run_all(folder, decks):
+def run_pool(decks, workers):
     texts = {}
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {pool.submit(run_deck, folder, name, lines): name for name, lines in decks}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_deck, folder, name, lines): (folder, name) for folder, name, lines in decks}
         finished, pending = wait(futures, return_when=FIRST_EXCEPTION)
         for future in pending:
             future.cancel()
@@ -335,6 +335,11 @@ def run_all(folder, decks):
                 raise future.exception()
             texts[futures[future]] = future.result()
     return texts
+
+
+def run_all(folder, decks):
+    texts = run_pool([(folder, name, lines) for name, lines in decks], PARALLEL_RUNS)
+    return {name: text for (_, name), text in texts.items()}
 
 
 # results
