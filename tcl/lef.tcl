@@ -58,6 +58,9 @@ proc omdcvs::lef::write_cell {cellname celldir target} {
 # drop its own mcon on a pin's li1 beside one of the cell's and break
 # mcon.2. Every mcon of the cell away from the rails goes under OBS.
 proc omdcvs::lef::contact_obstructions {lef cellname mag} {
+    if {![regexp {\nmagscale 1 2\n} $mag]} {
+        error "layout of $cellname is not at magscale 1 2"
+    }
     set rects {}
     set inside 0
     foreach line [split $mag \n] {
@@ -70,9 +73,6 @@ proc omdcvs::lef::contact_obstructions {lef cellname mag} {
                     [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
             }
         }
-    }
-    if {![regexp {\nmagscale 1 2\n} $mag]} {
-        error "layout of $cellname is not at magscale 1 2"
     }
     if {[llength $rects] == 0} {
         return $lef

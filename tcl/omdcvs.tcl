@@ -310,10 +310,6 @@ proc omdcvs::stale_views {folder cellnames corners} {
     return $stale
 }
 
-# The release folder: merged LEF, site LEF and tracks file, CDL, Verilog,
-# one Liberty file per corner, datasheets and GDS, from the cells and
-# views in the -from folder. Cells and views that are missing there, or
-# stale, are made first, in that folder.
 # The signoff configuration whose corners a command serves, the
 # specification's limits file unless -config names another.
 proc omdcvs::configuration {command options} {
@@ -327,6 +323,10 @@ proc omdcvs::configuration {command options} {
     return $path
 }
 
+# The release folder: merged LEF, site LEF and tracks file, CDL, Verilog,
+# one Liberty file per corner, datasheets and GDS, from the cells and
+# views in the -from folder. Cells and views that are missing there, or
+# stale, are made first, in that folder.
 proc omdcvs::library {args} {
     set options [parse_options omdcvs::library $args {out from config}]
     if {![dict exists $options out]} {

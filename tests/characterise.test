@@ -52,6 +52,12 @@ test characterise-1.11 {a corner without its name stops the read} -body {
     omdcvs::characterise::corners [file join $cases nameless.toml]
 } -returnCodes error -match glob -result {*nameless.toml: a corner has no name}
 
+test characterise-1.12 {a command takes the limits file unless -config names another, which must be a file} -body {
+    list [expr {[omdcvs::configuration omdcvs::library {}] eq [omdcvs::characterise::limits_file]}] \
+        [expr {[omdcvs::configuration omdcvs::library [list config [file join $cases include.toml]]] eq [file join $cases include.toml]}] \
+        [catch {omdcvs::configuration omdcvs::library [list config [file join $cases absent.toml]]} message] $message
+} -match glob -result {1 1 1 {omdcvs::library: -config "*absent.toml" is no file}}
+
 test characterise-2.1 {figures are read by name, whatever the case ngspice prints} -body {
     omdcvs::characterise::read_figures "t1_d_y = 1.5e-10\nother = 3\nt1_q = -2e-14\n" {t1_d_Y t1_q} deck
 } -result {t1_d_Y 1.5e-10 t1_q -2e-14}
