@@ -356,76 +356,146 @@ proc decks::hold_present {} {
     return [join $lines \n]\n
 }
 
-# fa_1 against hs_1, each at the reference load of 6 fF, for every code
-# with each pair in turn arriving last. Three hs_1 watch the A, B and CIN
-# pairs. From the input edge, the edge of the pair that arrives last
-# feeds fa_1 and the hs_1 that watches it with EN high. From the enable
-# edge, every pair is valid during precharge and EN rises. The logic
-# delay runs to the later of fa_1's two rising rails, the guarding delay
-# to AO falling, and each case prints their ratio.
+# A driving fa_1 that evaluates the code 000 on the edge of drive, with
+# the given load on each rail. Its inputs are tied, because only its
+# rails' edges are wanted.
+proc decks::driver {label loads} {
+    set ports [dict create EN drive]
+    foreach input {A B CIN} {
+        dict set ports $input 0
+        dict set ports ${input}_N vpwr
+    }
+    foreach rail {SUM SUM_N COUT COUT_N} {
+        dict set ports $rail ${label}_[string tolower $rail]
+    }
+    set lines [list [instance fa $ports $label]]
+    dict for {rail load} $loads {
+        set net ${label}_[string tolower $rail]
+        lappend lines "C$net $net 0 [number $load]f"
+    }
+    return $lines
+}
+
+# Every code of fa_1 against hs_1 at the rated load. Each guarded fa_1
+# carries the rated load on its rails. From the input edge, its last pair
+# copies through a voltage source the slowest rail of a driving fa_1 at
+# the rated load (SUM_N of the code 000), whose transition the Liberty
+# files round up into the max_transition of a rail input at each corner.
+# The earlier pairs are valid before it, and EN is high. The hs_1
+# watching that pair takes it from a driving fa_1 at the lightest load
+# that the block gives a rail, hs_1's own input and the shortest wire,
+# on its fastest rail, COUT_N. One hs_1 watches a pair that is true and
+# one a pair that is false, and each AO drives an inv_1 over the shortest
+# wire. From the enable edge, every pair is valid during precharge and EN
+# rises over the slowest transition that EN is rated for. The logic delay
+# runs from the 50 % point of the last pair or EN to the later of fa_1's
+# two rising rails, the guarding delay from the 50 % point of the watched
+# rail or EN to AO falling, and each case prints their ratio.
 proc decks::margin {edge} {
-    set period 8.0
-    set lines [header "margin from the $edge edge: omdcvs_fa_1 against omdcvs_hs_1 for every code" {
+    set rated [expr {[omdcvs::sizing::rated_load fa 1] * 1e3}]
+    set wire [expr {$omdcvs::sizing::pin_wire * 1e3}]
+    set enable_ramp [expr {[lindex $omdcvs::characterise::slews end] / 0.6}]
+    set lines [header "margin from the $edge edge: omdcvs_fa_1 at its rated load against omdcvs_hs_1 for every code" {
         "Delays at 50 % of VDD."
     }]
-    lappend lines [instance fa {}]
-    foreach pair {A B CIN} {
-        set watch [string tolower $pair]
-        lappend lines [instance hs [list I $watch I_N ${watch}_n RESET 0 AO ao_$watch] hs_$watch] "Cao_$watch ao_$watch 0 6f"
-    }
-    lappend lines {*}[loads {sum sum_n cout cout_n}]
-    set events [dict create]
-    set index 0
-    set cases {}
-    for {set code 0} {$code < 8} {incr code} {
-        set values [dict create A [expr {($code >> 2) & 1}] B [expr {($code >> 1) & 1}] CIN [expr {$code & 1}]]
-        set state [code_state $code]
-        set rising {}
-        dict for {rail item} [rails fa] {
-            if {[omdcvs::characterise::evaluate [dict get $item function] $state]} {
-                lappend rising [string tolower $rail]
-            }
+
+    # drivers
+    lappend lines {*}[driver heavy [dict create SUM $rated SUM_N $rated COUT $rated COUT_N $rated]]
+    set light_loads [dict create SUM $rated SUM_N $rated COUT $wire COUT_N $wire]
+    foreach watch {i i_n} {
+        lappend lines {*}[driver light_$watch $light_loads]
+        set ports [dict create I light_${watch}_cout I_N light_${watch}_cout_n EN en RESET 0 AO ao_$watch]
+        if {$watch eq "i"} {
+            dict set ports I light_${watch}_cout_n
+            dict set ports I_N light_${watch}_cout
         }
-        foreach last {A B CIN} {
-            set start [expr {$index * $period}]
-            set rail [dict create]
-            dict for {input value} $values {
-                dict set rail $input [string tolower [expr {$value ? $input : "${input}_N"}]]
+        lappend lines [instance hs $ports hs_$watch] [instance inv [dict create A ao_$watch Y ao_load_$watch] inv_$watch] \
+            "Cao_$watch ao_$watch 0 [number $wire]f"
+    }
+
+    set events [dict create]
+    if {$edge eq "input"} {
+        dict set events EN [list {1.0 1}]
+        dict set events EARLY [list {1.5 1}]
+        dict set events DRIVE [list {3.0 1}]
+    } else {
+        dict set events EARLY [list {0.5 1}]
+        dict set events DRIVE [list {1.0 1}]
+    }
+    set from 2.5
+
+    # guarded cells
+    set index 0
+    foreach last {A B CIN} {
+        for {set code 0} {$code < 8} {incr code} {
+            # From the enable edge every pair is valid before EN, so the
+            # cases of one code share one guarded cell.
+            set state [code_state $code]
+            set label [expr {$edge eq "input" ? "fa_[string tolower $last]_$code" : "fa_$code"}]
+            set shared [expr {$edge eq "enable" && $last ne "A"}]
+            set ports [dict create]
+            dict for {input value} $state {
+                set pair [string map {_N ""} $input]
+                if {$pair eq $last} {
+                    set net ${label}_[string tolower $input]
+                    if {!$shared} {
+                        lappend lines "E$net $net 0 heavy_[expr {$value ? "sum_n" : "sum"}] 0 1"
+                    }
+                    dict set ports $input $net
+                } else {
+                    dict set ports $input [expr {$value ? "early" : 0}]
+                }
             }
+            set rising {}
+            dict for {rail item} [rails fa] {
+                set net ${label}_[string tolower $rail]
+                dict set ports $rail $net
+                if {!$shared} {
+                    lappend lines "C$net $net 0 [number $rated]f"
+                }
+                if {[omdcvs::characterise::evaluate [dict get $item function] $state]} {
+                    lappend rising $net
+                }
+            }
+            if {!$shared} {
+                lappend lines [instance fa $ports $label]
+            }
+
+            set watch [expr {[dict get $state $last] ? "i" : "i_n"}]
             if {$edge eq "input"} {
-                dict lappend events EN [list [expr {$start + 1.0}] 1] [list [expr {$start + 7.0}] 0]
-                set at 1.5
-                foreach input [lsearch -all -inline -not -exact {A B CIN} $last] {
-                    dict lappend events [string toupper [dict get $rail $input]] [list [expr {$start + $at}] 1] [list [expr {$start + 6.5}] 0]
-                    set at [expr {$at + 0.5}]
-                }
-                dict lappend events [string toupper [dict get $rail $last]] [list [expr {$start + 3.0}] 1] [list [expr {$start + 6.5}] 0]
-                set trigger "v([dict get $rail $last]) val='vdd/2' rise=1"
+                set input [dict get $ports [expr {[dict get $state $last] ? $last : "${last}_N"}]]
+                set trigger "v($input) val='vdd/2' rise=1"
+                set guard_trigger "v(light_${watch}_cout_n) val='vdd/2' rise=1"
             } else {
-                foreach input {A B CIN} {
-                    dict lappend events [string toupper [dict get $rail $input]] [list [expr {$start + 0.5}] 1] [list [expr {$start + 6.5}] 0]
-                }
-                dict lappend events EN [list [expr {$start + 3.0}] 1] [list [expr {$start + 7.0}] 0]
                 set trigger "v(en) val='vdd/2' rise=1"
+                set guard_trigger $trigger
             }
+
             # A carry rail may rise before the last pair arrives, which
             # gives it a negative delay, so its crossing is sought from EN.
-            set from [number [expr {$start + 2.5}]]n
-            set enabled [number [expr {$start + 1.0}]]n
             set names {}
             foreach output $rising {
-                lappend lines ".meas tran m${index}_$output trig $trigger td=$from targ v($output) val='vdd/2' rise=1 td=$enabled"
-                lappend names m${index}_$output
+                set name m${index}_[string range $output [string length $label]+1 end]
+                lappend lines ".meas tran $name trig $trigger td=${from}n targ v($output) val='vdd/2' rise=1 td=0.5n"
+                lappend names $name
             }
-            set watch [string tolower $last]
-            lappend lines ".meas tran m${index}_guard trig $trigger td=$from targ v(ao_$watch) val='vdd/2' fall=1 td=$from" \
+            lappend lines ".meas tran m${index}_guard trig $guard_trigger td=${from}n targ v(ao_$watch) val='vdd/2' fall=1 td=${from}n" \
                 ".meas tran m${index}_logic param='max([join $names ,])'" \
                 ".meas tran m${index}_ratio param='m${index}_guard / m${index}_logic'"
             incr index
         }
     }
-    lappend lines {*}[sources {A A_N B B_N CIN CIN_N EN} $events]
-    lappend lines ".tran 10p [number [expr {$index * $period}]]n" ".end"
+
+    # sources
+    foreach {name node} {EARLY early DRIVE drive} {
+        lappend lines [source $name $node [dict get $events $name]]
+    }
+    if {$edge eq "input"} {
+        lappend lines [source EN en [dict get $events EN]]
+    } else {
+        lappend lines "VEN en 0 PWL(0 0 3n 0 [number [expr {3.0 + $enable_ramp}]]n {vdd})"
+    }
+    lappend lines ".tran 10p 7n" ".end"
     return [join $lines \n]\n
 }
 

@@ -755,6 +755,9 @@ numbers follow the plan's review.
        decks set chgtol 1e-16 and trtol 1 and lift the step limit until
        0.4 ns before the measured edge. The deck reads the ports from the
        netlist's .subckt line and stops on a missing or extra one.
+     - characterise-11.1 to 13.1, benches/hand/time_step.tcl at the
+       fastest grid point, and the hand check of inv_1 at that point
+       against a second simulation at 0.1 ps.
    * - 40
      - The placer's grid was taken to force L = 0.17 um and drew one nfet
        row with 42 % of the pfet row empty, so fa_1 was 27.60 um wide
@@ -780,9 +783,6 @@ numbers follow the plan's review.
      - Nothing in the project's flow runs the routed block at transistor
        level.
 
-     - characterise-11.1 to 13.1, benches/hand/time_step.tcl at the
-       fastest grid point, and the hand check of inv_1 at that point
-       against a second simulation at 0.1 ps.
 
 Found while redrawing fa_1 and hs_1
 -----------------------------------

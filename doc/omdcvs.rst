@@ -280,7 +280,7 @@ Sizing of the central cells
      - pfet_01v8
      - 0.42
      - 0.15
-   * - inverter pfets, NOR pfets of hs_1
+   * - inverter pfets (two on each rail of fa_1), NOR pfets of hs_1
      - pfet_01v8
      - 0.63
      - 0.15
@@ -289,7 +289,7 @@ Sizing of the central cells
      - 0.42
      - 1.09
 
-Every device has one finger and the PDK's least L of 0.15 um, except the keepers. The PDK's device generator puts a contact at least 0.145 um from the edge of its gate, and the placer tells it the larger distance that brings the contact onto a routing column (``gate_to_diffcont``), 0.155 um at L = 0.15 um. The contacts of a device therefore lie one column (0.23 um) either side of its gate, and devices that share a contact stand 0.46 um apart. The keepers keep the L of 1.09 um that was first chosen for the contact grid, at least the 0.65 um that the sizing check requires of every keeper, until the keeper bench at all five corners sets it. At 1.09 um the keeper bench puts the node at 0.028 of VDD at ss_125C, against a limit of 0.20. A keeper's contacts lie three columns from its gate at any L from 0.65 um to 1.09 um. The cells were first drawn at L = 0.17 um, in the belief that the generator's contact grid forced it. At L = 0.15 um the cells leak more, fa_1 0.82 nW against 0.15 nW at tt_027C and 14.4 nW against 5.0 nW at ss_125C in the committed Liberty files.
+Each output inverter of fa_1 has two pull-up pfets of 0.63 um side by side on one output contact, VPn and VPnB, because the pfet row holds no wider diffusion. The section below gives the reason for the second. Every device has one finger and the PDK's least L of 0.15 um, except the keepers. The PDK's device generator puts a contact at least 0.145 um from the edge of its gate, and the placer tells it the larger distance that brings the contact onto a routing column (``gate_to_diffcont``), 0.155 um at L = 0.15 um. The contacts of a device therefore lie one column (0.23 um) either side of its gate, and devices that share a contact stand 0.46 um apart. The keepers keep the L of 1.09 um that was first chosen for the contact grid, at least the 0.65 um that the sizing check requires of every keeper, until the keeper bench at all five corners sets it. At 1.09 um the keeper bench puts the node at 0.028 of VDD at ss_125C, against a limit of 0.20. A keeper's contacts lie three columns from its gate at any L from 0.65 um to 1.09 um. The cells were first drawn at L = 0.17 um, in the belief that the generator's contact grid forced it. At L = 0.15 um the cells leak more, fa_1 0.82 nW against 0.15 nW at tt_027C and 14.4 nW against 5.0 nW at ss_125C in the committed Liberty files.
 
 The margin of the handshake comes from the widths. The completion stack of hs_1 is 0.42 um wide against the 0.64 um of the trees, and hs_1 adds the NOR after its inverter. The order of its stack was chosen from three that a schematic study compared at all five corners, with the earlier carry tree of eight nfets: I next to NH under always-on devices gated by EN, the EN-gated devices above I, and the always-on devices above I with their gates tied to VPWR. The first order fell under the margin's limit of 1.15 at ff_n40C when A, then next to the footer in the carry tree, arrived last, and the second kept the least headroom in the enable-edge run. With the present carry tree the binding path is the sum's, with CIN arriving last, and the worst ratio is 1.42 at ff_n40C in the study on c4b4c21. ``make sizing`` reruns the study on the present schematics, and doc/results/sizing.txt holds its figures per corner. It simulates the schematics that the CDL emitter writes, with 5 fF on every output and 1 fF on every internal node, so its delays are rough and the margin after extraction is the margin bench's to show. The extracted wiring of fa_1 is 44 fF in all (the pex check), far more than the study's allowance.
 

@@ -6,6 +6,15 @@ namespace eval omdcvs::characterise {
     # the grid point of the side-state search, the datasheet and the models
     variable reference {1 1}
 
+    # Every input that takes a rail is rated at each corner for the slowest
+    # transition of either edge, in ns, that a rail of drive 1 gives at its
+    # rated load there, so that a rail within its load is within the
+    # input's limit. The falling edge, at precharge, is the slower. Each is
+    # rounded up to 10 ps with at least 5 % to spare, because a redraw
+    # moves the rails by a few per cent. Other inputs are rated for the top
+    # of the slew grid.
+    variable rail_transition {tt_027C 0.15 ss_125C 0.25 ff_125C 0.14 ff_n40C 0.11 ss_n40C 0.20}
+
     # largest time step from just before the measured edge to the end
     variable max_step 1e-11
 
@@ -956,10 +965,109 @@ proc omdcvs::characterise::when {state} {
     return [join [lmap {pin value} $state {expr {$value ? $pin : "!$pin"}}] " & "]
 }
 
-# one cell's group of the Liberty file
-proc omdcvs::characterise::liberty_cell {name drive area result} {
+# The greatest transition of an output's arcs at a load, in ns, over
+# every input slew, by linear interpolation in load.
+proc omdcvs::characterise::transition_at {arcs output load} {
+    variable loads
+    set found {}
+    foreach arc $arcs {
+        if {[dict get $arc output] ne $output} {
+            continue
+        }
+        foreach row [dict get $arc transition] {
+            if {[llength $row] != [llength $loads]} {
+                error "a transition table of $output has [llength $row] loads, not [llength $loads]"
+            }
+            lappend found [interpolate $loads $row $load]
+        }
+    }
+    if {$found eq ""} {
+        error "$output has no transition table"
+    }
+    return [tcl::mathfunc::max {*}$found]
+}
+
+proc omdcvs::characterise::interpolate {points values at} {
+    if {$at < [lindex $points 0] - 1e-12 || $at > [lindex $points end] + 1e-12} {
+        error "$at lies outside the grid [join $points {, }]"
+    }
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        set high [lindex $points $i]
+        if {$at <= $high + 1e-12} {
+            set low [lindex $points [expr {$i - 1}]]
+            set fraction [expr {($at - $low) / ($high - $low)}]
+            return [expr {[lindex $values [expr {$i - 1}]] + $fraction * ([lindex $values $i] - [lindex $values [expr {$i - 1}]])}]
+        }
+    }
+}
+
+# The greatest load, up to the top of the grid, at which an output's
+# transition stays within a limit.
+proc omdcvs::characterise::load_within {arcs output limit} {
+    variable loads
+    set top [lindex $loads end]
+    if {[transition_at $arcs $output $top] <= $limit} {
+        return $top
+    }
+    if {[transition_at $arcs $output [lindex $loads 0]] > $limit} {
+        error "$output is slower than $limit ns at the lightest load of the grid"
+    }
+    set low [lindex $loads 0]
+    set high $top
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[transition_at $arcs $output $middle] <= $limit} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {floor(($low + 1e-9) * 1e4) / 1e4}]
+}
+
+proc omdcvs::characterise::rail_transition {corner} {
+    variable rail_transition
+    if {![dict exists $rail_transition $corner]} {
+        error "no rail transition is rated for corner \"$corner\""
+    }
+    return [dict get $rail_transition $corner]
+}
+
+# Each pin's limit at a corner: max_transition of an input,
+# max_capacitance of an output. A rail is rated at its cell's rated load
+# and must stay within the corner's rail transition there.
+proc omdcvs::characterise::pin_limits {name drive corner result} {
+    variable slews
+    set rail_transition [rail_transition $corner]
     set topology [omdcvs::topology::cell $name]
     set cellname [omdcvs::topology::cell_name $name $drive]
+    set rail_inputs [concat {*}[omdcvs::topology::functions $topology pairs]]
+    set rated [omdcvs::sizing::rated_load $name [expr {$drive eq "" ? 1 : $drive}]]
+    set limits [dict create]
+    dict for {pin direction} [dict get $topology ports] {
+        if {$direction eq "input"} {
+            dict set limits $pin [expr {$pin in $rail_inputs ? $rail_transition : [lindex $slews end]}]
+        } elseif {$direction eq "output"} {
+            set arcs [dict get $result arcs]
+            if {$rated ne "" && [dict exists [omdcvs::topology::functions $topology rails] $pin]} {
+                set transition [transition_at $arcs $pin $rated]
+                if {$transition > $rail_transition} {
+                    error "$cellname: $pin switches in [format %.3f $transition] ns at its rated load of $rated pF at $corner, over the $rail_transition ns that a rail input is rated for"
+                }
+                dict set limits $pin $rated
+            } else {
+                dict set limits $pin [load_within $arcs $pin [lindex $slews end]]
+            }
+        }
+    }
+    return $limits
+}
+
+# one cell's group of the Liberty file
+proc omdcvs::characterise::liberty_cell {name drive area corner result} {
+    set topology [omdcvs::topology::cell $name]
+    set cellname [omdcvs::topology::cell_name $name $drive]
+    set limits [expr {[dict get $result arcs] eq "" ? {} : [pin_limits $name $drive $corner $result]}]
     set lines [list "    cell (\"$cellname\") \{" "        area : [format %.4f $area];"]
     set total 0
     foreach item [dict get $result leakage] {
@@ -976,6 +1084,7 @@ proc omdcvs::characterise::liberty_cell {name drive area result} {
         if {$direction eq "input"} {
             lappend lines "        pin (\"$pin\") \{" "            direction : \"input\";" \
                 "            capacitance : [format %.6f [dict get $result capacitance $pin]];" \
+                "            max_transition : [format %.6f [dict get $limits $pin]];" \
                 "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" "        \}"
         }
     }
@@ -986,6 +1095,7 @@ proc omdcvs::characterise::liberty_cell {name drive area result} {
         }
         lappend lines "        pin (\"$pin\") \{" "            direction : \"output\";" \
             "            function : \"[function $topology $pin]\";" \
+            "            max_capacitance : [format %.6f [dict get $limits $pin]];" \
             "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";"
         set related [lsort -unique [lmap arc [dict get $result arcs] {
             expr {[dict get $arc output] eq $pin ? [dict get $arc pin] : [continue]}

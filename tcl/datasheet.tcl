@@ -14,7 +14,7 @@ proc omdcvs::datasheet::table {header rows} {
 
 # A cell's datasheet: its pins, functions and area, and at each corner
 # the delay, transition and energy of every arc at the reference point of
-# the grid, the pin capacitances and the leakage.
+# the grid, the pin capacitances and limits and the leakage.
 proc omdcvs::datasheet::cell {name drive area results source} {
     variable ::omdcvs::characterise::slews
     variable ::omdcvs::characterise::loads
@@ -53,10 +53,16 @@ proc omdcvs::datasheet::cell {name drive area results source} {
         }
         lappend lines [table {input output {delay (ps)} {transition (ps)} {energy (fJ)}} $rows] ""
         set rows {}
-        dict for {pin value} [dict get $result capacitance] {
-            lappend rows [list $pin [format %.2f [expr {$value * 1000}]]]
+        set limits [omdcvs::characterise::pin_limits $name $drive $corner $result]
+        dict for {pin direction} [dict get $topology ports] {
+            if {$direction eq "input"} {
+                lappend rows [list $pin [format %.2f [expr {[dict get $result capacitance $pin] * 1000}]] \
+                    [format %.0f [expr {[dict get $limits $pin] * 1000}]] ""]
+            } elseif {$direction eq "output"} {
+                lappend rows [list $pin "" "" [format %.1f [expr {[dict get $limits $pin] * 1000}]]]
+            }
         }
-        lappend lines [table {pin {capacitance (fF)}} $rows] ""
+        lappend lines [table {pin {capacitance (fF)} {max transition (ps)} {max capacitance (fF)}} $rows] ""
         set rows {}
         foreach item [dict get $result leakage] {
             lassign $item state value

@@ -213,7 +213,7 @@ proc omdcvs::write_views {command cellnames corners outdir} {
                     set result [dict get $results $cellname [dict get $corner name]]
                 }
                 write_atomic [file join $run ${cellname}__[dict get $corner name].lib] \
-                    [omdcvs::characterise::liberty $cellname $corner [list [omdcvs::characterise::liberty_cell $name $drive $area $result]]]
+                    [omdcvs::characterise::liberty $cellname $corner [list [omdcvs::characterise::liberty_cell $name $drive $area [dict get $corner name] $result]]]
             }
             set first ""
             if {$cellname in $logic} {

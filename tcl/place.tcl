@@ -177,22 +177,44 @@ proc omdcvs::place::pad_width {l} {
 
 # Which side of each device a row sequence puts each net on: every
 # device is turned so that it meets its left neighbour on a common net
-# where it can.
+# where it can. Where the first device could face either way, the way
+# that joins more neighbours on a common net wins.
 proc omdcvs::place::orient {devices sequence} {
+    set best {}
+    set best_joins -1
+    foreach first {drain source} {
+        lassign [orient_from $devices $sequence $first] result joins
+        if {$joins > $best_joins} {
+            set best $result
+            set best_joins $joins
+        }
+    }
+    return $best
+}
+
+proc omdcvs::place::orient_from {devices sequence first} {
     set result {}
     set previous {}
-    foreach index [lsort -integer [dict keys $sequence]] {
+    set joins 0
+    set indices [lsort -integer [dict keys $sequence]]
+    foreach index $indices {
         set device [dict get $sequence $index]
         set d [dict get $devices $device d]
         set s [dict get $devices $device s]
         if {$previous ne "" && $d eq $previous} {
             lassign [list $d $s] left right
+            incr joins
         } elseif {$previous ne "" && $s eq $previous} {
             lassign [list $s $d] left right
+            incr joins
         } else {
             set next [expr {[dict exists $sequence [expr {$index + 1}]] ? [dict get $sequence [expr {$index + 1}]] : ""}]
             set next_nets [expr {$next eq "" ? {} : [list [dict get $devices $next d] [dict get $devices $next s]]}]
             if {$d in $next_nets && $s ni $next_nets} {
+                lassign [list $s $d] left right
+            } elseif {$s in $next_nets && $d ni $next_nets} {
+                lassign [list $d $s] left right
+            } elseif {$index == [lindex $indices 0] && $first eq "source"} {
                 lassign [list $s $d] left right
             } else {
                 lassign [list $d $s] left right
@@ -201,7 +223,7 @@ proc omdcvs::place::orient {devices sequence} {
         dict set result $index [list $device $left $right]
         set previous $right
     }
-    return $result
+    return [list $result $joins]
 }
 
 # Columns of each device of a block. A stack block lays its devices in

@@ -15,6 +15,15 @@ namespace eval omdcvs::sizing {
         keeper pfet_hvt
     }
 
+    # The rated load of each output rail at drive 1, in pF, is what a stage
+    # of the block puts on it: one input of a logic cell (fa_1's B_N, 6.8
+    # fF, is the largest), hs_1's I (1.15 fF) and about 2 fF of wire. A
+    # cell of drive N is rated for N times as much.
+    variable rated_load {fa 0.010}
+
+    # the shortest wire to one input pin, in pF
+    variable pin_wire 0.00035
+
     variable w_min 0.42
     variable l_min 0.15
 
@@ -39,7 +48,9 @@ namespace eval omdcvs::sizing {
                 MSVN1 {model nfet w 0.42 l 0.15 nf 1}
                 MSVN2 {model nfet w 0.42 l 0.15 nf 1}
                 MSVP1 {model pfet w 0.63 l 0.15 nf 1}
+                MSVP1B {model pfet w 0.63 l 0.15 nf 1}
                 MSVP2 {model pfet w 0.63 l 0.15 nf 1}
+                MSVP2B {model pfet w 0.63 l 0.15 nf 1}
                 MSA1 {model nfet w 0.64 l 0.15 nf 1}
                 MSA2 {model nfet w 0.64 l 0.15 nf 1}
                 MSA3 {model nfet w 0.64 l 0.15 nf 1}
@@ -61,7 +72,9 @@ namespace eval omdcvs::sizing {
                 MCVN1 {model nfet w 0.42 l 0.15 nf 1}
                 MCVN2 {model nfet w 0.42 l 0.15 nf 1}
                 MCVP1 {model pfet w 0.63 l 0.15 nf 1}
+                MCVP1B {model pfet w 0.63 l 0.15 nf 1}
                 MCVP2 {model pfet w 0.63 l 0.15 nf 1}
+                MCVP2B {model pfet w 0.63 l 0.15 nf 1}
                 MCA1 {model nfet w 0.64 l 0.15 nf 1}
                 MCA2 {model nfet w 0.64 l 0.15 nf 1}
                 MCB1 {model nfet w 0.64 l 0.15 nf 1}
@@ -115,4 +128,16 @@ proc omdcvs::sizing::model {kind} {
         error "unknown device kind \"$kind\""
     }
     return [dict get $models $kind]
+}
+
+# the rated load of a dynamic cell's output rails in pF, empty for others
+proc omdcvs::sizing::rated_load {name drive} {
+    variable rated_load
+    if {![dict exists $rated_load $name]} {
+        return {}
+    }
+    if {![string is integer -strict $drive] || $drive < 1} {
+        error "drive \"$drive\" of cell \"$name\" is no positive whole number"
+    }
+    return [expr {$drive * [dict get $rated_load $name]}]
 }

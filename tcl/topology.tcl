@@ -80,7 +80,8 @@ omdcvs::topology::define fill {
 # nfet and output inverter, and the gate's footer under both trees, drawn
 # as one finger under each precharge pfet. The keeper and the hold nfet
 # take the node's own output as their gate, and the hold nfet returns the
-# node to the top of the footer.
+# node to the top of the footer. The inverter's pull-up has a second
+# finger, VPnB, because the pfet row holds no wider diffusion.
 proc omdcvs::topology::dcvsl_gate {prefix footer nodes tree} {
     set devices [dict create]
     set index 0
@@ -92,6 +93,7 @@ proc omdcvs::topology::dcvsl_gate {prefix footer nodes tree} {
         dict set devices ${prefix}H$index [list role hold d $node g $output s $footer b VNB]
         dict set devices ${prefix}VN$index [list role pulldown d $output g $node s VGND b VNB]
         dict set devices ${prefix}VP$index [list role pullup d $output g $node s VPWR b VPB]
+        dict set devices ${prefix}VP${index}B [list role pullup d $output g $node s VPWR b VPB]
     }
     dict for {name nets} $tree {
         lassign $nets drain gate source
@@ -102,10 +104,13 @@ proc omdcvs::topology::dcvsl_gate {prefix footer nodes tree} {
 
 # The gate's columns: each node's inverter, footer finger under its
 # precharge pfet and hold under its keeper, mirrored about the middle. The
-# hvt keepers stand together, and each diffusion changes net once.
+# second pull-up finger stands outside its inverter on a column of its
+# own, sharing the output's contact. The hvt keepers stand together, and
+# each diffusion changes net once.
 proc omdcvs::topology::dcvsl_columns {prefix} {
-    return [list [list ${prefix}VN1 ${prefix}VP1] [list ${prefix}F1 ${prefix}P1] [list ${prefix}H1 ${prefix}K1] \
-        [list ${prefix}H2 ${prefix}K2] [list ${prefix}F2 ${prefix}P2] [list ${prefix}VN2 ${prefix}VP2]]
+    return [list [list - ${prefix}VP1B] [list ${prefix}VN1 ${prefix}VP1] [list ${prefix}F1 ${prefix}P1] \
+        [list ${prefix}H1 ${prefix}K1] [list ${prefix}H2 ${prefix}K2] [list ${prefix}F2 ${prefix}P2] \
+        [list ${prefix}VN2 ${prefix}VP2] [list - ${prefix}VP2B]]
 }
 
 # The sum pair shares one XOR3 tree. Each carry rail is a majority of

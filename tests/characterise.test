@@ -144,13 +144,13 @@ proc arc {pin edge output direction} {
 }
 
 test characterise-8.1 {an output that rises and falls with its input is written positive unate} -body {
-    set text [omdcvs::characterise::liberty_cell inv 1 5.63 [dict create \
+    set text [omdcvs::characterise::liberty_cell inv 1 5.63 tt_027C [dict create \
         arcs [list [arc A rise Y rise] [arc A fall Y fall]] leakage {{{A 0} 0.1}} capacitance {A 0.002}]]
     regexp -inline {timing_sense : "[a-z_]+"} $text
 } -result {{timing_sense : "positive_unate"}}
 
 test characterise-8.2 {an output that moves both ways on one input edge stops the library} -body {
-    omdcvs::characterise::liberty_cell inv 1 5.63 [dict create \
+    omdcvs::characterise::liberty_cell inv 1 5.63 tt_027C [dict create \
         arcs [list [arc A rise Y rise] [arc A rise Y fall]] leakage {} capacitance {A 0.002}]
 } -returnCodes error -result {omdcvs_inv_1: A to Y is neither positive nor negative unate}
 
@@ -306,5 +306,76 @@ test characterise-14.2 {a state held by a keeper is reached by a transient and r
     list [lsearch -inline [split [dict get $run analysis] \n] tran*] [lindex [dict get $run measures] 0] \
         [lindex [split [dict get $run analysis] \n] end]
 } -result {{tran 1n 200000n} {meas tran t7_leak_VPWR avg i(VPWR) from=100000n to=200000n} {option chgtol=1e-16 trtol=1}}
+
+# An arc whose transition rises linearly with load, by step ns a grid point.
+proc ramp_arc {output first step} {
+    set row [list $first [expr {$first + $step}] [expr {$first + 2 * $step}]]
+    return [dict create pin A edge rise output $output direction rise transition [list $row $row $row]]
+}
+
+test characterise-15.1 {a transition between grid points is read on the line between them} -body {
+    format %.4f [omdcvs::characterise::transition_at [list [ramp_arc SUM 0.1 0.1]] SUM 0.010]
+} -result 0.2333
+
+test characterise-15.2 {the greatest transition of the arcs is taken, in either order} -body {
+    set slow [ramp_arc SUM 0.2 0.1]
+    set fast [ramp_arc SUM 0.1 0.1]
+    list [format %.3f [omdcvs::characterise::transition_at [list $slow $fast] SUM 0.006]] \
+        [format %.3f [omdcvs::characterise::transition_at [list $fast $slow] SUM 0.006]]
+} -result {0.300 0.300}
+
+test characterise-15.12 {a falling edge counts as well as a rising one} -body {
+    set fall [dict merge [ramp_arc SUM 0.2 0.1] {direction fall}]
+    format %.3f [omdcvs::characterise::transition_at [list [ramp_arc SUM 0.1 0.1] $fall] SUM 0.006]
+} -result 0.300
+
+test characterise-15.3 {a load past the grid stops the read} -body {
+    omdcvs::characterise::transition_at [list [ramp_arc SUM 0.1 0.1]] SUM 0.020
+} -returnCodes error -result {0.020 lies outside the grid 0.002, 0.006, 0.018}
+
+test characterise-15.4 {an output without a transition table and a table of the wrong width stop the read} -body {
+    set short [dict create pin A edge rise output SUM direction rise transition {{0.1 0.2} {0.1 0.2} {0.1 0.2}}]
+    list [catch {omdcvs::characterise::transition_at [list [ramp_arc SUM 0.1 0.1]] COUT 0.006} one] $one \
+        [catch {omdcvs::characterise::transition_at [list $short] SUM 0.006} two] $two
+} -result {1 {COUT has no transition table} 1 {a transition table of SUM has 2 loads, not 3}}
+
+test characterise-15.5 {a static output is rated up to the load where it reaches the top of the slew grid} -body {
+    list [omdcvs::characterise::load_within [list [ramp_arc AO 0.1 0.1]] AO 0.4] \
+        [omdcvs::characterise::load_within [list [ramp_arc AO 0.2 0.13]] AO 0.4] \
+        [catch {omdcvs::characterise::load_within [list [ramp_arc AO 0.5 0.1]] AO 0.4} message] $message
+} -result {0.018 0.0124 1 {AO is slower than 0.4 ns at the lightest load of the grid}}
+
+test characterise-15.6 {a rail is rated at its rated load, rail inputs for the rail transition and the others for the top of the grid} -body {
+    set arcs [lmap rail {SUM SUM_N COUT COUT_N} {ramp_arc $rail 0.1 0.05}]
+    set limits [omdcvs::characterise::pin_limits fa 1 ss_125C [dict create arcs $arcs]]
+    list [dict get $limits SUM] [dict get $limits A_N] [dict get $limits EN]
+} -result {0.01 0.25 0.4}
+
+test characterise-15.7 {a rail just past the rail transition at its rated load stops the Liberty file} -body {
+    set arcs [lmap rail {SUM SUM_N COUT COUT_N} {ramp_arc $rail 0.1 0.05}]
+    lappend arcs [ramp_arc COUT_N 0.1844 0.05]
+    omdcvs::characterise::pin_limits fa 1 ss_125C [dict create arcs $arcs]
+} -returnCodes error -result {omdcvs_fa_1: COUT_N switches in 0.251 ns at its rated load of 0.01 pF at ss_125C, over the 0.25 ns that a rail input is rated for}
+
+test characterise-15.8 {a rail just within the rail transition at its rated load is rated there} -body {
+    set arcs [lmap rail {SUM SUM_N COUT COUT_N} {ramp_arc $rail 0.1 0.05}]
+    lappend arcs [ramp_arc COUT_N 0.1832 0.05]
+    dict get [omdcvs::characterise::pin_limits fa 1 ss_125C [dict create arcs $arcs]] COUT_N
+} -result 0.01
+
+test characterise-15.9 {drive 2 is rated for twice the load of drive 1, a static cell for none, and a drive that is no number stops} -body {
+    list [omdcvs::sizing::rated_load fa 2] [omdcvs::sizing::rated_load inv 1] [catch {omdcvs::sizing::rated_load fa x} message] $message
+} -result {0.02 {} 1 {drive "x" of cell "fa" is no positive whole number}}
+
+test characterise-15.10 {a corner without a rated rail transition stops the Liberty file} -body {
+    set arcs [lmap rail {SUM SUM_N COUT COUT_N} {ramp_arc $rail 0.05 0.02}]
+    omdcvs::characterise::pin_limits fa 1 nokit_027C [dict create arcs $arcs]
+} -returnCodes error -result {no rail transition is rated for corner "nokit_027C"}
+
+test characterise-15.11 {an inv_1 is rated up to the load where it reaches the top of the slew grid, its input for the top of the grid} -body {
+    set text [omdcvs::characterise::liberty_cell inv 1 5.63 tt_027C [dict create \
+        arcs [list [dict merge [ramp_arc Y 0.2 0.13] [dict create delay $grid energy $grid]]] leakage {} capacitance {A 0.002}]]
+    regexp -all -inline {max_(?:capacitance|transition) : [0-9.]+} $text
+} -result {{max_transition : 0.400000} {max_capacitance : 0.012400}}
 
 cleanupTests

@@ -6,7 +6,7 @@ from collections import namedtuple
 import study
 from study import CODES, CORNERS, NFET, PAIRS, PFET, StudyError
 
-Edit = namedtuple("Edit", "sizes fingers series")
+Edit = namedtuple("Edit", "sizes fingers series removed", defaults=((),))
 Candidate = namedtuple("Candidate", "name summary fa hs")
 Slew = namedtuple("Slew", "load code rail seconds")
 
@@ -29,21 +29,24 @@ OUTPUT_PULLDOWNS = ("MSVN1", "MSVN2", "MCVN1", "MCVN2")
 COMPLETION_STACK = ("MA1", "MA2", "MI", "MIN")
 
 UNCHANGED = Edit((), (), ())
-SECOND_PULLUP = Edit((), tuple((name, name + "B", 0.63) for name in OUTPUT_PULLUPS), ())
-SECOND_PULLUP_WIDE_PULLDOWN = Edit(tuple((name, "w", 0.64) for name in OUTPUT_PULLDOWNS), SECOND_PULLUP.fingers, ())
+ONE_PULLUP = Edit((), (), (), tuple(name + "B" for name in OUTPUT_PULLUPS))
+WIDE_PULLDOWN = Edit(tuple((name, "w", 0.64) for name in OUTPUT_PULLDOWNS), (), ())
+ONE_PULLUP_STACK_018 = Edit(tuple((name, "l", 0.18) for name in COMPLETION_STACK), (), (), ONE_PULLUP.removed)
 STACK_018 = Edit(tuple((name, "l", 0.18) for name in COMPLETION_STACK), (), ())
 STACK_020 = Edit(tuple((name, "l", 0.20) for name in COMPLETION_STACK), (), ())
 THIRD_ALWAYS_ON = Edit((), (), (("MA2", "MA3"),))
 
+# Today's fa_1 has the second pull-up finger of candidate b1, so the
+# candidates without it take the finger out.
 CANDIDATES = [
-    Candidate("a", "today's cells", UNCHANGED, UNCHANGED),
-    Candidate("b1", "fa_1 VP with a second finger of W 0.63 um", SECOND_PULLUP, UNCHANGED),
-    Candidate("b2", "b1 and fa_1 VN at W 0.64 um", SECOND_PULLUP_WIDE_PULLDOWN, UNCHANGED),
-    Candidate("c1", "hs_1 MA1 MA2 MI MIN at L 0.18 um", UNCHANGED, STACK_018),
-    Candidate("c2", "hs_1 MA1 MA2 MI MIN at L 0.20 um", UNCHANGED, STACK_020),
-    Candidate("c3", "hs_1 with a third always-on nfet MA3", UNCHANGED, THIRD_ALWAYS_ON),
-    Candidate("d1", "b1 and c1", SECOND_PULLUP, STACK_018),
-    Candidate("d2", "b1 and c3", SECOND_PULLUP, THIRD_ALWAYS_ON),
+    Candidate("a", "fa_1 with one finger on each VP", ONE_PULLUP, UNCHANGED),
+    Candidate("b1", "today's cells, a second finger of W 0.63 um on each VP", UNCHANGED, UNCHANGED),
+    Candidate("b2", "b1 and fa_1 VN at W 0.64 um", WIDE_PULLDOWN, UNCHANGED),
+    Candidate("c1", "a and hs_1 MA1 MA2 MI MIN at L 0.18 um", ONE_PULLUP, STACK_018),
+    Candidate("c2", "a and hs_1 MA1 MA2 MI MIN at L 0.20 um", ONE_PULLUP, STACK_020),
+    Candidate("c3", "a and hs_1 with a third always-on nfet MA3", ONE_PULLUP, THIRD_ALWAYS_ON),
+    Candidate("d1", "b1 and c1", UNCHANGED, STACK_018),
+    Candidate("d2", "b1 and c3", UNCHANGED, THIRD_ALWAYS_ON),
 ]
 
 PARTNER = {"SUM": "SUM_N", "SUM_N": "SUM", "COUT": "COUT_N", "COUT_N": "COUT"}
@@ -98,6 +101,9 @@ def edited(cell, edit):
         index = position(name)
         unused(finger)
         devices.insert(index + 1, with_parameter(devices[index], "w", width)._replace(name="X" + finger))
+
+    for name in edit.removed:
+        del devices[position(name)]
 
     # the added device takes the source side, on a new node named after it
     for name, added in edit.series:

@@ -35,6 +35,16 @@ def delays(run, last, rows):
 
 class Edits(unittest.TestCase):
 
+    def test_device_is_removed(self):
+        fa, _ = cells()
+        after = rated.edited(fa, rated.Edit((), (), (), ("MSVP1",)))
+        self.assertEqual([device.name for device in after.devices], ["XMSVN1"])
+
+    def test_removing_a_missing_device_stops(self):
+        fa, _ = cells()
+        with self.assertRaises(study.StudyError):
+            rated.edited(fa, rated.Edit((), (), (), ("MSVP1B",)))
+
     def test_size_is_replaced(self):
         fa, _ = cells()
         after = rated.edited(fa, rated.Edit((("MSVN1", "w", 0.64),), (), ()))

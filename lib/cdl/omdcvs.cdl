@@ -8,12 +8,14 @@ XMSK1 NS SUM VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.09 nf=1 m=1
 XMSH1 NS SUM FS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
 XMSVN1 SUM NS VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
 XMSVP1 SUM NS VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 m=1
+XMSVP1B SUM NS VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 m=1
 XMSF2 FS EN VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 m=1
 XMSP2 NSN EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=1
 XMSK2 NSN SUM_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.09 nf=1 m=1
 XMSH2 NSN SUM_N FS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
 XMSVN2 SUM_N NSN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
 XMSVP2 SUM_N NSN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 m=1
+XMSVP2B SUM_N NSN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 m=1
 XMSA1 NS A SX0 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 m=1
 XMSA2 NS A_N SX1 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 m=1
 XMSA3 NSN A SX1 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 m=1
@@ -30,12 +32,14 @@ XMCK1 NC COUT VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.09 nf=1 m=1
 XMCH1 NC COUT FC VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
 XMCVN1 COUT NC VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
 XMCVP1 COUT NC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 m=1
+XMCVP1B COUT NC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 m=1
 XMCF2 FC EN VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 m=1
 XMCP2 NCN EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=1
 XMCK2 NCN COUT_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.09 nf=1 m=1
 XMCH2 NCN COUT_N FC VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
 XMCVN2 COUT_N NCN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
 XMCVP2 COUT_N NCN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 m=1
+XMCVP2B COUT_N NCN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 m=1
 XMCA1 NC A CA VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 m=1
 XMCB1 CA B FC VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 m=1
 XMCC1 CA CIN FC VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 m=1

@@ -53,28 +53,28 @@ module omdcvs_fa_1 (A, A_N, B, B_N, CIN, CIN_N, EN, SUM, SUM_N, COUT, COUT_N);
 
     // delays of the tt_027C tables
     specify
-        (A => COUT) = 0.235;
-        (A => SUM) = 0.253;
-        (A => SUM_N) = 0.254;
-        (A_N => COUT_N) = 0.232;
-        (A_N => SUM_N) = 0.253;
-        (A_N => SUM) = 0.254;
-        (B => COUT) = 0.242;
-        (B => SUM) = 0.272;
-        (B => SUM_N) = 0.271;
-        (B_N => COUT_N) = 0.237;
-        (B_N => SUM_N) = 0.271;
-        (B_N => SUM) = 0.272;
-        (CIN => COUT) = 0.239;
-        (CIN => SUM) = 0.278;
-        (CIN => SUM_N) = 0.277;
-        (CIN_N => COUT_N) = 0.232;
-        (CIN_N => SUM_N) = 0.277;
-        (CIN_N => SUM) = 0.276;
-        (EN => COUT_N) = (0.254, 0.415);
-        (EN => COUT) = (0.260, 0.426);
-        (EN => SUM_N) = (0.286, 0.376);
-        (EN => SUM) = (0.286, 0.376);
+        (A => COUT) = 0.192;
+        (A => SUM) = 0.209;
+        (A => SUM_N) = 0.207;
+        (A_N => COUT_N) = 0.191;
+        (A_N => SUM_N) = 0.206;
+        (A_N => SUM) = 0.208;
+        (B => COUT) = 0.199;
+        (B => SUM) = 0.228;
+        (B => SUM_N) = 0.224;
+        (B_N => COUT_N) = 0.196;
+        (B_N => SUM_N) = 0.224;
+        (B_N => SUM) = 0.227;
+        (CIN => COUT) = 0.196;
+        (CIN => SUM) = 0.233;
+        (CIN => SUM_N) = 0.230;
+        (CIN_N => COUT_N) = 0.193;
+        (CIN_N => SUM_N) = 0.230;
+        (CIN_N => SUM) = 0.232;
+        (EN => COUT_N) = (0.212, 0.444);
+        (EN => COUT) = (0.219, 0.463);
+        (EN => SUM_N) = (0.240, 0.403);
+        (EN => SUM) = (0.242, 0.405);
     endspecify
 endmodule
 
