@@ -23,13 +23,16 @@ proc ports::position {index value where} {
 }
 
 # Each cell's delays at the reference point, keyed by cell, related pin,
-# output and edge, and each input pin's capacitance. The reader knows
-# only the groups that the characteriser writes.
+# output and edge, each table's row at the reference slew over its loads,
+# and each pin's direction, capacitance and limits. The reader knows only
+# the groups that the characteriser writes, and a line that names one of
+# the attributes it reads in any other form fails.
 proc ports::read_liberty {path} {
     variable slew
     variable load
     set delays [dict create]
-    set capacitances [dict create]
+    set rows [dict create]
+    set pins [dict create]
     set cell {}
     set pin {}
     set related {}
@@ -43,30 +46,36 @@ proc ports::read_liberty {path} {
             append values $line
             if {[string match {*);*} $line]} {
                 set collecting 0
-                set rows {}
+                set table_rows {}
                 foreach row [regexp -all -inline {"[^"]*"} [string range $values 0 [string first ")" $values]]] {
-                    lappend rows [lmap value [split [string trim $row \"] ,] {number $value $where}]
+                    lappend table_rows [lmap value [split [string trim $row \"] ,] {number $value $where}]
                 }
-                set row [lindex $rows [position $index_1 $slew $where]]
-                if {[llength $rows] != [llength $index_1] || [llength $row] != [llength $index_2]} {
-                    error "$where: a table of [llength $rows] rows does not match its index"
+                set row [lindex $table_rows [position $index_1 $slew $where]]
+                if {[llength $table_rows] != [llength $index_1] || [llength $row] != [llength $index_2]} {
+                    error "$where: a table of [llength $table_rows] rows does not match its index"
                 }
                 set key [list $cell $related $pin $table]
                 if {[dict exists $delays $key]} {
                     error "$where: a second $table table of $related to $pin in $cell"
                 }
                 dict set delays $key [lindex $row [position $index_2 $load $where]]
+                dict set rows $key [list $index_2 $row]
                 set table {}
             }
             continue
         }
-        if {[regexp {^\s*cell \("([^"]+)"\)} $line -> cell]} {
-            set pin {}
-        } elseif {[regexp {^\s*pin \("([^"]+)"\)} $line -> pin]} {
-            set related {}
-        } elseif {[regexp {^\s*capacitance : ([^;]*);} $line -> value]} {
-            dict set capacitances [list $cell $pin] [number $value $where]
-        } elseif {[regexp {^\s*related_pin : "([^"]+)";} $line -> related]} {
+        if {[regexp {^\s*(cell|pin|capacitance|max_capacitance|max_transition|direction|related_pin)\M} $line -> name]} {
+            if {[regexp {^\s*cell \("([^"]+)"\) \{$} $line -> cell]} {
+                set pin {}
+            } elseif {[regexp {^\s*pin \("([^"]+)"\) \{$} $line -> pin]} {
+                set related {}
+            } elseif {[regexp {^\s*(capacitance|max_capacitance|max_transition) : ([^;]*);$} $line -> name value]} {
+                attribute pins $cell $pin $name [number $value $where] $where
+            } elseif {[regexp {^\s*direction : "(input|output)";$} $line -> value]} {
+                attribute pins $cell $pin direction $value $where
+            } elseif {![regexp {^\s*related_pin : "([^"]+)";$} $line -> related]} {
+                error "$where: an unparsed $name line"
+            }
         } elseif {[regexp {^\s*(cell_rise|cell_fall) \(} $line -> kind]} {
             set table [expr {$kind eq "cell_rise" ? "rise" : "fall"}]
             set index_1 {}
@@ -91,7 +100,54 @@ proc ports::read_liberty {path} {
     if {[dict size $delays] == 0} {
         error "$path: no delay tables"
     }
-    return [dict create delays $delays capacitances $capacitances]
+    set capacitances [dict create]
+    dict for {key attributes} $pins {
+        if {[dict exists $attributes capacitance]} {
+            dict set capacitances $key [dict get $attributes capacitance]
+        }
+    }
+    return [dict create delays $delays rows $rows pins $pins capacitances $capacitances]
+}
+
+proc ports::attribute {pinsName cell pin name value where} {
+    upvar 1 $pinsName pins
+    if {$cell eq "" || $pin eq ""} {
+        error "$where: $name outside a pin"
+    }
+    if {[dict exists $pins [list $cell $pin] $name]} {
+        error "$where: a second $name of $pin in $cell"
+    }
+    dict set pins [list $cell $pin] $name $value
+}
+
+# The data inputs are the inputs of a cell with EN other than EN and
+# RESET, and a consumer outside the block stands for the largest of them.
+proc ports::data_inputs {library} {
+    set cells [lsort -unique [lmap key [dict keys [dict get $library pins]] {
+        expr {[lindex $key 1] eq "EN" ? [lindex $key 0] : [continue]}
+    }]]
+    set inputs {}
+    dict for {key attributes} [dict get $library pins] {
+        lassign $key cell pin
+        if {$cell in $cells && $pin ni {EN RESET} && [dict exists $attributes direction]
+                && [dict get $attributes direction] eq "input"} {
+            lappend inputs $key
+        }
+    }
+    return $inputs
+}
+
+proc ports::consumer {library} {
+    set inputs [data_inputs $library]
+    if {[llength $inputs] == 0} {
+        error "no data inputs in the Liberty file"
+    }
+    return [tcl::mathfunc::max {*}[lmap key $inputs {
+        if {![dict exists $library pins $key capacitance]} {
+            error "no capacitance of [lindex $key 1] of [lindex $key 0]"
+        }
+        dict get $library pins $key capacitance
+    }]]
 }
 
 proc ports::delay {library cell related output edge} {

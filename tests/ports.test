@@ -151,5 +151,25 @@ test ports-2.10 {a table without its slew index fails} -body {
     ports::read_liberty [write_case bare.lib [regsub -all {\n *index_1\([^\n]*} [liberty $arcs $capacitances] {}]]
 } -returnCodes error -match glob -result {*a table without both of its indices}
 
+test ports-2.11 {an attribute that the reader reads, in another form, fails with its line} -body {
+    ports::read_liberty [write_case unparsed.lib [string map {"capacitance : 0.012;" "capacitance 0.012;"} [liberty $arcs $capacitances]]]
+} -returnCodes error -match glob -result {*unparsed.lib line * an unparsed capacitance line}
+
+test ports-2.12 {a garbled limit fails with its line} -body {
+    ports::read_liberty [write_case limit.lib [string map {"capacitance : 0.012;" "capacitance : 0.012;\n            max_transition : 0.3.5;"} \
+        [liberty $arcs $capacitances]]]
+} -returnCodes error -match glob -result {*limit.lib line * "0.3.5" is not a number}
+
+test ports-2.13 {a second limit of one pin fails} -body {
+    ports::read_liberty [write_case twice_limit.lib [string map {"capacitance : 0.012;" "max_transition : 0.3;\n            max_transition : 0.3;"} \
+        [liberty $arcs $capacitances]]]
+} -returnCodes error -match glob -result {*twice_limit.lib line * a second max_transition of EN in omdcvs_fa_1}
+
+test ports-3.1 {the reader keeps each pin's limits and each table's row at the reference slew} -body {
+    set library [ports::read_liberty [write_case limits.lib [string map {"capacitance : 0.012;" "capacitance : 0.012;\n            max_transition : 0.4;"} \
+        [liberty $arcs $capacitances]]]]
+    list [dict get $library pins {omdcvs_fa_1 EN}] [dict get $library rows {omdcvs_hs_1 I AO fall}]
+} -result {{capacitance 0.012 max_transition 0.4} {{0.002 0.006 0.018} {9 0.45 9}}}
+
 file delete -force $scratch
 cleanupTests
