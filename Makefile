@@ -24,7 +24,7 @@ define magic_run
 		| $(MAGIC) 2>&1 | tee $(2).log | { grep --line-buffered '^omdcvs::' || true; } || { tail -n 5 $(2).log; exit 1; }
 endef
 
-.PHONY: all cells views block ports test unit check signoff pending results sizing rated hand budget kit width install release corners corners_release clean
+.PHONY: all cells views block netlist ports test unit check signoff pending results sizing rated hand budget kit width install release corners corners_release clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CELLS:%=build/checks/%.layers)
 
@@ -52,6 +52,13 @@ build/checks/%.layers: $(RELEASE)/calls.log tcl/layers.py
 build/checks/%.ok: build/checks/%.layers $(SOURCES)
 	tclsh tcl/check.tcl $* build/checks/$*.layers $(RELEASE)
 	@touch $@
+
+# the committed Liberty files of every corner
+LIBERTY := lib/omdcvs__tt_027C.lib lib/omdcvs__ss_125C.lib lib/corners/omdcvs__ff_125C.lib lib/corners/omdcvs__ff_n40C.lib lib/corners/omdcvs__ss_n40C.lib
+
+# the block's netlist, from the committed Liberty files
+netlist:
+	tclsh block/generate.tcl block/omdcvs_adder4.v 4 $(LIBERTY)
 
 # the routed block, placed and routed by OpenROAD, and its GDS from Magic
 BLOCK := build/block

@@ -1,4 +1,95 @@
-// written by tclsh block/generate.tcl
+// written by tclsh block/generate.tcl from omdcvs__tt_027C.lib, omdcvs__ss_125C.lib, omdcvs__ff_125C.lib, omdcvs__ff_n40C.lib, omdcvs__ss_n40C.lib
+// load of every driven net in fF, each pin that it drives at its largest capacitance
+// in the Liberty files with 0.35 fF of wire, and its driver's least max_capacitance
+// net                load  limit  driver
+// AO                 7.29   none  hs0/AO
+// COUT               7.29   none  adder3/COUT
+// COUT_N             7.29   none  adder3/COUT_N
+// S0                 7.29   none  buffer3_sum0/SUM
+// S0_N               7.29   none  buffer3_sum0/SUM_N
+// S1                 7.29   none  buffer3_sum1/SUM
+// S1_N               7.29   none  buffer3_sum1/SUM_N
+// S2                 7.29   none  buffer3_sum2/SUM
+// S2_N               7.29   none  buffer3_sum2/SUM_N
+// S3                 7.29   none  adder3/SUM
+// S3_N               7.29   none  adder3/SUM_N
+// ao1                2.46   none  hs1/AO
+// ao2                2.46   none  hs2/AO
+// ao3                2.46   none  hs3/AO
+// ao_n1             17.21   none  ao_inv1/Y
+// ao_n2             14.75   none  ao_inv2/Y
+// ao_n3             12.29   none  ao_inv3/Y
+// en0               15.32   none  en_inv0/Y
+// en0_a1            13.30   none  en_inv0_a1/Y
+// en0_a2            13.30   none  en_inv0_a2/Y
+// en0_a3            13.30   none  en_inv0_a3/Y
+// en0_b1            13.30   none  en_inv0_b1/Y
+// en0_b2            13.30   none  en_inv0_b2/Y
+// en0_b3            13.30   none  en_inv0_b3/Y
+// en1               15.32   none  en_inv1/Y
+// en1_a2            13.30   none  en_inv1_a2/Y
+// en1_a3            13.30   none  en_inv1_a3/Y
+// en1_b2            13.30   none  en_inv1_b2/Y
+// en1_b3            13.30   none  en_inv1_b3/Y
+// en1_sum0          13.30   none  en_inv1_sum0/Y
+// en2               15.32   none  en_inv2/Y
+// en2_a3            13.30   none  en_inv2_a3/Y
+// en2_b3            13.30   none  en_inv2_b3/Y
+// en2_sum0          13.30   none  en_inv2_sum0/Y
+// en2_sum1          13.30   none  en_inv2_sum1/Y
+// reset0             4.77   none  reset_buf0/Y
+// reset1             4.77   none  reset_buf1/Y
+// reset2             4.77   none  reset_buf2/Y
+// reset3             2.31   none  reset_buf3/Y
+// reset_n0           2.46   none  reset_inv0/Y
+// reset_n1           2.46   none  reset_inv1/Y
+// reset_n2           2.46   none  reset_inv2/Y
+// reset_n3           2.46   none  reset_inv3/Y
+// stage1_a1          4.71   none  buffer0_a1/SUM
+// stage1_a1_n        5.90   none  buffer0_a1/SUM_N
+// stage1_a2         16.85   none  buffer0_a2/SUM
+// stage1_a2_n       18.89   none  buffer0_a2/SUM_N
+// stage1_a3         16.85   none  buffer0_a3/SUM
+// stage1_a3_n       18.89   none  buffer0_a3/SUM_N
+// stage1_b1          6.85   none  buffer0_b1/SUM
+// stage1_b1_n        7.29   none  buffer0_b1/SUM_N
+// stage1_b2         16.85   none  buffer0_b2/SUM
+// stage1_b2_n       18.89   none  buffer0_b2/SUM_N
+// stage1_b3         16.85   none  buffer0_b3/SUM
+// stage1_b3_n       18.89   none  buffer0_b3/SUM_N
+// stage1_carry       5.29   none  adder0/COUT
+// stage1_carry_n     5.71   none  adder0/COUT_N
+// stage1_sum0       18.30   none  adder0/SUM
+// stage1_sum0_n     20.43   none  adder0/SUM_N
+// stage2_a2          4.71   none  buffer1_a2/SUM
+// stage2_a2_n        5.90   none  buffer1_a2/SUM_N
+// stage2_a3         16.85   none  buffer1_a3/SUM
+// stage2_a3_n       18.89   none  buffer1_a3/SUM_N
+// stage2_b2          6.85   none  buffer1_b2/SUM
+// stage2_b2_n        7.29   none  buffer1_b2/SUM_N
+// stage2_b3         16.85   none  buffer1_b3/SUM
+// stage2_b3_n       18.89   none  buffer1_b3/SUM_N
+// stage2_carry       5.29   none  adder1/COUT
+// stage2_carry_n     5.71   none  adder1/COUT_N
+// stage2_sum0       18.30   none  buffer1_sum0/SUM
+// stage2_sum0_n     20.43   none  buffer1_sum0/SUM_N
+// stage2_sum1       16.85   none  adder1/SUM
+// stage2_sum1_n     18.89   none  adder1/SUM_N
+// stage3_a3          4.71   none  buffer2_a3/SUM
+// stage3_a3_n        5.90   none  buffer2_a3/SUM_N
+// stage3_b3          6.85   none  buffer2_b3/SUM
+// stage3_b3_n        7.29   none  buffer2_b3/SUM_N
+// stage3_carry       5.29   none  adder2/COUT
+// stage3_carry_n     5.71   none  adder2/COUT_N
+// stage3_sum0       18.30   none  buffer2_sum0/SUM
+// stage3_sum0_n     20.43   none  buffer2_sum0/SUM_N
+// stage3_sum1       16.85   none  buffer2_sum1/SUM
+// stage3_sum1_n     18.89   none  buffer2_sum1/SUM_N
+// stage3_sum2       16.85   none  adder2/SUM
+// stage3_sum2_n     18.89   none  adder2/SUM_N
+// hs1 watches sum0, 0.6734 ns from EN
+// hs2 watches sum0, 0.6734 ns from EN
+// hs3 watches sum0, 0.6734 ns from EN
 module omdcvs_adder4 (CIN, CIN_N, ACK, RESET, A0, A0_N, B0, B0_N, A1, A1_N, B1, B1_N, A2, A2_N, B2, B2_N, A3, A3_N, B3, B3_N, AO, COUT, COUT_N, S0, S0_N, S1, S1_N, S2, S2_N, S3, S3_N, VPWR, VGND);
     input CIN;
     input CIN_N;

@@ -12,8 +12,11 @@ proc read_text {path} {
     return $text
 }
 
-test block-1.1 {the committed netlist of the block is the one that block/generate.tcl writes} -body {
-    exec env TCLLIBPATH=[file join $root tcl] tclsh [file join $root block generate.tcl] [file join $scratch adder4.v]
+test block-1.1 {the committed netlist of the block is the one that block/generate.tcl writes from the committed Liberty files} -body {
+    exec env TCLLIBPATH=[file join $root tcl] tclsh [file join $root block generate.tcl] [file join $scratch adder4.v] 4 \
+        {*}[lmap path {omdcvs__tt_027C.lib omdcvs__ss_125C.lib corners/omdcvs__ff_125C.lib corners/omdcvs__ff_n40C.lib corners/omdcvs__ss_n40C.lib} {
+            file join $root lib $path
+        }]
     expr {[read_text [file join $scratch adder4.v]] eq [read_text [file join $root block omdcvs_adder4.v]]}
 } -result 1
 
@@ -34,7 +37,7 @@ test block-1.4 {a buffer's three inputs are one pair, and its COUT is left open}
     list [regexp -all {omdcvs_fa_1 buffer} $text] $wrong
 } -result {18 {}}
 
-test block-1.5 {every later hs_1 watches sum 0 as it enters its stage, and hs 0 watches CIN} -body {
+test block-1.5 {every later hs_1 watches sum 0 as it enters its stage, which ties with the slowest pairs from EN, and hs 0 watches CIN} -body {
     set text [read_text [file join $root block omdcvs_adder4.v]]
     regexp -all -inline {omdcvs_hs_1 hs\d \(\.I\(\w+\)} $text
 } -result {{omdcvs_hs_1 hs0 (.I(CIN)} {omdcvs_hs_1 hs1 (.I(stage1_sum0)} {omdcvs_hs_1 hs2 (.I(stage2_sum0)} {omdcvs_hs_1 hs3 (.I(stage3_sum0)}}
