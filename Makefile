@@ -24,7 +24,7 @@ define magic_run
 		| $(MAGIC) 2>&1 | tee $(2).log | { grep --line-buffered '^omdcvs::' || true; } || { tail -n 5 $(2).log; exit 1; }
 endef
 
-.PHONY: all cells views block netlist ports test unit check signoff pending results sizing rated hand budget kit width install release corners corners_release clean
+.PHONY: all cells views block netlist loads ports test unit check signoff pending results sizing rated hand budget kit width install release corners corners_release clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CELLS:%=build/checks/%.layers)
 
@@ -60,7 +60,8 @@ LIBERTY := lib/omdcvs__tt_027C.lib lib/omdcvs__ss_125C.lib lib/corners/omdcvs__f
 netlist:
 	tclsh block/generate.tcl block/omdcvs_adder4.v 4 $(LIBERTY)
 
-# the routed block, placed and routed by OpenROAD, and its GDS from Magic
+# the routed block, placed and routed by OpenROAD with its parasitics, and
+# its GDS from Magic
 BLOCK := build/block
 
 block: $(BLOCK)/omdcvs_adder4.gds
@@ -71,9 +72,15 @@ $(BLOCK)/omdcvs_adder4.odb: block/omdcvs_adder4.v block/flow.tcl $(RELEASE)/call
 	RELEASE=$(RELEASE)/lib OUT=$(BLOCK) PDK_ROOT=$(PDK_ROOT) openroad -exit -no_init block/flow.tcl >$(BLOCK)/flow.log 2>&1 \
 		|| { tail -n 5 $(BLOCK)/flow.log; exit 1; }
 
+$(BLOCK)/omdcvs_adder4.routed.v $(BLOCK)/omdcvs_adder4.spef: $(BLOCK)/omdcvs_adder4.odb
+
 $(BLOCK)/omdcvs_adder4.gds: $(BLOCK)/omdcvs_adder4.odb block/gds.tcl
 	printf '%s\n' 'if {[catch {source block/gds.tcl} message]} {puts stderr "ERROR: $$message"; exit 1}' 'quit -noprompt' \
 		| RELEASE=$(RELEASE) OUT=$(BLOCK) $(MAGIC) >$(BLOCK)/gds.log 2>&1 || { tail -n 5 $(BLOCK)/gds.log; exit 1; }
+
+# the routed block's rails against the limits of every corner
+loads: $(BLOCK)/omdcvs_adder4.routed.v $(BLOCK)/omdcvs_adder4.spef
+	tclsh block/loads.tcl $(BLOCK)/omdcvs_adder4.routed.v $(BLOCK)/omdcvs_adder4.spef signoff/pending $(LIBERTY)
 
 # the block's port table, from the committed Liberty files
 ports:
@@ -168,6 +175,7 @@ test:
 	$(MAKE) check
 	$(MAKE) block
 	$(MAKE) unit
+	$(MAKE) loads
 	$(MAKE) signoff
 	$(MAKE) pending
 

@@ -47,6 +47,11 @@ detailed_route -output_drc $out/route_drc.rpt
 filler_placement omdcvs_fill
 check_placement
 
+# parasitics
+define_process_corner -ext_model_index 0 nom
+extract_parasitics -ext_model_file $pdk/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre
+write_spef $out/omdcvs_adder4.spef
+
 report_design_area
 report_cell_usage
 write_db $out/omdcvs_adder4.odb
