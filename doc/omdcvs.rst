@@ -742,11 +742,15 @@ Build
    * - ``make cells``
      - the layouts and CDL alone, drawn again into build/release, which a planted fault uses
    * - ``make block``
-     - the routed block in build/block: its netlist, the OpenROAD database, DEF and log, and the GDS that Magic writes
+     - the routed block in build/block: its netlist, the OpenROAD database, DEF, routed netlist, SPEF and log, and the GDS that Magic writes
+   * - ``make netlist``
+     - block/omdcvs_adder4.v from the Liberty files of the five corners in lib/
+   * - ``make loads``
+     - the load check of the routed block against every Liberty file in lib/
    * - ``make check``
      - the project's template, pin-grid and sizing checks on every built cell
    * - ``make test``
-     - views, checks, the block, tcltest cases, ``signoff run`` and the pending list
+     - views, checks, the block, tcltest cases, the load check, ``signoff run`` and the pending list
    * - ``make release``
      - copies build/release/lib, without its GDS, into the committed lib/
    * - ``make ports``
@@ -1062,13 +1066,15 @@ The fault hs_always_on_nfet_removed takes one of the two always-on nfets out of 
 Routed block
 ------------
 
-block/omdcvs_adder4.v is a pipelined dual-rail ripple adder of four stages, written by ``tclsh block/generate.tcl block/omdcvs_adder4.v`` from the first group of cells. Every operand enters the block at stage 0 and every result leaves it from the last stage, so the producer and the consumer each see a single acknowledge. Stage k adds bit k of A and B to the carry with one fa_1, the adder of the stage. The later operand bits and the finished sum bits move one stage on at each stage through fa_1 buffers. A buffer is an fa_1 with its three inputs on one pair, whose SUM is X xor X xor X, which is X, and whose COUT is left open. The buffers give way to dbuf_1 once it is drawn.
+block/omdcvs_adder4.v is a pipelined dual-rail ripple adder of four stages, written by ``make netlist`` (``tclsh block/generate.tcl block/omdcvs_adder4.v 4`` with the Liberty files of the five corners) from the first group of cells. Every operand enters the block at stage 0 and every result leaves it from the last stage, so the producer and the consumer each see a single acknowledge. Stage k adds bit k of A and B to the carry with one fa_1, the adder of the stage. The later operand bits and the finished sum bits move one stage on at each stage through fa_1 buffers. A buffer is an fa_1 with its three inputs on one pair, whose SUM is X xor X xor X, which is X, and whose COUT is left open. The buffers give way to dbuf_1 once it is drawn.
 
-Each stage has one hs_1. The hs_1 of stage 0 watches CIN, which the producer presents last, and every later hs_1 watches sum bit 0 as it enters its stage. Sum bit 0 waits for CIN at stage 0 and passes one fa_1 at every stage after it. Every other pair that enters a stage has passed as many fa_1 since CIN or since its own earlier arrival, so it comes at most the spread of the fa_1 delays after sum 0, about 20 ps at tt_027C by the specify delays of the models. The stage before precharges only a hs_1 delay, two inverters and a precharge after sum 0 arrives, which covers that spread many times over. A carry rises on two of its three inputs and can run ahead of the sums, so a hs_1 that watched a carry would precharge the stage before it while that stage still waits for its last input.
+Each stage has one hs_1. The hs_1 of stage 0 watches CIN, which the producer presents last. Every later hs_1 watches the pair entering its stage whose rail rises last from EN, by the cell_rise table from EN at the reference slew of 0.1 ns, interpolated linearly at the rail's load with the hs_1's own pin on it, the worst over the Liberty files. Every pair that feeds a buffer carries the same pins, so these pairs tie, and a tie goes to sum bit 0, which comes first in the generator's order. Sum bit 0 waits for CIN at stage 0 and passes one fa_1 at every stage after it. Every other pair that enters a stage has passed as many fa_1 since CIN or since its own earlier arrival, so it comes at most the spread of the fa_1 delays after sum 0, about 20 ps at tt_027C by the specify delays of the models. The stage before precharges only a hs_1 delay, two inverters and a precharge after sum 0 arrives, which covers that spread many times over. A carry rises on two of its three inputs and can run ahead of the sums, so a hs_1 that watched a carry would precharge the stage before it while that stage still waits for its last input. A carry that came out slowest from EN would leave no pair that is last in every case, and the generator then stops with an error. In the committed Liberty files the pairs that feed a buffer take 0.673 ns from EN at ss_n40C, the operands that enter the adder 0.46 ns to 0.49 ns and the carry 0.41 ns.
 
 AO of stage k+1 passes one inv_1 and then one inv_1 for each fa_1 of stage k, whose output is the EN of that fa_1 alone, because the EN of one fa_1 (13.8 fF) is already near the top of the load grid (18 fF). The hs_1 of stage k shares the EN of its adder. ACK is the EN of the last stage without a buffer, and AO of stage 0 is the port AO. The reset tree is a chain of inv_1 pairs, so RESET falls at stage 0 first and one pair of inverters later at each stage after it.
 
-``make block`` places and routes the netlist with OpenROAD (block/flow.tcl), reading the PDK's technology LEF (sky130_fd_sc_hd__nom.tlef), the release's site LEF, cell LEF, tracks file and tt_027C Liberty. It makes the floorplan on omdcvs_site at 35 % utilisation, places omdcvs_tap, builds the power grid on the met1 rails with met4 straps and pins, places, routes the signals on met1 to met4, and fills the rows with omdcvs_fill. The taps stand 62 sites (28.52 um) apart in a row, so that fa_1, 60 sites wide, fits between two of them, and every point of a row lies within 14.3 um of a tap in its own row, inside the PDK's latch-up distance of 15 um. At a tapcell distance of 14 um the taps stood 60 sites apart, and only the gaps at the ends of the rows could take an fa_1, too few for the 22 of this block. Magic then reads the DEF over the cells' layouts and writes the GDS (block/gds.tcl). No step of the flow takes a seed. Signals do not route on li1, because a route on li1 across a row boundary shorted to the li1 rails of the fillers that OpenROAD places after routing, which the routed check of ``signoff`` found as a short of two reset nets to the supplies.
+The generator writes the load of every net that a cell output drives at the head of the netlist, with the driver's max_capacitance, or none where no Liberty file gives one. A load is the capacitance of each pin that the net drives, the largest over the Liberty files, with 0.35 fF of wire for each pin, the shortest wire of the rated-load study. An output port counts as one data input of the same cells, the largest of the library (fa_1's B_N). Every rail that feeds a buffer carries three input pins, 15 fF to 17.5 fF, and 16.9 fF to 20.4 fF in the netlist's figures with the estimated wire and hs_1's pin, over the 10 fF that fa_1's rails are rated for, and no cell of the library can carry such a load until dbuf_1 and the cells of drive 2 are drawn. The generator writes these nets as they are and does not fail on them.
+
+``make block`` places and routes the netlist with OpenROAD (block/flow.tcl), reading the PDK's technology LEF (sky130_fd_sc_hd__nom.tlef), the release's site LEF, cell LEF, tracks file and tt_027C Liberty. It makes the floorplan on omdcvs_site at 35 % utilisation, places omdcvs_tap, builds the power grid on the met1 rails with met4 straps and pins, places, routes the signals on met1 to met4, and fills the rows with omdcvs_fill. OpenRCX then extracts the routed block with the PDK's nominal rules (rules.openrcx.sky130A.nom.calibre) into build/block/omdcvs_adder4.spef, beside the routed netlist omdcvs_adder4.routed.v. The taps stand 62 sites (28.52 um) apart in a row, so that fa_1, 60 sites wide, fits between two of them, and every point of a row lies within 14.3 um of a tap in its own row, inside the PDK's latch-up distance of 15 um. At a tapcell distance of 14 um the taps stood 60 sites apart, and only the gaps at the ends of the rows could take an fa_1, too few for the 22 of this block. Magic then reads the DEF over the cells' layouts and writes the GDS (block/gds.tcl). No step of the flow takes a seed. Signals do not route on li1, because a route on li1 across a row boundary shorted to the li1 rails of the fillers that OpenROAD places after routing, which the routed check of ``signoff`` found as a short of two reset nets to the supplies.
 
 .. list-table:: The block, from make block on 07118de
    :header-rows: 1
@@ -1175,6 +1181,67 @@ block/tb_adder4.v simulates the block's netlist in Icarus with the cells' Verilo
      - fails
 
 In further runs of the testbench at other figures on 07118de, with the cells drawn at L = 0.17 um and a table of 1.50 ns, 0.17 ns and 0.71 ns, the withdrawal failed at 1.51 ns and passed at 1.50 ns, and the ACK delay failed at 0.16 ns and passed at 0.17 ns. The ACK low time passed down to 0.65 ns and failed at 0.64 ns, because a carry alone completes no cell of the last stage while the table also waits for the carry's precharge. The models start from unknown values and the run passed with RESET high for only 0.1 ns, so the simulation does not bind the reset time, which rests on the delays alone and on the start-up bench at transistor level.
+
+Load check
+~~~~~~~~~~
+
+``make loads`` checks every net of the routed block against the limits of the Liberty files in lib/, max_capacitance on each output pin and max_transition on each input pin. block/loads.tcl reads the Liberty files, the routed netlist build/block/omdcvs_adder4.routed.v and its SPEF, and runs OpenSTA's ``sta`` once for each file. It sets each input port to the least max_transition of the pins that the port reaches, so that the producer stands at its limit, and loads each output port with the largest data-input capacitance of the file, which stands for a consumer made of the same cells (fa_1's B_N, 6.8 fF at tt_027C). sta reports every max_transition violation. The check takes each driver's load from sta and compares it with the driver's max_capacitance itself, because sta takes a load less than 1 fF over its limit for equal. Every max_capacitance violation that sta lists must be among the check's own.
+
+The check prints one line for each corner, limit and net that has a violation, with the worst pin and the number of the others, and then the worst load over the corners of each net over its max_capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - meaning
+   * - ``open CORNER LIMIT NET FIGURE against LIMIT at PIN``
+     - a violation on a net that has its row in signoff/pending
+   * - ``fail CORNER LIMIT NET FIGURE against LIMIT at PIN``
+     - a violation on a net without a row
+   * - ``worst NET LOAD at CORNER against LIMIT``
+     - the largest load of a net over its max_capacitance, with the corner where it occurs
+   * - ``stale KEY has no violation at any corner``
+     - a row whose net has no violation
+   * - ``LOADS PASS``, ``LOADS OPEN``, ``LOADS FAIL``
+     - the verdict, the last line. The check exits non-zero on ``LOADS FAIL``
+
+A net over its limit stands in signoff/pending under the key ``library:block:load:NET``, with a reason that gives its worst load and what it carries. One row covers every violation on that net at every corner, of either limit, and a row whose net has no violation fails the check. The check also fails when it cannot run: a missing netlist, SPEF, pending list or Liberty file, two Liberty files of one corner, an output pin without max_capacitance or an input pin without max_transition, a missing ``sta``, an error inside sta, a net of a cell output without parasitics in the SPEF, a line of sta's output that the check does not know, a section whose rows differ from sta's own count, or an output that stops before its last line.
+
+``make test`` runs the check after the tcltest cases and before ``signoff run``. ``make block`` does not, because signoff, ``make results`` and ``make corners`` need the routed block and its GDS whether or not its nets are within their limits.
+
+The committed Liberty files do not carry the limits yet, so ``make loads`` fails on them and names every pin without its limit. The figures below come from a run on copies of the committed files with these limits added: fa_1's rails at 10 fF, hs_1's AO and inv_1's Y at 18 fF, EN, RESET and inv_1's A at 0.4 ns, and the data inputs, whose limits the library has not fixed yet, at 0.21 ns at tt_027C, 0.28 ns at ss_125C, 0.16 ns at the ff corners and 0.34 ns at ss_n40C. The loads do not depend on the data inputs' limits. In that run 43 nets of the routed block stand over their max_capacitance, each with its row in signoff/pending, and every violation of a max_transition outside the input nets lies on one of them.
+
+.. list-table:: Nets over their max_capacitance, worst loads at ff_125C
+   :header-rows: 1
+
+   * - nets
+     - what they carry
+     - load
+     - limit
+   * - 24 rails of fa_1
+     - the three input pins of a buffer, and hs_1's pin on sum 0
+     - 16.45 fF to 23.40 fF
+     - 10 fF
+   * - S0 to S3, COUT and their _N rails
+     - the output port and 5.0 fF to 9.3 fF of wire
+     - 11.89 fF to 16.25 fF
+     - 10 fF
+   * - stage2_carry, stage3_carry, stage3_carry_n, stage3_b3, stage3_b3_n
+     - one input pin of the next adder and 6.3 fF to 9.4 fF of wire
+     - 11.26 fF to 15.88 fF
+     - 10 fF
+   * - en1, en2
+     - EN of one fa_1 and one hs_1 and 4.1 fF and 8.1 fF of wire
+     - 18.73 fF and 22.67 fF
+     - 18 fF
+   * - ao_n1, ao_n2
+     - the EN inverters of stage 0 and stage 1 and 20.1 fF and 14.2 fF of wire
+     - 34.84 fF and 26.83 fF
+     - 18 fF
+
+The pins of the 20 input ports fail in the same run at every corner, by 0.2 ps to 8.9 ps (ACK the most), because the wire of an input net takes a producer that stands at its pins' limit over that limit. They have no rows. The generator's wire estimate of 0.35 fF a pin is the shortest wire, and the routed nets carry 0.28 fF to 20.1 fF of wire each.
+
+In that run ``make block``, with the extraction, took 99 s on one core and the check on the five copies 0.9 s.
 
 Results
 -------

@@ -2,14 +2,15 @@
 
 omdcvs is a Tcl package for Magic that generates a SKY130 standard-cell library of dual-rail DCVSL domino logic and the handshake cell that times each stage of a self-timed pipeline. It draws every transistor as a `magic::gencell` instance of a sky130_fd_pr device, wires the cells on li1 and met1, and writes each cell's layout, CDL, LEF, and the site and tracks files that OpenROAD needs for its rows. The CDL comes from the sizing table and the topology, never from the layout.
 
-This release holds the dual-rail full adder omdcvs_fa_1, the handshake cell omdcvs_hs_1, omdcvs_inv_1, omdcvs_tap and omdcvs_fill on the library's 4.08 um template, with their Liberty files at tt_027C and ss_125C, Verilog models and datasheets in lib/, and their Liberty files at ff_125C, ff_n40C and ss_n40C, written by `make corners`, in lib/corners. block/ holds a first routed block of these cells, a four-stage pipelined adder placed and routed by OpenROAD, with its port table and a simulation at its port limits. The other cells and the block of the plan are still to come, and signoff/pending lists each of them. The reference manual is doc/omdcvs.rst.
+This release holds the dual-rail full adder omdcvs_fa_1, the handshake cell omdcvs_hs_1, omdcvs_inv_1, omdcvs_tap and omdcvs_fill on the library's 4.08 um template, with their Liberty files at tt_027C and ss_125C, Verilog models and datasheets in lib/, and their Liberty files at ff_125C, ff_n40C and ss_n40C, written by `make corners`, in lib/corners. block/ holds a first routed block of these cells, a four-stage pipelined adder placed and routed by OpenROAD, with its port table, a simulation at its port limits and a check of its nets against their load limits. The other cells and the block of the plan are still to come, and signoff/pending lists each of them. The reference manual is doc/omdcvs.rst.
 
 ## Set-up
 
 | command | what it does |
 |---|---|
 | `make` | runs the user's calls of examples/library.tcl in the empty folder build/release, which draw every cell, characterise the cells with logic in ngspice and write the release into build/release/lib |
-| `make test` | builds everything and the routed block, runs the project's checks and tcltest cases, and runs `signoff` on the library |
+| `make test` | builds everything and the routed block, runs the project's checks, tcltest cases and the block's load check, and runs `signoff` on the library |
+| `make loads` | checks every net of the routed block against the max_capacitance and max_transition of the Liberty files in lib/ |
 | `make ports` | writes the block's port figures from the Liberty files in lib/ into doc/results/ports.txt |
 
 `make release` copies the built LEF, site, tracks file, CDL, Verilog models, Liberty files and datasheets into lib/, which is committed without the GDS. `make install` links tcl/ into /usr/local/share/tcltk (set `INSTALL_DIR` for another folder on Magic's auto_path), so that `package require omdcvs` works without TCLLIBPATH.
