@@ -51,10 +51,9 @@ proc loads::script {liberty netlist spef limits} {
     if {![regexp -line {^\s*module\s+(\w+)} [omdcvs::read_file $netlist] -> top]} {
         error "$netlist has no module"
     }
-    set transitions [dict get $limits max_transition]
     set consumer [dict get $limits consumer]
     return [string map [list @liberty [list $liberty] @netlist [list $netlist] @top [list $top] @spef [list $spef] \
-        @transitions [list $transitions] @consumer $consumer] {
+        @consumer $consumer] {
         if {[catch {
             set_cmd_units -time ns -capacitance pF
             read_liberty @liberty
@@ -62,29 +61,15 @@ proc loads::script {liberty netlist spef limits} {
             link_design @top
             read_spef @spef
 
-            # An input port's slew is the tightest limit of the pins that
-            # it reaches, so the producer stands at its limit.
-            set transitions @transitions
+            # An input port is driven ideally, because the net behind it is
+            # the producer's, whose load the port table gives.
             foreach port [get_ports *] {
                 set name [get_full_name $port]
                 set direction [get_property $port direction]
                 puts "loads: port $name $direction"
                 if {$direction eq "input"} {
-                    set limits {}
-                    foreach pin [get_pins -quiet -of_objects [get_nets $name]] {
-                        set cell [get_property [get_cells -of_objects $pin] ref_name]
-                        set pin_name [get_property $pin lib_pin_name]
-                        if {![dict exists $transitions $cell $pin_name]} {
-                            error "no max_transition of $pin_name of $cell"
-                        }
-                        lappend limits [dict get $transitions $cell $pin_name]
-                    }
-                    if {[llength $limits] == 0} {
-                        error "input $name reaches no pin"
-                    }
-                    set limit [tcl::mathfunc::min {*}$limits]
-                    set_input_transition $limit $port
-                    puts "loads: transition $name $limit"
+                    set_input_transition 0 $port
+                    puts "loads: transition $name 0"
                 } elseif {$direction eq "output"} {
                     set_load @consumer $port
                     puts "loads: load $name @consumer"

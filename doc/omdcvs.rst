@@ -296,9 +296,57 @@ The margin of the handshake comes from the widths. The completion stack of hs_1 
 Margin at the rated load
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every output rail of a dynamic cell is to be rated for a load, written as its max_capacitance. The Liberty files do not carry it yet, and the cells keep the sizes of the table above. At drive 1 the planned rated load is 10 fF, the largest input pin of fa_1 (B_N, 6.8 fF in lib/omdcvs__tt_027C.lib) with hs_1's I and about 2 fF of wire. fa_1's logic delay grows with the load on its rails while hs_1's delay does not, so the margin has to hold at that load.
+Every output rail of a dynamic cell is rated for a load, which the Liberty files give as its max_capacitance. At drive 1 the rated load is 10 fF, what a stage of the block puts on a rail: one input of a logic cell (fa_1's B_N, 6.8 fF in lib/omdcvs__tt_027C.lib, is the largest), hs_1's I (1.15 fF) and about 2 fF of wire. A cell of drive N is rated for N times as much, and a rail that must carry more is the job of a stronger drive. fa_1's logic delay grows with the load on its rails while hs_1's delay does not, so the margin must hold at the rated load.
 
-``make rated`` runs benches/sizing/rated.py, which reuses the schematics and benches of the sizing study and writes doc/results/rated_load.txt. Every rail of the guarded fa_1 carries the rated load. In the input-edge run the guarded fa_1's last pair copies, through a voltage source, the rail of a driving fa_1 at the rated load, the rail that rose slowest in a slew run at the same corner. hs_1 watches the rail of a driving fa_1 that carries only hs_1's pin and 0.35 fF of wire, the lightest load the block gives it, on the rail that rose fastest at that load. Each delay runs from the 50 % point of its own input. In the enable-edge run the inputs are steady long before EN rises, so they come from ramps as in the sizing study. Each candidate edits the emitted schematic inside the study only, and the sizing table is not changed.
+Every input pin has a max_transition. An input that takes a rail (the pairs of fa_1 and hs_1) is rated at each corner for the slowest transition of either edge that a rail of drive 1 gives at its rated load there, rounded up to 10 ps with at least 5 % to spare, so that a rail within its load is within its inputs' limit. The falling edge, at precharge, is the slower, because only the pull-up has a second finger. The characteriser stops the build where a rail at its rated load is slower than its corner's figure. EN, RESET and inv_1's A are rated for 0.4 ns, the top of the slew grid. hs_1's AO and inv_1's Y, which are not rails, are rated for the load at which their slowest transition reaches 0.4 ns at that corner, at most the 18 fF at the top of the load grid.
+
+.. list-table:: Pin limits of the Liberty files (lib/ and lib/corners on 1063934)
+   :header-rows: 1
+
+   * - pin
+     - limit
+     - tt_027C
+     - ss_125C
+     - ff_125C
+     - ff_n40C
+     - ss_n40C
+   * - SUM, SUM_N, COUT, COUT_N of fa_1
+     - max_capacitance (fF)
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+   * - AO of hs_1
+     - max_capacitance (fF)
+     - 12.8
+     - 9.2
+     - 18.0
+     - 17.2
+     - 6.4
+   * - Y of inv_1
+     - max_capacitance (fF)
+     - 18.0
+     - 18.0
+     - 18.0
+     - 18.0
+     - 16.7
+   * - A to CIN_N of fa_1, I and I_N of hs_1
+     - max_transition (ns)
+     - 0.15
+     - 0.25
+     - 0.14
+     - 0.11
+     - 0.20
+   * - EN, RESET, A of inv_1
+     - max_transition (ns)
+     - 0.4
+     - 0.4
+     - 0.4
+     - 0.4
+     - 0.4
+
+fa_1 was sized for the rated load by a schematic study, ``make rated``, which runs benches/sizing/rated.py on the schematics and benches of the sizing study and writes doc/results/rated_load.txt. Every rail of the guarded fa_1 carries the rated load. In the input-edge run the guarded fa_1's last pair copies, through a voltage source, the rail of a driving fa_1 at the rated load, the rail that rose slowest in a slew run at the same corner. hs_1 watches the rail of a driving fa_1 that carries only hs_1's pin and 0.35 fF of wire, the lightest load the block gives it, on the rail that rose fastest at that load. Each delay runs from the 50 % point of its own input. In the enable-edge run the inputs are steady long before EN rises, so they come from ramps as in the sizing study. Each candidate edits the emitted schematic inside the study only. The run below was made before the second pull-up finger was drawn, so its candidate a is the fa_1 of that time, and ``make rated`` now takes the finger out to reach it.
 
 .. list-table:: Candidates at the rated load, worst ratio over the five corners (run on fa7c597)
    :header-rows: 1
@@ -358,9 +406,11 @@ Every output rail of a dynamic cell is to be rated for a load, written as its ma
      - 337 ps
      - 4 pfets, 1 nfet
 
-Today's cells fall under the margin's limit from the input edge at four corners and from the enable edge at ff_n40C. The worst code is 000 with CIN last at every corner for every candidate. Slowing hs_1 alone does not reach the limit. A longer L raises hs_1's delay by only 19 ps to 23 ps at tt_027C, and the third always-on nfet raises it by 51 ps and still leaves 1.144 at ss_n40C. Doubling fa_1's output pull-up holds the limit at every corner in both runs. It speeds the rail that the guarded fa_1 drives and also the rail that drives it, whose 20 % to 80 % rise at the rated load falls from 170 ps to 95 ps at tt_027C. Widening the pull-down as well makes the margin slightly worse, because the wider VN only loads the dynamic node and does not drive the rising rail.
+The fa_1 of the time fell under the margin's limit from the input edge at four corners and from the enable edge at ff_n40C. The worst code is 000 with CIN last at every corner for every candidate. Slowing hs_1 alone does not reach the limit. A longer L raises hs_1's delay by only 19 ps to 23 ps at tt_027C, and the third always-on nfet raises it by 51 ps and still leaves 1.144 at ss_n40C. Doubling fa_1's output pull-up holds the limit at every corner in both runs. It speeds the rail that the guarded fa_1 drives and also the rail that drives it, whose 20 % to 80 % rise at the rated load falls from 170 ps to 95 ps at tt_027C. Widening the pull-down as well makes the margin slightly worse, because the wider VN only loads the dynamic node and does not drive the rising rail.
 
-Candidate b1 is the recommendation, and it is not yet drawn. It costs four pfets in fa_1 and 0.77 fF more gate on each dynamic node (W*L*Cox), and it adds nothing to fa_1's input pins or to hs_1. A slower hs_1 would instead add its extra delay to the cycle of every stage of the pipeline. No keeper fight changes by more than 1.7 % of VDD for any candidate. The schematics carry no diffusion areas, so the drain of the second finger on the rail is not counted, and the study does not simulate the precharge of the heavier dynamic nodes or place the cell.
+Candidate b1 is drawn. A slower hs_1 would add its extra delay to the cycle of every stage of the pipeline, while the second finger costs fa_1 four pfets and 0.77 fF more gate on each dynamic node (W*L*Cox), adds nothing to fa_1's input pins or to hs_1, and widens fa_1 by four sites, from 25.30 um to 27.14 um (103.22 um² to 110.73 um²). No keeper fight changed by more than 1.7 % of VDD for any candidate in the study. The schematics carry no diffusion areas, and the study did not simulate the precharge of the heavier dynamic nodes or place the cell.
+
+The margin benches (benches/margin_input.sp and benches/margin_enable.sp, written by ``tclsh benches/decks.tcl``) run the drawn cells after extraction in the same way. Every guarded fa_1 carries 10 fF on each rail. From the input edge, its last pair copies through a voltage source SUM_N of a driving fa_1 with the code 000 at the rated load, the rail that rose slowest in the study, and the earlier pairs are valid before it. The hs_1 watching that pair takes it from COUT_N of a driving fa_1 whose COUT and COUT_N carry hs_1's own pin and 0.35 fF of wire, and its AO drives an inv_1 over 0.35 fF of wire. One hs_1 watches a pair that is true and one a pair that is false. From the enable edge, every pair is valid during precharge and EN rises over 0.4 ns (20 % to 80 %), its max_transition. Each bench prints the ratio of the 24 cases of every code with each pair last or watched, and the rows margin_input_edge and margin_enable_edge take the least.
 
 Comparison with the kit's full adder
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -827,7 +877,7 @@ The figures do not move between the corners, because the extracted netlist holds
 Benches of the dynamic cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The benches of fa_1 and hs_1 are ngspice decks written by ``tclsh benches/decks.tcl`` from the topology, so that their paths and codes follow the trees, and committed under benches/. ``signoff run`` runs each deck on the extracted netlists at tt_027C and ss_125C. Each deck prints one figure for each path, code or case, and ``tclsh benches/worst.tcl``, run by ``signoff`` after each deck, prints the worst of them under the row's figure. It fails where a figure is missing, printed twice or no number, or where fewer or more cases print than the deck runs. Inputs are driven as 100 ps ramps, and outputs and AO carry the datasheet's reference load of 6 fF.
+The benches of fa_1 and hs_1 are ngspice decks written by ``tclsh benches/decks.tcl`` from the topology, so that their paths and codes follow the trees, and committed under benches/. ``signoff run`` runs each deck on the extracted netlists at tt_027C and ss_125C. Each deck prints one figure for each path, code or case, and ``tclsh benches/worst.tcl``, run by ``signoff`` after each deck, prints the worst of them under the row's figure. It fails where a figure is missing, printed twice or no number, or where fewer or more cases print than the deck runs. Inputs are driven as 100 ps ramps, and outputs and AO carry the datasheet's reference load of 6 fF, except in the margin benches, which run at the rated load as Margin at the rated load describes.
 
 .. list-table:: Bench rows, from the run of ``signoff run signoff/omdcvs.toml`` in doc/results/signoff.txt
    :header-rows: 1

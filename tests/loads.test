@@ -213,7 +213,7 @@ test loads-3.2 {the same rail within its limit passes} -body {
 test loads-3.3 {a violation on a net with its row in the pending list is open and passes} -body {
     set result [check $over $over_spef $covered $tt $ss]
     list [last $result] [lsearch -all -inline [split [lindex $result 1] \n] {open * max_transition *}]
-} -result {{0 {LOADS OPEN: 4 violations at 1 net, each with its row in the pending list, at 2 corners}} {{open tt_027C max_transition x 0.2801 ns against 0.2100 ns at buffer/A and 2 more (buffer/B, buffer/CIN)} {open ss_125C max_transition x 0.3676 ns against 0.2800 ns at buffer/A and 2 more (buffer/B, buffer/CIN)}}}
+} -result {{0 {LOADS OPEN: 4 violations at 1 net, each with its row in the pending list, at 2 corners}} {{open tt_027C max_transition x 0.2792 ns against 0.2100 ns at buffer/A and 2 more (buffer/B, buffer/CIN)} {open ss_125C max_transition x 0.3673 ns against 0.2800 ns at buffer/A and 2 more (buffer/B, buffer/CIN)}}}
 
 test loads-3.4 {a row whose net has no violation fails} -body {
     check $within $within_spef $covered $tt $ss
@@ -227,12 +227,10 @@ test loads-3.5 {the worst load over the corners is the larger, in either order o
     }
 } -result {{worst x 16.41 fF at tt_027C against 10.00 fF} {worst x 16.41 fF at tt_027C against 10.00 fF} {worst x 18.90 fF at ss_125C against 10.00 fF} {worst x 18.90 fF at ss_125C against 10.00 fF}}
 
-# An input port stands at the least max_transition of its pins, and any
-# wire of its net takes the pins over that limit.
-test loads-3.6 {an input net with wire fails at the producer's limit} -body {
+test loads-3.6 {an input port is driven ideally, so the wire of its net alone leaves its pins within their limit} -body {
     set result [check $within [spef wired.spef [nets within 0.0005 1]] $none $tt]
-    list [lindex $result 0] [lsearch -inline [split [lindex $result 1] \n] {fail tt_027C max_transition EN *}]
-} -match glob -result {1 {fail tt_027C max_transition EN 0.4* ns against 0.4000 ns at *}}
+    list [lindex $result 0] [lsearch -inline [split [lindex $result 1] \n] {* EN *}]
+} -result {0 {}}
 
 # x carries fa_1's A, 4.278 fF, and 1 fF of wire in the SPEF: 5.278 fF
 test loads-3.7 {a load less than 1 fF over its limit fails, which sta alone takes for equal} -body {
