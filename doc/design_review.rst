@@ -696,15 +696,22 @@ numbers follow the plan's review.
        from the input edge fell to 1.05 at tt_027C and 0.96 at ff_n40C in
        an independent run on the cells drawn at L = 0.17 um.
      - Leaves the margin of a loaded stage unguarded.
-     - Planned: every output rail of a dynamic cell gets a rated load,
-       written as max_capacitance, the margin bench runs each guarded cell
-       at it, and the block keeps every rail within it. Not built yet.
-       ``make corners`` runs the margin rows at all five corners at 6 fF.
-       A schematic study at the planned rated load of 10 fF (``make
-       rated``) puts today's cells at 0.980 from the input edge at
-       ss_n40C and holds 1.36 at every corner with a second pfet finger on
-       each output pull-up of fa_1, which is not drawn yet.
-     - ``library:bench:margin`` on the pending list.
+     - Every output rail of a dynamic cell is rated for a load, 10 fF at
+       drive 1, written as max_capacitance in the Liberty files, and every
+       input has a max_transition. fa_1's output pull-up has a second pfet
+       finger on each rail, chosen by the schematic study of ``make
+       rated``. The margin benches run every guarded fa_1 at the rated
+       load with its last pair copied from the slowest rail at that load,
+       and hs_1 fed from the fastest rail at the lightest load. The block's
+       generator writes every net's load and picks each watched pair by
+       its delay at its load, and ``make loads`` checks the routed block's
+       parasitics with OpenSTA. 45 nets of the first block stay over their
+       limits, most of them rails that carry an fa_1 buffer until dbuf_1
+       replaces it.
+     - The rows margin_input_edge and margin_enable_edge at all five
+       corners in ``make corners`` (reference manual, All five corners),
+       tests characterise-15.1 to 15.12 and loads-1.1 to loads-5.7, and the
+       rows ``library:block:load:*`` on the pending list.
    * - 37
      - With the keeper of NS gated by SUM_N instead of SUM, the keeper is
        off once SUM_N has evaluated. With the code held and EN high, one
@@ -729,13 +736,15 @@ numbers follow the plan's review.
      - Leaves a faster hs_1 unseen where CI does not run.
      - The fault is planted as hs_always_on_nfet_removed, a fault of
        signoff/omdcvs-corners.toml, and ``make corners`` runs it at all
-       five corners. On the cells drawn at L = 0.15 um, with the bench's
-       load of 6 fF, the faulted cell keeps a margin of 1.177 from the
-       enable edge at ff_n40C, so no row catches it until the bench runs
-       at the rated load (row 36).
-     - The faults check of ``signoff run signoff/omdcvs-corners.toml``,
-       where it is a listed miss
-       (``omdcvs-corners:faults:hs_always_on_nfet_removed``).
+       five corners. With the margin benches at the rated load, in
+       ``signoff sim`` runs of a copy of the project with the patch
+       applied, the faulted cell keeps 1.164 from the input edge at
+       tt_027C, 1.246 at ss_125C and 1.213 at ss_n40C, and fails at
+       ff_125C with 1.146. At ff_n40C it keeps 1.151, and the enable edge,
+       which EN's slow transition of 0.4 ns evens out, holds at every
+       corner. The catch is by 0.004.
+     - The faults check of ``signoff run signoff/omdcvs-corners.toml``
+       through margin_input_edge.
    * - 39
      - The characteriser took an input's capacitance with EN high and every
        other input low, a state in which a data input of fa_1 switches
@@ -779,7 +788,8 @@ numbers follow the plan's review.
        an independent transistor-level run, below the plan's 80 %.
      - Degrades the throughput of every routed block.
      - None in the plan itself. The redraw lowered fa_1's wiring from 48 fF
-       to 44 fF. The throughput was not measured again.
+       to 44 fF, and the second pull-up finger speeds every rail at its
+       load. The throughput was not measured again.
      - Nothing in the project's flow runs the routed block at transistor
        level.
 

@@ -129,9 +129,9 @@ Cells
      - area (um²)
    * - omdcvs_fa_1
      - dual-rail full adder
-     - 44
-     - 25.30
-     - 103.22
+     - 48
+     - 27.14
+     - 110.73
    * - omdcvs_hs_1
      - handshake cell, AO = !RESET & !(EN & (I | I_N))
      - 14
@@ -153,7 +153,7 @@ Cells
      - 0.46
      - 1.88
 
-The areas are those of ``signoff run signoff/omdcvs.toml``, recorded in doc/results/signoff.txt. omdcvs_inv_1 is as wide as sky130_fd_sc_hd__inv_1 (1.38 um by 2.72 um, 3.75 um²) and 1.5 times its area, which is the ratio of the heights. omdcvs_fa_1 takes 5.2 times the area of sky130_fd_sc_hd__fa_1 (7.36 um by 2.72 um, 20.02 um²), for 44 devices against the kit cell's 28 and a static circuit. Its width by cause and the trial of a denser floorplan are under Drawing from a placement, and the comparison of delay and energy with the kit cell is under Comparison with the kit's full adder.
+The areas are those of ``signoff run signoff/omdcvs.toml``, recorded in doc/results/signoff.txt. omdcvs_inv_1 is as wide as sky130_fd_sc_hd__inv_1 (1.38 um by 2.72 um, 3.75 um²) and 1.5 times its area, which is the ratio of the heights. omdcvs_fa_1 takes 5.5 times the area of sky130_fd_sc_hd__fa_1 (7.36 um by 2.72 um, 20.02 um²), for 48 devices against the kit cell's 28 and a static circuit. Its width by cause and the trial of a denser floorplan are under Drawing from a placement, and the comparison of delay and energy with the kit cell is under Comparison with the kit's full adder.
 
 .. list-table:: Ports of omdcvs_inv_1
    :header-rows: 1
@@ -710,13 +710,13 @@ The floorplan sketch (Choice of the nwell edge) puts a second row of nfets in th
 
 Each row of gate contacts has one track, and pads 0.46 um apart break poly.2, so the gates of a row stand at least three columns apart. Neighbours in a tree share one contact, which lies one and two columns from their gates in turn. The pfets start at 3.165 um, so that the gate contacts on track 8 keep 0.19 um from the pdiff.
 
-fa_1 so placed is 36 sites (16.56 um) wide. Its cut density, the most nets other than the rails with terminals on both sides of one cut between columns, is 11. met1 has nine free tracks over the cell, 1 to 9, with EN's trunk on track 10. li1 has almost none, because contacts fill tracks 2 to 7, 9 and 10, and gate contacts stand on tracks 1 and 8 at every third column. Every net of the upper rows that reaches a tree or the VGND rail must also cross the lower row on met1. With the placer's four router settings, 40 to 100 passes each, no pass left fewer than 128 crowded places, and the last setting ended with 131.
+fa_1 so placed was 36 sites (16.56 um) wide, and the trial's routing runs below were made at that width. With the second pull-up finger of each rail, drawn since (Margin at the rated load), the same floorplan is 42 sites (19.32 um), and its routing was not run again. Its cut density, the most nets other than the rails with terminals on both sides of one cut between columns, is 11 in both. met1 has nine free tracks over the cell, 1 to 9, with EN's trunk on track 10. li1 has almost none, because contacts fill tracks 2 to 7, 9 and 10, and gate contacts stand on tracks 1 and 8 at every third column. Every net of the upper rows that reaches a tree or the VGND rail must also cross the lower row on met1. With the placer's four router settings, 40 to 100 passes each, no pass left fewer than 128 crowded places, and the last setting ended with 131.
 
 A second floorplan kept the column blocks in one nfet row, as the placer draws them, and put each tree in two rows of its own between them, the first half of each strip low and the rest above it (``two_row::beside_plan``). It is 49 sites (22.54 um) wide with a cut density of 11. No pass of the four settings left fewer than 33 crowded places, and the last ended with 45. This run is not kept as a test, because it takes about 20 minutes.
 
-Neither floorplan routes on li1 and met1 in the template's 12 tracks. fa_1 and hs_1 are therefore drawn in one nfet row, the densest floorplan that routes, with L = 0.15 um, breaks of three columns and each node's devices side by side. fa_1 is 25.30 um wide, over the 14.72 um (32 sites) that cmp42_1 needs, and the width stays on the pending list as an unmet figure (``library:floorplan:fa_1_width``). A template with more tracks, or a router that joins both trees' devices of one input on one vertical poly, are the remedies left. The drawn floorplan has no spare room for a stronger output inverter. Its pfet is already the template's widest, 0.63 um, so a stronger inverter takes a second finger, a further gate column of 0.46 um for each of fa_1's four rails, and the placer draws one finger a device so far.
+Neither floorplan routes on li1 and met1 in the template's 12 tracks. fa_1 and hs_1 are therefore drawn in one nfet row, the densest floorplan that routes, with L = 0.15 um, breaks of three columns and each node's devices side by side. fa_1 was 25.30 um wide with one pull-up finger a rail and is 27.14 um (59 sites) with two, over the 14.72 um (32 sites) that cmp42_1 needs, and the width stays on the pending list as an unmet figure (``library:floorplan:fa_1_width``). A template with more tracks, or a router that joins both trees' devices of one input on one vertical poly, are the remedies left. The pfet of the output inverter was already the template's widest, 0.63 um, so the second finger is a device of its own beside the first, on a gate column of 0.46 um.
 
-The placer's estimate of cmp42_1 places two fa_1 levels side by side, each with its own devices and nets (tests/cases/estimate/cmp42.tcl, test place-6.1). It comes to 109 sites (50.14 um), over the 28.52 um (62 sites) between the block's taps and over the width limit of 29 um. cmp42_1 is not drawn at this density (``library:cell:omdcvs_cmp42_1``).
+The placer's estimate of cmp42_1 places two fa_1 levels side by side, each with its own devices and nets (tests/cases/estimate/cmp42.tcl, test place-6.1). It comes to 117 sites (53.82 um) with the second pull-up finger (109 sites, 50.14 um, without it), over the 28.52 um (62 sites) between the block's taps and over the width limit of 29 um. cmp42_1 is not drawn at this density (``library:cell:omdcvs_cmp42_1``).
 
 Package
 -------
@@ -1235,7 +1235,7 @@ In further runs of the testbench at other figures on 07118de, with the cells dra
 Load check
 ~~~~~~~~~~
 
-``make loads`` checks every net of the routed block against the limits of the Liberty files in lib/, max_capacitance on each output pin and max_transition on each input pin. block/loads.tcl reads the Liberty files, the routed netlist build/block/omdcvs_adder4.routed.v and its SPEF, and runs OpenSTA's ``sta`` once for each file. It sets each input port to the least max_transition of the pins that the port reaches, so that the producer stands at its limit, and loads each output port with the largest data-input capacitance of the file, which stands for a consumer made of the same cells (fa_1's B_N, 6.8 fF at tt_027C). sta reports every max_transition violation. The check takes each driver's load from sta and compares it with the driver's max_capacitance itself, because sta takes a load less than 1 fF over its limit for equal. Every max_capacitance violation that sta lists must be among the check's own.
+``make loads`` checks every net of the routed block against the limits of the Liberty files in lib/, max_capacitance on each output pin and max_transition on each input pin. block/loads.tcl reads the Liberty files, the routed netlist build/block/omdcvs_adder4.routed.v and its SPEF, and runs OpenSTA's ``sta`` once for each file. It drives each input port ideally, because the net behind a port is the producer's, whose load the port table gives, and it loads each output port with the largest data-input capacitance of the file, which stands for a consumer made of the same cells (fa_1's B_N, 6.8 fF at tt_027C). sta reports every max_transition violation. The check takes each driver's load from sta and compares it with the driver's max_capacitance itself, because sta takes a load less than 1 fF over its limit for equal. Every max_capacitance violation that sta lists must be among the check's own.
 
 The check prints one line for each corner, limit and net that has a violation, with the worst pin and the number of the others, and then the worst load over the corners of each net over its max_capacitance.
 
@@ -1259,39 +1259,41 @@ A net over its limit stands in signoff/pending under the key ``library:block:loa
 
 ``make test`` runs the check after the tcltest cases and before ``signoff run``. ``make block`` does not, because signoff, ``make results`` and ``make corners`` need the routed block and its GDS whether or not its nets are within their limits.
 
-The committed Liberty files do not carry the limits yet, so ``make loads`` fails on them and names every pin without its limit. The figures below come from a run on copies of the committed files with these limits added: fa_1's rails at 10 fF, hs_1's AO and inv_1's Y at 18 fF, EN, RESET and inv_1's A at 0.4 ns, and the data inputs, whose limits the library has not fixed yet, at 0.21 ns at tt_027C, 0.28 ns at ss_125C, 0.16 ns at the ff corners and 0.34 ns at ss_n40C. The loads do not depend on the data inputs' limits. In that run 43 nets of the routed block stand over their max_capacitance, each with its row in signoff/pending, and every violation of a max_transition outside the input nets lies on one of them.
+In the run of ``make loads`` on e0f6872, against the Liberty files of lib/ and lib/corners, 45 nets of the routed block stand over their max_capacitance at some corner, each with its row in signoff/pending, and every max_transition violation lies on one of them. The verdict is LOADS OPEN. The nets are these.
 
-.. list-table:: Nets over their max_capacitance, worst loads at ff_125C
+.. list-table:: Nets over their max_capacitance (make loads on e0f6872)
    :header-rows: 1
 
    * - nets
      - what they carry
-     - load
+     - worst load
      - limit
-   * - 24 rails of fa_1
+   * - 24 rails of fa_1 and fa_1 buffers
      - the three input pins of a buffer, and hs_1's pin on sum 0
-     - 16.45 fF to 23.40 fF
+     - 16.57 fF to 25.59 fF
      - 10 fF
-   * - S0 to S3, COUT and their _N rails
-     - the output port and 5.0 fF to 9.3 fF of wire
-     - 11.89 fF to 16.25 fF
+   * - 6 rails of fa_1 and fa_1 buffers
+     - one input pin of the next adder over long routed wire
+     - 11.75 fF to 16.51 fF
      - 10 fF
-   * - stage2_carry, stage3_carry, stage3_carry_n, stage3_b3, stage3_b3_n
-     - one input pin of the next adder and 6.3 fF to 9.4 fF of wire
-     - 11.26 fF to 15.88 fF
+   * - S0 to S3, COUT and their _N rails but S1
+     - the output port and its routed wire
+     - 10.36 fF to 17.83 fF
      - 10 fF
    * - en1, en2
-     - EN of one fa_1 and one hs_1 and 4.1 fF and 8.1 fF of wire
-     - 18.73 fF and 22.67 fF
+     - EN of one fa_1 and one hs_1 over the routed wire
+     - 18.65 fF and 19.68 fF
      - 18 fF
-   * - ao_n1, ao_n2
-     - the EN inverters of stage 0 and stage 1 and 20.1 fF and 14.2 fF of wire
-     - 34.84 fF and 26.83 fF
+   * - ao_n1 to ao_n3
+     - the EN inverters of a stage over the routed wire
+     - 20.95 fF to 32.07 fF
      - 18 fF
+   * - AO
+     - the output port, driven by hs_1's AO
+     - 8.82 fF at ss_n40C
+     - 6.4 fF
 
-The pins of the 20 input ports fail in the same run at every corner, by 0.2 ps to 8.9 ps (ACK the most), because the wire of an input net takes a producer that stands at its pins' limit over that limit. They have no rows. The generator's wire estimate of 0.35 fF a pin is the shortest wire, and the routed nets carry 0.28 fF to 20.1 fF of wire each.
-
-In that run ``make block``, with the extraction, took 99 s on one core and the check on the five copies 0.9 s.
+The generator's wire estimate of 0.35 fF a pin is the shortest wire, and the routed nets carry far more. The rails that carry a buffer wait for dbuf_1, the other rails and the ports for cells of drive 2, and the inverters for inv_4. hs_1's AO is rated for only 6.4 fF at ss_n40C, because its NOR pulls up through two pfets in series, so the block's AO port needs a buffer or a stronger NOR. ``make block`` with the extraction took 3 min 37 s on one core in that run, and the check on the five Liberty files about a second.
 
 Results
 -------

@@ -598,15 +598,19 @@ proc omdcvs::place::route {plan signals} {
 }
 
 # Where no place has free met1 around it, the label goes on any li1 node
-# of the net at a crossing of the track grid. The cell's abstract gives all
-# of the net's li1 as the pin, so the block's router can still reach it
-# where the met1 is free.
+# of the net at a crossing of the track grid but one under an mcon, where
+# Magic would put the label on the contact and so on met1. The cell's
+# abstract gives all of the net's li1 as the pin, so the block's router can
+# still reach it where the met1 is free.
 proc omdcvs::place::label_place {net taken} {
     set best {}
     set best_score {}
     foreach n [net_nodes $net] {
         lassign [omdcvs::route::coordinates $n] layer i j
         if {$layer != 0 || $i % 2 == 0 || $j < 1 || $j > 10} {
+            continue
+        }
+        if {[info exists omdcvs::route::via_occupant($i,$j)] && [llength $omdcvs::route::via_occupant($i,$j)] > 0} {
             continue
         }
         set clear 1

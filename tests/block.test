@@ -104,5 +104,32 @@ test block-2.4 {the testbench given no port figures fails} -body {
     lindex [split [exec vvp -n [file join $scratch bare.vvp]] \n] 0
 } -result {FAIL the port figures were not given}
 
+source [file join $root block gds.tcl]
+
+proc routes {lines} {
+    return "VERSION 5.8 ;\nNETS 1 ;\n[join $lines \n]\nEND NETS\nEND DESIGN\n"
+}
+
+test block-3.1 {an extension of 0 where a route turns is dropped, so that Magic leaves no notch at the corner} -body {
+    corner_extensions [routes {{- x ( u A ) + ROUTED met1 ( 10 20 ) M1M2_PR ( * 50 0 ) ( 80 * ) ;}}]
+} -result [routes {{- x ( u A ) + ROUTED met1 ( 10 20 ) M1M2_PR ( * 50 ) ( 80 * ) ;}}]
+
+test block-3.2 {extensions of 0 at a route's ends, on a route that runs straight on or turns back, and on a point of no length stay} -body {
+    set lines {
+        {- a ( u A ) + ROUTED met1 ( 10 20 0 ) ( 80 * ) ( * 60 0 ) ;}
+        {- b ( u A ) + ROUTED met2 ( 10 20 ) ( * 50 0 ) ( * 90 ) ;}
+        {- c ( u A ) + ROUTED met2 ( 10 20 ) ( * 50 0 ) ( * 30 ) ;}
+        {- d ( u A ) + ROUTED met2 ( 10 20 ) M1M2_PR ( * * 0 ) ( 40 * 0 ) ;}
+        {  NEW met1 ( 10 20 0 ) ( 40 * ) ;}
+    }
+    expr {[corner_extensions [routes $lines]] eq [routes $lines]}
+} -result 1
+
+test block-3.3 {a DEF without its NETS section and a point that cannot be read stop the GDS} -body {
+    list [catch {corner_extensions "VERSION 5.8 ;\nEND DESIGN\n"} one] $one \
+        [catch {corner_extensions [routes {{- x ( u A ) + ROUTED met1 ( * 20 ) ( 30 * ) ;}}]} two] $two \
+        [catch {corner_extensions [routes {{- x ( u A ) + ROUTED met1 ( 10 20 0 5 ) ( 30 * ) ;}}]} three] $three
+} -result {1 {the DEF has no NETS section} 1 {the DEF's point "( * 20 )" has no coordinate to repeat} 1 {the DEF's point "( 10 20 0 5 )" is no x y or x y extension}}
+
 file delete -force $scratch
 cleanupTests

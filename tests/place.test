@@ -139,10 +139,10 @@ test place-4.3 {a diagonal gap narrower than the spacing is filled at the corner
 
 source [file join $root tests cases two_row.tcl]
 
-test place-5.1 {fa_1 in two nfet rows places every device, one net to a contact, 36 sites wide} -body {
+test place-5.1 {fa_1 in two nfet rows places every device, one net to a contact, 42 sites wide} -body {
     set plan [two_row::plan fa [two_row::fa_blocks]]
     list [llength [dict keys [dict get $plan placed]]] [dict get $plan width] [two_row::cut_density $plan]
-} -result {44 16.56 11}
+} -result {48 19.32 11}
 
 test place-5.2 {a floorplan whose contacts of two nets meet stops with the column} -body {
     two_row::plan fa [list low strips {MSA1 MSA2 MSA3 MSA4 MSB1 MSB2 MSB3 MSB4 MSC1 MSC2} 2 \
@@ -172,8 +172,8 @@ test place-5.4 {the router does not complete fa_1 in two nfet rows on li1 and me
 
 source [file join $root tests cases estimate cmp42.tcl]
 
-test place-6.1 {cmp42_1 as two fa_1 levels in the drawn floorplan is 109 sites wide} -body {
+test place-6.1 {cmp42_1 as two fa_1 levels in the drawn floorplan is 117 sites wide} -body {
     format %.2f [cmp42_estimate]
-} -result 50.14
+} -result 53.82
 
 cleanupTests

@@ -31,8 +31,12 @@ proc two_row::columns {devices sizes pairs cursor} {
     set count 0
     foreach pair $pairs {
         lassign $pair n p
-        dict set lower $count $n
-        dict set upper $count $p
+        if {$n ne "-"} {
+            dict set lower $count $n
+        }
+        if {$p ne "-"} {
+            dict set upper $count $p
+        }
         incr count
     }
     set oriented [dict create high [omdcvs::place::orient $devices $lower] p [omdcvs::place::orient $devices $upper]]
@@ -42,6 +46,9 @@ proc two_row::columns {devices sizes pairs cursor} {
     for {set k 0} {$k < $count} {incr k} {
         set gate [expr {$previous eq "" ? $cursor + 1 : $previous + 3}]
         foreach row {high p} {
+            if {![dict exists $oriented $row $k]} {
+                continue
+            }
             lassign [dict get $oriented $row $k] device left
             set offset [omdcvs::place::offset_of $sizes $device]
             set gate [expr {max($gate, $cursor + $offset)}]
@@ -57,6 +64,9 @@ proc two_row::columns {devices sizes pairs cursor} {
             }
         }
         foreach row {high p} {
+            if {![dict exists $oriented $row $k]} {
+                continue
+            }
             lassign [dict get $oriented $row $k] device left right
             set offset [omdcvs::place::offset_of $sizes $device]
             set left_column [expr {$gate - $offset}]

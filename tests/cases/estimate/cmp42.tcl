@@ -22,7 +22,7 @@ proc cmp42_estimate {} {
             if {$kind eq "stack"} {
                 lappend placement stack [lmap name $content {string cat L$level $name}]
             } else {
-                lappend placement columns [lmap pair $content {lmap name $pair {string cat L$level $name}}]
+                lappend placement columns [lmap pair $content {lmap name $pair {expr {$name eq "-" ? "-" : "L$level$name"}}}]
             }
         }
     }
