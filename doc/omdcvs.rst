@@ -649,14 +649,14 @@ A column that several causes explain goes to the one that comes first in the tab
 
 ``make width`` runs benches/width.tcl, which writes the split of fa_1 and hs_1 to doc/results/width.txt with the count of the columns that had a second cause.
 
-.. list-table:: Width by cause (make width on 73751a0)
+.. list-table:: Width by cause (make width on 6c7db62)
    :header-rows: 1
 
    * - cause
      - fa_1
      - hs_1
    * - contacted pitch
-     - 64 columns, 14.72 um
+     - 72 columns, 16.56 um
      - 18 columns, 4.14 um
    * - long gates
      - 16 columns, 3.68 um
@@ -674,7 +674,7 @@ A column that several causes explain goes to the one that comes first in the tab
      - 5 columns, 1.15 um
      - 4 columns, 0.92 um
    * - width
-     - 110 columns, 25.30 um
+     - 118 columns, 27.14 um
      - 36 columns, 8.28 um
 
 Neither cell has a break inside a block, because each stack block is one strip and the gaps between the nfets of a column block lie under the keepers' long gates. In fa_1 these are 8 columns, and a further 8 columns of bridges between nfets lie under the keepers and count as long gates.
