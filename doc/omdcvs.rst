@@ -417,39 +417,39 @@ Comparison with the kit's full adder
 
 ``make kit`` simulates omdcvs_fa_1 and sky130_fd_sc_hd__fa_1, each from the netlist that ``signoff extract`` writes, at tt_027C with every input edge a ramp of 0.1 ns (20 % to 80 %) and 6 fF on every output, and writes doc/results/kit.txt.
 
-.. list-table:: omdcvs_fa_1 against sky130_fd_sc_hd__fa_1 (make kit on 73751a0)
+.. list-table:: omdcvs_fa_1 against sky130_fd_sc_hd__fa_1 (make kit on ab32c70)
    :header-rows: 1
 
    * - figure
      - omdcvs_fa_1
      - sky130_fd_sc_hd__fa_1
    * - area
-     - 103.22 um² (25.30 um by 4.08 um)
+     - 110.73 um² (27.14 um by 4.08 um)
      - 20.02 um² (7.36 um by 2.72 um)
    * - worst delay from an input edge
-     - 0.275 ns
+     - 0.230 ns
      - 0.624 ns
    * - worst delay from EN rising
-     - 0.292 ns
+     - 0.250 ns
      - none
    * - energy per operation
-     - 237.4 fJ
+     - 249.4 fJ
      - 41.3 fJ
    * - of which from VPWR
-     - 151.8 fJ
+     - 161.3 fJ
      - 26.3 fJ
    * - of which by the drivers of the inputs
-     - 45.6 fJ
+     - 46.9 fJ
      - 15.0 fJ
    * - of which by the driver of EN
-     - 40.0 fJ
+     - 41.2 fJ
      - none
 
 The delay of omdcvs_fa_1 from an input edge is the worst over the 8 codes and over which pair arrives last, with EN high and the other pairs present, to the rail that rises. The delay from EN is the worst over the codes with the operands present while EN is low. The kit cell's delay is the worst over its 24 single-input transitions, both edges, to SUM and COUT. An operation of omdcvs_fa_1 is one precharge and evaluate cycle, averaged over the 8 codes, and an operation of the kit cell is a new code, averaged over all 64 ordered pairs of codes. Each input and EN is charged as a CMOS driver would be, VDD times the charge that its source sends into the cell while it is high, because an ideal source takes back at its falling edge the charge that a driver's pull-down would return to ground.
 
-omdcvs_fa_1 is about 2.3 times as fast as the kit cell from its last input, because its outputs are precharged and only the evaluation remains, and it takes 5.2 times the area and 5.7 times the energy of an operation. Its energy is that of every DCVSL gate: each cycle precharges two dynamic nodes and one rail of each pair rises and falls whatever the code, and EN and the input rails carry 32.5 fF of gates and wiring.
+omdcvs_fa_1 is about 2.7 times as fast as the kit cell from its last input, because its outputs are precharged and only the evaluation remains, and it takes 5.5 times the area and 6.0 times the energy of an operation. Its energy is that of every DCVSL gate: each cycle precharges two dynamic nodes and one rail of each pair rises and falls whatever the code, and EN and the input rails carry 32.8 fF of gates and wiring. The second pull-up finger of each rail, drawn for the rated load, cut the delays from 0.275 ns and 0.292 ns in the run on 73751a0 and raised the energy from 237.4 fJ, mostly by the heavier dynamic nodes (14.0 fF against 11.3 fF in the hand count).
 
-As a hand check, the capacitance of the nets that one cycle charges, from the extracted wiring and the model cards' gate and junction capacitance at zero bias, times VDD², comes to 237.3 fJ against the 237.4 fJ simulated. The close total comes partly from two errors of opposite sign: the nets that VPWR charges count 131.8 fJ against 151.8 fJ drawn from VPWR, which leaves out the current through the rail inverters and between each keeper and its tree while the edges pass, and EN with the input rails count 105.5 fJ against 85.6 fJ drawn by the drivers, a difference whose cause was not traced. The two delays of omdcvs_fa_1 agree with the tt_027C Liberty file within 2 %, at 0.278 ns and 0.286 ns.
+As a hand check, the capacitance of the nets that one cycle charges, from the extracted wiring and the model cards' gate and junction capacitance at zero bias, times VDD², comes to 247.9 fJ against the 249.4 fJ simulated. The close total comes partly from two errors of opposite sign: the nets that VPWR charges count 141.5 fJ against 161.3 fJ drawn from VPWR, which leaves out the current through the rail inverters and between each keeper and its tree while the edges pass, and EN with the input rails count 106.4 fJ against 88.1 fJ drawn by the drivers, a difference whose cause was not traced. The two delays of omdcvs_fa_1 agree with the tt_027C Liberty file within 4 %, at 0.233 ns and 0.242 ns.
 
 Behavioural models
 ~~~~~~~~~~~~~~~~~~
