@@ -291,7 +291,7 @@ Sizing of the central cells
 
 Each output inverter of fa_1 has two pull-up pfets of 0.63 um side by side on one output contact, VPn and VPnB, because the pfet row holds no wider diffusion. The section below gives the reason for the second. Every device has one finger and the PDK's least L of 0.15 um, except the keepers. The PDK's device generator puts a contact at least 0.145 um from the edge of its gate, and the placer tells it the larger distance that brings the contact onto a routing column (``gate_to_diffcont``), 0.155 um at L = 0.15 um. The contacts of a device therefore lie one column (0.23 um) either side of its gate, and devices that share a contact stand 0.46 um apart. The keepers keep the L of 1.09 um that was first chosen for the contact grid, at least the 0.65 um that the sizing check requires of every keeper, until the keeper bench at all five corners sets it. At 1.09 um the keeper bench puts the node at 0.028 of VDD at ss_125C, against a limit of 0.20. A keeper's contacts lie three columns from its gate at any L from 0.65 um to 1.09 um. The cells were first drawn at L = 0.17 um, in the belief that the generator's contact grid forced it. At L = 0.15 um the cells leak more, fa_1 0.82 nW against 0.15 nW at tt_027C and 14.4 nW against 5.0 nW at ss_125C in the committed Liberty files.
 
-The margin of the handshake comes from the widths. The completion stack of hs_1 is 0.42 um wide against the 0.64 um of the trees, and hs_1 adds the NOR after its inverter. The order of its stack was chosen from three that a schematic study compared at all five corners, with the earlier carry tree of eight nfets: I next to NH under always-on devices gated by EN, the EN-gated devices above I, and the always-on devices above I with their gates tied to VPWR. The first order fell under the margin's limit of 1.15 at ff_n40C when A, then next to the footer in the carry tree, arrived last, and the second kept the least headroom in the enable-edge run. With the present carry tree the binding path is the sum's, with CIN arriving last, and the worst ratio is 1.42 at ff_n40C in the study on c4b4c21. ``make sizing`` reruns the study on the present schematics, and doc/results/sizing.txt holds its figures per corner. It simulates the schematics that the CDL emitter writes, with 5 fF on every output and 1 fF on every internal node, so its delays are rough and the margin after extraction is the margin bench's to show. The extracted wiring of fa_1 is 44 fF in all (the pex check), far more than the study's allowance.
+The margin of the handshake comes from the widths. The completion stack of hs_1 is 0.42 um wide against the 0.64 um of the trees, and hs_1 adds the NOR after its inverter. The order of its stack was chosen from three that a schematic study compared at all five corners, with the earlier carry tree of eight nfets: I next to NH under always-on devices gated by EN, the EN-gated devices above I, and the always-on devices above I with their gates tied to VPWR. The first order fell under the margin's limit of 1.15 at ff_n40C when A, then next to the footer in the carry tree, arrived last, and the second kept the least headroom in the enable-edge run. With the present carry tree the binding path is the sum's, with CIN arriving last, and the worst ratio is 1.42 at ff_n40C in the study on c4b4c21. ``make sizing`` reruns the study on the present schematics, and doc/results/sizing.txt holds its figures per corner. It simulates the schematics that the CDL emitter writes, with 5 fF on every output and 1 fF on every internal node, so its delays are rough and the margin after extraction is the margin bench's to show. The extracted wiring of fa_1 is 47 fF in all (the pex check in doc/results/signoff.txt), far more than the study's allowance.
 
 Margin at the rated load
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -891,7 +891,7 @@ The benches of fa_1 and hs_1 are ngspice decks written by ``tclsh benches/decks.
      - fa_1 through all 8 codes in one run, each a precharge and evaluate cycle with A, B and CIN arriving 0.5 ns apart from the top of the trees down; the highest wrong rail over each cycle and the right rail before the inputs return to the spacer
      - wrong rail at most 0.10 VDD, right rail at least 0.90 VDD
      - 0.009 and 1.000
-     - 0.013 and 1.000
+     - 0.014 and 1.000
    * - keeper_node
      - each of the 14 paths of fa_1 alone, with EN high and the outputs held at 0 V so that each keeper stays fully on; the node where the path and the keeper balance
      - at most 0.20 VDD
@@ -900,28 +900,28 @@ The benches of fa_1 and hs_1 are ngspice decks written by ``tclsh benches/decks.
    * - retention_node, retention_sharing
      - each of the 16 paths of fa_1 and hs_1 evaluates once, precharges, then takes its inputs from the top down but the last, whose gate stays at 0.4 V for 1 ms; the lowest node over the hold, and over the whole disturbance
      - at least 0.90 VDD
-     - 0.986 and 0.867
-     - 0.951 and 0.857
+     - 0.983 and 0.879
+     - 0.946 and 0.862
    * - hold_output
      - fa_1 with both codes 111 and 000, and hs_1 watching CIN, evaluate and hold 1 ms with the inputs back at the spacer; the lowest evaluated rail, HB for hs_1
      - at least 0.90 VDD
      - 1.000
      - 1.000
    * - margin_input_edge
-     - fa_1 and three hs_1 watching A, B and CIN; for each of the 8 codes and each pair arriving last, the delay to AO falling over the delay to the later rising rail of fa_1, both from the last pair's edge
+     - fa_1 at the rated load for each of the 8 codes and each pair arriving last from the slowest rail at the rated load, against hs_1 fed from the fastest rail at the lightest load; hs_1's delay to AO falling over fa_1's delay to its later rising rail, each from its own input's edge
      - at least 1.15
-     - 1.47
-     - 1.69
+     - 1.388
+     - 1.534
    * - margin_enable_edge
-     - the same cells with every pair valid during precharge and EN rising as the common edge, for each code and watched pair
+     - the same cells with every pair valid during precharge and EN rising over 0.4 ns as the common edge, for each code and watched pair
      - at least 1.15
-     - 1.41
-     - 1.57
+     - 1.476
+     - 1.572
    * - noise_node, noise_output
      - each of the 16 paths with its other inputs high, and a pulse of 0.75 V, flat for 500 ps, on its last input with EN high; the lowest node and the highest output
      - node at least 0.80 VDD, output at most 0.10 VDD
-     - 0.913 and 0.001
-     - 0.872 and 0.002
+     - 0.918 and 0.001
+     - 0.884 and 0.002
    * - start_up_outputs, start_up_ao
      - a stage of fa_1 and hs_1 with every dynamic node at 0 V, RESET high, EN low and the inputs at the spacer, 3 ns after RESET falls
      - outputs at most 0.10 VDD, AO at least 0.90 VDD
@@ -930,7 +930,7 @@ The benches of fa_1 and hs_1 are ngspice decks written by ``tclsh benches/decks.
 
 The limits have these reasons. A wrong rail below 10 % of VDD and a right rail above 90 % leave the next stage's trees and hs_1 a full noise margin. A keeper that holds a node above 20 % of VDD against a single path would slow or stop the evaluation. The retention, hold and hold_present rows ask for 90 % of VDD after the longest stall that the pipeline may see, a millisecond. The margin of 1.15 is the plan's, so that hs_1 never acknowledges before the logic it guards has evaluated. The noise row's 80 % on the node keeps the output inverter well below its switching point, and its 10 % on the output is the codes row's limit.
 
-The retention bench reads the node over two windows. Over the hold, from 0.5 ns after the last input on, the keeper holds every node above 0.951 of VDD. Over the whole disturbance, when the upper inputs of a path rise, the node shares its charge with the tree's inner nets, which the first evaluation left at 0 V, and falls to 0.857 of VDD at ss_125C (NS, path A_N & B_N & CIN) for about a nanosecond before the keeper restores it. That fails retention_sharing, which signoff/pending lists. The codes row shows the same sharing leaving the wrong rail below 0.014 of VDD.
+The retention bench reads the node over two windows. Over the hold, from 0.5 ns after the last input on, the keeper holds every node above 0.946 of VDD. Over the whole disturbance, when the upper inputs of a path rise, the node shares its charge with the tree's inner nets, which the first evaluation left at 0 V, and falls to 0.862 of VDD at ss_125C for about a nanosecond before the keeper restores it. That fails retention_sharing, which signoff/pending lists. The codes row shows the same sharing leaving the wrong rail below 0.014 of VDD.
 
 hs_1 has no keeper row, because its keeper's gate is its inner net HB, which a bench cannot hold at 0 V from outside the cell.
 
@@ -974,7 +974,7 @@ The noise pulse was chosen from runs of the noise bench on the intact fa_1 and o
 
 The further corners of the plan are not in signoff's configuration, so ``tclsh benches/noise_corners.tcl build/extracted`` runs the same deck on the extracted netlists at ff_125C, ff_n40C and ss_n40C, once for the intact cells and once in a copy of the project with the patch of keeper_gate_disconnected applied. No height separates the two at all five corners. The intact node fails at ff_125C above about 0.73 V, and the node without its keepers passes at ss_n40C below about 0.81 V, so the row at 0.75 V, stated from tt_027C and ss_125C, does not hold at ff_125C and cannot tell a missing keeper at ss_n40C. signoff/pending lists this, and a stronger keeper is the likely remedy.
 
-The table below was run on the cells drawn at L = 0.17 um. On the redrawn cells the run at 0.75 V gave the intact node 0.773 of VDD at ff_125C, 0.923 at ff_n40C and 0.928 at ss_n40C, and the cells without their keepers were not run again.
+The table below was run on the cells drawn at L = 0.17 um. On the cells drawn at L = 0.15 um with two pull-up fingers a rail, ``make corners`` on fe9697e gave the intact node 0.792 of VDD at ff_125C, 0.926 at ff_n40C and 0.935 at ss_n40C at 0.75 V, and the cells without their keepers were not run again.
 
 .. list-table:: Lowest node of the noise bench at the further corners (benches/noise_corners.tcl)
    :header-rows: 1
@@ -1015,14 +1015,14 @@ The table below was run on the cells drawn at L = 0.17 um. On the redrawn cells 
      - 0.000
      - 0.675
 
-The faults keeper_gate_disconnected and hs_completion_tree_shortened are caught. In the run of doc/results/signoff.txt, with every keeper of fa_1 off, retention_node read -0.004 of VDD at both corners, the node fully discharged. With hs_1's completion tree cut to I and I_N over the footer, the margin from the input edge fell to 1.05 at tt_027C and 1.12 at ss_125C.
+The faults keeper_gate_disconnected and hs_completion_tree_shortened are caught. In the run of doc/results/signoff.txt, with every keeper of fa_1 off, retention_node read -0.005 of VDD at ss_125C and -0.003 at tt_027C, the node fully discharged. With hs_1's completion tree cut to I and I_N over the footer, the margin from the input edge fell to 0.952 at tt_027C and 0.984 at ss_125C.
 
-The fault keeper_gated_by_other_rail gates the keeper of NS by SUM_N instead of SUM, so that the keeper is off once SUM_N has evaluated. In the run of doc/results/signoff.txt, hold_present_node read -0.031 of VDD at tt_027C and -0.030 at ss_125C. On the cells drawn at L = 0.17 um, in ``signoff run signoff/omdcvs.toml --only faults -v -j 4`` on 230cbab, it read -0.006 at ss_125C and -0.0007 at tt_027C. In ``signoff sim signoff/omdcvs.toml hold_present`` on a copy of 230cbab with the patch applied, NS fell to 0 V in all 12 of its windows at both corners, while the other 24 windows stayed above 0.985 of VDD. In ngspice runs of that copy's deck with added measures, NS crossed half of VDD between 0.07 us and 0.28 us after its input began to rise to 0.4 V at ss_125C, and between 0.55 us and 1.96 us at tt_027C, and SUM rose beside SUM_N. In ``signoff run signoff/omdcvs.toml --only spec -v -j 4`` on the same copy, every other spec row passed at both corners but retention_sharing, which fails on the intact cell too. The retention and noise benches disturb a path while neither rail of its pair has evaluated, so that every keeper is on, and the hold bench returns the inputs to the spacer.
+The fault keeper_gated_by_other_rail gates the keeper of NS by SUM_N instead of SUM, so that the keeper is off once SUM_N has evaluated. In the run of doc/results/signoff.txt, hold_present_node read -0.001 of VDD at both corners. On the cells drawn at L = 0.17 um, in ``signoff run signoff/omdcvs.toml --only faults -v -j 4`` on 230cbab, it read -0.006 at ss_125C and -0.0007 at tt_027C. In ``signoff sim signoff/omdcvs.toml hold_present`` on a copy of 230cbab with the patch applied, NS fell to 0 V in all 12 of its windows at both corners, while the other 24 windows stayed above 0.985 of VDD. In ngspice runs of that copy's deck with added measures, NS crossed half of VDD between 0.07 us and 0.28 us after its input began to rise to 0.4 V at ss_125C, and between 0.55 us and 1.96 us at tt_027C, and SUM rose beside SUM_N. In ``signoff run signoff/omdcvs.toml --only spec -v -j 4`` on the same copy, every other spec row passed at both corners but retention_sharing, which fails on the intact cell too. The retention and noise benches disturb a path while neither rail of its pair has evaluated, so that every keeper is on, and the hold bench returns the inputs to the spacer.
 
 Hand checks of the benches
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Each kind of bench figure was compared once with a second simulation, each deck under benches/hand and run with ``ngspice -b`` from the project's root after ``make hand``. The figures below are from the cells drawn at L = 0.15 um, the bench's from the run of doc/results/signoff.txt.
+Each kind of bench figure was compared once with a second simulation, each deck under benches/hand and run with ``ngspice -b`` from the project's root after ``make hand``. The figures below are from the cells drawn at L = 0.15 um. The margin's row is from the cells with the second pull-up finger, its bench figures from the run of doc/results/signoff.txt, and the other rows are from the cells with one finger and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -1034,8 +1034,8 @@ Each kind of bench figure was compared once with a second simulation, each deck 
      - 0.0250 of VDD
      - 0.0251 of VDD, the DC point of the schematic (benches/hand/keeper.sp)
    * - margin from the input edge, tt_027C and ss_125C
-     - least ratio over every case 1.47 and 1.69
-     - 1.45 and 1.64, hs_1's I to AO delay over fa_1's slowest delay from CIN or CIN_N in the Liberty tables at 0.1 ns and 6 fF
+     - least ratio over every case 1.388 and 1.534
+     - 1.418 and 1.574, hs_1's fastest delay from I or I_N to AO over fa_1's slowest delay from CIN or CIN_N to SUM or SUM_N in the Liberty tables, at the rated load and the slew of SUM_N at the rated load for fa_1, and at the slew of COUT_N at 2 fF and an inv_1's pin with 0.35 fF of wire for hs_1 (``tclsh benches/hand/margin.tcl LIBERTY``)
    * - retention: NS with A and B_N open and CIN_N at 0.4 V, ss_125C
      - lowest node 0.871 of VDD over the disturbance
      - 0.842 on the schematic with the extracted wiring of NS, SX0 and SC0 added as capacitors to ground (benches/hand/retention.sp)
@@ -1049,9 +1049,9 @@ Each kind of bench figure was compared once with a second simulation, each deck 
 All five corners
 ~~~~~~~~~~~~~~~~
 
-CI characterises and judges the cells at tt_027C and ss_125C, the corners of the specification's limits file. ``make corners`` adds ff_125C (ff, 1.95 V, 125 C, low resistance and capacitance), ff_n40C (ff, 1.95 V, -40 C, low) and ss_n40C (ss, 1.60 V, -40 C, high), which signoff/omdcvs-corners.toml declares over signoff/omdcvs.toml. It copies the release's cells into build/corners, writes a release there with ``omdcvs::library -config signoff/omdcvs-corners.toml``, and runs ``signoff run signoff/omdcvs-corners.toml``, which judges logic, the Liberty files, their arcs and every spec row at all five corners, and the faults of both configurations. The Liberty files of the three further corners and the datasheets of all five are committed in lib/corners, which ``make corners_release`` fills, and only signoff/omdcvs-corners.toml compares them with the build, so that CI's rebuilt check compares exactly what CI builds. ``make corners`` is not part of ``make test``. On this machine's 8 cores, in the run on cb38848, its release took 3 min 7 s and its signoff run 5 min 47 s.
+CI characterises and judges the cells at tt_027C and ss_125C, the corners of the specification's limits file. ``make corners`` adds ff_125C (ff, 1.95 V, 125 C, low resistance and capacitance), ff_n40C (ff, 1.95 V, -40 C, low) and ss_n40C (ss, 1.60 V, -40 C, high), which signoff/omdcvs-corners.toml declares over signoff/omdcvs.toml. It copies the release's cells into build/corners, writes a release there with ``omdcvs::library -config signoff/omdcvs-corners.toml``, and runs ``signoff run signoff/omdcvs-corners.toml``, which judges logic, the Liberty files, their arcs and every spec row at all five corners, and the faults of both configurations. The Liberty files of the three further corners and the datasheets of all five are committed in lib/corners, which ``make corners_release`` fills, and only signoff/omdcvs-corners.toml compares them with the build, so that CI's rebuilt check compares exactly what CI builds. ``make corners`` is not part of ``make test``. On this machine's 8 cores, in the run on fe9697e, its release took 4 min 45 s and its signoff run 9 min 15 s, beside a run of ``make results``.
 
-.. list-table:: Spec rows at the five corners (make corners on cb38848)
+.. list-table:: Spec rows at the five corners (make corners on fe9697e)
    :header-rows: 1
 
    * - row
@@ -1062,7 +1062,7 @@ CI characterises and judges the cells at tt_027C and ss_125C, the corners of the
      - ss_n40C
    * - codes_wrong_rail
      - 0.009
-     - 0.013
+     - 0.014
      - 0.008
      - 0.006
      - 0.010
@@ -1073,45 +1073,45 @@ CI characterises and judges the cells at tt_027C and ss_125C, the corners of the
      - 0.025
      - 0.013
    * - retention_node
-     - 0.986
-     - 0.951
-     - 0.990
-     - 0.997
-     - 0.967
+     - 0.983
+     - 0.946
+     - 0.987
+     - 0.996
+     - 0.963
    * - retention_sharing
-     - 0.867
-     - 0.857
-     - 0.874
-     - 0.877
      - 0.879
+     - 0.862
+     - 0.887
+     - 0.888
+     - 0.882
    * - margin_input_edge
-     - 1.47
-     - 1.69
-     - 1.43
      - 1.39
-     - 1.55
-   * - margin_enable_edge
-     - 1.41
-     - 1.57
-     - 1.38
+     - 1.53
+     - 1.37
      - 1.35
+     - 1.44
+   * - margin_enable_edge
      - 1.48
+     - 1.57
+     - 1.52
+     - 1.52
+     - 1.52
    * - noise_node
-     - 0.913
-     - 0.872
-     - 0.773
-     - 0.923
-     - 0.928
+     - 0.918
+     - 0.884
+     - 0.792
+     - 0.926
+     - 0.935
    * - hold_present_node
      - 0.998
-     - 0.989
+     - 0.986
      - 0.995
      - 0.999
-     - 0.993
+     - 0.991
 
-codes_right_rail, hold_output and start_up_ao are 1.000 of VDD and noise_output and start_up_outputs at most 0.008 of VDD at every corner. Two rows fail. noise_node fails at ff_125C, where the pulse of 0.75 V stated from tt_027C and ss_125C pulls the intact node to 0.773 of VDD, and retention_sharing fails at every corner, as at the two corners of CI. Both stand in signoff/pending. The margin holds at every corner, with the least at ff_n40C, but at the bench's 6 fF on each rail of fa_1 and not yet at a rated load.
+codes_right_rail, hold_output and start_up_ao are 1.000 of VDD and noise_output and start_up_outputs at most 0.011 of VDD at every corner. Two rows fail. noise_node fails at ff_125C, where the pulse of 0.75 V stated from tt_027C and ss_125C pulls the intact node to 0.792 of VDD, and retention_sharing fails at every corner, as at the two corners of CI. Both stand in signoff/pending. The margin rows hold at every corner at the rated load, with the least from the input edge at ff_n40C.
 
-The fault hs_always_on_nfet_removed takes one of the two always-on nfets out of hs_1's completion stack (tests/faults/hs_always_on_nfet_removed.patch). On the cells drawn at L = 0.17 um an independent run found it failing the margin at the ff corners only. On the present cells it keeps 1.177 from the enable edge at ff_n40C, so the faults check does not catch it, and it is a listed miss in signoff/pending until the margin bench runs at the rated load.
+The fault hs_always_on_nfet_removed takes one of the two always-on nfets out of hs_1's completion stack (tests/faults/hs_always_on_nfet_removed.patch). ``signoff sim`` runs of a copy of the project with the patch applied gave the faulted cell 1.164 from the input edge at tt_027C, 1.246 at ss_125C, 1.213 at ss_n40C and 1.151 at ff_n40C, and 1.146 at ff_125C, the only corner where it fails. The faults check of ``make corners`` catches it there, by 0.004, through margin_input_edge. From the enable edge, where EN rises over its slowest rated transition of 0.4 ns, the faulted cell held at every corner, and on the cells with one pull-up finger, at the bench's former 6 fF, it held everywhere.
 
 Routed block
 ------------
@@ -1298,4 +1298,4 @@ The generator's wire estimate of 0.35 fF a pin is the shortest wire, and the rou
 Results
 -------
 
-doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results`` on 5ec9e1f. In that run lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults passed for the five cells. The logic, liberty and arcs checks passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners. Every spec row passed at both corners but retention_sharing, and all six faults were caught: fa_rails_swapped by the logic check, the two tap faults by the tap's row, keeper_gate_disconnected by the retention row, keeper_gated_by_other_rail by the row of the hold with the operands present, and hs_completion_tree_shortened by the margin row from the input edge. The routed check passed for the block of the first group. The open item, retention_sharing, is listed in signoff/pending.
+doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results`` on fe9697e. In that run lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults passed for the five cells. The logic, liberty and arcs checks passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners. Every spec row passed at both corners but retention_sharing, and all six faults were caught: fa_rails_swapped by the logic check, the two tap faults by the tap's row, keeper_gate_disconnected by the retention row, keeper_gated_by_other_rail by the row of the hold with the operands present, and hs_completion_tree_shortened by the margin row from the input edge. The routed check passed for the block of the first group. The open item, retention_sharing, is listed in signoff/pending.

@@ -21,8 +21,10 @@ proc at {rows slew load} {
     return [omdcvs::characterise::interpolate $omdcvs::characterise::slews $column $slew]
 }
 
-# The ratio is the fastest guard over the slowest logic, which is no
-# more than the bench's least ratio of any one case.
+# The ratio is the fastest guard over the slowest logic, from the tables
+# at the bench's loads and slews. The watched rail's slew is read at the
+# grid's lightest load, 2 fF, above the bench's 1.5 fF, so the guard here
+# is a little slower than the bench's.
 lassign $argv path
 set text [omdcvs::read_file $path]
 set fa [omdcvs::characterise::cell_group $text omdcvs_fa_1]
