@@ -6,10 +6,9 @@ source [file join [file dirname [file normalize [info script]]] ports.tcl]
 # finished sum bit one stage on. Every operand then enters at stage 0, and
 # the producer and the consumer each see a single acknowledge.
 namespace eval adder {
-    # Every driven pin adds 0.35 fF of wire to its net, the shortest wire of
-    # the rated-load study. The routed block's wire is longer, and make
-    # loads reads it from the SPEF.
-    variable wire 0.00035
+    # Every driven pin adds the library's shortest wire to its net. The
+    # routed block's wire is longer, and make loads reads it from the SPEF.
+    variable wire $omdcvs::sizing::pin_wire
 }
 
 # the two rails of a signal entering a stage; stage 0 reads the operand
