@@ -15,7 +15,7 @@ initialize_floorplan -site omdcvs_site -utilization 35 -aspect_ratio 1 -core_spa
 source $release/omdcvs.tracks
 place_pins -hor_layers met3 -ver_layers met2
 
-# Taps stand 62 sites apart in a row, so that fa_1, 60 sites wide, fits
+# Taps stand 62 sites apart in a row, so that fa_1, 59 sites wide, fits
 # between two of them. Every point of a row then lies within 14.3 um of a
 # tap in its own row, inside the kit's latch-up distance of 15 um.
 tapcell -distance 14.26 -tapcell_master omdcvs_tap
