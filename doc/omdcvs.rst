@@ -1174,7 +1174,7 @@ Ports
 
 block/ports.tcl derives the figures from the Liberty files, at the point of the tables from which the models take their specify delays (input slew 0.1 ns, load 6 fF), and rounds each to 10 ps on the safe side. ``make ports`` writes them to doc/results/ports.txt, from which this table is taken.
 
-.. list-table:: Port figures, from make ports on dafacd1
+.. list-table:: Port figures, from make ports on 1063934
    :header-rows: 1
 
    * - figure
@@ -1182,24 +1182,24 @@ block/ports.tcl derives the figures from the Liberty files, at the point of the 
      - ss_125C
      - binding corner of these two
    * - withdrawal time, at most
-     - 1.32 ns
-     - 1.85 ns
+     - 1.23 ns
+     - 1.73 ns
      - tt_027C
    * - ACK delay, at least
-     - 0.16 ns
-     - 0.33 ns
+     - 0.20 ns
+     - 0.39 ns
      - ss_125C
    * - ACK low time, at least
-     - 0.62 ns
-     - 0.86 ns
+     - 0.66 ns
+     - 0.91 ns
      - ss_125C
    * - reset time, at least
-     - 1.48 ns
-     - 1.98 ns
+     - 1.49 ns
+     - 2.02 ns
      - ss_125C
    * - capacitance of ACK
-     - 51.6 fF
-     - 51.0 fF
+     - 53.3 fF
+     - 52.7 fF
      -
 
 The withdrawal time runs from AO falling to the moment EN of stage 0 rises again. In between, sum 0 reaches the hs_1 of stage 2 through the adder of stage 0 and a buffer, AO of stage 2 falls, EN of stage 1 falls through two inverters, the hs_1 of stage 1 releases AO, and EN of stage 0 rises through two more. The figure takes the fastest sum of each fa_1 and the difference of hs_1's delays from I and from I_N. An operand still valid when EN of stage 0 rises is added a second time. The last hs_1 fires one hs_1 delay after sum 0 enters the last stage, and the result rail of sum 0 follows one buffer delay after it, so ACK must wait for the difference. Falling sooner clears the last hs_1 before it fires, stage 2 never precharges, and the last stage delivers its result again. The inputs of the last stage return to the spacer two inverters and a precharge after the last hs_1 fires, and ACK must stay low until then. The reset time covers the chain of inverters to the last stage, AO falling, two inverters and a precharge.
