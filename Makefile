@@ -82,9 +82,9 @@ $(BLOCK)/omdcvs_adder4.gds: $(BLOCK)/omdcvs_adder4.odb block/gds.tcl
 loads: $(BLOCK)/omdcvs_adder4.routed.v $(BLOCK)/omdcvs_adder4.spef
 	tclsh block/loads.tcl $(BLOCK)/omdcvs_adder4.routed.v $(BLOCK)/omdcvs_adder4.spef signoff/pending $(LIBERTY)
 
-# the block's port table, from the committed Liberty files
+# the block's port table, from the committed Liberty files of all five corners
 ports:
-	tclsh block/ports.tcl doc/results/ports.txt 4 lib/omdcvs__tt_027C.lib lib/omdcvs__ss_125C.lib
+	tclsh block/ports.tcl doc/results/ports.txt 4 $(LIBERTY)
 
 # the extracted netlists of the hand checks
 hand: $(RELEASE)/calls.log

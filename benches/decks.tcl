@@ -176,34 +176,39 @@ proc decks::codes {} {
     return [join $lines \n]\n
 }
 
-# Every path of every tree of fa_1 alone against its keeper. The outputs
-# are held at 0 V, so that each keeper stays fully on and each hold nfet
-# off, and the node settles where the path and the keeper balance.
+# Every path of every tree of fa_1 and hs_1 alone against its keeper. The
+# rails are held at 0 V, so that each keeper stays fully on and each hold
+# nfet off, and the node settles where the path and the keeper balance.
+# hs_1's rail HB lies inside the cell, so its source stands on the name
+# that ngspice gives the cell's own net, which joins the two.
 proc decks::keeper {} {
     set period 5.0
-    set lines [header "keeper: each path of omdcvs_fa_1 alone against its keeper, fully on" {
+    set lines [header "keeper: each path of omdcvs_fa_1 and omdcvs_hs_1 alone against its keeper, fully on" {
         "Each window precharges, then closes one path with EN high and reads"
         "its node after the node has settled."
     }]
-    lappend lines [instance fa {}]
+    lappend lines [instance fa {}] [instance hs {RESET 0 AO ao}]
+    set topologies [dict create fa [omdcvs::topology::cell fa] hs [omdcvs::topology::cell hs]]
     set events [dict create]
     set index 0
-    dict for {rail item} [rails fa] {
-        set output [string tolower $rail]
-        lappend lines "V$output $output 0 0"
-        foreach term [terms [dict get $item function]] {
-            set start [expr {$index * $period}]
-            dict lappend events EN [list [expr {$start + 1.0}] 1] [list [expr {$start + 4.5}] 0]
-            foreach input $term {
-                dict lappend events $input [list [expr {$start + 1.5}] 1] [list [expr {$start + 4.0}] 0]
+    foreach name {fa hs} {
+        dict for {rail item} [rails $name] {
+            set held [expr {[dict exists [dict get $topologies $name] ports $rail] ? [string tolower $rail] : "x$name.[string tolower $rail]"}]
+            lappend lines "V[string map {. _} $held] $held 0 0"
+            foreach term [terms [dict get $item function]] {
+                set start [expr {$index * $period}]
+                dict lappend events EN [list [expr {$start + 1.0}] 1] [list [expr {$start + 4.5}] 0]
+                foreach input $term {
+                    dict lappend events $input [list [expr {$start + 1.5}] 1] [list [expr {$start + 4.0}] 0]
+                }
+                set node [string tolower [dict get $item node]]
+                lappend lines ".meas tran p${index}_node find v(x$name.$node) at=[number [expr {$start + 3.9}]]n" \
+                    ".meas tran p${index}_node_fraction param='p${index}_node / vdd'"
+                incr index
             }
-            set node [string tolower [dict get $item node]]
-            lappend lines ".meas tran p${index}_node find v(xfa.$node) at=[number [expr {$start + 3.9}]]n" \
-                ".meas tran p${index}_node_fraction param='p${index}_node / vdd'"
-            incr index
         }
     }
-    lappend lines {*}[sources {A A_N B B_N CIN CIN_N EN} $events]
+    lappend lines {*}[sources {A A_N B B_N CIN CIN_N I I_N EN} $events]
     lappend lines ".tran 10p [number [expr {$index * $period}]]n" ".end"
     return [join $lines \n]\n
 }

@@ -61,9 +61,9 @@ Findings
        enabled by the stage's EN, so the guarding path has two domino levels
        as the logic does. The margin bench pairs every logic cell with the
        path that guards it in the block.
-     - Not built yet. The margin bench (``library:bench:margin``) covers it
-       once cmp42_1 and dbuf_1 are drawn (``library:cell:omdcvs_cmp42_1``,
-       ``library:cell:omdcvs_dbuf_1``).
+     - Not built yet. The margin bench covers it once cmp42_1 and dbuf_1
+       are drawn (``library:cell:omdcvs_cmp42_1``,
+       ``library:cell:omdcvs_dbuf_1``, ``library:guard:cmp42``).
    * - 3
      - The margin of an intact fa over hs_1 was estimated at about one NOR
        delay, about 14 ps at ff_n40C (fa 91 ps, hs_1 105 ps). fa_4 at 20 fF
@@ -75,10 +75,10 @@ Findings
        the output stage, and the inverter and NOR of hs_1 are sized for
        ff_n40C.
      - Partly built. The margin benches of fa_1 against hs_1
-       (benches/margin_input.sp and benches/margin_enable.sp) at tt_027C and
-       ss_125C. The other drives and the further corners of ``make corners``
-       are not run (``library:bench:margin``, ``library:corner:ff_125C``,
-       ``library:corner:ff_n40C``, ``library:corner:ss_n40C``).
+       (benches/margin_input.sp and benches/margin_enable.sp) at the rated
+       load at all five corners with ``make corners``, and fa_1's output
+       stage with a second pull-up finger. The other drives wait for their
+       cells (``library:cell:omdcvs_fa_2``, ``library:cell:omdcvs_fa_4``).
    * - 4
      - A 0.36 um nfet can be neither drawn, matched nor simulated. gencell
        raises W to its minimum of 0.42 um with only a message, so CDL and
@@ -402,11 +402,12 @@ and will move once the cells are drawn and extracted.
        corners.
      - The keeper bench sets the keeper's L at all five corners, and no L
        between 0.4 um and 0.6 um is used.
-     - Partly built. benches/keeper.sp, row keeper_node, every path of fa_1
-       at tt_027C and ss_125C. hs_1 has no keeper row, and the further
-       corners wait for ``make corners`` (``library:bench:keeper``,
-       ``library:corner:ff_125C``, ``library:corner:ff_n40C``,
-       ``library:corner:ss_n40C``).
+     - Built. benches/keeper.sp, row keeper_node, every path of fa_1 and
+       both paths of hs_1, whose inner rail HB the deck holds at 0 V by a
+       source on the flattened net. At the five corners, in ``signoff sim
+       signoff/omdcvs-corners.toml keeper`` on 799357e, hs_1's node, the
+       worst, settled at 0.025 to 0.068 of VDD and fa_1's at 0.009 to
+       0.038, so both keepers at L = 1.09 um lose to their trees.
    * - 19
      - The ratio of hs_1's delay to fa_1's was lowest at the ff corners
        (1.21 at ff_125C and ff_n40C) and highest at ss_125C (1.44), against
@@ -414,9 +415,10 @@ and will move once the cells are drawn and extracted.
      - Hides the binding margin from CI.
      - hs_1 is sized against ff_125C and ff_n40C, and ``make corners`` is
        run after every change to the sizing of a logic cell or of hs_1.
-     - Not built yet. The margin rows in ``make corners``
-       (``library:bench:margin``, ``library:corner:ff_125C``,
-       ``library:corner:ff_n40C``).
+     - Built. ``make corners`` runs the margin rows at all five corners at
+       the rated load (on fe9697e the least ratio from the input edge was
+       1.35 at ff_n40C), and the fault hs_always_on_nfet_removed fails only
+       at ff_125C.
    * - 20
      - With the hs_1 stack as wide as the fa_1 tree the ratio was 1.06. One
        more NOR stage alone does not give 1.15.
@@ -424,8 +426,11 @@ and will move once the cells are drawn and extracted.
      - The sizing table keeps the hs_1 stack weaker than the tree, narrower
        or with L = 0.20 um, and the reference manual records the reasoning
        with the sizing.
-     - Not built yet. The sizing of hs_1 (``library:cell:omdcvs_hs_1``) and
-       the margin bench at every drive (``library:bench:margin``).
+     - Built for drive 1. hs_1's stack is 0.42 um wide against the trees'
+       0.64 um (reference manual, Sizing of the central cells), and the
+       margin rows hold at all five corners at the rated load. The other
+       drives wait for their cells (``library:cell:omdcvs_fa_2``,
+       ``library:cell:omdcvs_fa_4``).
    * - 21
      - Row 12 expected the enable edge to slow the logic more than hs_1. For
        an hs_1 stack gated by EN the opposite held: hs_1 slowed by 13 to
@@ -436,8 +441,10 @@ and will move once the cells are drawn and extracted.
      - Both margin runs stay, and the reasoning of row 12 is corrected.
      - Built for fa_1 against hs_1. benches/margin_input.sp and
        benches/margin_enable.sp, rows margin_input_edge and
-       margin_enable_edge. The enable edge binds, with a least ratio of
-       1.37 at tt_027C against 1.43 from the input edge.
+       margin_enable_edge, at all five corners with ``make corners``. At
+       the rated load, with EN rising over 0.4 ns, the input edge binds at
+       every corner, with a least ratio of 1.35 at ff_n40C against 1.48 at
+       tt_027C from the enable edge (on fe9697e).
 
 Review of the changed plan
 --------------------------
@@ -501,11 +508,12 @@ found. Row 29 was run with the PDK's models before its fix was written.
      - The limit is taken from the ff Liberty that ``make corners`` writes
        and names its corner, and the block simulation also runs with the ff
        delays.
-     - Not built yet. The port table gives the withdrawal time at tt_027C
-       and ss_125C, and the block simulation runs with the tt_027C delays.
-       The ff figures and the simulation with the ff delays come with
-       ``make corners`` (``library:block:operand_timing``,
-       ``library:corner:ff_125C``, ``library:corner:ff_n40C``).
+     - Built. The port table reads the Liberty files of all five corners
+       and names ff_125C as the withdrawal's binding corner (0.90 ns against
+       1.23 ns at tt_027C). The block simulation runs each figure with the
+       models of its binding corner (tests block-2.1, block-2.7), and a
+       producer 20 ps late fails at ff_125C. A producer 10 ps late passes
+       there, because the table rounds to 10 ps (block-2.2, a listed miss).
    * - 26
      - A consumer that lowers ACK as soon as the result is valid precharges
        the last stage before its hs_1 fires, whose margin is about 14 ps at
@@ -515,13 +523,13 @@ found. Row 29 was run with the PDK's models before its fix was written.
      - The port table gives ACK a least delay after the last result rail is
        valid and a least low time, and the simulation's consumer
        acknowledges at that limit.
-     - Built for the first block at tt_027C and ss_125C. The port table
-       gives the ACK delay (0.17 ns at tt_027C, 0.40 ns at ss_125C) and the
-       ACK low time (0.71 ns, 0.99 ns). The simulation at the port limits
-       (block/tb_adder4.v, tests block-2.1 and block-2.3) passes with its
-       consumer at those figures, and a consumer that drops ACK 10 ps sooner
-       receives set 0 a second time. The figures at the three further
-       corners come with ``make corners`` (``library:block:consumer_timing``).
+     - Built for the first block at all five corners. The port table gives
+       the ACK delay (0.39 ns, bound at ss_125C) and the ACK low time
+       (1.07 ns, bound at ss_n40C). The simulation at the port limits
+       (block/tb_adder4.v, tests block-2.1 and block-2.8) passes with its
+       consumer at those figures at their binding corners, and a consumer
+       that drops ACK 20 ps sooner fails at ss_125C. One 10 ps sooner passes
+       there, because the table rounds to 10 ps (block-2.3, a listed miss).
    * - 27
      - Guarded by hs_1 alone, dbuf_1 must take at most about 1.05 adder
        levels (hs_1 at 1.21 over 1.15). As the first guard level of cmp42_1
@@ -534,7 +542,7 @@ found. Row 29 was run with the PDK's models before its fix was written.
        every corner. This changes the fix of rows 2 and 14.
      - Not built yet. The cell (``library:cell:omdcvs_gbuf_1``), its
        schematic run (``library:guard:cmp42``) and the margin bench of
-       cmp42_1 (``library:bench:margin``).
+       cmp42_1, which comes with the cell (``library:cell:omdcvs_cmp42_1``).
    * - 28
      - Even with the pulse on the last device of a conducting path (row 15),
        a noise pulse of 0.4 V moved a node without its keeper by less than
@@ -560,8 +568,8 @@ found. Row 29 was run with the PDK's models before its fix was written.
        tcl/sizing.tcl), with the cases table-keeper-short and
        table-keeper-minimum in tests/check.test. The keepers of fa_1 and
        hs_1 have L = 1.09 um. The keeper bench (benches/keeper.sp) runs fa_1
-       at tt_027C and ss_125C, not yet at every corner
-       (``library:bench:keeper``).
+       and hs_1 at tt_027C and ss_125C in CI and at all five corners with
+       ``make corners``.
 
 Found while drawing fa_1 and hs_1
 ---------------------------------

@@ -893,10 +893,10 @@ The benches of fa_1 and hs_1 are ngspice decks written by ``tclsh benches/decks.
      - 0.009 and 1.000
      - 0.014 and 1.000
    * - keeper_node
-     - each of the 14 paths of fa_1 alone, with EN high and the outputs held at 0 V so that each keeper stays fully on; the node where the path and the keeper balance
+     - each of the 14 paths of fa_1 and the 2 of hs_1 alone, with EN high and the rails held at 0 V so that each keeper stays fully on, hs_1's inner rail HB by a source on its net; the node where the path and the keeper balance
      - at most 0.20 VDD
-     - 0.025
-     - 0.028
+     - 0.046
+     - 0.054
    * - retention_node, retention_sharing
      - each of the 16 paths of fa_1 and hs_1 evaluates once, precharges, then takes its inputs from the top down but the last, whose gate stays at 0.4 V for 1 ms; the lowest node over the hold, and over the whole disturbance
      - at least 0.90 VDD
@@ -932,7 +932,7 @@ The limits have these reasons. A wrong rail below 10 % of VDD and a right rail a
 
 The retention bench reads the node over two windows. Over the hold, from 0.5 ns after the last input on, the keeper holds every node above 0.946 of VDD. Over the whole disturbance, when the upper inputs of a path rise, the node shares its charge with the tree's inner nets, which the first evaluation left at 0 V, and falls to 0.862 of VDD at ss_125C for about a nanosecond before the keeper restores it. That fails retention_sharing, which signoff/pending lists. The codes row shows the same sharing leaving the wrong rail below 0.014 of VDD.
 
-hs_1 has no keeper row, because its keeper's gate is its inner net HB, which a bench cannot hold at 0 V from outside the cell.
+hs_1's keeper takes its gate from the inner rail HB. The keeper deck holds HB at 0 V with a source on the node xhs.hb, the name that ngspice gives the cell's own net once it flattens the instance, so that the two are one node and no switch enters the cell. hs_1's node is the row's worst, because its stack of four nfets of 0.42 um is weaker than fa_1's trees. In ``signoff sim signoff/omdcvs-corners.toml keeper`` on 799357e with the deck of this section, NH settled at 0.046 of VDD at tt_027C, 0.054 at ss_125C, 0.068 at ff_125C, 0.048 at ff_n40C and 0.025 at ss_n40C, so hs_1's keeper at L = 1.09 um loses to its completion tree at every corner.
 
 The hold_present bench (benches/hold_present.sp) covers the hold phase with the operands still present, a case of normal operation that the retention and hold benches leave out. For each of the 8 codes, fa_1 evaluates with the code held and EN high. The node of each pair that did not evaluate then has only its keeper to hold it, and each path of that node that lacks exactly one literal of the code is disturbed in turn. That input rises to 0.4 V for 1 ms while its complementary rail stays high, and the bench prints the node's lowest level over the hold. The sum pair has three such paths for every code and the carry pair two for every code but 000 and 111, 36 windows in all. hs_1 has a single dynamic node and no complementary node, so it has no such case. The row hold_present_node asks for at least 0.90 of VDD. In the run of doc/results/signoff.txt the lowest node was 0.998 of VDD at tt_027C and 0.989 at ss_125C, at ss_125C on NSN with the code A, B, CIN and CIN_N at 0.4 V. On the cells drawn at L = 0.17 um, in ``signoff run signoff/omdcvs.toml --only spec -v -j 3`` on 230cbab, it was 0.997 and 0.987. The deck simulates 36 ms with a step of at most 1 us, and in that run ngspice took 14.0 s for it at tt_027C and 13.5 s at ss_125C, against 7.8 s and 9.4 s for the retention deck.
 
@@ -1109,7 +1109,7 @@ CI characterises and judges the cells at tt_027C and ss_125C, the corners of the
      - 0.999
      - 0.991
 
-codes_right_rail, hold_output and start_up_ao are 1.000 of VDD and noise_output and start_up_outputs at most 0.011 of VDD at every corner. Two rows fail. noise_node fails at ff_125C, where the pulse of 0.75 V stated from tt_027C and ss_125C pulls the intact node to 0.792 of VDD, and retention_sharing fails at every corner, as at the two corners of CI. Both stand in signoff/pending. The margin rows hold at every corner at the rated load, with the least from the input edge at ff_n40C.
+The keeper_node row of that run holds fa_1's 14 paths only. hs_1's two paths were added to the keeper deck afterwards, and their figures, the row's worst at every corner, are under Benches of the dynamic cells. codes_right_rail, hold_output and start_up_ao are 1.000 of VDD and noise_output and start_up_outputs at most 0.011 of VDD at every corner. Two rows fail. noise_node fails at ff_125C, where the pulse of 0.75 V stated from tt_027C and ss_125C pulls the intact node to 0.792 of VDD, and retention_sharing fails at every corner, as at the two corners of CI. Both stand in signoff/pending. The margin rows hold at every corner at the rated load, with the least from the input edge at ff_n40C.
 
 The fault hs_always_on_nfet_removed takes one of the two always-on nfets out of hs_1's completion stack (tests/faults/hs_always_on_nfet_removed.patch). ``signoff sim`` runs of a copy of the project with the patch applied gave the faulted cell 1.164 from the input edge at tt_027C, 1.246 at ss_125C, 1.213 at ss_n40C and 1.151 at ff_n40C, and 1.146 at ff_125C, the only corner where it fails. The faults check of ``make corners`` catches it there, by 0.004, through margin_input_edge. From the enable edge, where EN rises over its slowest rated transition of 0.4 ns, the faulted cell held at every corner, and on the cells with one pull-up finger, at the bench's former 6 fF, it held everywhere.
 
@@ -1174,61 +1174,87 @@ Ports
 
 block/ports.tcl derives the figures from the Liberty files, at the point of the tables from which the models take their specify delays (input slew 0.1 ns, load 6 fF), and rounds each to 10 ps on the safe side. ``make ports`` writes them to doc/results/ports.txt, from which this table is taken.
 
-.. list-table:: Port figures, from make ports on 1063934
+.. list-table:: Port figures (make ports on 799357e)
    :header-rows: 1
 
    * - figure
      - tt_027C
      - ss_125C
-     - binding corner of these two
+     - ff_125C
+     - ff_n40C
+     - ss_n40C
+     - binding corner
    * - withdrawal time, at most
      - 1.23 ns
      - 1.73 ns
-     - tt_027C
+     - 0.90 ns
+     - 0.92 ns
+     - 1.97 ns
+     - ff_125C
    * - ACK delay, at least
      - 0.20 ns
      - 0.39 ns
+     - 0.15 ns
+     - 0.13 ns
+     - 0.34 ns
      - ss_125C
    * - ACK low time, at least
      - 0.66 ns
      - 0.91 ns
-     - ss_125C
+     - 0.47 ns
+     - 0.49 ns
+     - 1.07 ns
+     - ss_n40C
    * - reset time, at least
      - 1.49 ns
      - 2.02 ns
-     - ss_125C
+     - 1.11 ns
+     - 1.15 ns
+     - 2.32 ns
+     - ss_n40C
    * - capacitance of ACK
      - 53.3 fF
      - 52.7 fF
-     -
+     - 55.2 fF
+     - 54.0 fF
+     - 51.1 fF
+     - ff_125C
 
 The withdrawal time runs from AO falling to the moment EN of stage 0 rises again. In between, sum 0 reaches the hs_1 of stage 2 through the adder of stage 0 and a buffer, AO of stage 2 falls, EN of stage 1 falls through two inverters, the hs_1 of stage 1 releases AO, and EN of stage 0 rises through two more. The figure takes the fastest sum of each fa_1 and the difference of hs_1's delays from I and from I_N. An operand still valid when EN of stage 0 rises is added a second time. The last hs_1 fires one hs_1 delay after sum 0 enters the last stage, and the result rail of sum 0 follows one buffer delay after it, so ACK must wait for the difference. Falling sooner clears the last hs_1 before it fires, stage 2 never precharges, and the last stage delivers its result again. The inputs of the last stage return to the spacer two inverters and a precharge after the last hs_1 fires, and ACK must stay low until then. The reset time covers the chain of inverters to the last stage, AO falling, two inverters and a precharge.
 
-The window of the producer shrinks with the stage delay, so the ff corners bind it, and they come with ``make corners`` (``library:block:operand_timing``). The consumer's figures grow with the delays and are taken at the two corners that CI characterises until then (``library:block:consumer_timing``). The figures use the delays at the tables' reference point, while in the block a buffer's rail drives three inputs of the next fa_1, about 14 fF and its wiring, where the delays are longer.
+The window of the producer shrinks with the stage delay, so an ff corner binds it, ff_125C, where the hs_1 and the adder are fastest against the inverters. The consumer's figures grow with the delays, and the ss corners bind them. The table reads the committed Liberty files of all five corners, those of ff_125C, ff_n40C and ss_n40C from lib/corners. The figures use the delays at the tables' reference point, while in the block a buffer's rail drives three inputs of the next fa_1, about 14 fF and its wiring, where the delays are longer.
 
 Simulation at the port limits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-block/tb_adder4.v simulates the block's netlist in Icarus with the cells' Verilog models and their specify delays, which are the tt_027C delays at the reference point. The tests of tests/block.test pass it the figures of doc/results/ports.txt. From RESET, its producer draws 32 operand sets from seed 7. For each set it presents one operand pair together with CIN and the others at random times up to 0.5 ns before it, withdraws every operand exactly the withdrawal time after AO falls, and presents the next set as soon as AO is high. Its consumer takes a result once every result pair is valid, drops ACK exactly the ACK delay after the last result rail, and raises it exactly the ACK low time later. A wrong sum, a result delivered after the last set, both rails of a result high or 40 ns without a result fails the run.
+block/tb_adder4.v simulates the block's netlist in Icarus with the cells' Verilog models. The release's models carry the tt_027C delays at the reference point, and ``tclsh block/models.tcl OUT MODELS LIBERTY`` writes the same models with the delays of another corner's Liberty file at the same point, every arc of the model from the table of its own arc and edge. The tests of tests/block.test pass the testbench the figures of doc/results/ports.txt, each at its binding corner, and run it with the models of that corner, because a window taken at a slower corner would let a late producer pass that the binding corner fails. From RESET, its producer draws 32 operand sets from seed 7. For each set it presents one operand pair together with CIN and the others at random times up to 0.5 ns before it, withdraws every operand exactly the withdrawal time after AO falls, and presents the next set as soon as AO is high. Its consumer takes a result once every result pair is valid, drops ACK exactly the ACK delay after the last result rail, and raises it exactly the ACK low time later. A wrong sum, a result delivered after the last set, both rails of a result high or 40 ns without a result fails the run.
 
-.. list-table:: Runs of tests/block.test at tt_027C
+.. list-table:: Runs of tests/block.test, each at the binding corner of the figure it moves
    :header-rows: 1
 
    * - case
      - producer and consumer
      - result
    * - block-2.1
-     - at the table's figures
-     - passes, 32 sets
+     - at the table's figures, with the models of ff_125C, ss_125C and ss_n40C in turn
+     - passes, 32 sets at each
    * - block-2.2
-     - withdrawal 10 ps later than the table allows
-     - fails, stage 0 adds set 0 a second time, and set 1 reads its sum
+     - withdrawal 10 ps later than the table allows, ff_125C
+     - passes, a listed miss
    * - block-2.3
-     - ACK 10 ps sooner than the table allows
-     - fails, the last stage delivers set 0 a second time, and set 1 reads its sum
+     - ACK 10 ps sooner than the table allows, ss_125C
+     - passes, a listed miss
+   * - block-2.7
+     - withdrawal 20 ps later than the table allows, ff_125C
+     - fails, both rails of a result high
+   * - block-2.8
+     - ACK 20 ps sooner than the table allows, ss_125C
+     - fails, set 2 reads a wrong sum
    * - block-2.4
      - no figures given
      - fails
+
+Each figure is rounded to 10 ps on the safe side, so a case 10 ps past the table can still lie within the block's limit. At ff_125C the withdrawal is 0.9097 ns before rounding, and the testbench passes at 0.91 ns and fails at 0.92 ns. At ss_125C the ACK delay is 0.3849 ns before rounding, and the testbench passes at 0.38 ns and fails at 0.37 ns. Cases block-2.2 and block-2.3 therefore stand in signoff/pending as listed misses, and block-2.7 and block-2.8 move the figures by 20 ps. At tt_027C, with the models of the release, the withdrawal passes at 1.23 ns and fails at 1.24 ns.
 
 In further runs of the testbench at other figures on 07118de, with the cells drawn at L = 0.17 um and a table of 1.50 ns, 0.17 ns and 0.71 ns, the withdrawal failed at 1.51 ns and passed at 1.50 ns, and the ACK delay failed at 0.16 ns and passed at 0.17 ns. The ACK low time passed down to 0.65 ns and failed at 0.64 ns, because a carry alone completes no cell of the last stage while the table also waits for the carry's precharge. The models start from unknown values and the run passed with RESET high for only 0.1 ns, so the simulation does not bind the reset time, which rests on the delays alone and on the start-up bench at transistor level.
 
