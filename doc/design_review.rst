@@ -405,7 +405,7 @@ and will move once the cells are drawn and extracted.
      - Built. benches/keeper.sp, row keeper_node, every path of fa_1 and
        both paths of hs_1, whose inner rail HB the deck holds at 0 V by a
        source on the flattened net. At the five corners, in ``signoff sim
-       signoff/omdcvs-corners.toml keeper`` on 799357e, hs_1's node, the
+       signoff/omdcvs-corners.toml keeper`` with the deck of 3894868, hs_1's node, the
        worst, settled at 0.025 to 0.068 of VDD and fa_1's at 0.009 to
        0.038, so both keepers at L = 1.09 um lose to their trees.
    * - 19

@@ -932,7 +932,7 @@ The limits have these reasons. A wrong rail below 10 % of VDD and a right rail a
 
 The retention bench reads the node over two windows. Over the hold, from 0.5 ns after the last input on, the keeper holds every node above 0.946 of VDD. Over the whole disturbance, when the upper inputs of a path rise, the node shares its charge with the tree's inner nets, which the first evaluation left at 0 V, and falls to 0.862 of VDD at ss_125C for about a nanosecond before the keeper restores it. That fails retention_sharing, which signoff/pending lists. The codes row shows the same sharing leaving the wrong rail below 0.014 of VDD.
 
-hs_1's keeper takes its gate from the inner rail HB. The keeper deck holds HB at 0 V with a source on the node xhs.hb, the name that ngspice gives the cell's own net once it flattens the instance, so that the two are one node and no switch enters the cell. hs_1's node is the row's worst, because its stack of four nfets of 0.42 um is weaker than fa_1's trees. In ``signoff sim signoff/omdcvs-corners.toml keeper`` on 799357e with the deck of this section, NH settled at 0.046 of VDD at tt_027C, 0.054 at ss_125C, 0.068 at ff_125C, 0.048 at ff_n40C and 0.025 at ss_n40C, so hs_1's keeper at L = 1.09 um loses to its completion tree at every corner.
+hs_1's keeper takes its gate from the inner rail HB. The keeper deck holds HB at 0 V with a source on the node xhs.hb, the name that ngspice gives the cell's own net once it flattens the instance, so that the two are one node and no switch enters the cell. hs_1's node is the row's worst, because its stack of four nfets of 0.42 um is weaker than fa_1's trees. In ``signoff sim signoff/omdcvs-corners.toml keeper`` with the deck of 3894868, NH settled at 0.046 of VDD at tt_027C, 0.054 at ss_125C, 0.068 at ff_125C, 0.048 at ff_n40C and 0.025 at ss_n40C, so hs_1's keeper at L = 1.09 um loses to its completion tree at every corner.
 
 The hold_present bench (benches/hold_present.sp) covers the hold phase with the operands still present, a case of normal operation that the retention and hold benches leave out. For each of the 8 codes, fa_1 evaluates with the code held and EN high. The node of each pair that did not evaluate then has only its keeper to hold it, and each path of that node that lacks exactly one literal of the code is disturbed in turn. That input rises to 0.4 V for 1 ms while its complementary rail stays high, and the bench prints the node's lowest level over the hold. The sum pair has three such paths for every code and the carry pair two for every code but 000 and 111, 36 windows in all. hs_1 has a single dynamic node and no complementary node, so it has no such case. The row hold_present_node asks for at least 0.90 of VDD. In the run of doc/results/signoff.txt the lowest node was 0.998 of VDD at tt_027C and 0.989 at ss_125C, at ss_125C on NSN with the code A, B, CIN and CIN_N at 0.4 V. On the cells drawn at L = 0.17 um, in ``signoff run signoff/omdcvs.toml --only spec -v -j 3`` on 230cbab, it was 0.997 and 0.987. The deck simulates 36 ms with a step of at most 1 us, and in that run ngspice took 14.0 s for it at tt_027C and 13.5 s at ss_125C, against 7.8 s and 9.4 s for the retention deck.
 
@@ -1174,7 +1174,7 @@ Ports
 
 block/ports.tcl derives the figures from the Liberty files, at the point of the tables from which the models take their specify delays (input slew 0.1 ns, load 6 fF), and rounds each to 10 ps on the safe side. ``make ports`` writes them to doc/results/ports.txt, from which this table is taken.
 
-.. list-table:: Port figures (make ports on 799357e)
+.. list-table:: Port figures (make ports on 3894868)
    :header-rows: 1
 
    * - figure
