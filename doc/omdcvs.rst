@@ -1324,4 +1324,4 @@ The generator's wire estimate of 0.35 fF a pin is the shortest wire, and the rou
 Results
 -------
 
-doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results`` on fe9697e. In that run lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults passed for the five cells. The logic, liberty and arcs checks passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners. Every spec row passed at both corners but retention_sharing, and all six faults were caught: fa_rails_swapped by the logic check, the two tap faults by the tap's row, keeper_gate_disconnected by the retention row, keeper_gated_by_other_rail by the row of the hold with the operands present, and hs_completion_tree_shortened by the margin row from the input edge. The routed check passed for the block of the first group. The open item, retention_sharing, is listed in signoff/pending.
+doc/results/signoff.txt holds the output of the last ``signoff run signoff/omdcvs.toml -v``, written by ``make results`` on d363136. In that run lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults passed for the five cells. The logic, liberty and arcs checks passed for omdcvs_fa_1, omdcvs_hs_1 and omdcvs_inv_1 at both corners. Every spec row passed at both corners but retention_sharing, and all six faults were caught: fa_rails_swapped by the logic check, the two tap faults by the tap's row, keeper_gate_disconnected by the retention row, keeper_gated_by_other_rail by the row of the hold with the operands present, and hs_completion_tree_shortened by the margin row from the input edge. The routed check passed for the block of the first group. The open item, retention_sharing, is listed in signoff/pending.
