@@ -1,9 +1,10 @@
 # Magic reads an extension of 0 at a point between two segments as the end
-# of both, which leaves a notch of a quarter of the wire at a corner,
-# where the router meant only the first segment to stop. The extension is
-# dropped at such a corner, because the second segment then covers the
-# first one's half width past the point. Points at the ends of a path, and
-# points where the path runs straight on or turns back, keep theirs.
+# of both, which leaves a square notch of half the wire's width at a
+# corner, where the router meant only the first segment to stop. The
+# extension is dropped at such a corner, because the second segment then
+# covers the first one's half width past the point. Points at the ends of
+# a path, and points where the path runs straight on or turns back, keep
+# theirs.
 proc corner_extensions {text} {
     set first [string first "\nNETS " $text]
     set last [string first "\nEND NETS" $text]
