@@ -24,7 +24,7 @@ define magic_run
 		| $(MAGIC) 2>&1 | tee $(2).log | { grep --line-buffered '^omdcvs::' || true; } || { tail -n 5 $(2).log; exit 1; }
 endef
 
-.PHONY: all cells views block netlist loads ports test unit check signoff pending results sizing rated hand budget kit width install release corners corners_release clean
+.PHONY: all cells views block netlist loads ports test unit check signoff pending results sizing rated sharing hand budget kit width install release corners corners_release clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(CELLS:%=build/checks/%.layers)
 
@@ -155,6 +155,12 @@ rated:
 	@mkdir -p doc/results build/rated
 	python3 benches/sizing/rated.py build/rated >build/rated/report.txt
 	{ echo "# written by make rated from python3 benches/sizing/rated.py on $$(git rev-parse --short HEAD)"; cat build/rated/report.txt; } >doc/results/rated_load.txt
+
+# the charge sharing candidates of fa_1's trees
+sharing:
+	@mkdir -p doc/results build/sharing
+	python3 benches/sizing/sharing.py build/sharing >build/sharing/report.txt
+	{ echo "# written by make sharing from python3 benches/sizing/sharing.py on $$(git rev-parse --short HEAD)"; cat build/sharing/report.txt; } >doc/results/sharing.txt
 
 check: $(CHECKS)
 
