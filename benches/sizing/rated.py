@@ -4,7 +4,7 @@ import time
 from collections import namedtuple
 
 import study
-from study import CODES, CORNERS, NFET, PAIRS, PFET, StudyError
+from study import CODES, CORNERS, KEEPER, NFET, PAIRS, PFET, StudyError
 
 Edit = namedtuple("Edit", "sizes fingers series removed", defaults=((),))
 Candidate = namedtuple("Candidate", "name summary fa hs")
@@ -20,9 +20,10 @@ SLEW_HIGH = 0.8
 PARALLEL_RUNS = 4
 END_TIME = 7e-9
 
-# gate capacitance per area of nfet_01v8 and pfet_01v8, from epsrox 3.9 and
-# the toxe of their model cards (4.148 nm and 4.23 nm); overlap and fringe are left out
-OXIDE = {NFET: 3.9 * 8.854e-12 / 4.148e-9, PFET: 3.9 * 8.854e-12 / 4.23e-9}
+# gate capacitance per area of nfet_01v8, pfet_01v8 and pfet_01v8_hvt, from
+# epsrox 3.9 and the toxe of their model cards (4.148 nm, 4.23 nm and 4.23 nm);
+# overlap and fringe are left out
+OXIDE = {NFET: 3.9 * 8.854e-12 / 4.148e-9, PFET: 3.9 * 8.854e-12 / 4.23e-9, KEEPER: 3.9 * 8.854e-12 / 4.23e-9}
 
 OUTPUT_PULLUPS = ("MSVP1", "MSVP2", "MCVP1", "MCVP2")
 OUTPUT_PULLDOWNS = ("MSVN1", "MSVN2", "MCVN1", "MCVN2")
