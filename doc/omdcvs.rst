@@ -412,6 +412,73 @@ Candidate b1 is drawn. A slower hs_1 would add its extra delay to the cycle of e
 
 The margin benches (benches/margin_input.sp and benches/margin_enable.sp, written by ``tclsh benches/decks.tcl``) run the drawn cells after extraction in the same way. Every guarded fa_1 carries 10 fF on each rail. From the input edge, its last pair copies through a voltage source SUM_N of a driving fa_1 with the code 000 at the rated load, the rail that rose slowest in the study, and the earlier pairs are valid before it. The hs_1 watching that pair takes it from COUT_N of a driving fa_1 whose COUT and COUT_N carry hs_1's own pin and 0.35 fF of wire, and its AO drives an inv_1 over 0.35 fF of wire. One hs_1 watches a pair that is true and one a pair that is false. From the enable edge, every pair is valid during precharge and EN rises over 0.4 ns (20 % to 80 %), its max_transition. Each bench prints the ratio of the 24 cases of every code with each pair last or watched, and the rows margin_input_edge and margin_enable_edge take the least.
 
+Charge sharing
+~~~~~~~~~~~~~~
+
+The row retention_sharing fails because a dynamic node of fa_1 shares its charge with the inner nets of its tree, which the evaluation before left at 0 V, when the upper inputs of a path rise. ``make sharing`` runs benches/sizing/sharing.py, a schematic study that reuses the sizing study's schematics and pool, adds the extracted wiring of every internal node of fa_1 as a capacitor to ground, and runs the retention, noise and keeper benches' procedures and the rated-load delays of ``make rated`` at all five corners. doc/results/sharing.txt holds its figures. Each candidate edits the emitted schematic inside the study only, and none is drawn yet.
+
+.. list-table:: Worst over the five corners (make sharing on 512e012)
+   :header-rows: 1
+
+   * - candidate
+     - change
+     - sharing (VDD)
+     - intact node, 0.75 V pulse (VDD)
+     - longest delay at 10 fF
+     - energy at tt_027C
+     - devices
+   * - today
+     - none
+     - 0.851 (ss_125C)
+     - 0.780 (ff_125C)
+     - 364 ps
+     - 195.3 fJ
+     - 0
+   * - all8
+     - a precharge pfet, gate EN, on each of the 8 inner nets
+     - 0.997
+     - 0.797
+     - 421 ps
+     - 243.4 fJ
+     - 8
+   * - upper6
+     - precharge pfets on SX0, SX1, CA, CB, CAN and CBN
+     - 0.985
+     - 0.797
+     - 393 ps
+     - 233.9 fJ
+     - 6
+   * - sum4
+     - precharge pfets on SX0, SX1, SC0 and SC1
+     - 0.916
+     - 0.780
+     - 421 ps
+     - 219.9 fJ
+     - 4
+   * - sx2
+     - precharge pfets on SX0 and SX1
+     - 0.916
+     - 0.780
+     - 393 ps
+     - 210.4 fJ
+     - 2
+   * - order
+     - both trees B over A over CIN, the block's order of arrival
+     - 0.851
+     - 0.780
+     - 364 ps
+     - 195.3 fJ
+     - 0
+   * - k065
+     - keepers at L 0.65 um
+     - 0.875
+     - 0.842
+     - 361 ps
+     - 189.5 fJ
+     - 0
+
+Precharging the nets next to the sum's dynamic nodes, SX0 and SX1, is the cheapest change that holds retention_sharing at every corner, with two pfets, about 0.92 um of width, 8 % more energy and about 8 % more logic delay. A new order of the stack changes nothing, because the path that binds waits on the inputs of its upper levels either way. None of the precharge candidates lifts the intact node of the noise bench at ff_125C above 0.80 of VDD at a pulse of 0.75 V, while a shorter keeper (k065) does, at 0.842, and still loses every fight (0.066 of VDD at most). The study did not run the two changes together, nor the margin against hs_1 with the slower fa_1.
+
 Comparison with the kit's full adder
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
