@@ -477,7 +477,7 @@ The row retention_sharing fails because a dynamic node of fa_1 shares its charge
      - 189.5 fJ
      - 0
 
-Precharging the nets next to the sum's dynamic nodes, SX0 and SX1, is the cheapest change that holds retention_sharing at every corner, with two pfets, about 0.92 um of width, 8 % more energy and about 8 % more logic delay. A new order of the stack changes nothing, because the path that binds waits on the inputs of its upper levels either way. None of the precharge candidates lifts the intact node of the noise bench at ff_125C above 0.80 of VDD at a pulse of 0.75 V, while a shorter keeper (k065) does, at 0.842, and still loses every fight (0.066 of VDD at most). The study did not run the two changes together, nor the margin against hs_1 with the slower fa_1.
+Precharging the nets next to the sum's dynamic nodes, SX0 and SX1, is the cheapest change that holds retention_sharing at every corner, with two pfets, about 0.92 um of width, 8 % more energy and about 8 % more logic delay. A new order of the stack leaves the worst figure where it was, 0.851 at ss_125C. None of the precharge candidates lifts the intact node of the noise bench at ff_125C above 0.80 of VDD at a pulse of 0.75 V, while a shorter keeper (k065) does, at 0.842, and still loses every fight (0.066 of VDD at most). The study did not run the two changes together, nor the margin against hs_1 with the slower fa_1.
 
 Comparison with the kit's full adder
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
