@@ -428,18 +428,7 @@ def report(candidates, figures, drivers, costs, library, seconds, runs):
 
 
 def main(arguments):
-    if len(arguments) < 2:
-        raise StudyError("usage: rated.py run-folder [candidate ...]")
-    folder = os.path.abspath(arguments[1])
-    chosen = arguments[2:]
-    names = [candidate.name for candidate in CANDIDATES]
-    unknown = [name for name in chosen if name not in names]
-    if unknown:
-        raise StudyError("no candidate %s; the candidates are %s" % (", ".join(unknown), " ".join(names)))
-    candidates = [candidate for candidate in CANDIDATES if not chosen or candidate.name in chosen]
-    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    if not os.path.isfile(library):
-        raise StudyError("no model library %s" % library)
+    folder, candidates, library = study.chosen_candidates(arguments, CANDIDATES, "rated.py")
     started = time.monotonic()
 
     # cells

@@ -499,6 +499,22 @@ def report(figures, library, seconds, runs):
     return "\n".join(lines)
 
 
+# the run folder, the candidates named after it or else all, and the models
+def chosen_candidates(arguments, candidates, script):
+    if len(arguments) < 2:
+        raise StudyError("usage: %s run-folder [candidate ...]" % script)
+    folder = os.path.abspath(arguments[1])
+    chosen = arguments[2:]
+    names = [candidate.name for candidate in candidates]
+    unknown = [name for name in chosen if name not in names]
+    if unknown:
+        raise StudyError("no candidate %s; the candidates are %s" % (", ".join(unknown), " ".join(names)))
+    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not os.path.isfile(library):
+        raise StudyError("no model library %s" % library)
+    return folder, [candidate for candidate in candidates if not chosen or candidate.name in chosen], library
+
+
 def main(arguments):
     if len(arguments) > 2:
         raise StudyError("usage: study.py [run folder]")
