@@ -8,7 +8,7 @@ import study
 from study import CODES, CORNERS, KEEPER, NFET, PAIRS, PFET, StudyError
 
 Change = namedtuple("Change", "precharged keeper_length swapped", defaults=((), None, ()))
-Candidate = namedtuple("Candidate", "name summary change")
+Candidate = namedtuple("Candidate", "name summary change hs", defaults=(rated.UNCHANGED,))
 Path = namedtuple("Path", "rail node order")
 Threshold = namedtuple("Threshold", "height bound")
 
@@ -58,8 +58,9 @@ CANDIDATES = [
     Candidate("today", "today's cells", Change()),
     Candidate("all8", "a precharge pfet on each of the 8 inner nets", Change(INNER_NETS)),
     Candidate("upper6", "precharge pfets on SX0 SX1 CA CB CAN CBN", Change(("SX0", "SX1", "CA", "CB", "CAN", "CBN"))),
-    Candidate("sum4", "precharge pfets on SX0 SX1 SC0 SC1", Change(("SX0", "SX1", "SC0", "SC1"))),
     Candidate("sx2", "precharge pfets on SX0 SX1", Change(("SX0", "SX1"))),
+    Candidate("sx2c1", "sx2 and hs_1 MA1 MA2 MI MIN at L 0.18 um", Change(("SX0", "SX1")), rated.STACK_018),
+    Candidate("sx2c3", "sx2 and a third always-on nfet in hs_1's stack", Change(("SX0", "SX1")), rated.THIRD_ALWAYS_ON),
     Candidate("order", "both trees B over A over CIN, the block's arrival", Change(swapped=(("A", "B"), ("A_N", "B_N")))),
     Candidate("k065", "keepers at L 0.65 um", Change(keeper_length=0.65)),
 ]
@@ -384,6 +385,10 @@ def fight_holds(figure, vdd):
     return study.node_met(figure["fight"][0][1], vdd)
 
 
+def margin(figure):
+    return min(study.ratio(rated.worst_margin(figure[run])) for run in "AB")
+
+
 def logic_delay(delays):
     if not delays:
         raise StudyError("no delays to take the longest from")
@@ -435,11 +440,12 @@ def report(candidates, figures, costs, library, seconds, runs):
             candidate.name, candidate.summary, added,
             "".join(", %+.2f fF on %s" % (farads * 1e15, gate) for gate, farads in capacitance)))
 
-    widths = [8, 9, 7, 22, 7, 7, 9, 7, 7, 7, 7, 7, 6, 6, 7]
+    widths = [8, 9, 7, 22, 7, 7, 9, 7, 7, 7, 7, 7, 6, 6, 7, 7, 7]
     lines += ["", "figures per corner, node fractions of VDD, delays in ps, energy in fJ",
               row(["", "corner", "sharing", "worst path", "hold", "arrival", "noise", "bare", "bare", "bare", "bare",
-                   "fight", "run A", "run B", "energy"], widths),
-              row(["", "", "", "", "", "", "0.75 V", "0.70 V", "0.75 V", "0.80 V", "0.85 V"], widths)]
+                   "fight", "run A", "run B", "energy", "ratio", "ratio"], widths),
+              row(["", "", "", "", "", "", "0.75 V", "0.70 V", "0.75 V", "0.80 V", "0.85 V", "", "", "", "",
+                   "run A", "run B"], widths)]
     for candidate in candidates:
         for corner in CORNERS:
             figure = figures[candidate.name][corner.name]
@@ -451,7 +457,8 @@ def report(candidates, figures, costs, library, seconds, runs):
                 "%.3f" % noise[("intact", NOISE_PULSE)][1]]
                 + ["%.3f" % noise[("bare", height)][1] for height in PULSES]
                 + ["%.3f" % (figure["fight"][0][1] / corner.vdd), ps(logic_delay(figure["A"]).logic),
-                   ps(logic_delay(figure["B"]).logic), "%.1f" % (figure["energy"] * 1e15)], widths))
+                   ps(logic_delay(figure["B"]).logic), "%.1f" % (figure["energy"] * 1e15)]
+                + ["%.3f" % study.ratio(rated.worst_margin(figure[run])) for run in "AB"], widths))
 
     widths = [8, 9, 9, 9, 20]
     lines += ["", "noise thresholds (V) and the pulse heights from %.2f V that separate the intact node from the bare one"
@@ -466,10 +473,10 @@ def report(candidates, figures, costs, library, seconds, runs):
                               threshold_text(threshold(bare)),
                               " ".join("%.2f" % height for height in heights) or "none"], widths))
 
-    widths = [8, 18, 8, 18, 8, 8, 8, 8, 8, 8]
+    widths = [8, 18, 8, 18, 8, 8, 8, 8, 18, 8, 8]
     lines += ["", "worst over the five corners",
-              row(["", "sharing", "hold", "noise 0.75 V", "fight", "run A", "run B", "energy", "devices", "columns"],
-                  widths)]
+              row(["", "sharing", "hold", "noise 0.75 V", "fight", "run A", "run B", "energy", "ratio", "devices",
+                   "columns"], widths)]
     for candidate in candidates:
         by_corner = [(corner, figures[candidate.name][corner.name]) for corner in CORNERS]
         sharing = lowest([(corner.name, figure["retention"][("sharing", "bench")][1]) for corner, figure in by_corner])
@@ -477,14 +484,17 @@ def report(candidates, figures, costs, library, seconds, runs):
         noise = lowest([(corner.name, figure["noise"][("intact", NOISE_PULSE)][1]) for corner, figure in by_corner])
         fight = highest([(corner.name, figure["fight"][0][1] / corner.vdd) for corner, figure in by_corner])
         tt = figures[candidate.name]["tt_027C"]
+        ratio = lowest([(corner.name, margin(figure)) for corner, figure in by_corner])
         added = costs[candidate.name][0]
         lines.append(row([
             candidate.name, "%.3f %s" % (sharing[1], sharing[0]), "%.3f" % hold[1], "%.3f %s" % (noise[1], noise[0]),
             "%.3f" % fight[1],
             ps(max(logic_delay(figure["A"]).logic for _, figure in by_corner)),
             ps(max(logic_delay(figure["B"]).logic for _, figure in by_corner)),
-            "%.1f" % (tt["energy"] * 1e15), "%d" % added, "%.2f um" % (added * COLUMN)], widths))
-    lines.append("run A and run B are the longest over the corners, energy is at tt_027C; columns is %.2f um a device"
+            "%.1f" % (tt["energy"] * 1e15), "%.3f %s" % (ratio[1], ratio[0]), "%d" % added,
+            "%.2f um" % (added * COLUMN)], widths))
+    lines.append("run A and run B are the longest over the corners, energy is at tt_027C, ratio is rated.py's margin,")
+    lines.append("hs_1's guarding delay over fa_1's logic delay, the least of both runs; columns is %.2f um a device"
                  % COLUMN)
 
     holding = [candidate for candidate in candidates
@@ -492,8 +502,12 @@ def report(candidates, figures, costs, library, seconds, runs):
                       and fight_holds(figures[candidate.name][corner.name], corner.vdd) for corner in CORNERS)]
     lines += ["", "sharing at least %.2f and keeper fight at most %.2f of VDD at every corner: %s" % (
         SHARING_LIMIT, study.NODE_LIMIT, " ".join(candidate.name for candidate in holding) or "none")]
-    if holding:
-        least = min(holding, key=lambda candidate: (costs[candidate.name][0],
+    guarded = [candidate for candidate in holding
+               if all(study.ratio_met(margin(figures[candidate.name][corner.name])) for corner in CORNERS)]
+    lines.append("of these, margin ratio at least %.2f in both runs at every corner: %s" % (
+        study.RATIO_LIMIT, " ".join(candidate.name for candidate in guarded) or "none"))
+    if guarded:
+        least = min(guarded, key=lambda candidate: (costs[candidate.name][0],
                                                     figures[candidate.name]["tt_027C"]["energy"]))
         lines.append("fewest added devices among them, then least energy at tt_027C: %s" % least.name)
 
@@ -534,21 +548,23 @@ def main(arguments):
     fa, hs = study.emitted_cells()
     cells, costs, found = {}, {}, {}
     for candidate in candidates:
-        cell = edited(fa, candidate.change)
+        cell, hs_cell = edited(fa, candidate.change), rated.edited(hs, candidate.hs)
         found[candidate.name] = paths(cell)
         functions_hold(cell, found[candidate.name])
-        cells[candidate.name] = cell
-        prepare(os.path.join(folder, candidate.name), cell, hs)
+        cells[candidate.name] = (cell, hs_cell)
+        prepare(os.path.join(folder, candidate.name), cell, hs_cell)
         capacitance = sorted(rated.added_gate_capacitance(fa, cell).items())
-        costs[candidate.name] = (len(cell.devices) - len(fa.devices), capacitance)
+        capacitance += [("hs_1 " + gate, farads) for gate, farads in sorted(rated.added_gate_capacitance(hs, hs_cell).items())]
+        added = len(cell.devices) - len(fa.devices) + len(hs_cell.devices) - len(hs.devices)
+        costs[candidate.name] = (added, capacitance)
 
     # slews, fights, retention, noise and energy
     decks, expected = [], {}
     for candidate in candidates:
         candidate_folder = os.path.join(folder, candidate.name)
-        cell = cells[candidate.name]
+        cell, hs_cell = cells[candidate.name]
         for corner in CORNERS:
-            lines, probes = study.fight_deck(corner, library, cell, hs)
+            lines, probes = study.fight_deck(corner, library, cell, hs_cell)
             runs = [("slew", rated.slew_deck(corner, library, cell)),
                     ("fight", (lines, [name for name, _, _ in probes])),
                     ("retention", retention_deck(corner, library, cell, found[candidate.name])),
@@ -585,15 +601,15 @@ def main(arguments):
     decks, expected = [], {}
     for candidate in candidates:
         candidate_folder = os.path.join(folder, candidate.name)
-        cell = cells[candidate.name]
+        cell, hs_cell = cells[candidate.name]
         for corner in CORNERS:
             heavy, light = drivers[(candidate.name, corner.name)]
             for last in PAIRS:
-                lines, names = rated.run_a_deck(corner, library, cell, hs, last, heavy, light)
+                lines, names = rated.run_a_deck(corner, library, cell, hs_cell, last, heavy, light)
                 key = (candidate_folder, "run_a_%s_last_%s" % (last.lower(), corner.name))
                 decks.append(key + (lines,))
                 expected[key] = (candidate, corner, "A", last, names)
-            lines, names = rated.run_b_deck(corner, library, cell, hs)
+            lines, names = rated.run_b_deck(corner, library, cell, hs_cell)
             key = (candidate_folder, "run_b_%s" % corner.name)
             decks.append(key + (lines,))
             expected[key] = (candidate, corner, "B", "CIN", names)

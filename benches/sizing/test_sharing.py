@@ -160,6 +160,14 @@ class Figures(unittest.TestCase):
         with self.assertRaises(study.StudyError):
             sharing.logic_delay([])
 
+    def test_margin_takes_the_least_of_both_runs(self):
+        low = [study.Delay("A", "CIN", "000", 200e-12, 226e-12, False)]
+        high = [study.Delay("B", "EN", "000", 200e-12, 260e-12, False)]
+        self.assertAlmostEqual(sharing.margin({"A": low, "B": high}), 1.13)
+        self.assertAlmostEqual(sharing.margin({"A": high, "B": low}), 1.13)
+        with self.assertRaises(study.StudyError):
+            sharing.margin({"A": [], "B": high})
+
     def test_sharing_limit_is_inclusive(self):
         self.assertTrue(sharing.sharing_holds({"retention": {("sharing", "bench"): ("NS", 0.90)}}))
         self.assertFalse(sharing.sharing_holds({"retention": {("sharing", "bench"): ("NS", 0.8999)}}))
