@@ -412,6 +412,158 @@ Candidate b1 is drawn. A slower hs_1 would add its extra delay to the cycle of e
 
 The margin benches (benches/margin_input.sp and benches/margin_enable.sp, written by ``tclsh benches/decks.tcl``) run the drawn cells after extraction in the same way. Every guarded fa_1 carries 10 fF on each rail. From the input edge, its last pair copies through a voltage source SUM_N of a driving fa_1 with the code 000 at the rated load, the rail that rose slowest in the study, and the earlier pairs are valid before it. The hs_1 watching that pair takes it from COUT_N of a driving fa_1 whose COUT and COUT_N carry hs_1's own pin and 0.35 fF of wire, and its AO drives an inv_1 over 0.35 fF of wire. One hs_1 watches a pair that is true and one a pair that is false. From the enable edge, every pair is valid during precharge and EN rises over 0.4 ns (20 % to 80 %), its max_transition. Each bench prints the ratio of the 24 cases of every code with each pair last or watched, and the rows margin_input_edge and margin_enable_edge take the least.
 
+Charge sharing
+~~~~~~~~~~~~~~
+
+When the upper inputs of a path rise while its lowest device stays off, the dynamic node shares its charge with the inner nets of the tree, which the last evaluation left at 0 V. The retention bench raises the inputs of every path in this order, and the node falls below the 0.90 of VDD of retention_sharing at every corner (All five corners). The same sharing lowers the noise node, which fails at ff_125C. ``make sharing`` runs benches/sizing/sharing.py, a schematic study of the remedies on the framework of the sizing study, and writes doc/results/sharing.txt.
+
+The study edits the emitted schematic of each candidate inside the study only, as ``make rated`` does. Every internal node of fa_1 carries its extracted wiring as one capacitor to ground, the sum of the net's coupling capacitors in build/extracted/omdcvs_fa_1.spice, which ``make hand`` wrote from the cells with the second pull-up finger. hs_1 keeps the sizing study's 1 fF on each internal node.
+
+.. list-table:: Wiring of fa_1's internal nodes in the study (fF)
+   :header-rows: 1
+
+   * - NS, NSN
+     - NC, NCN
+     - SX0, SX1
+     - SC0, SC1
+     - CA, CB
+     - CAN, CBN
+     - FS, FC
+   * - 2.98, 2.72
+     - 3.36, 3.27
+     - 0.80, 0.85
+     - 1.17, 0.86
+     - 0.67, 0.18
+     - 0.73, 0.18
+     - 2.39, 2.47
+
+At each of the five corners the study runs, for each candidate, the retention bench's procedure on the 14 paths of fa_1 with the last input at 0.4 V for 1 ms, and the same with each path's inputs rising in the block's order of arrival. It runs the noise bench's procedure on the intact cell and on the cell with every keeper's gate tied to VPWR, at pulse heights of 0.70 V to 0.85 V, the sizing study's keeper fight, the delay runs of ``make rated`` at the rated load of 10 fF on each rail, and an energy run. The energy of a cycle is VDD times the charge that VPWR gives over one precharge and evaluate cycle, with each rail at 10 fF, and that the sources of the inputs and EN give while they are high, averaged over the 8 codes. On today's cells the study gives retention_sharing 0.851 of VDD at ss_125C and 0.876 at tt_027C, against 0.862 and 0.879 of the bench on the extracted cell, and a noise node of 0.780 at ff_125C against 0.792. The schematic reads low by up to 0.015, and its margin ratios lie 0.15 or more below the margin benches' (1.200 at ff_n40C against 1.35 from the input edge).
+
+.. list-table:: Candidates, worst over the five corners (make sharing on bd3ec21)
+   :header-rows: 1
+
+   * - candidate
+     - change
+     - retention_sharing
+     - noise node at 0.75 V
+     - keeper fight
+     - logic delay from the last pair, from EN
+     - margin ratio
+     - energy at tt_027C
+     - added devices
+   * - today
+     - today's cells
+     - 0.851 (ss_125C)
+     - 0.780 (ff_125C)
+     - 0.038
+     - 364 ps, 334 ps
+     - 1.200 (ff_n40C)
+     - 195.3 fJ
+     - none
+   * - all8
+     - a precharge pfet on each of SX0, SX1, SC0, SC1, CA, CB, CAN and CBN
+     - 0.997 (ff_125C)
+     - 0.797 (ff_125C)
+     - 0.038
+     - 421 ps, 380 ps
+     - 1.062 (ss_n40C)
+     - 243.4 fJ
+     - 8 pfets
+   * - upper6
+     - precharge pfets on SX0, SX1, CA, CB, CAN and CBN
+     - 0.985 (ff_125C)
+     - 0.797 (ff_125C)
+     - 0.038
+     - 393 ps, 363 ps
+     - 1.126 (ss_n40C)
+     - 233.9 fJ
+     - 6 pfets
+   * - sx2
+     - precharge pfets on SX0 and SX1
+     - 0.916 (ss_125C)
+     - 0.780 (ff_125C)
+     - 0.038
+     - 393 ps, 363 ps
+     - 1.125 (ss_n40C)
+     - 210.4 fJ
+     - 2 pfets
+   * - sx2c1
+     - sx2, and MA1, MA2, MI and MIN of hs_1 at L 0.18 um
+     - 0.916 (ss_125C)
+     - 0.780 (ff_125C)
+     - 0.038
+     - 393 ps, 363 ps
+     - 1.154 (ss_n40C)
+     - 210.4 fJ
+     - 2 pfets
+   * - sx2c3
+     - sx2, and a third always-on nfet in hs_1's stack
+     - 0.916 (ss_125C)
+     - 0.780 (ff_125C)
+     - 0.038
+     - 393 ps, 363 ps
+     - 1.319 (ss_n40C)
+     - 210.4 fJ
+     - 2 pfets, 1 nfet in hs_1
+   * - order
+     - both trees B over A over CIN
+     - 0.851 (ss_125C)
+     - 0.780 (ff_125C)
+     - 0.038
+     - 364 ps, 334 ps
+     - 1.200 (ff_n40C)
+     - 195.3 fJ
+     - none
+   * - k065
+     - keepers at L 0.65 um
+     - 0.875 (ss_125C)
+     - 0.842 (ff_125C)
+     - 0.066
+     - 361 ps, 330 ps
+     - 1.226 (ss_n40C)
+     - 189.5 fJ
+     - none
+
+Each precharge pfet is a pfet_01v8 of W 0.42 um and L 0.15 um from VPWR to its net with EN on its gate, so that the net starts each evaluation at VDD. A precharged net right under the node isolates it. When the input above rises, its nfet stays off until the net has given up charge to the nets below and fallen a threshold under VDD, so the node keeps its level. Precharging SX0 and SX1 lifts every sum path above the carry paths, and the worst path becomes NCN with A_N and B_N open, at 0.916 of VDD at ss_125C, which is the carry tree of today's cells. Precharging SC0 and SC1 as well changed no figure of retention_sharing and made the cell 28 ps slower at ss_125C (candidate sum4 in the run on 512e012). Precharging the carry tree's nets too lifts the worst node to 0.985 or more.
+
+Every precharged net is discharged again by the path that evaluates, so the candidates cost delay and energy. SX0 and SX1 add 16 ps and 14 ps at tt_027C to fa_1's logic delay from the last pair and from EN, 29 ps to both at ss_125C, and 15.1 fJ (7.7 %) to the energy at tt_027C. Precharging the carry nets adds no delay to the worst case, which is the sum's, but 23.5 fJ more energy. In the study the slower fa_1 brings the margin ratio under its limit of 1.15 at tt_027C, ff_n40C and ss_n40C. A slower hs_1 restores it, by 1.154 at ss_n40C with its completion stack at L 0.18 um and by 1.319 with a third always-on nfet.
+
+In stages 1 to 3 of the block the carry arrives first and the operands A and B within about 30 ps after it (Routed block). B is taken as the later, because its rail carries B_N, fa_1's heaviest pin. The present order, A over B over CIN, already puts the earliest input next to the footer, and the order that the arrival gives is B over A over CIN. The bench raises the inputs from the top of the tree down whatever they are, so the new order changes no figure of the bench. With the inputs rising in the block's order instead, the new order keeps the node at 0.979 of VDD or more, because every input below the missing one ties its nets to the footer, while today's cells fall to 0.873 at ss_125C. At stage 0 the producer presents CIN last, and both orders see the bench's case.
+
+The keeper at L 0.65 um, the sizing rule's least, still loses to every path at every corner (0.066 of VDD at ff_125C against the limit of 0.20). It holds the noise node at 0.842 of VDD at ff_125C, but it cannot stop the sharing, which is over before the keeper acts, and leaves retention_sharing at 0.875.
+
+.. list-table:: Noise thresholds of candidate sx2c1 (make sharing on bd3ec21)
+   :header-rows: 1
+
+   * - corner
+     - intact node under 0.80 of VDD from
+     - node without keepers under 0.80 of VDD from
+     - heights from 0.75 V that tell the two apart
+   * - tt_027C
+     - 0.819 V
+     - below 0.70 V
+     - 0.75 V, 0.80 V
+   * - ss_125C
+     - 0.799 V
+     - below 0.70 V
+     - 0.75 V
+   * - ff_125C
+     - 0.738 V
+     - below 0.70 V
+     - none
+   * - ff_n40C
+     - 0.815 V
+     - below 0.70 V
+     - 0.75 V, 0.80 V
+   * - ss_n40C
+     - above 0.85 V
+     - 0.766 V
+     - 0.80 V, 0.85 V
+
+The thresholds are interpolated between the heights of the run. With SX0 and SX1 precharged, a height from 0.75 V tells the intact node from the node without keepers at four corners, but no single height does at all of them, and at ff_125C none does, because the intact node falls under 0.80 of VDD from 0.738 V. The noise row at 0.75 V therefore still fails at ff_125C. Precharging more nets makes the node without keepers harder to upset, so that with upper6 it passes at 0.75 V at four corners and at ss_n40C up to 0.85 V.
+
+Candidate sx2c1 is the recommended fix. It is the cheapest candidate that holds retention_sharing at every corner, by 0.916 of VDD at ss_125C, and keeps the margin ratio above 1.15 in the study, by 1.154 at ss_n40C. It adds two pfets to fa_1 and 1.03 fF of gate on EN, costs 29 ps of logic delay at ss_125C and 15.1 fJ a cycle at tt_027C, and slows hs_1 by about 19 ps at tt_027C (Margin at the rated load), whose width at L 0.18 um was not estimated. Each pfet stands on a gate column of its own, as the second pull-up finger does, so fa_1 grows by an estimated two sites (0.92 um), from 27.14 um to 28.06 um. The schematic's margin ratios lie about 0.15 below the margin benches', so the extracted cell with SX0 and SX1 precharged may hold the margin with hs_1 unchanged, and the margin benches on the drawn cell decide whether hs_1 changes. Neither candidate was drawn or extracted, and the study did not run the codes, hold, hold_present or start-up benches on them.
+
 Comparison with the kit's full adder
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -813,6 +965,8 @@ Build
      - the schematic sizing study of fa_1 and hs_1, into doc/results/sizing.txt
    * - ``make rated``
      - the sizing candidates of fa_1 and hs_1 at the rated load of fa_1's rails, into doc/results/rated_load.txt
+   * - ``make sharing``
+     - the charge sharing candidates of fa_1's trees on the schematic with the extracted wiring, into doc/results/sharing.txt
    * - ``make kit``
      - omdcvs_fa_1 against sky130_fd_sc_hd__fa_1 at tt_027C, area, delays, energy per operation with the drivers of the inputs and EN counted as CMOS gates, a hand check of the energy and a check of two delays against lib/omdcvs__tt_027C.lib, into doc/results/kit.txt. It simulates the netlist that ``FA_NETLIST`` names (build/extracted/omdcvs_fa_1.spice unless set, which ``make hand`` writes) and the kit cell's netlist from ``signoff extract``
    * - ``make width``
