@@ -523,7 +523,8 @@ found. Row 29 was run with the PDK's models before its fix was written.
      - The port table gives ACK a least delay after the last result rail is
        valid and a least low time, and the simulation's consumer
        acknowledges at that limit.
-     - Built for the first block at all five corners. The port table gives
+     - Built for the first block in the models' simulation; at transistor
+       level the ACK figures fail at ss_n40C. The port table gives
        the ACK delay (0.39 ns, bound at ss_125C) and the ACK low time
        (1.07 ns, bound at ss_n40C). The simulation at the port limits
        (block/tb_adder4.v, tests block-2.1 and block-2.8) passes with its

@@ -1376,7 +1376,7 @@ block/ports.tcl derives the figures from the Liberty files, at the point of the 
 
 The withdrawal time runs from AO falling to the moment EN of stage 0 rises again. In between, sum 0 reaches the hs_1 of stage 2 through the adder of stage 0 and a buffer, AO of stage 2 falls, EN of stage 1 falls through two inverters, the hs_1 of stage 1 releases AO, and EN of stage 0 rises through two more. The figure takes the fastest sum of each fa_1 and the difference of hs_1's delays from I and from I_N. An operand still valid when EN of stage 0 rises is added a second time. The last hs_1 fires one hs_1 delay after sum 0 enters the last stage, and the result rail of sum 0 follows one buffer delay after it, so ACK must wait for the difference. Falling sooner clears the last hs_1 before it fires, stage 2 never precharges, and the last stage delivers its result again. The inputs of the last stage return to the spacer two inverters and a precharge after the last hs_1 fires, and ACK must stay low until then. The reset time covers the chain of inverters to the last stage, AO falling, two inverters and a precharge.
 
-The window of the producer shrinks with the stage delay, so an ff corner binds it, ff_125C, where the hs_1 and the adder are fastest against the inverters. The consumer's figures grow with the delays, and the ss corners bind them. The table reads the committed Liberty files of all five corners, those of ff_125C, ff_n40C and ss_n40C from lib/corners. The figures use the delays at the tables' reference point, while in the block a buffer's rail drives three inputs of the next fa_1, about 14 fF and its wiring, where the delays are longer.
+The window of the producer shrinks with the stage delay, so an ff corner binds it, ff_125C, where the hs_1 and the adder are fastest against the inverters. The consumer's figures grow with the delays, and the ss corners bind them. The table reads the committed Liberty files of all five corners, those of ff_125C, ff_n40C and ss_n40C from lib/corners. The figures use the delays at the tables' reference point, while in the block a buffer's rail drives three inputs of the next fa_1, about 14 fF and its wiring, where the delays are longer. The figures are checked only in the simulation of the models. At transistor level at ss_n40C, a consumer at the table's ACK delay and ACK low time gives wrong sums or stalls the block, because these figures leave stage 2 too little time to precharge, so the table does not hold there.
 
 Simulation at the port limits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

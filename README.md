@@ -2,7 +2,7 @@
 
 omdcvs is a Tcl package for Magic that generates a SKY130 standard-cell library of dual-rail DCVSL domino logic and the handshake cell that times each stage of a self-timed pipeline. It draws every transistor as a `magic::gencell` instance of a sky130_fd_pr device, wires the cells on li1 and met1, and writes each cell's layout, CDL, LEF, and the site and tracks files that OpenROAD needs for its rows. The CDL comes from the sizing table and the topology, never from the layout.
 
-This release holds the dual-rail full adder omdcvs_fa_1, the handshake cell omdcvs_hs_1, omdcvs_inv_1, omdcvs_tap and omdcvs_fill on the library's 4.08 um template, with their Liberty files at tt_027C and ss_125C, Verilog models and datasheets in lib/, and their Liberty files at ff_125C, ff_n40C and ss_n40C, written by `make corners`, in lib/corners. block/ holds a first routed block of these cells, a four-stage pipelined adder placed and routed by OpenROAD, with its port table, a simulation at its port limits and a check of its nets against their load limits. The other cells and the block of the plan are still to come, and signoff/pending lists each of them. The reference manual is doc/omdcvs.rst.
+This release holds the dual-rail full adder omdcvs_fa_1, the handshake cell omdcvs_hs_1, omdcvs_inv_1, omdcvs_tap and omdcvs_fill on the library's 4.08 um template, with their Liberty files at tt_027C and ss_125C, Verilog models and datasheets in lib/, and their Liberty files at ff_125C, ff_n40C and ss_n40C, written by `make corners`, in lib/corners. block/ holds a first routed block of these cells, a four-stage pipelined adder placed and routed by OpenROAD, with its port table, a simulation of the cells' models at its port limits, which fails at transistor level at ss_n40C, and a check of its nets against their load limits. The other cells and the block of the plan are still to come, and signoff/pending lists each of them. The reference manual is doc/omdcvs.rst.
 
 ## Set-up
 
