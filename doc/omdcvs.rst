@@ -1278,7 +1278,7 @@ AO of stage k+1 passes one inv_1 and then one inv_1 for each fa_1 of stage k, wh
 
 The generator writes the load of every net that a cell output drives at the head of the netlist, with the driver's max_capacitance, or none where no Liberty file gives one. A load is the capacitance of each pin that the net drives, the largest over the Liberty files, with 0.35 fF of wire for each pin, the shortest wire of the rated-load study. An output port counts as one data input of the same cells, the largest of the library (fa_1's B_N). Every rail that feeds a buffer carries three input pins, 15 fF to 17.5 fF, and 16.9 fF to 20.4 fF in the netlist's figures with the estimated wire and hs_1's pin, over the 10 fF that fa_1's rails are rated for, and no cell of the library can carry such a load until dbuf_1 and the cells of drive 2 are drawn. The generator writes these nets as they are and does not fail on them.
 
-``make block`` places and routes the netlist with OpenROAD (block/flow.tcl), reading the PDK's technology LEF (sky130_fd_sc_hd__nom.tlef), the release's site LEF, cell LEF, tracks file and tt_027C Liberty. It makes the floorplan on omdcvs_site at 35 % utilisation, places omdcvs_tap, builds the power grid on the met1 rails with met4 straps and pins, places, routes the signals on met1 to met4, and fills the rows with omdcvs_fill. OpenRCX then extracts the routed block with the PDK's nominal rules (rules.openrcx.sky130A.nom.calibre) into build/block/omdcvs_adder4.spef, beside the routed netlist omdcvs_adder4.routed.v. The taps stand 62 sites (28.52 um) apart in a row, so that fa_1, 60 sites wide, fits between two of them, and every point of a row lies within 14.3 um of a tap in its own row, inside the PDK's latch-up distance of 15 um. At a tapcell distance of 14 um the taps stood 60 sites apart, and only the gaps at the ends of the rows could take an fa_1, too few for the 22 of this block. Magic then reads the DEF over the cells' layouts and writes the GDS (block/gds.tcl). No step of the flow takes a seed. Signals do not route on li1, because a route on li1 across a row boundary shorted to the li1 rails of the fillers that OpenROAD places after routing, which the routed check of ``signoff`` found as a short of two reset nets to the supplies.
+``make block`` places and routes the netlist with OpenROAD (block/flow.tcl), reading the PDK's technology LEF (sky130_fd_sc_hd__nom.tlef), the release's site LEF, cell LEF, tracks file and tt_027C Liberty. It makes the floorplan on omdcvs_site at 35 % utilisation, places omdcvs_tap, builds the power grid on the met1 rails with met4 straps and pins, places, routes the signals on met1 to met4, and fills the rows with omdcvs_fill. OpenRCX then extracts the routed block with the PDK's nominal rules (rules.openrcx.sky130A.nom.calibre) into build/block/omdcvs_adder4.spef, beside the routed netlist omdcvs_adder4.routed.v. The taps stand 62 sites (28.52 um) apart in a row, so that fa_1, 59 sites wide, fits between two of them, and every point of a row lies within 14.3 um of a tap in its own row, inside the PDK's latch-up distance of 15 um. At a tapcell distance of 14 um the taps stood 60 sites apart, and only the gaps at the ends of the rows could take an fa_1, too few for the 22 of this block. Magic then reads the DEF over the cells' layouts and writes the GDS (block/gds.tcl). No step of the flow takes a seed. Signals do not route on li1, because a route on li1 across a row boundary shorted to the li1 rails of the fillers that OpenROAD places after routing, which the routed check of ``signoff`` found as a short of two reset nets to the supplies.
 
 .. list-table:: The block, from make block on 07118de
    :header-rows: 1
